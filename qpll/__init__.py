@@ -1,0 +1,1 @@
+"""mesa-quad measurement and loop analysis."""

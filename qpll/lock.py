@@ -1,0 +1,53 @@
+"""Phase error and the lock rule"""
+
+import numpy as np
+
+from .measure import MeasureError
+
+LAST_EDGES = 40
+WINDOW_PS = 15.0
+SLOPE_PS = 0.1
+RATIO = 32
+
+
+def phase_errors(ref_edges, fb_edges):
+    """Feedback minus reference edge time at each reference edge that has a feedback edge within half a period."""
+    ref_edges, fb_edges = np.asarray(ref_edges, dtype=float), np.asarray(fb_edges, dtype=float)
+    if len(ref_edges) < 3 or len(fb_edges) < 3:
+        raise MeasureError(f"too few edges: {len(ref_edges)} reference, {len(fb_edges)} feedback")
+    if np.any(np.diff(ref_edges) <= 0) or np.any(np.diff(fb_edges) <= 0):
+        raise MeasureError("edge times do not increase")
+    half = 0.5 * float(np.median(np.diff(ref_edges)))
+    nearest = np.clip(np.searchsorted(fb_edges, ref_edges), 1, len(fb_edges) - 1)
+    before, after = fb_edges[nearest - 1], fb_edges[nearest]
+    chosen = np.where(np.abs(before - ref_edges) <= np.abs(after - ref_edges), before, after)
+    keep = np.abs(chosen - ref_edges) < half
+    return ref_edges[keep], chosen[keep] - ref_edges[keep]
+
+
+def cycles_per_period(ref_edges, vco_edges):
+    """Rising VCO edges between each pair of reference edges."""
+    vco_edges = np.asarray(vco_edges, dtype=float)
+    counts = np.searchsorted(vco_edges, ref_edges[1:]) - np.searchsorted(vco_edges, ref_edges[:-1])
+    return counts
+
+
+def verdict(ref_edges, fb_edges, vco_edges, last=LAST_EDGES, ratio=RATIO):
+    """Lock figures over the last reference edges: spread, slope, VCO count, and 1 when all three hold."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    times, errors = phase_errors(ref_edges, fb_edges)
+    if len(errors) < last or len(ref_edges) < last + 1:
+        raise MeasureError(f"only {len(errors)} reference edges with a feedback edge, {last} needed")
+    tail = errors[-last:] * 1e12
+    spread = float(np.max(np.abs(tail - tail.mean())))
+    slope = float(np.polyfit(np.arange(last), tail, 1)[0])
+    counts = cycles_per_period(ref_edges[-(last + 1):], vco_edges)
+    locked = spread <= WINDOW_PS and abs(slope) < SLOPE_PS and bool(np.all(counts == ratio))
+    return {
+        "locked": int(locked),
+        "spread_ps": spread,
+        "slope_ps_per_edge": slope,
+        "phase_error_ps": float(tail.mean()),
+        "count_min": int(counts.min()),
+        "count_max": int(counts.max()),
+    }

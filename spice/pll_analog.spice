@@ -1,0 +1,30 @@
+* pll_analog: the whole 6.4 GHz quadrature PLL
+
+.subckt pll_analog vdd vss ref i_p i_n q_p q_n band3 band2 band1 band0 hold clk_logic clk_count vctrl
+
+* reference path
+xrefbuf vdd vss ref ref_buf refbuf
+xdiv_logic vdd vss ref_buf clk_logic div2_tspc
+
+* detector, pump and filter
+xpfd vdd vss ref_buf fb up upb dn dnb pfd
+xbias vdd vss vbn_cml vbp vbn vmid bias
+xcp vdd vss up upb dn dnb hold vbp vbn vmid pump cp
+xlpf vss pump vctrl lpf
+
+* oscillator
+xqvco vdd vss vctrl band3 band2 band1 band0 osc_i_p osc_i_n osc_q_p osc_q_n qvco
+
+* feedback divider and count clock
+xdiv2 vdd vss vbn_cml osc_i_p osc_i_n div_p div_n div2_cml
+xdiv16 vdd vss div_p div_n fb div16_tspc
+xdiv_count vdd vss fb clk_count div2_tspc
+
+* Q tank's replica of the divider input, so both tanks carry the same load
+xdiv2_replica vdd vss vbn_cml osc_q_p osc_q_n replica_p replica_n div2_cml
+
+* output buffers
+xbuf_i vdd vss vbn_cml osc_i_p osc_i_n i_p i_n cml_buf
+xbuf_q vdd vss vbn_cml osc_q_p osc_q_n q_p q_n cml_buf
+
+.ends pll_analog
