@@ -8,7 +8,7 @@ PYTHON ?= python3
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist test lock signoff clean
+.PHONY: all setup netlist test lock lock-full behavioural signoff clean
 
 all: netlist
 
@@ -24,11 +24,31 @@ build/netlist/%.spice: xschem/%.sch
 	@if grep -q "IS MISSING" $@; then grep "IS MISSING" $@; rm -f $@; exit 1; fi
 	@sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
 
-test: netlist
+test: setup netlist
 	$(PYTHON) -m pytest -q tests
 
-lock: netlist
-	$(PYTHON) benches/lock.py --corner typical --plot doc/lock_transient.png
+setup:
+	@$(PYTHON) -m pip install -q -r requirements.txt
+	@mkdir -p $(HOME)/.xschem
+
+# Lock at typical: split run, figures and the lock transient plot
+lock: setup netlist
+	signoff sim signoff/qpll.toml lock --corner typical
+	$(PYTHON) doc/plot_lock.py build/signoff/qpll.sim.lock/spec/lock/typical doc/lock_transient.png
+
+# The whole loop on transistors for 1.5 us at one corner, about 75 CPU minutes
+CORNER ?= typical
+lock-full: setup netlist
+	signoff sim signoff/qpll.toml lock_full --corner $(CORNER)
+	$(PYTHON) doc/plot_lock.py build/signoff/qpll.sim.lock_full/spec/lock_full/$(CORNER) build/lock_full_$(CORNER).png
+
+# Close the loop on behavioural blocks
+behavioural:
+	@mkdir -p build/behavioural
+	@cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/behavioural/
+	@echo "set num_threads=1" >>build/behavioural/.spiceinit
+	cd build/behavioural && ngspice -b $(CURDIR)/benches/loop_behavioural.sp >loop_behavioural.log 2>&1
+	$(PYTHON) -m qpll.lock build/behavioural/loop_behavioural.txt "v(ref)" "v(vfb)" "v(vvco)"
 
 signoff: netlist
 	signoff run signoff/qpll.toml

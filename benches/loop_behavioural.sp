@@ -3,10 +3,10 @@ Behavioural loop of the 6.4 GHz quadrature PLL
 * Loop parameters
 .param kvco=400e6 fcentre=6.4e9 vcentre=0.6 icp=150u
 .param r1=9.5k c1=70p c2=0.8p r3=1.5k c3=1.4p
-.param vstart=0.62 tstep=0.5n
+.param vstart=0.6 tstep=0.5n
 
-* Reference, 0.5 ns late against the feedback's first edge
-vref ref 0 pulse(0 1 {2.5n + tstep} 20p 20p 2.48n 5n)
+* Reference, 0.5 ns after the divider's first edge at 0.08 ns
+vref ref 0 pulse(0 1 {0.08n + tstep} 20p 20p 2.48n 5n)
 
 * Oscillator and divider
 aosc vctrl vco osc

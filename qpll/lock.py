@@ -1,7 +1,10 @@
 """Phase error and the lock rule"""
 
+import sys
+
 import numpy as np
 
+from . import measure
 from .measure import MeasureError
 
 LAST_EDGES = 40
@@ -51,3 +54,26 @@ def verdict(ref_edges, fb_edges, vco_edges, last=LAST_EDGES, ratio=RATIO):
         "count_min": int(counts.min()),
         "count_max": int(counts.max()),
     }
+
+
+def main(arguments):
+    """Print the lock figures of a wrdata file: FILE REF FB VCO [LEVEL]."""
+    if len(arguments) not in (4, 5):
+        sys.exit("usage: python3 -m qpll.lock FILE REF FB VCO [LEVEL]")
+    path, ref, fb, vco = arguments[:4]
+    level = float(arguments[4]) if len(arguments) == 5 else 0.5
+    try:
+        wave = measure.read_wrdata(path)
+        missing = [name for name in (ref, fb, vco) if name not in wave]
+        if missing:
+            raise MeasureError(f"{path} has no column {missing[0]}")
+        t = wave["time"]
+        found = verdict(*(measure.crossings(t, wave[name], level) for name in (ref, fb, vco)))
+    except MeasureError as error:
+        sys.exit(f"lock: {error}")
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

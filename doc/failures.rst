@@ -1,0 +1,53 @@
+Design failures
+===============
+
+Each failure met while designing is kept here with its cause and its fix, so that you
+do not meet it again.
+
+Loop
+----
+
+Whole transistor loop too slow for CI
+   A 60 ns trial of pll_analog at typical took 3 CPU seconds a nanosecond, so the
+   1.5 µs lock run would take about 75 minutes a corner. Device evaluation sets the
+   cost. Every time point needs about 3.4 Newton iterations at the 3 ps step that
+   50 steps a cycle require, and div16_tspc alone doubles the cost of the oscillator
+   with its loads. Tolerance options changed the time by under 15%. The ``lock`` bench
+   therefore runs the split run that the specification allows. The settling run keeps
+   the reference buffer, detector, pump, bias and filter as transistors around an
+   oscillator and divider fitted at the corner. Two runs of ten reference cycles on
+   transistors alone, started in lock, check the count and the sign of the correction.
+   The whole transistor run is kept as ``make lock-full`` and its result is recorded in
+   the README.
+
+Lock run started on the divider's power-up edge
+   The first behavioural run put the reference 2 ns from the feedback instead of 0.5 ns,
+   because the divider's output rises once at start-up before its first counted edge.
+   The lock script now finds the feedback's first rising edge in a short run with the
+   reference held low, and places the reference edge from it.
+
+Detector
+--------
+
+Reset pulse of 235 ps at typical
+   The NOR and two delay inverters were far too slow, because a fan-out-of-4 inverter is
+   about 46 ps at typical on sg13_lv. The delay inverters were removed and the reset
+   loop itself was sized.
+
+Gate delay alone cannot hold the reset pulse within 80 to 150 ps
+   With gates alone the pulse was 65, 96 and 142 ps at fast, typical and slow, a spread
+   of 2.2 against the 1.875 that the window allows. An rhigh resistor into the reset
+   gates adds about 50 ps at every corner, and its negative temperature coefficient
+   offsets the slower gates when hot.
+
+UP reduced to a runt pulse
+   A fast reset loop with small output inverters left UP as a runt at mid-supply. The
+   output inverters were resized.
+
+UPB 13 to 28 ps away from UP
+   The pass gate that makes UPB was faster than the inverter that makes UP. Both were
+   resized, which leaves 6 to 13 ps.
+
+Offset copy of the detector bench 6 ps short
+   The late copy of the feedback had no divider load, so its edge came early. Both
+   copies now carry the same loads, and the bench prints the offset it applied.

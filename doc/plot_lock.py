@@ -1,0 +1,40 @@
+#!/usr/bin/env python3
+"""Lock transient plot"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        sys.exit("usage: doc/plot_lock.py RUN_FOLDER OUTPUT.png")
+    folder, output = Path(arguments[0]), Path(arguments[1])
+    for name in ("lock_edges.csv", "lock_vctrl.csv"):
+        if not (folder / name).is_file():
+            sys.exit(f"plot_lock: {folder / name} is missing")
+    edges = np.loadtxt(folder / "lock_edges.csv", delimiter=",", skiprows=1, ndmin=2)
+    control = np.loadtxt(folder / "lock_vctrl.csv", delimiter=",", skiprows=1, ndmin=2)
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    # Draw phase error and control voltage on one time axis
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)
+    top.plot(edges[:, 0] * 1e9, edges[:, 1] * 1e12, ".", markersize=2)
+    top.set_ylabel("phase error (ps)")
+    top.grid(True, alpha=0.3)
+    bottom.plot(control[:, 0] * 1e9, control[:, 1], linewidth=0.8)
+    bottom.set_ylabel("vctrl (V)")
+    bottom.set_xlabel("time (ns)")
+    bottom.grid(True, alpha=0.3)
+    top.set_title(f"Transistor loop lock, {folder.name}")
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"plot_lock: wrote {output}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
