@@ -8,7 +8,7 @@ PYTHON ?= python3
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist test lock lock-full behavioural signoff clean
+.PHONY: all setup netlist test lock lock-full behavioural crossings signoff clean
 
 all: netlist
 
@@ -49,6 +49,17 @@ behavioural:
 	@echo "set num_threads=1" >>build/behavioural/.spiceinit
 	cd build/behavioural && ngspice -b $(CURDIR)/benches/loop_behavioural.sp >loop_behavioural.log 2>&1
 	$(PYTHON) -m qpll.lock build/behavioural/loop_behavioural.txt "v(ref)" "v(vfb)" "v(vvco)"
+
+# Shortest bench of each block at the crossings of the specification's ranges, four at a time
+CROSSINGS := slow_cold fast_hot fast_mos_high_mim slow_mos_low_mim
+CROSSING_BENCHES := bands divider pfd pump
+crossings: setup netlist
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done | \
+	    xargs -P 4 -L 1 sh -c 'signoff sim crossings/crossings.toml $$0 --corner $$1 >build/crossings/$$0.$$1.log 2>&1; \
+	    echo "crossing $$0 at $$1: exit $$?"'
+	@grep -H " = " build/crossings/*.log | grep -v "^.*: *\*" >build/crossings/figures.txt || true
+	@echo "figures in build/crossings/figures.txt"
 
 signoff: netlist
 	signoff run signoff/qpll.toml

@@ -109,11 +109,14 @@ xdiv2 vdd 0 vbn_cml osc_i_p osc_i_n div_p div_n div2_cml
 xdiv16 vdd 0 div_p div_n fb div16_tspc
 xdiv_count vdd 0 fb clk_count div2_tspc
 xreplica vdd 0 vbn_cml osc_q_p osc_q_n replica_p replica_n div2_cml
+xreplica_load_p 0 replica_p 0 0 sg13_lv_nmos w=7u l=0.13u ng=7 m=1
+xreplica_load_n 0 replica_n 0 0 sg13_lv_nmos w=7u l=0.13u ng=7 m=1
 xbuf_i vdd 0 vbn_cml osc_i_p osc_i_n i_p i_n cml_buf
 xbuf_q vdd 0 vbn_cml osc_q_p osc_q_n q_p q_n cml_buf
 xpfd_load vdd 0 fb fb pfd_up pfd_upb pfd_dn pfd_dnb pfd
 {output_loads(clocks=("clk_count",))}
-.ic v(osc_i_p)={vdd / 2 + 0.1} v(osc_i_n)={vdd / 2 - 0.1}
+.ic v(osc_i_p)={vdd / 2 + 0.1} v(osc_i_n)={vdd / 2 - 0.1} v(div_p)={vdd - 0.1}
+.option rshunt=1e12
 {record(name, ["v(osc_i_p)", "v(osc_i_n)", "v(fb)"], TUNE_STOP)}
 """
 
@@ -224,6 +227,7 @@ aanalog [fb_digital vco] [fb vco_analog] analog
 .model analog dac_bridge(out_low=0 out_high={vdd} t_rise={fit["fb_rise"] / 0.8:.4e} t_fall={fit["fb_rise"] / 0.8:.4e})
 
 .ic v(vctrl)={fit["vctrl"]} v(pump)={fit["vctrl"]} v(xlpf.zero)={fit["vctrl"]}
+.option rshunt=1e12
 {record(name, ["v(ref_buf)", "v(fb)", "v(vco_analog)", "v(vctrl)"], stop, SETTLE_MAX_STEP)}
 """
 
@@ -289,6 +293,8 @@ rref ref_source ref 100
 xpll vdd 0 ref i_p i_n q_p q_n band3 band2 band1 band0 hold clk_logic clk_count vctrl pll_analog
 {output_loads()}
 .ic v(xpll.osc_i_p)={vdd / 2 + 0.1} v(xpll.osc_i_n)={vdd / 2 - 0.1} v(xpll.osc_q_p)={vdd / 2} v(xpll.osc_q_n)={vdd / 2}
+.ic v(xpll.div_p)={vdd - 0.1}
+.option rshunt=1e12
 .ic v(vctrl)={vctrl} v(xpll.pump)={vctrl} v(xpll.xlpf.zero)={vctrl}
 {record(name, saves, stop)}
 """

@@ -51,3 +51,38 @@ UPB 13 to 28 ps away from UP
 Offset copy of the detector bench 6 ps short
    The late copy of the feedback had no divider load, so its edge came early. Both
    copies now carry the same loads, and the bench prints the offset it applied.
+
+Dividers
+--------
+
+CML latch that would not hold its state
+   A latch with 444 Ω loads at 0.8 mA had a loop gain of about 1, because sg13_lv_nmos
+   gives only about 6/V of gm/Id at 40 µA/µm. A 0.55 V swing (710 Ω) with 12 µm data and
+   10 µm hold pairs fixed it.
+
+CML divider that never started in simulation
+   A perfectly symmetric divider sits at its metastable point. Benches set one output
+   with ``.ic``. Setting both outputs stopped the first time step at slow-cold.
+
+Self-biased inverter with too little gain
+   As the CML-to-CMOS stage it gave a gain of about 1.3 at 4 GHz at slow, because vdd
+   is close to the sum of the two threshold voltages. An nMOS pair with a pMOS mirror
+   now comes first.
+
+Converter duty collapsed when DC-coupled
+   The mirror's output level moves from 0.38 to 0.77 V over the corners, against an
+   inverter threshold near 0.57 V. The mirror now drives a self-biased inverter through
+   a coupling capacitor.
+
+Single-step retimer with 36 ps of margin
+   The ripple edge moves about 130 ps from typical to slow. The retimer now works in two
+   steps, first on q1 and then on the delayed 3.2 GHz clock.
+
+Operating point failed at slow-cold
+   TSPC nodes held only by leakage make the matrix nearly singular. Decks that hold the
+   dividers set ``.option rshunt=1e12``.
+
+CML divide-by-2 stopped toggling at 8 GHz at slow
+   20 fF on each output, from the converter and its matching dummy, was too much. The
+   converter's input pair was narrowed to 4 µm (14 fF) with a 14 fF dummy to match, and
+   the clock bias and load resistance were raised.

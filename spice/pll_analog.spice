@@ -23,6 +23,10 @@ xdiv_count vdd vss fb clk_count div2_tspc
 * Q tank's replica of the divider input, so both tanks carry the same load
 xdiv2_replica vdd vss vbn_cml osc_q_p osc_q_n replica_p replica_n div2_cml
 
+* Load the replica as div16_tspc's converter loads the divider, 14 fF of gate on each side
+xreplica_load_p vss replica_p vss vss sg13_lv_nmos w=7u l=0.13u ng=7 m=1
+xreplica_load_n vss replica_n vss vss sg13_lv_nmos w=7u l=0.13u ng=7 m=1
+
 * output buffers
 xbuf_i vdd vss vbn_cml osc_i_p osc_i_n i_p i_n cml_buf
 xbuf_q vdd vss vbn_cml osc_q_p osc_q_n q_p q_n cml_buf
