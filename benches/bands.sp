@@ -1,0 +1,68 @@
+Quadrature VCO tuning bands at both ends of the matched window
+
+* supplies, control at 0.35 V (vsel=0) or vdd - 0.35 V (vsel=1)
+.param code=0 vsel=0
+vdd vdd 0 {vdd}
+vctrl vctrl 0 {0.35 + vsel*(vdd - 0.7)}
+
+* band code
+vb3 band3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vb2 band2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vb1 band1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vb0 band0 0 {vdd*(code - 2*floor(code/2))}
+
+* CML tail reference
+iref vdd vbn_cml 200u
+xref vbn_cml vbn_cml 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=1
+
+* oscillator with its loop loads
+.include ../spice/qvco.spice
+xqvco vdd 0 vctrl band3 band2 band1 band0 osc_i_p osc_i_n osc_q_p osc_q_n qvco
+xdiv2 vdd 0 vbn_cml osc_i_p osc_i_n div_p div_n div2_cml
+xdiv2_replica vdd 0 vbn_cml osc_q_p osc_q_n replica_p replica_n div2_cml
+xbuf_i vdd 0 vbn_cml osc_i_p osc_i_n i_p i_n cml_buf
+xbuf_q vdd 0 vbn_cml osc_q_p osc_q_n q_p q_n cml_buf
+xcip i_p 0 cap_cmim w=6.3u l=6.3u m=1
+xcin i_n 0 cap_cmim w=6.3u l=6.3u m=1
+xcqp q_p 0 cap_cmim w=6.3u l=6.3u m=1
+xcqn q_n 0 cap_cmim w=6.3u l=6.3u m=1
+
+* start kick, Q a quarter cycle after I
+iki osc_i_n osc_i_p pulse(0 2m 0 5p 5p 10p 1)
+ikq osc_q_n osc_q_p pulse(0 2m 40p 5p 5p 10p 1)
+
+.save v(osc_i_p) v(osc_i_n) v(vctrl)
+.control
+set wr_singlescale
+set wr_vecnames
+
+* both ends of every band
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach vsel 0 1
+    alterparam code = $code
+    alterparam vsel = $vsel
+    reset
+    tran 3p 5n 3n 3p
+    let osc_i = v(osc_i_p) - v(osc_i_n)
+    let vctrl_level = v(vctrl)
+    wrdata bands_{$code}_{$vsel}.txt osc_i vctrl_level
+    destroy all
+  end
+end
+
+* Kvco inside the window of the centre codes
+foreach code 7 8
+  foreach vsel 0.25 0.5 0.75
+    alterparam code = $code
+    alterparam vsel = $vsel
+    reset
+    tran 3p 5n 3n 3p
+    let osc_i = v(osc_i_p) - v(osc_i_n)
+    let vctrl_level = v(vctrl)
+    wrdata bands_{$code}_{$vsel}.txt osc_i vctrl_level
+    destroy all
+  end
+end
+echo "band runs done"
+.endc
+.end

@@ -1,0 +1,52 @@
+Quadrature VCO start-up sense after a supply ramp
+
+* supply ramp, control at mid-supply
+.param code=0 sense=0
+vdd vdd 0 pwl(0 0 1n {vdd})
+vctrl vctrl 0 pwl(0 0 1n {vdd/2})
+
+* band code
+vb3 band3 0 pwl(0 0 1n {vdd*(floor(code/8) - 2*floor(code/16))})
+vb2 band2 0 pwl(0 0 1n {vdd*(floor(code/4) - 2*floor(code/8))})
+vb1 band1 0 pwl(0 0 1n {vdd*(floor(code/2) - 2*floor(code/4))})
+vb0 band0 0 pwl(0 0 1n {vdd*(code - 2*floor(code/2))})
+
+* CML tail reference
+iref vdd vbn_cml 200u
+xref vbn_cml vbn_cml 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=1
+
+* oscillator with its loop loads
+.include ../spice/qvco.spice
+xqvco vdd 0 vctrl band3 band2 band1 band0 osc_i_p osc_i_n osc_q_p osc_q_n qvco
+xdiv2 vdd 0 vbn_cml osc_i_p osc_i_n div_p div_n div2_cml
+xdiv2_replica vdd 0 vbn_cml osc_q_p osc_q_n replica_p replica_n div2_cml
+xbuf_i vdd 0 vbn_cml osc_i_p osc_i_n i_p i_n cml_buf
+xbuf_q vdd 0 vbn_cml osc_q_p osc_q_n q_p q_n cml_buf
+xcip i_p 0 cap_cmim w=6.3u l=6.3u m=1
+xcin i_n 0 cap_cmim w=6.3u l=6.3u m=1
+xcqp q_p 0 cap_cmim w=6.3u l=6.3u m=1
+xcqn q_n 0 cap_cmim w=6.3u l=6.3u m=1
+
+* kick as the ramp ends: sense 0 puts Q a quarter cycle after I, sense 1 before it
+iki osc_i_n osc_i_p pulse(0 2m {1.1n + sense*40p} 5p 5p 10p 1)
+ikq osc_q_n osc_q_p pulse(0 2m {1.1n + (1 - sense)*40p} 5p 5p 10p 1)
+
+.save v(i_p) v(i_n) v(q_p) v(q_n)
+.control
+set wr_singlescale
+set wr_vecnames
+foreach code 0 7 15
+  foreach sense 0 1
+    alterparam code = $code
+    alterparam sense = $sense
+    reset
+    tran 3p 16n 12n 3p
+    let i_diff = v(i_p) - v(i_n)
+    let q_diff = v(q_p) - v(q_n)
+    wrdata startup_{$code}_{$sense}.txt i_diff q_diff
+    destroy all
+  end
+end
+echo "start-up runs done"
+.endc
+.end
