@@ -20,6 +20,12 @@ xref vbn_cml vbn_cml 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=1
 xqvco vdd 0 vctrl band3 band2 band1 band0 osc_i_p osc_i_n osc_q_p osc_q_n qvco
 xdiv2 vdd 0 vbn_cml osc_i_p osc_i_n div_p div_n div2_cml
 xdiv2_replica vdd 0 vbn_cml osc_q_p osc_q_n replica_p replica_n div2_cml
+
+* divider's next stage, as the 14 fF gate load of div16_tspc's converter, on both dividers
+xdiv_load_p 0 div_p 0 0 sg13_lv_nmos w=7u l=0.13u ng=7 m=1
+xdiv_load_n 0 div_n 0 0 sg13_lv_nmos w=7u l=0.13u ng=7 m=1
+xreplica_load_p 0 replica_p 0 0 sg13_lv_nmos w=7u l=0.13u ng=7 m=1
+xreplica_load_n 0 replica_n 0 0 sg13_lv_nmos w=7u l=0.13u ng=7 m=1
 xbuf_i vdd 0 vbn_cml osc_i_p osc_i_n i_p i_n cml_buf
 xbuf_q vdd 0 vbn_cml osc_q_p osc_q_n q_p q_n cml_buf
 xcip i_p 0 cap_cmim w=6.3u l=6.3u m=1

@@ -30,9 +30,28 @@ def phase_errors(ref_edges, fb_edges):
 
 def cycles_per_period(ref_edges, vco_edges):
     """Rising VCO edges between each pair of reference edges."""
-    vco_edges = np.asarray(vco_edges, dtype=float)
+    ref_edges, vco_edges = np.asarray(ref_edges, dtype=float), np.asarray(vco_edges, dtype=float)
     counts = np.searchsorted(vco_edges, ref_edges[1:]) - np.searchsorted(vco_edges, ref_edges[:-1])
     return counts
+
+
+def division_ratio(slow_edges, fast_edges):
+    """Fast edges in every period of slow when all periods agree and slow runs the whole record, else 0.
+
+    Both edge lists must cover the same stretch of time. Edges of fast before the first and after the
+    last edge of slow are counted too, so a divider that stops toggling before the end does not pass.
+    """
+    slow_edges, fast_edges = np.asarray(slow_edges, dtype=float), np.asarray(fast_edges, dtype=float)
+    if np.any(np.diff(slow_edges) <= 0) or np.any(np.diff(fast_edges) <= 0):
+        raise MeasureError("edge times do not increase")
+    if len(slow_edges) < 3:
+        return 0
+    counts = cycles_per_period(slow_edges, fast_edges)
+    head = np.count_nonzero(fast_edges < slow_edges[0])
+    tail = np.count_nonzero(fast_edges >= slow_edges[-1])
+    if np.any(counts != counts[0]) or max(head, tail) > counts[0]:
+        return 0
+    return int(counts[0])
 
 
 def verdict(ref_edges, fb_edges, vco_edges, last=LAST_EDGES, ratio=RATIO):
@@ -63,10 +82,7 @@ def main(arguments):
     path, ref, fb, vco = arguments[:4]
     level = float(arguments[4]) if len(arguments) == 5 else 0.5
     try:
-        wave = measure.read_wrdata(path)
-        missing = [name for name in (ref, fb, vco) if name not in wave]
-        if missing:
-            raise MeasureError(f"{path} has no column {missing[0]}")
+        wave = measure.read_wrdata(path, ("time", ref, fb, vco))
         t = wave["time"]
         found = verdict(*(measure.crossings(t, wave[name], level) for name in (ref, fb, vco)))
     except MeasureError as error:

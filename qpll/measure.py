@@ -11,25 +11,34 @@ class MeasureError(Exception):
     """A waveform is missing, garbled or does not hold what was asked for."""
 
 
-def read_wrdata(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, names=(), until=None):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, holding names and reaching until."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
     lines = path.read_text(errors="replace").split("\n")
-    names = lines[0].split() if lines else []
-    if not names or re.match(r"^[-+0-9.]", names[0]):
+    header = lines[0].split() if lines else []
+    if not header or re.match(r"^[-+0-9.]", header[0]):
         raise MeasureError(f"{path}: no header line of vector names")
     try:
         rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
     except ValueError as error:
         raise MeasureError(f"{path}: unparsed value ({error})") from None
-    if not rows or any(len(row) != len(names) for row in rows):
-        raise MeasureError(f"{path}: rows do not match the {len(names)} columns of the header")
+    if not rows or any(len(row) != len(header) for row in rows):
+        raise MeasureError(f"{path}: rows do not match the {len(header)} columns of the header")
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: NaN or infinite value")
-    return {name: data[:, index] for index, name in enumerate(names)}
+    columns = {name: data[:, index] for index, name in enumerate(header)}
+
+    # Check the columns asked for and the end of the run
+    wanted = [*names, "time"] if until is not None else names
+    missing = [name for name in wanted if name not in columns]
+    if missing:
+        raise MeasureError(f"{path}: no column {missing[0]}")
+    if until is not None and columns["time"][-1] < until:
+        raise MeasureError(f"{path}: the run ended at {columns['time'][-1] * 1e9:.2f} ns")
+    return columns
 
 
 def _check(t, v):
@@ -101,6 +110,31 @@ def quadrature_lag_deg(t, i_diff, q_diff, start=None):
         lags.append(360.0 * (inside[0] - begin) / (end - begin))
     lag = float(np.degrees(np.angle(np.mean(np.exp(1j * np.radians(lags))))))
     return lag if lag > -180.0 else lag + 360.0
+
+
+def retime_margin(t, clock, data, level=0.0, start=None):
+    """Least time from a data edge back to the rising clock edge before it (hold side) and on to the next one (setup side)."""
+    clock_rises = crossings(t, clock, level, "rise", start)
+    if len(clock_rises) < 2:
+        raise MeasureError(f"only {len(clock_rises)} rising clock edges")
+    edges = crossings(t, data, level, "both", start)
+    edges = edges[(edges > clock_rises[0]) & (edges < clock_rises[-1])]
+    if len(edges) < 2:
+        raise MeasureError(f"only {len(edges)} data edges between clock edges")
+    after = np.searchsorted(clock_rises, edges)
+    hold = edges - clock_rises[after - 1]
+    setup = clock_rises[after] - edges
+    return float(hold.min()), float(setup.min())
+
+
+def time_average(t, v, begin, end):
+    """Mean of v over [begin, end], trapezoidal on the simulator's own steps."""
+    t, v = _check(t, v)
+    inside = (t >= begin) & (t <= end)
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError(f"too few samples to average from {begin:g} to {end:g} s")
+    t, v = t[inside], v[inside]
+    return float(np.trapezoid(v, t) / (t[-1] - t[0]))
 
 
 def value(text, name):

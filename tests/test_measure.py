@@ -93,3 +93,14 @@ def test_value_reads_the_last_and_refuses_nan():
         measure.value("a = nan\n", "a")
     with pytest.raises(MeasureError):
         measure.value("b = 1\n", "a")
+
+
+def test_asked_columns_and_end_of_run(tmp_path):
+    t, v = sine(1e9)
+    path = tmp_path / "wave.txt"
+    np.savetxt(path, np.column_stack([t, v]), header=" time v(i)", comments="")
+    assert set(measure.read_wrdata(path, ("v(i)",), until=t[-1])) == {"time", "v(i)"}
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path, ("v(i)", "v(q)"))
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path, until=t[-1] + 1e-12)

@@ -1,0 +1,128 @@
+Reference spur of the detector, pump and filter on the QVCO control node
+
+.include ../spice/qvco.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vhold hold 0 0
+
+* reference and feedback, 200 MHz in phase, 100 ps edges through 200 ohm and a refbuf each
+vref srcref 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
+rref srcref refin 200
+vfb srcfb 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
+rfb srcfb fbin 200
+xrefbuf vdd 0 refin ref refbuf
+xfbbuf vdd 0 fbin fb refbuf
+
+* detector, bias, pump and filter
+xpfd vdd 0 ref fb up upb dn dnb pfd
+xbias vdd 0 vbn_cml vbp vbn vmid bias
+xcp vdd 0 up upb dn dnb hold vbp vbn vmid pumpout cp
+vpump pumpout pump 0
+xlpf 0 pump vctrl lpf
+
+* QVCO on the control node, band code 1010 near 6.4 GHz
+vband3 band3 0 {vdd}
+vband2 band2 0 0
+vband1 band1 0 {vdd}
+vband0 band0 0 0
+xqvco vdd 0 vctrl band3 band2 band1 band0 i_p i_n q_p q_n qvco
+
+* control voltage forced only while Kvco is measured
+vforce force 0 {vdd/2}
+rforce force vctrl 1e12
+
+* start the filter at mid-supply, the lock point that the band search leaves
+.ic v(pump)={vdd/2} v(xlpf.zero)={vdd/2} v(vctrl)={vdd/2} v(i_p)={vdd/2 + 0.1} v(i_n)={vdd/2 - 0.1}
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* read the lock point
+op
+let rail = v(vdd)
+let lock = rail/2
+let low = lock - 0.05
+let high = lock + 0.05
+set railval = "$&rail"
+set lockval = "$&lock"
+set lowval = "$&low"
+set highval = "$&high"
+echo "lock point $lockval V"
+
+* measure Kvco with vctrl forced 50 mV either side of the lock point
+alter rforce = 1
+alter vforce dc = $lowval
+tran 3p 6n 0 3p
+let vi = v(i_p) - v(i_n)
+wrdata spur_kvco_low.txt vi v(vctrl)
+echo "Kvco run at $lowval V written"
+alter vforce dc = $highval
+tran 3p 6n 0 3p
+let vi = v(i_p) - v(i_n)
+wrdata spur_kvco_high.txt vi v(vctrl)
+echo "Kvco run at $highval V written"
+alter rforce = 1e12
+
+* settle the static phase offset: move fb until the pump's net charge per cycle is nil
+* Each run starts at the lock point, and the charge is taken over cycles 2 to 4, between pulses.
+* The first step assumes the pump current alone, later steps use the measured slope. The slope
+* of the first step is kept as the gain of detector and pump near lock, in charge per second.
+set offsetval = "0"
+set slopeval = "150e-6"
+set havefirst = 0
+set settled = 0
+repeat 7
+  let td = 1n + $offsetval
+  alter @vfb[pulse] = [ 0 $railval $&td 100p 100p 2.4n 5n ]
+  tran 3p 24n 0 3p
+  let q = 1
+  meas tran q integ i(vpump) from=8.5n to=23.5n
+  if q = 1
+    echo "error: pump charge not measured"
+    quit 1
+  end
+  let qcycle = q/3
+  echo "fb offset $offsetval s: net charge $&qcycle C a cycle"
+  if abs(qcycle) < 0.02f
+    if $havefirst = 2
+      set settled = 1
+      break
+    end
+  end
+  if $havefirst > 0
+    let slope = (qcycle - $previousq)/($offsetval - $previousoffset)
+    if slope > 10e-6
+      set slopeval = "$&slope"
+    end
+    if $havefirst = 1
+      set gainval = "$&slope"
+    end
+  end
+  if $havefirst = 0
+    set havefirst = 1
+  else
+    set havefirst = 2
+  end
+  set previousq = "$&qcycle"
+  set previousoffset = "$offsetval"
+  let next = $offsetval - qcycle/$slopeval
+  set offsetval = "$&next"
+end
+if $settled = 0
+  echo "error: static phase offset did not settle in 7 runs"
+  quit 1
+end
+
+
+* run the settled loop until the ripple is steady and write the control node
+tran 3p 80n 0 3p
+wrdata spur_loop.txt v(vctrl) v(pump) i(vpump)
+let static_offset_ps = $offsetval*1e12
+let pfd_cp_gain_ua = $gainval*1e6
+print static_offset_ps
+print pfd_cp_gain_ua
+.endc
+
+.end

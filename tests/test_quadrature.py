@@ -1,0 +1,92 @@
+"""I/Q phase error and duty tests"""
+
+import numpy as np
+import pytest
+
+from conftest import clock, write_wrdata
+from qpll import measure, quadrature
+from qpll.measure import MeasureError
+
+F = 6.4e9
+WINDOWS = [(8e-9, 10e-9), (10e-9, 12e-9)]
+
+
+def pair(lag_deg=90.0, duty_i=50.0, duty_q=50.0, late_lag_deg=None, stop=12e-9):
+    """I and Q from 6 ns, Q lagging by lag_deg, and by late_lag_deg after 10 ns where given."""
+    t = np.arange(6e-9, stop + 0.5e-12, 1e-12)
+    lag = np.where(t < 10e-9, lag_deg, lag_deg if late_lag_deg is None else late_lag_deg)
+    return t, clock(t, F, 0.0, duty_i), clock(t, F, lag / 360 / F, duty_q)
+
+
+@pytest.mark.parametrize("lag, error", [(90.0, 0.0), (86.0, 4.0), (94.0, 4.0), (-90.0, 180.0), (0.0, 90.0),
+                                        (180.0, 90.0), (-170.0, 100.0), (-100.0, 170.0)])
+def test_lag_error_is_the_distance_from_90_degrees(lag, error):
+    assert quadrature.lag_error_deg(lag) == pytest.approx(error, abs=1e-9)
+
+
+def test_known_lag_and_duty():
+    found = quadrature.iq_figures(*pair(lag_deg=87.0, duty_i=48.5, duty_q=51.0), WINDOWS)
+    assert found["lags"] == pytest.approx([87.0, 87.0], abs=0.02)
+    assert found["phase_error_deg"] == pytest.approx(3.0, abs=0.02)
+    assert found["duty_i"] == pytest.approx(48.5, abs=0.01)
+    assert found["duty_q"] == pytest.approx(51.0, abs=0.01)
+
+
+@pytest.mark.parametrize("lag", [85.0, 95.0])
+def test_phase_error_whether_i_or_q_is_late(lag):
+    assert quadrature.iq_figures(*pair(lag_deg=lag), WINDOWS)["phase_error_deg"] == pytest.approx(5.0, abs=0.02)
+
+
+def test_q_leading_is_the_largest_error():
+    found = quadrature.iq_figures(*pair(lag_deg=-90.0), WINDOWS)
+    assert found["phase_error_deg"] == pytest.approx(180.0, abs=0.02)
+
+
+@pytest.mark.parametrize("early, late", [(92.0, 85.0), (85.0, 92.0)])
+def test_worst_window_first_or_last(early, late):
+    found = quadrature.iq_figures(*pair(lag_deg=early, late_lag_deg=late), WINDOWS)
+    assert found["lags"] == pytest.approx([early, late], abs=0.02)
+    assert found["phase_error_deg"] == pytest.approx(5.0, abs=0.02)
+
+
+@pytest.mark.parametrize("duty_i, duty_q", [(47.0, 52.5), (52.5, 47.0)])
+def test_duty_range_whether_i_or_q_is_low(duty_i, duty_q):
+    found = quadrature.iq_figures(*pair(duty_i=duty_i, duty_q=duty_q), WINDOWS)
+    assert found["duty_min_pct"] == pytest.approx(47.0, abs=0.01)
+    assert found["duty_max_pct"] == pytest.approx(52.5, abs=0.01)
+
+
+def test_uncovered_window_or_flat_signal_fails():
+    with pytest.raises(MeasureError):
+        quadrature.iq_figures(*pair(stop=11e-9), WINDOWS)
+    t, i, q = pair()
+    with pytest.raises(MeasureError):
+        quadrature.iq_figures(t, i, np.zeros_like(q), WINDOWS)
+    i[3000] = np.nan
+    with pytest.raises(MeasureError):
+        quadrature.iq_figures(t, i, q, WINDOWS)
+
+
+def iq_file(folder, **options):
+    t, i, q = pair(**options)
+    write_wrdata(folder / "iq.txt", {"time": t, "i_diff": i, "q_diff": q, "osc_i": i, "osc_q": q})
+
+
+def test_post_prints_known_figures(tmp_path, run_post):
+    iq_file(tmp_path, lag_deg=93.0, duty_q=52.0)
+    done = run_post("iq_post.py", tmp_path)
+    assert done.returncode == 0
+    assert measure.value(done.stdout, "phase_error_deg") == pytest.approx(3.0, abs=0.02)
+    assert measure.value(done.stdout, "duty_min_pct") == pytest.approx(50.0, abs=0.01)
+    assert measure.value(done.stdout, "duty_max_pct") == pytest.approx(52.0, abs=0.01)
+
+
+def test_post_fails_on_a_missing_garbled_or_short_file(tmp_path, run_post):
+    assert run_post("iq_post.py", tmp_path).returncode != 0
+    iq_file(tmp_path, stop=11.5e-9)
+    assert run_post("iq_post.py", tmp_path).returncode != 0
+    t, i, q = pair()
+    write_wrdata(tmp_path / "iq.txt", {"time": t, "i_diff": i, "q_diff": q, "osc_i": i})
+    done = run_post("iq_post.py", tmp_path)
+    assert done.returncode != 0
+    assert "phase_error_deg" not in done.stdout

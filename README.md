@@ -1,0 +1,148 @@
+# mesa-quad
+
+mesa-quad is a 6.4 GHz quadrature clock PLL for the forwarded-clock transmitter of a
+die-to-die link on IHP SG13G2. It multiplies a 200 MHz reference by 32 and drives I and
+Q, with Q lagging I by 90°, into the lane drivers through CML buffers loaded by 60 fF.
+It is built on sg13_lv devices from a 1.2 V supply (1.14 to 1.26 V) over -40 to 125 °C.
+
+This is the first release: the whole loop at transistor level. The logic and the
+real-number models, the drawn QVCO core, and the self-test with the datasheet follow in
+three later releases.
+
+## Design
+
+```
+ref -> refbuf -+-> pfd -> cp -> lpf -> vctrl -> qvco (I, Q) -+-> cml_buf I -> i_p, i_n (60 fF each)
+               |    ^                          ^ band[3:0]    +-> cml_buf Q -> q_p, q_n (60 fF each)
+               |    +- div16_tspc (retimed) <- div2_cml <- I  +-> div2_cml replica <- Q
+               +-> div2_tspc -> clk_logic      fb -> div2_tspc -> clk_count
+```
+
+The loop is an integer-N charge-pump PLL after the 3.96 GHz UWB synthesizer of
+*A 3.96 GHz phase-locked loop for mode-1 MB-OFDM UWB hopping carrier generation*
+(Journal of Semiconductors, 2009), scaled to 6.4 GHz and SG13G2.
+
+- The oscillator is a tail-less quadrature LC VCO (section 3.1 of that paper). Two
+  cross-coupled cores are joined by pMOS coupling pairs at half the width of the pMOS
+  negative-resistance pairs. Each coupling gate is fed from the other tank through an
+  845 Ω rppd, so that the gate capacitance adds a lag of about 45° in the coupling path.
+  That lag leaves only the mode with Q lagging stable, whichever way the oscillator
+  starts.
+- Each tank carries a 4-bit binary bank of switched MIM cells with floating-switch
+  bottom plates and an sg13_lv_nmos varactor (rfmode=1) coupled through a MIM and biased
+  by its own rppd divider. Band code 0 is the highest frequency. The coil is a pi model
+  of 2 nH with Q = 10 at 6.4 GHz and 27 °C, whose series resistance follows TopMetal2's
+  3800 ppm/K.
+- The charge pump switches on the source side of its current sources, with its turn-off
+  devices tied to the bias rails (section 3.4). It sources and sinks 150 µA, set by a
+  supply-independent voltage across a replica rppd so that Icp·R1 holds over corners.
+  A hold input ties its output to vmid.
+- The filter is third-order and passive, in rppd and cap_cmim: R1 9.5 kΩ with C1 70 pF,
+  C2 0.8 pF, then R3 1.5 kΩ and C3.
+- The detector is a TSPC phase-frequency detector of two flops and a NOR, whose reset
+  runs through an rhigh resistor so that the reset pulse stays within 80 to 150 ps at
+  every corner.
+- The feedback divider is a CML divide-by-2 on the I tank, a CML-to-CMOS converter, four
+  TSPC divide-by-2 stages and a retimer in two steps clocked from the converted 3.2 GHz
+  (section 3.5). A replica of the CML divider, with the converter's load, sits on the Q
+  tank so that both tanks see the same load. TSPC divide-by-2 cells give the 100 MHz
+  logic clock from the reference and the 100 MHz count clock from the feedback.
+
+Leaf cells are xschem schematics in `xschem/`, with the reason for each size beside the
+device. The levels above them (`spice/qvco.spice`, `spice/pll_analog.spice`) and the coil
+model are hand-written SPICE.
+
+### Ports of pll_analog
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.2 V |
+| ref | in | 200 MHz CMOS reference |
+| i_p, i_n, q_p, q_n | out | 6.4 GHz CML clocks, 60 fF each |
+| band3 to band0 | in | bank code, 0 is the highest frequency |
+| hold | in | high opens the loop: pump off, output tied to vmid |
+| clk_logic | out | reference divided by 2 |
+| clk_count | out | feedback divided by 2, 100 MHz in lock |
+| vctrl | out | control voltage, for benches only |
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+You need the tools below on the machine. Everything else is installed by the make
+targets.
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off |
+| ngspice 45, xschem | simulation and netlisting |
+| IHP SG13G2 PDK under `$PDK_ROOT` | device models and xschem symbols |
+| Python 3 with pip | measurements and plots (numpy, matplotlib, pytest from `requirements.txt`) |
+
+Two commands do all the set-up and the main work on a fresh machine:
+
+```
+make lock    # the typical lock run: prints its figures and writes doc/lock_transient.png
+make test    # the tests of the project's measurement code
+```
+
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make netlist` | netlists every leaf into `build/netlist/` |
+| `make signoff` | `signoff run signoff/qpll.toml`, every row at every corner |
+| `make behavioural` | the loop on behavioural blocks, as a check of the loop's parameters |
+| `make lock-full CORNER=typical` | the whole loop on transistors for 1.5 µs, about 75 CPU minutes a corner |
+| `make crossings` | the shortest bench of each block at slow-cold, fast-hot and passives against transistors |
+
+One bench runs at one corner with `signoff sim signoff/qpll.toml BENCH --corner typical`.
+CI (`.ci/run`) installs what it needs, builds the netlists, runs `make test` and then
+`signoff run` on every configuration in `signoff/`, and passes on SIGNOFF PASS or
+SIGNOFF OPEN.
+
+## Lock runs
+
+The whole loop on transistors costs about 3 CPU seconds a nanosecond at typical, so the
+1.5 µs lock run would take about 75 minutes a corner. The `lock` bench therefore runs the
+split run that the specification allows, at every corner:
+
+1. The preset band is the one whose curve passes 6.4 GHz nearest mid-supply, found and
+   fitted from short transistor runs of the QVCO with its loop loads. vctrl is set from
+   that measured curve.
+2. The settling run keeps the reference buffer, detector, pump, bias, filter and count
+   divider as transistors, with the QVCO's measured control-node capacitance. The
+   oscillator and the divider are replaced by models fitted at the corner: the measured
+   tuning curve, and the measured delay and edge of the divider. The reference starts
+   0.5 ns after the feedback, and the run lasts 1.5 µs.
+3. Two runs of the whole loop on transistors, started at the locked control voltage with
+   the feedback 50 ps late and 50 ps early, last ten reference cycles. They must show 32
+   VCO cycles in every feedback period and a correction of the right sign (vctrl moves to
+   cut the error, and the error shrinks).
+
+`locked` is 1 when the settling run meets the lock rule and both transistor runs are
+right. The lock rule holds over the last 40 reference edges: each within 15 ps of their
+mean, a slope under 0.1 ps an edge, and 32 VCO cycles in every reference period. Power
+is taken from the transistor run with the feedback early.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| `xschem/` | leaf schematics |
+| `spice/` | coil model, qvco and pll_analog |
+| `benches/` | ngspice benches, their post scripts and the lock script |
+| `qpll/` | measurements and the lock rule |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `crossings/` | extra corners for the crossing runs |
+| `tests/` | tests, their cases and the planted faults |
+| `doc/` | design review, design failures, plots and their generators |
+
+## Not yet built
+
+`signoff/pending` lists every row and part that is not met or not built yet, with its
+reason, and CI prints it. In short: bandwidth, peaking, jitter and model agreement come
+with the models of the second release, the logic and its flow in the second release, the
+drawn QVCO in the third, and the self-test and datasheet in the fourth.
