@@ -50,16 +50,12 @@ behavioural:
 	cd build/behavioural && ngspice -b $(CURDIR)/benches/loop_behavioural.sp >loop_behavioural.log 2>&1
 	$(PYTHON) -m qpll.lock build/behavioural/loop_behavioural.txt "v(ref)" "v(vfb)" "v(vvco)"
 
-# Shortest bench of each block at the crossings of the specification's ranges, four at a time
-CROSSINGS := slow_cold fast_hot fast_mos_high_mim slow_mos_low_mim
-CROSSING_BENCHES := bands divider pfd pump
+# Shortest bench of each block at the crossings of the specification's ranges
+CROSSINGS := slow_cold,fast_hot,fast_mos_high_mim,slow_mos_low_mim
 crossings: setup netlist
-	@mkdir -p build/crossings
-	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done | \
-	    xargs -P 4 -L 1 sh -c 'signoff sim crossings/crossings.toml $$0 --corner $$1 >build/crossings/$$0.$$1.log 2>&1; \
-	    echo "crossing $$0 at $$1: exit $$?"'
-	@grep -H " = " build/crossings/*.log | grep -v "^.*: *\*" >build/crossings/figures.txt || true
-	@echo "figures in build/crossings/figures.txt"
+	@mkdir -p build
+	signoff sim crossings/crossings.toml bands divider pfd pump --corner $(CROSSINGS) -j 4 \
+	    2>&1 | tee build/crossings.log
 
 signoff: netlist
 	signoff run signoff/qpll.toml

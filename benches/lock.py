@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from qpll import lock, measure  # noqa: E402
+from qpll import bands, lock, measure  # noqa: E402
 from qpll.measure import MeasureError  # noqa: E402
 
 TARGET_HZ = 6.4e9
@@ -134,14 +134,8 @@ def oscillator(bench, code, vctrl):
 def divider_timing(t, vco, fb, vdd):
     """Delay from the VCO edge that the divider retimes to the feedback's rising edge, and the feedback's 10-90% rise."""
     fb_edges = measure.crossings(t, fb, vdd / 2, start=TUNE_SETTLE)
-    vco_edges = measure.crossings(t, vco, 0.0)
-    if len(fb_edges) == 0:
-        raise MeasureError("the divider gave no feedback edge in the tuning run")
-    edge = fb_edges[0]
-    delay = edge - vco_edges[vco_edges < edge][-1]
-    low = measure.crossings(t, fb, 0.1 * vdd, start=edge - 200e-12)[0]
-    high = measure.crossings(t, fb, 0.9 * vdd, start=low)[0]
-    return float(delay), float(high - low)
+    delay = lock.delay_to_edge(fb_edges, measure.crossings(t, vco, 0.0))
+    return delay, measure.edge_time(t, fb, 0.1 * vdd, 0.9 * vdd, start=fb_edges[0] - 200e-12)
 
 
 def preset(bench):
@@ -165,14 +159,8 @@ def preset(bench):
         points.append((volts, frequency))
         if offset is None:
             timing = divider_timing(t, vco, fb, bench.vdd)
-    points.sort()
-    volts, hertz = np.array(points).T
-    if np.any(np.diff(hertz) <= 0):
-        raise MeasureError(f"the tuning curve of code {code} is not monotonic: {hertz}")
-    vctrl = float(np.interp(TARGET_HZ, hertz, volts))
-    if not volts[0] < vctrl < volts[-1]:
-        raise MeasureError(f"6.4 GHz is outside code {code}'s curve, {hertz[0] / 1e9:.3f} to {hertz[-1] / 1e9:.3f} GHz")
-    kvco = float(np.interp(vctrl, volts[1:-1], np.gradient(hertz, volts)[1:-1]))
+    volts, hertz = np.array(sorted(points)).T
+    vctrl, kvco = bands.solve(volts, hertz, TARGET_HZ)
     print(f"lock: preset band {code}, vctrl {vctrl:.4f} V, Kvco {kvco / 1e6:.0f} MHz/V", flush=True)
     return {"code": code, "vctrl": vctrl, "kvco": kvco, "curve": (volts, hertz), "divider_delay": timing[0], "fb_rise": timing[1]}
 
@@ -300,7 +288,7 @@ xpll vdd 0 ref i_p i_n q_p q_n band3 band2 band1 band0 hold clk_logic clk_count 
 """
 
 
-LOOP_SAVES = ["v(xpll.ref_buf)", "v(xpll.fb)", "v(xpll.osc_i_p)", "v(xpll.osc_i_n)", "v(vctrl)", "i(vsupply)"]
+LOOP_SAVES = ["v(xpll.ref_buf)", "v(xpll.fb)", "v(xpll.osc_i_p)", "v(xpll.osc_i_n)", "v(vctrl)", "v(xpll.xlpf.zero)", "i(vsupply)"]
 
 
 def loop_edges(bench, name):
@@ -314,9 +302,7 @@ def loop_edges(bench, name):
 
 def supply_power(wave, vdd, periods):
     t = wave["time"]
-    window = t >= t[-1] - periods / REF_HZ
-    current = np.trapezoid(wave["i(vsupply)"][window], t[window]) / (t[window][-1] - t[window][0])
-    return -float(current) * vdd
+    return -measure.time_average(t, wave["i(vsupply)"], t[-1] - periods / REF_HZ, t[-1]) * vdd
 
 
 def transistor_first_edge(bench, code, vctrl):
@@ -333,21 +319,19 @@ def transistor_check(bench, code, vctrl, fb_edge, delay, step, label):
     ref_delay = fb_edge - step - delay
     bench.run(name, loop_body(name, code, vctrl, bench.vdd, ref_delay + delay + (CHECK_CYCLES + 0.2) / REF_HZ, ref_delay, LOOP_SAVES))
     wave, ref_edges, fb_edges, vco_edges = loop_edges(bench, name)
-    times, errors = lock.phase_errors(ref_edges, fb_edges)
-    if len(errors) < CHECK_CYCLES:
-        raise MeasureError(f"{name}: only {len(errors)} reference edges with a feedback edge")
+    if len(fb_edges) < CHECK_CYCLES + 1:
+        raise MeasureError(f"{name}: only {len(fb_edges)} feedback edges")
     counts = lock.cycles_per_period(fb_edges[:CHECK_CYCLES + 1], vco_edges)
-    t, control = wave["time"], wave["v(vctrl)"]
-    moved = float(np.mean(control[t >= ref_edges[CHECK_CYCLES - 1]]) - control[np.searchsorted(t, ref_edges[0])])
-    # Expect vctrl to fall when fb is early (error below 0), and the error to shrink
-    right = np.sign(moved) == np.sign(errors[0]) and abs(errors[CHECK_CYCLES - 1]) < abs(errors[0])
+
+    # C1's voltage integrates the net pump charge
+    found = lock.correction(ref_edges, fb_edges, wave["time"], wave["v(xpll.xlpf.zero)"], CHECK_CYCLES)
     return {
         f"{label}_count_min": int(counts.min()),
         f"{label}_count_max": int(counts.max()),
-        f"{label}_error_first_ps": errors[0] * 1e12,
-        f"{label}_error_last_ps": errors[CHECK_CYCLES - 1] * 1e12,
-        f"{label}_vctrl_move_mv": moved * 1e3,
-        f"{label}_correction": int(right),
+        f"{label}_error_first_ps": found["error_first"] * 1e12,
+        f"{label}_error_last_ps": found["error_last"] * 1e12,
+        f"{label}_c1_move_mv": found["moved"] * 1e3,
+        f"{label}_correction": found["right"],
         f"{label}_power_mw": supply_power(wave, bench.vdd, 4) * 1e3,
     }
 

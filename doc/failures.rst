@@ -86,3 +86,76 @@ CML divide-by-2 stopped toggling at 8 GHz at slow
    20 fF on each output, from the converter and its matching dummy, was too much. The
    converter's input pair was narrowed to 4 µm (14 fF) with a 14 fF dummy to match, and
    the clock bias and load resistance were raised.
+
+Oscillator
+----------
+
+First core at 16.4 GHz
+   The 0.13 µm core devices give only 67 fF of differential tank capacitance, so the
+   first core with a 1 nH coil ran far too fast. The coil was raised to 2 nH and a fixed
+   41 fF MIM was added across each tank.
+
+Slow corner dead at codes 7 and above
+   A tail-less core sits near mid-supply, and at ss, 125 °C with a coil Q of 7.3 the
+   first cut had too little gm, while 2 µm bank switches added too much resistance. The
+   core widths were doubled and the unit switches widened to 4 µm.
+
+rfmode missing from the varactor netlist
+   The kit's symbol format has no rfmode field, so ``rfmode=1`` never reached the
+   netlist. The varactor instances carry their own format line. The RF model raised the
+   varactor span by about 25%, and the tank was tuned again.
+
+Bank steps uneven
+   Fixed parasitics in each switched cell made the smallest bit weak, and the overlap
+   fell to 61% between codes 7 and 8. Each bit's capacitor is trimmed by its share of
+   the fixed parasitic, which leaves the overlaps flat at 64 to 67%.
+
+Start-up kick through the coil
+   ``.ic`` across the tank forced a large current through the coil's DC path in the
+   oscillator benches. Those benches start with 20 fC current pulses instead.
+
+Kvco outside 400 MHz/V ±25% at the top bands
+   A fixed varactor's Kvco grows with the cube of frequency, so over a 1.24 to 1
+   range it spans 354 to 556 MHz/V at typical and up to 630 at slow, while 6.4 GHz
+   sees 383 to 481. Kvco was centred near 410 MHz/V at 6.4 GHz. A varactor switched
+   with the bands would hold it, and is left for a later cut.
+
+Pump, bias and filter
+---------------------
+
+Up and down 15% apart across the window
+   Plain mirrors let the output resistance move the currents. A replica branch with a
+   small amplifier now forces the replica node to the output and trims the pMOS gate.
+
+Off current source conducting in reverse
+   At slow the off nMOS source carried 2.4 µA at 0.35 V. A wider nMOS source lowered vbn,
+   which leaves 0.37 µA.
+
+Turn-off devices with too little drive
+   The turn-off devices of the paper's polarity had about 0.45 V of drive, so the source
+   nodes took nanoseconds to recover and gave long current tails. Pass devices of the
+   opposite type now hold each off source at its bias rail.
+
+Turn-off charge on vbn
+   Each turn-off dipped vbn by 7 mV, a 2.4% down error. The down side's turn-off devices
+   now return to their own rail, vbnoff.
+
+Slow replica loop at start-up
+   The replica loop took 2 µs to slew. Its tail current was raised and its capacitor
+   halved, which leaves 0.6 to 1 µs.
+
+Pump drivers eating the pulse
+   A weak first driver stage swallowed about 40 ps of every pulse. The drivers were
+   tapered again.
+
+Control node larger than assumed
+   The filter's C3 first assumed 0.2 pF on the QVCO's control node. The lock bench
+   measures 0.35 pF at the preset band (4 MHz, typical), so C3's device was cut to
+   1.1 pF.
+
+Detector and pump gain 3 to 6 times Icp near lock (open)
+   Through the real detector the pump delivers 644, 896 and 485 µA of charge a second of
+   phase offset at typical, slow and fast, against 150 µA. The detector's UP minus DN
+   width grows 1.75 to 2.2 ps a ps of offset. Its NOR resets faster when one input is
+   already low, and its output inverters shorten the shorter pulse more than the
+   longer. The first cut is attempt 1. The row stays pending.

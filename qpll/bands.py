@@ -78,3 +78,20 @@ def summary(table):
         "kvco_min": min(gains),
         "kvco_max": max(gains),
     }
+
+
+def solve(vctrl, f, target):
+    """Control voltage that gives target on one measured curve, by linear interpolation, and Kvco there."""
+    vctrl, f = np.asarray(vctrl, dtype=float), np.asarray(f, dtype=float)
+    if len(vctrl) < 3 or vctrl.shape != f.shape or not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(f))):
+        raise MeasureError("a curve needs three or more finite points")
+    order = np.argsort(vctrl)
+    vctrl, f = vctrl[order], f[order]
+    if np.any(np.diff(f) <= 0):
+        raise MeasureError(f"the curve does not rise with vctrl: {f}")
+    if not f[0] < target < f[-1]:
+        raise MeasureError(f"{target:.6g} Hz is outside the curve, {f[0]:.6g} to {f[-1]:.6g} Hz")
+    volts = float(np.interp(target, f, vctrl))
+    step = min(np.searchsorted(vctrl, volts), len(vctrl) - 1)
+    kvco = float((f[step] - f[step - 1]) / (vctrl[step] - vctrl[step - 1]))
+    return volts, kvco

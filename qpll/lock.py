@@ -54,6 +54,33 @@ def division_ratio(slow_edges, fast_edges):
     return int(counts[0])
 
 
+def delay_to_edge(slow_edges, fast_edges):
+    """Time from the last fast edge before the first slow edge to that slow edge (a divider's delay)."""
+    slow_edges, fast_edges = np.asarray(slow_edges, dtype=float), np.asarray(fast_edges, dtype=float)
+    if len(slow_edges) == 0:
+        raise MeasureError("no edge of the divided signal")
+    before = fast_edges[fast_edges < slow_edges[0]]
+    if len(before) == 0:
+        raise MeasureError("no input edge before the first divided edge")
+    return float(slow_edges[0] - before[-1])
+
+
+def correction(ref_edges, fb_edges, t, integral, cycles):
+    """Figures of a short run from a phase error: the error at the first and the last of cycles edges,
+    the move of the filter's integrating node from the first edge to the end, and 1 when that move has the
+    error's sign and the error has shrunk. The loop must slow the VCO (move down) when fb is early."""
+    times, errors = phase_errors(ref_edges, fb_edges)
+    if len(errors) < cycles:
+        raise MeasureError(f"only {len(errors)} reference edges with a feedback edge, {cycles} needed")
+    t, integral = np.asarray(t, dtype=float), np.asarray(integral, dtype=float)
+    if not (t[0] <= times[0] <= t[-1]) or len(t) != len(integral):
+        raise MeasureError("the integrating node does not cover the first reference edge")
+    moved = float(integral[-1] - np.interp(times[0], t, integral))
+    first, last = float(errors[0]), float(errors[cycles - 1])
+    right = np.sign(moved) == np.sign(first) != 0 and abs(last) < abs(first)
+    return {"error_first": first, "error_last": last, "moved": moved, "right": int(right)}
+
+
 def verdict(ref_edges, fb_edges, vco_edges, last=LAST_EDGES, ratio=RATIO):
     """Lock figures over the last reference edges: spread, slope, VCO count, and 1 when all three hold."""
     ref_edges = np.asarray(ref_edges, dtype=float)

@@ -127,6 +127,19 @@ def retime_margin(t, clock, data, level=0.0, start=None):
     return float(hold.min()), float(setup.min())
 
 
+def edge_time(t, v, low, high, start=None):
+    """10 to 90% time of the first rising edge after start, for levels low and high."""
+    if not low < high:
+        raise MeasureError("the low level must be under the high level")
+    bottom = crossings(t, v, low, "rise", start)
+    if len(bottom) == 0:
+        raise MeasureError(f"no rising crossing of {low:g}")
+    top = crossings(t, v, high, "rise", bottom[0])
+    if len(top) == 0:
+        raise MeasureError(f"no rising crossing of {high:g} after {bottom[0]:g} s")
+    return float(top[0] - bottom[0])
+
+
 def time_average(t, v, begin, end):
     """Mean of v over [begin, end], trapezoidal on the simulator's own steps."""
     t, v = _check(t, v)

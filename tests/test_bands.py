@@ -120,3 +120,24 @@ def test_post_fails_on_a_missing_or_garbled_file(tmp_path, run_post):
     (tmp_path / "bands_3_1.txt").write_text(" time osc_i vctrl_level\n 3e-9 nan 0.91\n")
     assert run_post("bands_post.py", tmp_path).returncode != 0
     assert run_post("bands_post.py", tmp_path / "absent").returncode != 0
+
+
+def test_solve_finds_the_control_voltage_and_slope():
+    volts = [0.2, 0.4, 0.6, 0.8, 1.0]
+    hertz = [6.2e9, 6.28e9, 6.36e9, 6.46e9, 6.56e9]
+    vctrl, kvco = bands.solve(volts, hertz, 6.4e9)
+    assert vctrl == pytest.approx(0.68)
+    assert kvco == pytest.approx(500e6)
+    vctrl, kvco = bands.solve(volts[::-1], hertz[::-1], 6.3e9)
+    assert vctrl == pytest.approx(0.45)
+    assert kvco == pytest.approx(400e6)
+
+
+@pytest.mark.parametrize("hertz, target", [
+    ([6.2e9, 6.28e9, 6.36e9], 6.4e9),
+    ([6.2e9, 6.18e9, 6.5e9], 6.4e9),
+    ([6.2e9, float("nan"), 6.5e9], 6.4e9),
+])
+def test_solve_refuses_a_bad_curve(hertz, target):
+    with pytest.raises(MeasureError):
+        bands.solve([0.2, 0.6, 1.0], hertz, target)

@@ -62,3 +62,44 @@ def test_too_few_edges_fail():
         lock.verdict(ref, fb, vco)
     with pytest.raises(MeasureError):
         lock.verdict(ref[::-1], fb, vco)
+
+
+def check_run(error_first, error_last, moved, cycles=10):
+    ref = 1e-9 + PERIOD * np.arange(cycles + 2)
+    fb = ref + np.linspace(error_first, error_last, cycles + 2)[:cycles + 2]
+    fb[cycles - 1] = ref[cycles - 1] + error_last
+    t = np.linspace(0, ref[-1], 500)
+    integral = 0.6 + moved * t / t[-1]
+    return lock.correction(ref, fb, t, integral, cycles)
+
+
+@pytest.mark.parametrize("error, moved", [(-50e-12, -5e-3), (50e-12, 5e-3)])
+def test_correction_of_the_right_sign(error, moved):
+    found = check_run(error, error / 5, moved)
+    assert found["right"] == 1
+    assert found["error_first"] == pytest.approx(error)
+    assert found["moved"] == pytest.approx(moved, rel=0.02)
+
+
+@pytest.mark.parametrize("error, moved", [(-50e-12, 5e-3), (50e-12, -5e-3)])
+def test_correction_of_the_wrong_sign(error, moved):
+    assert check_run(error, error / 5, moved)["right"] == 0
+
+
+def test_correction_that_does_not_shrink_the_error():
+    assert check_run(-50e-12, -60e-12, -5e-3)["right"] == 0
+
+
+def test_correction_needs_its_cycles():
+    edges = 1e-9 + PERIOD * np.arange(5)
+    with pytest.raises(MeasureError):
+        lock.correction(edges, edges, np.linspace(0, 1e-7, 50), np.zeros(50), 10)
+
+
+def test_divider_delay_is_from_the_last_input_edge():
+    fast = np.arange(0, 10e-9, 156.25e-12)
+    assert lock.delay_to_edge([fast[32] + 20e-12], fast) == pytest.approx(20e-12)
+    with pytest.raises(MeasureError):
+        lock.delay_to_edge([], fast)
+    with pytest.raises(MeasureError):
+        lock.delay_to_edge([1e-12], fast + 1e-9)

@@ -104,3 +104,13 @@ def test_asked_columns_and_end_of_run(tmp_path):
         measure.read_wrdata(path, ("v(i)", "v(q)"))
     with pytest.raises(MeasureError):
         measure.read_wrdata(path, until=t[-1] + 1e-12)
+
+
+def test_edge_time_of_a_ramp():
+    t = np.linspace(0, 1e-9, 1001)
+    v = np.clip((t - 0.2e-9) / 0.5e-9, 0, 1) * 1.2
+    assert measure.edge_time(t, v, 0.12, 1.08) == pytest.approx(0.4e-9, rel=1e-3)
+    with pytest.raises(MeasureError):
+        measure.edge_time(t, v, 1.08, 0.12)
+    with pytest.raises(MeasureError):
+        measure.edge_time(t, -v, 0.12, 1.08)
