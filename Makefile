@@ -34,13 +34,15 @@ setup:
 # Lock at typical: split run, figures and the lock transient plot
 lock: setup netlist
 	signoff sim signoff/qpll.toml lock --corner typical
-	$(PYTHON) doc/plot_lock.py build/signoff/qpll.sim.lock/spec/lock/typical doc/lock_transient.png
+	$(PYTHON) doc/plot_lock.py build/signoff/qpll.sim.lock/spec/lock/typical doc/lock_transient.png \
+	    "Settling run of the lock bench, typical (signoff sim lock)"
 
 # The whole loop on transistors for 1.5 us at one corner, about 75 CPU minutes
 CORNER ?= typical
 lock-full: setup netlist
 	signoff sim signoff/qpll.toml lock_full --corner $(CORNER)
-	$(PYTHON) doc/plot_lock.py build/signoff/qpll.sim.lock_full/spec/lock_full/$(CORNER) build/lock_full_$(CORNER).png
+	$(PYTHON) doc/plot_lock.py build/signoff/qpll.sim.lock_full/spec/lock_full/$(CORNER) doc/lock_full_$(CORNER).png \
+	    "Whole transistor loop, $(CORNER) (signoff sim lock_full)"
 
 # Close the loop on behavioural blocks
 behavioural:

@@ -159,3 +159,15 @@ Detector and pump gain 3 to 6 times Icp near lock (open)
    width grows 1.75 to 2.2 ps a ps of offset. Its NOR resets faster when one input is
    already low, and its output inverters shorten the shorter pulse more than the
    longer. The first cut is attempt 1. The row stays pending.
+
+Pump current following a Vgs
+   The first bias set the pump current by a transistor's Vgs across the replica
+   resistor, centred so that the three locked corners agreed. At the crossings it moved
+   Icp·R1 to 1.07 V at ff, 1.14 V, 125 °C and to 1.73 V at ss, 1.14 V, -40 °C, against
+   1.425 V within 8%, because ss is locked with hot and ff with cold. The bias now mixes
+   three self-biased cores: the old Vgs loop, a weak-inversion ΔVgs loop over rsil whose
+   +3100 ppm/K cancels most of its PTAT step, and a PTAT loop over rppd. The mix was
+   fitted by minimax over the seven corners and holds 1.341 to 1.510 V. A first try with
+   the ΔVgs pair in moderate inversion spread ±14%, and its PTAT core did not start until
+   its start-up was rebuilt as a mirror that lifts the release node against a weak
+   pull-down.

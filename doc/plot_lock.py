@@ -8,9 +8,10 @@ import numpy as np
 
 
 def main(arguments):
-    if len(arguments) != 2:
-        sys.exit("usage: doc/plot_lock.py RUN_FOLDER OUTPUT.png")
+    if len(arguments) not in (2, 3):
+        sys.exit("usage: doc/plot_lock.py RUN_FOLDER OUTPUT.png [TITLE]")
     folder, output = Path(arguments[0]), Path(arguments[1])
+    title = arguments[2] if len(arguments) == 3 else f"Loop lock, {folder.name}"
     for name in ("lock_edges.csv", "lock_vctrl.csv"):
         if not (folder / name).is_file():
             sys.exit(f"plot_lock: {folder / name} is missing")
@@ -30,7 +31,7 @@ def main(arguments):
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time (ns)")
     bottom.grid(True, alpha=0.3)
-    top.set_title(f"Transistor loop lock, {folder.name}")
+    top.set_title(title, fontsize=10)
     figure.tight_layout()
     figure.savefig(output)
     print(f"plot_lock: wrote {output}")

@@ -12,6 +12,7 @@ def main():
     parser = argparse.ArgumentParser(description="Plot the 16 tuning bands of a bands.csv.")
     parser.add_argument("csv", type=Path, help="bands.csv written by benches/bands_post.py")
     parser.add_argument("--out", type=Path, default=Path(__file__).resolve().parent / "tuning_curves.png")
+    parser.add_argument("--run", default="", help="the run that made the table, for the title")
     args = parser.parse_args()
 
     # Read the curve of each code
@@ -43,7 +44,7 @@ def main():
     axes.axhspan(6.24, 6.56, color="0.9", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("QVCO tuning bands")
+    axes.set_title("QVCO tuning bands" + (f", {args.run}" if args.run else ""), fontsize=10)
     axes.grid(True, alpha=0.3)
     axes.legend(title="band code", ncol=1, fontsize=7, loc="center left", bbox_to_anchor=(1.01, 0.5))
     figure.tight_layout()
