@@ -25,7 +25,9 @@ CHECK_STEP = 50e-12
 CHECK_CYCLES = 10
 SETTLE_STOP = 1.5e-6
 FULL_STOP = 1.5e-6
-FIRST_EDGE_WINDOW = 12e-9
+FIRST_EDGE_WINDOW = 16e-9
+FLUSH_AFTER = 1e-9
+FLUSH_WIDTH = 0.5e-9
 TUNE_STOP = 8e-9
 TUNE_SETTLE = 3e-9
 MAX_STEP = 3e-12
@@ -271,11 +273,18 @@ vidle idle 0 0
 
 # Transistor runs of the whole loop
 
-def loop_body(name, code, vctrl, vdd, stop, ref_delay, saves):
-    reference = "vref ref_source 0 0" if ref_delay is None else \
-        f"vref ref_source 0 pulse(0 {vdd} {ref_delay - REF_EDGE / 2} {REF_EDGE} {REF_EDGE} {0.5 / REF_HZ - REF_EDGE} {1 / REF_HZ})"
+def loop_body(name, code, vctrl, vdd, stop, ref_delay, saves, release=None, flush=None):
+    """The whole loop from a preset band and control voltage, with hold high until release.
+
+    The detector's flops may power up set, so the feedback's first edge under hold leaves DN high,
+    and one reference edge at flush clears it before release."""
+    reference = "vref ref_source ref_flush 0" if ref_delay is None else \
+        f"vref ref_source ref_flush pulse(0 {vdd} {ref_delay - REF_EDGE / 2} {REF_EDGE} {REF_EDGE} {0.5 / REF_HZ - REF_EDGE} {1 / REF_HZ})"
+    hold = f"vhold hold 0 {vdd}" if release is None else \
+        f"vhold hold 0 pwl(0 {vdd} {release} {vdd} {release + REF_EDGE} 0)"
     return f"""
-{supplies(vdd, code)}
+{supplies(vdd, code).replace("vhold hold 0 0", hold)}
+{"vflush ref_flush 0 0" if flush is None else f"vflush ref_flush 0 pulse(0 {vdd} {flush} {REF_EDGE} {REF_EDGE} {FLUSH_WIDTH} 1)"}
 {reference}
 rref ref_source ref 100
 xpll vdd 0 ref i_p i_n q_p q_n band3 band2 band1 band0 hold clk_logic clk_count vctrl pll_analog
@@ -291,11 +300,12 @@ xpll vdd 0 ref i_p i_n q_p q_n band3 band2 band1 band0 hold clk_logic clk_count 
 LOOP_SAVES = ["v(xpll.ref_buf)", "v(xpll.fb)", "v(xpll.osc_i_p)", "v(xpll.osc_i_n)", "v(vctrl)", "v(xpll.xlpf.zero)", "i(vsupply)"]
 
 
-def loop_edges(bench, name):
+def loop_edges(bench, name, release):
+    """Edges after hold is released, which leaves out the flush edge and the feedback under hold."""
     wave = bench.wave(name)
     t = wave["time"]
-    ref_edges = measure.crossings(t, wave["v(xpll.ref_buf)"], bench.vdd / 2)
-    fb_edges = measure.crossings(t, wave["v(xpll.fb)"], bench.vdd / 2)
+    ref_edges = measure.crossings(t, wave["v(xpll.ref_buf)"], bench.vdd / 2, start=release)
+    fb_edges = measure.crossings(t, wave["v(xpll.fb)"], bench.vdd / 2, start=release)
     vco_edges = measure.crossings(t, wave["v(xpll.osc_i_p)"] - wave["v(xpll.osc_i_n)"], 0.0)
     return wave, ref_edges, fb_edges, vco_edges
 
@@ -305,20 +315,32 @@ def supply_power(wave, vdd, periods):
     return -measure.time_average(t, wave["i(vsupply)"], t[-1] - periods / REF_HZ, t[-1]) * vdd
 
 
-def transistor_first_edge(bench, code, vctrl):
+def transistor_first_edges(bench, code, vctrl):
+    """The feedback's first two rising edges under hold, and the time of a flush edge where DN is left high."""
     name = "loop_first_edge"
-    bench.run(name, loop_body(name, code, vctrl, bench.vdd, FIRST_EDGE_WINDOW, None, ["v(xpll.fb)"]))
-    return first_edge(bench.wave(name)["time"], bench.wave(name)["v(xpll.fb)"], bench.vdd)
+    bench.run(name, loop_body(name, code, vctrl, bench.vdd, FIRST_EDGE_WINDOW, None, ["v(xpll.fb)", "v(xpll.up)", "v(xpll.dn)"]))
+    wave = bench.wave(name)
+    t = wave["time"]
+    edges = measure.crossings(t, wave["v(xpll.fb)"], bench.vdd / 2)
+    if len(edges) < 2:
+        raise MeasureError(f"the feedback rose {len(edges)} times in the first {FIRST_EDGE_WINDOW * 1e9:g} ns")
+    flush = edges[0] + FLUSH_AFTER
+    up, dn = (float(np.interp(flush, t, wave[f"v(xpll.{node})"])) > bench.vdd / 2 for node in ("up", "dn"))
+    if up:
+        raise MeasureError("UP is high after the feedback's first edge with no reference edge")
+    return float(edges[0]), float(edges[1]), flush if dn else None
 
 
-def transistor_check(bench, code, vctrl, fb_edge, delay, step, label):
+def transistor_check(bench, code, vctrl, fb_edges, delay, step, label):
     """Ten reference cycles on transistors from the locked control voltage, with the feedback late by step.
 
     The count is of VCO cycles in each feedback period, which is the divider's ratio whatever the phase does."""
     name = f"loop_{label}"
-    ref_delay = fb_edge - step - delay
-    bench.run(name, loop_body(name, code, vctrl, bench.vdd, ref_delay + delay + (CHECK_CYCLES + 0.2) / REF_HZ, ref_delay, LOOP_SAVES))
-    wave, ref_edges, fb_edges, vco_edges = loop_edges(bench, name)
+    first, second, flush = fb_edges
+    ref_delay = second - step - delay
+    stop = ref_delay + delay + (CHECK_CYCLES + 0.2) / REF_HZ
+    bench.run(name, loop_body(name, code, vctrl, bench.vdd, stop, ref_delay, LOOP_SAVES, (first + second) / 2, flush))
+    wave, ref_edges, fb_edges, vco_edges = loop_edges(bench, name, (first + second) / 2)
     if len(fb_edges) < CHECK_CYCLES + 1:
         raise MeasureError(f"{name}: only {len(fb_edges)} feedback edges")
     counts = lock.cycles_per_period(fb_edges[:CHECK_CYCLES + 1], vco_edges)
@@ -341,10 +363,10 @@ def split(bench):
     capacitance = control_node_capacitance(bench, fit["code"], fit["vctrl"])
     settling, step, locked_vctrl = settle(bench, fit, capacitance)
 
-    fb_edge = transistor_first_edge(bench, fit["code"], locked_vctrl)
+    fb_edges = transistor_first_edges(bench, fit["code"], locked_vctrl)
     delay = buffer_delay(bench)
-    late = transistor_check(bench, fit["code"], locked_vctrl, fb_edge, delay, CHECK_STEP, "late")
-    early = transistor_check(bench, fit["code"], locked_vctrl, fb_edge, delay, -CHECK_STEP, "early")
+    late = transistor_check(bench, fit["code"], locked_vctrl, fb_edges, delay, CHECK_STEP, "late")
+    early = transistor_check(bench, fit["code"], locked_vctrl, fb_edges, delay, -CHECK_STEP, "early")
     counts_right = all(check[f"{label}_count_{end}"] == RATIO for check, label in ((early, "early"), (late, "late")) for end in ("min", "max"))
     corrections_right = early["early_correction"] and late["late_correction"]
     results = {
@@ -373,11 +395,13 @@ def split(bench):
 def full(bench, stop):
     """The whole transistor loop from the preset band with a 0.5 ns phase error, judged by the lock rule."""
     fit = preset(bench)
-    fb_edge = transistor_first_edge(bench, fit["code"], fit["vctrl"])
+    fb_edges = transistor_first_edges(bench, fit["code"], fit["vctrl"])
     delay = buffer_delay(bench)
     name = "loop_full"
-    bench.run(name, loop_body(name, fit["code"], fit["vctrl"], bench.vdd, stop, fb_edge + PHASE_STEP - delay, LOOP_SAVES))
-    wave, ref_edges, fb_edges, vco_edges = loop_edges(bench, name)
+    first, second, flush = fb_edges
+    body = loop_body(name, fit["code"], fit["vctrl"], bench.vdd, stop, second + PHASE_STEP - delay, LOOP_SAVES, (first + second) / 2, flush)
+    bench.run(name, body)
+    wave, ref_edges, fb_edges, vco_edges = loop_edges(bench, name, (first + second) / 2)
     figures = lock.verdict(ref_edges, fb_edges, vco_edges)
     times, errors = lock.phase_errors(ref_edges, fb_edges)
     t = wave["time"]

@@ -25,7 +25,8 @@ Findings on the plan
      - 65% overlap designed at typical. Band edges are taken at vctrl 0.35 V and
        vdd - 0.35 V.
      - ``bands`` bench at every corner (band_overlap). The crossing of MIM at wcs
-       against fast MOS is run once outside CI with ``make crossings``.
+       against fast MOS was run once outside CI with ``make crossings``: 61.2% overlap,
+       5.73 to 7.10 GHz (schematic).
    * - DR2
      - At slow, cap spread, extraction and the hot coil's lower Q leave too little
        range above 6.56 GHz.
@@ -94,8 +95,9 @@ Findings on the plan
        window, so the retimer can meet the clock edge.
      - medium
      - Retime in two steps if one step leaves under 60 ps.
-     - ``divider`` bench prints the retimer margin at every corner. Slow-cold and
-       fast-hot are run once outside CI with ``make crossings``.
+     - ``divider`` bench prints the retimer margin at every corner (row
+       retimer_margin, at least 60 ps). ``make crossings`` gave 83.9 ps at slow-cold and
+       134.6 ps at fast-hot (schematic).
    * - DR12
      - The power row counts pll_analog alone.
      - low

@@ -119,8 +119,15 @@ split run that the specification allows, at every corner:
    0.5 ns after the feedback, and the run lasts 1.5 µs.
 3. Two runs of the whole loop on transistors, started at the locked control voltage with
    the feedback 50 ps late and 50 ps early, last ten reference cycles. They must show 32
-   VCO cycles in every feedback period and a correction of the right sign (vctrl moves to
-   cut the error, and the error shrinks).
+   VCO cycles in every feedback period and a correction of the right sign: C1's voltage,
+   which integrates the net pump charge, moves the way that cuts the error, and the error
+   shrinks.
+
+The detector's flops can power up set, which would pump for the whole first feedback
+period. Every transistor run therefore starts with hold high. A short run finds the
+feedback's first two edges, and where DN is left high after the first one, a single
+reference edge clears it. Hold is released between the two edges, and the reference
+starts at the second.
 
 `locked` is 1 when the settling run meets the lock rule and both transistor runs are
 right. The lock rule holds over the last 40 reference edges: each within 15 ps of their
