@@ -67,7 +67,82 @@ model are hand-written SPICE.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one CI run (`.ci/run`, which runs `signoff run
+signoff/qpll.toml`) on a clean clone of the commit that added this table, at the locked
+corners: typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast
+(ff, 1.26 V, -40 °C, passives bcs). Every netlist is the schematic. The verdict of that
+run was SIGNOFF OPEN: every row that is not met is on the pending list.
+
+| row | limit | typical | slow | fast | bench, netlist |
+|---|---|---|---|---|---|
+| lock_typical, lock_corners | 1 | 1 | 1 | 1 | lock (split run), transistors and fitted oscillator |
+| power | at most 32 mW at typical | 18.6 mW | 14.5 mW | 22.9 mW | lock, transistors |
+| band_low | at most 6.24 GHz | 5.949 | 5.855 | 5.991 | bands, schematic |
+| band_high | at least 6.56 GHz | 7.354 | 7.401 | 7.238 | bands, schematic |
+| band_overlap | at least 40% | 64.0 | 58.5 | 69.9 | bands, schematic |
+| iq_phase_error, worst of 20 samples | at most 4° | 2.67° | 3.61° | 1.73° | iq, schematic with mismatch |
+| duty_min, worst of 20 samples | at least 48% | 49.65 | 49.53 | 49.70 | iq, schematic with mismatch |
+| duty_max, worst of 20 samples | at most 52% | 50.39 | 50.51 | 50.36 | iq, schematic with mismatch |
+| reference_spur | at most -45 dBc | -88.9 | -90.1 | -94.2 | spur, schematic |
+| model rows, logic and flow | | not built | | | second release, pending |
+
+Each iq sample starts the QVCO with a kick in the wrong sense. The stretch row of 2° is
+missed at 8 of the 60 samples.
+
+The lock runs' own figures, from the same CI run:
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| preset band, vctrl | 10, 0.679 V | 9, 0.576 V | 10, 0.702 V |
+| Kvco at the lock point | 384 MHz/V | 442 MHz/V | 351 MHz/V |
+| QVCO control node | 107 fF | 214 fF | 122 fF |
+| settling run: phase step, spread, slope | -500 ps, 0.69 ps, -0.012 ps an edge | -500 ps, 0.39 ps, -0.004 ps | -500 ps, 0.45 ps, -0.012 ps |
+| settling run: static phase error | -6.6 ps | -4.4 ps | -5.2 ps |
+| transistor runs: error over 10 cycles, fb 50 ps early | -50.9 to 19.6 ps | -51.0 to 30.3 ps | -50.8 to 15.9 ps |
+| transistor runs: error over 10 cycles, fb 50 ps late | 49.1 to 9.9 ps | 49.0 to -8.3 ps | 49.2 to 27.9 ps |
+| VCO cycles in every feedback period | 32 | 32 | 32 |
+| CPU of the settling run, of the transistor runs | 337 s, 426 s | 652 s, 413 s | 341 s, 468 s |
+| wall time of the lock bench | 16 min | 21 min | 17 min |
+
+The whole CI run took 29 minutes on 8 cores, and `make test` passed 104 tests.
+
+The project's own rows for the blocks' budgets are in `signoff/qpll.toml`. Their
+figures from the same run:
+
+| figure | limit | least | greatest |
+|---|---|---|---|
+| reset pulse of the detector | 80 to 150 ps | 86.2 (fast) | 143.3 (slow) |
+| UP growth for fb 20 ps late | 16 to 24 ps | 21.9 | 23.0 |
+| reference buffer edge | at most 60 ps | 29.1 | 54.0 (slow) |
+| retimer margin | at least 60 ps | 78.1 (slow) | 132.5 |
+| pump up/down mismatch over the window | at most 5% | 0.23 | 1.42 (slow) |
+| Icp·R1 over 1.14 to 1.26 V | 1.311 to 1.539 V | 1.341 (slow) | 1.510 (fast) |
+| CML reference current | 170 to 230 µA | 185.1 | 218.6 |
+| detector and pump gain near lock | 120 to 200 µA | 504 (fast) | 856 (slow), missed and pending |
+
+The detector's gain near lock is 3 to 6 times Icp, which is why the loop above settles
+in about 200 ns (`doc/lock_transient.png`). The loop's bandwidth and peaking rows come
+with the model in the second release, and will be judged with this gain. Two attempts to
+cut it are recorded in `doc/failures.rst`.
+
+![Lock transient](doc/lock_transient.png)
+
+![Tuning curves](doc/tuning_curves.png)
+
+Both plots were made from the CI run above, by `doc/plot_lock.py` and
+`doc/plot_tuning.py`.
+
+### Crossings
+
+`make crossings` ran the shortest bench of the oscillator, dividers, detector and pump
+once, outside CI, at slow-cold (ss, 1.14 V, -40 °C), fast-hot (ff, 1.14 V, 125 °C), fast
+transistors with MIM at wcs, and slow transistors with MIM at bcs. The bands held at
+every crossing (61.2% overlap and 5.73 to 7.10 GHz with fast transistors and high MIM),
+and so did the retimer (83.9 ps at slow-cold, 134.6 ps at fast-hot). The pump's first
+bias failed there and was redesigned, and its figures now hold at all seven corners. Three
+cases still miss and are on the pending list: the detector's reset pulse is 190 ps at
+slow-cold, the detector loses its DN pulse for a 20 ps offset at fast-hot, and
+div16_tspc stops dividing a 4 GHz input at slow-cold (3.2 GHz is what the loop needs).
 
 ## Using it
 
