@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from qpll import spur  # noqa: E402
 from qpll.measure import MeasureError, frequency, read_wrdata  # noqa: E402
 
 FREF = 200e6
@@ -17,7 +18,6 @@ KVCO_START = 2.5e-9
 
 # The ripple is taken over the last eight reference periods of the loop run
 PERIODS = 8
-SAMPLES_PER_PERIOD = 400
 
 
 def oscillator_point(path):
@@ -30,29 +30,6 @@ def oscillator_point(path):
     return frequency_hz, control
 
 
-def fundamental(t, v, begin, periods):
-    """Amplitude of the reference-frequency component over whole periods.
-
-    The first three reference harmonics are fitted together with a cubic, which takes out the
-    slow settling of C1 that a plain transform would leak into the first harmonic. The ripple
-    returned is one period of those three harmonics, without the QVCO's own feedthrough.
-    """
-    count = periods * SAMPLES_PER_PERIOD
-    grid = begin + np.arange(count) / (SAMPLES_PER_PERIOD * FREF)
-    if grid[0] < t[0] or grid[-1] > t[-1]:
-        raise MeasureError("the loop run is shorter than the ripple window")
-    samples = np.interp(grid, t, v)
-    span = (grid - grid[0]) / (grid[-1] - grid[0]) * 2 - 1
-    columns = [span ** power for power in range(4)]
-    for harmonic in (1, 2, 3):
-        phase = 2 * np.pi * harmonic * FREF * grid
-        columns += [np.cos(phase), np.sin(phase)]
-    basis = np.column_stack(columns)
-    coefficients, *_ = np.linalg.lstsq(basis, samples, rcond=None)
-    ripple = basis[:SAMPLES_PER_PERIOD, 4:] @ coefficients[4:]
-    return float(np.hypot(coefficients[4], coefficients[5])), ripple
-
-
 def main():
     run = os.environ.get("SIGNOFF_DIR")
     if not run:
@@ -61,13 +38,7 @@ def main():
 
     # measure Kvco from the two forced runs
     print("Kvco")
-    f_low, v_low = oscillator_point(run / "spur_kvco_low.txt")
-    f_high, v_high = oscillator_point(run / "spur_kvco_high.txt")
-    if v_high - v_low < 0.05:
-        raise MeasureError(f"control step of {v_high - v_low:.4f} V is too small")
-    kvco = (f_high - f_low) / (v_high - v_low)
-    if not np.isfinite(kvco) or kvco <= 0:
-        raise MeasureError(f"Kvco of {kvco:g} Hz/V is not positive")
+    gain = spur.kvco(oscillator_point(run / "spur_kvco_low.txt"), oscillator_point(run / "spur_kvco_high.txt"))
 
     # take the ripple over whole reference periods at the end of the loop run
     print("ripple")
@@ -76,10 +47,10 @@ def main():
     vctrl = loop["v(vctrl)"]
     end = t[-1]
     begin = end - PERIODS / FREF
-    amplitude, ripple_wave = fundamental(t, vctrl, begin, PERIODS)
+    amplitude, ripple_wave = spur.fundamental(t, vctrl, begin, PERIODS, FREF)
     half = PERIODS // 2
-    first, _ = fundamental(t, vctrl, begin, half)
-    last, _ = fundamental(t, vctrl, begin + half / FREF, half)
+    first, _ = spur.fundamental(t, vctrl, begin, half, FREF)
+    last, _ = spur.fundamental(t, vctrl, begin + half / FREF, half, FREF)
     print(f"  200 MHz component {amplitude * 1e6:.3f} uV, first half {first * 1e6:.3f} uV, "
           f"last half {last * 1e6:.3f} uV")
     if not np.isfinite(amplitude) or amplitude <= 0:
@@ -90,13 +61,11 @@ def main():
     print(f"  drift {drift * 1e6:.3f} uV/ns, mean {np.mean(vctrl[t >= begin]):.4f} V")
 
     # spur from narrowband FM
-    beta = kvco * amplitude / FREF
-    spur = 20 * np.log10(beta / 2)
     ripple = float(np.ptp(ripple_wave))
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"kvco_mhz_per_v = {gain / 1e6:.2f}")
     print(f"vctrl_ripple_uv = {ripple * 1e6:.3f}")
     print(f"vctrl_fundamental_uv = {amplitude * 1e6:.3f}")
-    print(f"ref_spur_dbc = {spur:.2f}")
+    print(f"ref_spur_dbc = {spur.spur_dbc(gain, amplitude, FREF):.2f}")
 
 
 if __name__ == "__main__":

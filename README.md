@@ -68,7 +68,7 @@ model are hand-written SPICE.
 ## Results
 
 Every figure below comes from one CI run (`.ci/run`, which runs `signoff run
-signoff/qpll.toml`) on a clean clone of the commit that added this table, at the locked
+signoff/qpll.toml`) on a clean clone of commit 0ed3a9e on 2026-12-20, at the locked
 corners: typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast
 (ff, 1.26 V, -40 °C, passives bcs). Every netlist is the schematic. The verdict of that
 run was SIGNOFF OPEN: every row that is not met is on the pending list.
