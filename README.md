@@ -68,7 +68,7 @@ model are hand-written SPICE.
 ## Results
 
 Every figure below comes from one CI run (`.ci/run`, which runs `signoff run
-signoff/qpll.toml`) on a clean clone of commit 0ed3a9e on 2026-12-20, at the locked
+signoff/qpll.toml`) on a clean clone of commit c4fe33b on 2026-12-20, at the locked
 corners: typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast
 (ff, 1.26 V, -40 °C, passives bcs). Every netlist is the schematic. The verdict of that
 run was SIGNOFF OPEN: every row that is not met is on the pending list.
@@ -104,7 +104,8 @@ The lock runs' own figures, from the same CI run:
 | CPU of the settling run, of the transistor runs | 337 s, 426 s | 652 s, 413 s | 341 s, 468 s |
 | wall time of the lock bench | 16 min | 21 min | 17 min |
 
-The whole CI run took 29 minutes on 8 cores, and `make test` passed 104 tests.
+The whole CI run took 30 minutes on 8 cores, and `make test` passed 109 tests. An
+earlier CI run on commit 0ed3a9e gave the same figures to the last digit.
 
 The project's own rows for the blocks' budgets are in `signoff/qpll.toml`. Their
 figures from the same run:
