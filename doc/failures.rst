@@ -17,8 +17,16 @@ Whole transistor loop too slow for CI
    the reference buffer, detector, pump, bias and filter as transistors around an
    oscillator and divider fitted at the corner. Two runs of ten reference cycles on
    transistors alone, started in lock, check the count and the sign of the correction.
-   The whole transistor run is kept as ``make lock-full`` and its result is recorded in
-   the README.
+   The whole transistor run is kept as ``make lock-full``. At typical it locked and took
+   4030 CPU seconds, and its result is recorded in the README.
+
+Detector powered up set
+   At fast the first check runs drifted away from lock, with C1 falling even when the
+   feedback was late. The divider's output was high at the operating point, so the DN
+   flop started set and the pump sank current for the whole first feedback period,
+   pulling vctrl down by 180 mV before the first reference edge. Transistor runs now
+   start with hold high, clear a DN left high by one reference edge, and release hold
+   between two feedback edges.
 
 Lock run started on the divider's power-up edge
    The first behavioural run put the reference 2 ns from the feedback instead of 0.5 ns,

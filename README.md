@@ -126,12 +126,29 @@ in about 200 ns (`doc/lock_transient.png`). The loop's bandwidth and peaking row
 with the model in the second release, and will be judged with this gain. Two attempts to
 cut it are recorded in `doc/failures.rst`.
 
+The whole loop on transistors was also run once at typical for 1.5 µs, outside CI,
+with `make lock-full CORNER=typical` on commit 0ed3a9e. It locked by the same rule, and
+its transient follows the settling run's closely:
+
+| figure | whole transistor loop, typical |
+|---|---|
+| locked | 1 |
+| phase step | -500.9 ps |
+| spread and slope of the last 40 edges | 0.91 ps, -0.022 ps an edge |
+| static phase error | -3.1 ps |
+| VCO cycles in every reference period | 32 |
+| power | 18.56 mW |
+| control voltage at the end | 0.693 V, against 0.679 V from the fitted curve |
+| CPU of the loop run | 4030 s |
+
 ![Lock transient](doc/lock_transient.png)
+
+![Whole transistor loop](doc/lock_full_typical.png)
 
 ![Tuning curves](doc/tuning_curves.png)
 
-Both plots were made from the CI run above, by `doc/plot_lock.py` and
-`doc/plot_tuning.py`.
+The settling run and the tuning curves were plotted from the CI run above, and the whole
+transistor loop from its own run, by `doc/plot_lock.py` and `doc/plot_tuning.py`.
 
 ### Crossings
 
@@ -171,7 +188,7 @@ Other targets:
 | `make netlist` | netlists every leaf into `build/netlist/` |
 | `make signoff` | `signoff run signoff/qpll.toml`, every row at every corner |
 | `make behavioural` | the loop on behavioural blocks, as a check of the loop's parameters |
-| `make lock-full CORNER=typical` | the whole loop on transistors for 1.5 µs, about 75 CPU minutes a corner |
+| `make lock-full CORNER=typical` | the whole loop on transistors for 1.5 µs, about 70 CPU minutes a corner, plotted to `doc/lock_full_CORNER.png` |
 | `make crossings` | the shortest bench of each block at slow-cold, fast-hot and passives against transistors |
 
 One bench runs at one corner with `signoff sim signoff/qpll.toml BENCH --corner typical`.
