@@ -89,7 +89,9 @@ Findings on the plan
      - The loop run's CPU time was an estimate.
      - medium
      - Measure the transistor loop first and keep the split run ready.
-     - ``lock`` bench prints ``loop_cpu_s`` at every corner.
+     - A 60 ns trial took 3 CPU seconds a nanosecond at typical, and the whole 1.5 µs
+       run took 4030 s (``make lock-full``). The ``lock`` bench runs the split run and
+       prints the CPU time of its parts at every corner.
    * - DR11
      - The ripple chain's delay moves by about 200 ps across corners against a 192 ps
        window, so the retimer can meet the clock edge.

@@ -198,8 +198,9 @@ SIGNOFF OPEN.
 
 ## Lock runs
 
-The whole loop on transistors costs about 3 CPU seconds a nanosecond at typical, so the
-1.5 µs lock run would take about 75 minutes a corner. The `lock` bench therefore runs the
+The whole loop on transistors costs about 3 CPU seconds a nanosecond, and the 1.5 µs
+lock run took 4030 CPU seconds at typical, more than the 30 minutes a corner that CI
+allows. The `lock` bench therefore runs the
 split run that the specification allows, at every corner:
 
 1. The preset band is the one whose curve passes 6.4 GHz nearest mid-supply, found and
