@@ -99,6 +99,23 @@ wrdata {name}.txt {" ".join(saves)}
 """
 
 
+def reference_source(low, vdd, ref_delay):
+    """200 MHz reference with 100 ps edges whose first rising edge crosses mid-supply at ref_delay, or held low."""
+    if ref_delay is None:
+        return f"vref ref_source {low} 0"
+    return (f"vref ref_source {low} pulse(0 {vdd} {ref_delay - REF_EDGE / 2} {REF_EDGE} {REF_EDGE} "
+            f"{0.5 / REF_HZ - REF_EDGE} {1 / REF_HZ})")
+
+
+def save_transient(folder, times, errors, t, vctrl):
+    """Phase error at each reference edge and a thinned control voltage, for the lock plot."""
+    np.savetxt(folder / "lock_edges.csv", np.column_stack([times, errors]), delimiter=",",
+               header="ref_edge_s,phase_error_s", comments="")
+    keep = slice(None, None, max(1, len(t) // 4000))
+    np.savetxt(folder / "lock_vctrl.csv", np.column_stack([t[keep], vctrl[keep]]), delimiter=",",
+               header="time_s,vctrl_v", comments="")
+
+
 # Oscillator with its loop loads
 
 def oscillator_body(name, code, vctrl, vdd):
@@ -190,8 +207,7 @@ def settling_body(name, fit, capacitance, vdd, ref_delay, stop):
     volts, hertz = fit["curve"]
     units = max(1, round(capacitance / 0.1e-12))
     side = np.sqrt(capacitance / units / 1.5e-3) * 1e6
-    reference = "vref ref_source 0 0" if ref_delay is None else \
-        f"vref ref_source 0 pulse(0 {vdd} {ref_delay - REF_EDGE / 2} {REF_EDGE} {REF_EDGE} {0.5 / REF_HZ - REF_EDGE} {1 / REF_HZ})"
+    reference = reference_source("0", vdd, ref_delay)
     return f"""
 vsupply vdd 0 {vdd}
 vhold hold 0 0
@@ -236,11 +252,7 @@ def settle(bench, fit, capacitance):
     vco_edges = measure.crossings(t, wave["v(vco_analog)"], bench.vdd / 2)
     figures = lock.verdict(ref_edges, fb_edges, vco_edges)
     times, errors = lock.phase_errors(ref_edges, fb_edges)
-    np.savetxt(bench.folder / "lock_edges.csv", np.column_stack([times, errors]), delimiter=",",
-               header="ref_edge_s,phase_error_s", comments="")
-    keep = slice(None, None, max(1, len(t) // 4000))
-    np.savetxt(bench.folder / "lock_vctrl.csv", np.column_stack([t[keep], wave["v(vctrl)"][keep]]), delimiter=",",
-               header="time_s,vctrl_v", comments="")
+    save_transient(bench.folder, times, errors, t, wave["v(vctrl)"])
     final = float(np.mean(wave["v(vctrl)"][t >= t[-1] - 40 / REF_HZ]))
     return figures, errors[0], final
 
@@ -278,8 +290,7 @@ def loop_body(name, code, vctrl, vdd, stop, ref_delay, saves, release=None, flus
 
     The detector's flops may power up set, so the feedback's first edge under hold leaves DN high,
     and one reference edge at flush clears it before release."""
-    reference = "vref ref_source ref_flush 0" if ref_delay is None else \
-        f"vref ref_source ref_flush pulse(0 {vdd} {ref_delay - REF_EDGE / 2} {REF_EDGE} {REF_EDGE} {0.5 / REF_HZ - REF_EDGE} {1 / REF_HZ})"
+    reference = reference_source("ref_flush", vdd, ref_delay)
     hold = f"vhold hold 0 {vdd}" if release is None else \
         f"vhold hold 0 pwl(0 {vdd} {release} {vdd} {release + REF_EDGE} 0)"
     return f"""
@@ -405,11 +416,7 @@ def full(bench, stop):
     figures = lock.verdict(ref_edges, fb_edges, vco_edges)
     times, errors = lock.phase_errors(ref_edges, fb_edges)
     t = wave["time"]
-    np.savetxt(bench.folder / "lock_edges.csv", np.column_stack([times, errors]), delimiter=",",
-               header="ref_edge_s,phase_error_s", comments="")
-    keep = slice(None, None, max(1, len(t) // 4000))
-    np.savetxt(bench.folder / "lock_vctrl.csv", np.column_stack([t[keep], wave["v(vctrl)"][keep]]), delimiter=",",
-               header="time_s,vctrl_v", comments="")
+    save_transient(bench.folder, times, errors, t, wave["v(vctrl)"])
     return {
         "locked": figures["locked"],
         "power_mw": supply_power(wave, bench.vdd, 40) * 1e3,

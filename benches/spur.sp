@@ -28,12 +28,26 @@ vband1 band1 0 {vdd}
 vband0 band0 0 0
 xqvco vdd 0 vctrl band3 band2 band1 band0 i_p i_n q_p q_n qvco
 
+* tank loads as in the loop: divider and its replica, buffers with 60 fF on each output
+xdiv2 vdd 0 vbn_cml i_p i_n div_p div_n div2_cml
+xdiv2_replica vdd 0 vbn_cml q_p q_n replica_p replica_n div2_cml
+xdiv_load_p 0 div_p 0 0 sg13_lv_nmos w=7u l=0.13u ng=7 m=1
+xdiv_load_n 0 div_n 0 0 sg13_lv_nmos w=7u l=0.13u ng=7 m=1
+xreplica_load_p 0 replica_p 0 0 sg13_lv_nmos w=7u l=0.13u ng=7 m=1
+xreplica_load_n 0 replica_n 0 0 sg13_lv_nmos w=7u l=0.13u ng=7 m=1
+xbuf_i vdd 0 vbn_cml i_p i_n out_i_p out_i_n cml_buf
+xbuf_q vdd 0 vbn_cml q_p q_n out_q_p out_q_n cml_buf
+xcip out_i_p 0 cap_cmim w=6.3u l=6.3u m=1
+xcin out_i_n 0 cap_cmim w=6.3u l=6.3u m=1
+xcqp out_q_p 0 cap_cmim w=6.3u l=6.3u m=1
+xcqn out_q_n 0 cap_cmim w=6.3u l=6.3u m=1
+
 * control voltage forced only while Kvco is measured
 vforce force 0 {vdd/2}
 rforce force vctrl 1e12
 
 * start the filter at mid-supply, the lock point that the band search leaves
-.ic v(pump)={vdd/2} v(xlpf.zero)={vdd/2} v(vctrl)={vdd/2} v(i_p)={vdd/2 + 0.1} v(i_n)={vdd/2 - 0.1}
+.ic v(pump)={vdd/2} v(xlpf.zero)={vdd/2} v(vctrl)={vdd/2} v(i_p)={vdd/2 + 0.1} v(i_n)={vdd/2 - 0.1} v(div_p)={vdd - 0.1}
 
 .control
 set wr_singlescale

@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each failure met while designing is kept here with its cause and its fix, so that you
-do not meet it again.
+do not meet it again. The figures in an entry come from the scratch runs of the design
+work it describes, at the corner it names, unless it names a bench or make target. The
+figures of the finished blocks are in the README, from the CI run.
 
 Loop
 ----
