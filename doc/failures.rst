@@ -165,7 +165,8 @@ Control node larger than assumed
 
 Detector and pump gain 3 to 6 times Icp near lock (open)
    Through the real detector the pump delivers 644, 896 and 485 µA of charge a second of
-   phase offset at typical, slow and fast, against 150 µA. The detector's UP minus DN
+   phase offset at typical, slow and fast, against 150 µA (spur bench with the QVCO
+   unloaded, later 624, 856 and 507 µA with its loop loads). The detector's UP minus DN
    width grows 1.75 to 2.2 ps a ps of offset. Its NOR resets faster when one input is
    already low, and its output inverters shorten the shorter pulse more than the
    longer. The first cut is attempt 1. The row stays pending.

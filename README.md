@@ -68,7 +68,7 @@ model are hand-written SPICE.
 ## Results
 
 Every figure below comes from one CI run (`.ci/run`, which runs `signoff run
-signoff/qpll.toml`) on a clean clone of commit c4fe33b on 2026-12-20, at the locked
+signoff/qpll.toml`) on a clean clone of commit 27ad25c on 2026-12-20, at the locked
 corners: typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast
 (ff, 1.26 V, -40 °C, passives bcs). Every netlist is the schematic. The verdict of that
 run was SIGNOFF OPEN: every row that is not met is on the pending list.
@@ -83,7 +83,7 @@ run was SIGNOFF OPEN: every row that is not met is on the pending list.
 | iq_phase_error, worst of 20 samples | at most 4° | 2.67° | 3.61° | 1.73° | iq, schematic with mismatch |
 | duty_min, worst of 20 samples | at least 48% | 49.65 | 49.53 | 49.70 | iq, schematic with mismatch |
 | duty_max, worst of 20 samples | at most 52% | 50.39 | 50.51 | 50.36 | iq, schematic with mismatch |
-| reference_spur | at most -45 dBc | -88.9 | -90.1 | -94.2 | spur, schematic |
+| reference_spur | at most -45 dBc | -89.3 | -91.2 | -93.5 | spur, schematic |
 | model rows, logic and flow | | not built | | | second release, pending |
 
 Each iq sample starts the QVCO with a kick in the wrong sense. The stretch row of 2° is
@@ -104,8 +104,9 @@ The lock runs' own figures, from the same CI run:
 | CPU of the settling run, of the transistor runs | 337 s, 426 s | 652 s, 413 s | 341 s, 468 s |
 | wall time of the lock bench | 16 min | 21 min | 17 min |
 
-The whole CI run took 30 minutes on 8 cores, and `make test` passed 109 tests. An
-earlier CI run on commit 0ed3a9e gave the same figures to the last digit.
+The whole CI run took 30 minutes on 8 cores, and `make test` passed 109 tests. Earlier
+CI runs on commits 0ed3a9e and c4fe33b gave the same figures to the last digit, except
+the spur bench's, whose QVCO had no tank loads then.
 
 The project's own rows for the blocks' budgets are in `signoff/qpll.toml`. Their
 figures from the same run:
@@ -119,7 +120,7 @@ figures from the same run:
 | pump up/down mismatch over the window | at most 5% | 0.23 | 1.42 (slow) |
 | Icp·R1 over 1.14 to 1.26 V | 1.311 to 1.539 V | 1.341 (slow) | 1.510 (fast) |
 | CML reference current | 170 to 230 µA | 185.1 | 218.6 |
-| detector and pump gain near lock | 120 to 200 µA | 504 (fast) | 856 (slow), missed and pending |
+| detector and pump gain near lock | 120 to 200 µA | 507 (fast) | 856 (slow), missed and pending |
 
 The detector's gain near lock is 3 to 6 times Icp, which is why the loop above settles
 in about 200 ns (`doc/lock_transient.png`). The loop's bandwidth and peaking rows come
