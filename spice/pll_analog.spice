@@ -1,6 +1,7 @@
 * pll_analog: the whole 6.4 GHz quadrature PLL
 
 .subckt pll_analog vdd vss ref i_p i_n q_p q_n band3 band2 band1 band0 hold clk_logic clk_count vctrl
++ order_iq order_qi vwin_low vwin_high
 
 * reference path
 xrefbuf vdd vss ref ref_buf refbuf
@@ -26,6 +27,13 @@ xdiv2_replica vdd vss vbn_cml osc_q_p osc_q_n replica_p replica_n div2_cml
 * Load the replica as div16_tspc's converter loads the divider, 14 fF of gate on each side
 xreplica_load_p vss replica_p vss vss sg13_lv_nmos w=7u l=0.13u ng=7 m=1
 xreplica_load_n vss replica_n vss vss sg13_lv_nmos w=7u l=0.13u ng=7 m=1
+
+* order latches, each clocked by one tank and sampling the other, so both tanks carry the same load
+xorder_iq vdd vss osc_i_p osc_i_n osc_q_p osc_q_n order_iq order_latch
+xorder_qi vdd vss osc_q_p osc_q_n osc_i_p osc_i_n order_qi order_latch
+
+* control window flags
+xvwin vdd vss vbn vctrl vwin_low vwin_high vwin_cmp
 
 * output buffers
 xbuf_i vdd vss vbn_cml osc_i_p osc_i_n i_p i_n cml_buf
