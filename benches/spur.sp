@@ -2,6 +2,10 @@ Reference spur of the detector, pump and filter on the QVCO control node
 
 .include ../spice/qvco.spice
 
+* The detector's flop nodes are held only by leakage at slow-cold, so shunt every node to
+* let the operating point converge there.
+.option rshunt=1e12
+
 * supplies
 vdd vdd 0 {vdd}
 vhold hold 0 0
@@ -42,6 +46,11 @@ xcin out_i_n 0 cap_cmim w=6.3u l=6.3u m=1
 xcqp out_q_p 0 cap_cmim w=6.3u l=6.3u m=1
 xcqn out_q_n 0 cap_cmim w=6.3u l=6.3u m=1
 
+* filter copy for R1, input at 0.1 V dc, output grounded
+xfilter 0 fin fout lpf
+vfin fin 0 dc 0.1 ac 1
+vfout fout 0 0
+
 * control voltage forced only while Kvco is measured
 vforce force 0 {vdd/2}
 rforce force vctrl 1e12
@@ -64,6 +73,34 @@ set lockval = "$&lock"
 set lowval = "$&low"
 set highval = "$&high"
 echo "lock point $lockval V"
+
+* measure R3 of the filter copy from its dc current
+let r3 = 0.1/i(vfout)
+set good = 0
+if r3 > 100 and r3 < 1e5
+  set good = 1
+end
+if $good = 0
+  echo "error: R3 not measured"
+  quit 1
+end
+set r3val = "$&r3"
+
+* measure R1 from the real part of the input admittance at 50 MHz, where C1 is 45 ohm
+ac lin 1 50meg 50meg
+let r3 = $r3val
+let g = real(-i(vfin))
+let r1 = 1/(g - 1/r3)
+set good = 0
+if r1 > 1e3 and r1 < 1e5
+  set good = 1
+end
+if $good = 0
+  echo "error: R1 not measured"
+  quit 1
+end
+set r1val = "$&r1"
+echo "filter R1 $r1val ohm, R3 $r3val ohm"
 
 * measure Kvco with vctrl forced 50 mV either side of the lock point
 alter rforce = 1
@@ -135,8 +172,12 @@ tran 3p 80n 0 3p
 wrdata spur_loop.txt v(vctrl) v(pump) i(vpump)
 let static_offset_ps = $offsetval*1e12
 let pfd_cp_gain_ua = $gainval*1e6
+let r1_kohm = $r1val/1e3
+let gain_r1_v = $gainval*$r1val
 print static_offset_ps
 print pfd_cp_gain_ua
+print r1_kohm
+print gain_r1_v
 .endc
 
 .end

@@ -41,104 +41,80 @@ C {lab_pin.sym} 2270 30 0 1 {name=l21 sig_type=std_logic lab=out}
 C {lab_pin.sym} 2230 0 0 0 {name=l22 sig_type=std_logic lab=holdb}
 C {lab_pin.sym} 2270 -30 0 1 {name=l23 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 2270 0 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {about 12 fF on the PFD} -60 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 350 0 0 {name=MPD1UP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 380 0 1 {name=l25 sig_type=std_logic lab=up_i}
-C {lab_pin.sym} -20 350 0 0 {name=l26 sig_type=std_logic lab=up}
-C {lab_pin.sym} 20 320 0 1 {name=l27 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 350 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {about 12 fF on the PFD} 390 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 350 0 0 {name=MND1UP l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 470 320 0 1 {name=l29 sig_type=std_logic lab=up_i}
-C {lab_pin.sym} 430 350 0 0 {name=l30 sig_type=std_logic lab=up}
-C {lab_pin.sym} 470 380 0 1 {name=l31 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 470 350 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {fanout 4 from the first stage, drives 70f of p switch and turn-off} 840 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 350 0 0 {name=MPD2UP l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2u n, 4u p: one inverting stage from upb into about 20 fF of turn-off and dummy switch} 840 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 350 0 0 {name=MPD2UP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 380 0 1 {name=l33 sig_type=std_logic lab=up_d}
-C {lab_pin.sym} 880 350 0 0 {name=l34 sig_type=std_logic lab=up_i}
+C {lab_pin.sym} 880 350 0 0 {name=l34 sig_type=std_logic lab=upb}
 C {lab_pin.sym} 920 320 0 1 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 350 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {fanout 4 from the first stage, drives 70f of p switch and turn-off} 1290 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 350 0 0 {name=MND2UP l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2u n, 4u p: one inverting stage from upb into about 20 fF of turn-off and dummy switch} 1290 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 350 0 0 {name=MND2UP l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1370 320 0 1 {name=l37 sig_type=std_logic lab=up_d}
-C {lab_pin.sym} 1330 350 0 0 {name=l38 sig_type=std_logic lab=up_i}
+C {lab_pin.sym} 1330 350 0 0 {name=l38 sig_type=std_logic lab=upb}
 C {lab_pin.sym} 1370 380 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1370 350 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {about 12 fF on the PFD} 1740 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 350 0 0 {name=MPD1UPB l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 380 0 1 {name=l41 sig_type=std_logic lab=upb_i}
-C {lab_pin.sym} 1780 350 0 0 {name=l42 sig_type=std_logic lab=upb}
-C {lab_pin.sym} 1820 320 0 1 {name=l43 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1820 350 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {about 12 fF on the PFD} 2190 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2250 350 0 0 {name=MND1UPB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2270 320 0 1 {name=l45 sig_type=std_logic lab=upb_i}
-C {lab_pin.sym} 2230 350 0 0 {name=l46 sig_type=std_logic lab=upb}
-C {lab_pin.sym} 2270 380 0 1 {name=l47 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2270 350 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {fanout 4 from the first stage, drives 70f of p switch and turn-off} -60 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=MPD2UPB l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2u n, 4u p: one inverting stage from up, fanout 2 into the p switch and dummy turn-off} -60 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=MPD2UPB l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 730 0 1 {name=l49 sig_type=std_logic lab=upb_d}
-C {lab_pin.sym} -20 700 0 0 {name=l50 sig_type=std_logic lab=upb_i}
+C {lab_pin.sym} -20 700 0 0 {name=l50 sig_type=std_logic lab=up}
 C {lab_pin.sym} 20 670 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 700 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {fanout 4 from the first stage, drives 70f of p switch and turn-off} 390 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 700 0 0 {name=MND2UPB l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2u n, 4u p: one inverting stage from up, fanout 2 into the p switch and dummy turn-off} 390 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 700 0 0 {name=MND2UPB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 670 0 1 {name=l53 sig_type=std_logic lab=upb_d}
-C {lab_pin.sym} 430 700 0 0 {name=l54 sig_type=std_logic lab=upb_i}
+C {lab_pin.sym} 430 700 0 0 {name=l54 sig_type=std_logic lab=up}
 C {lab_pin.sym} 470 730 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 470 700 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {about 12 fF on the PFD} 840 590 0 0 0.2 0.2 {}
+T {2u n, 4u p: the same 13 fF on the PFD as the up side, the n switch needs two stages for its polarity} 840 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 700 0 0 {name=MPD1DN l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 730 0 1 {name=l57 sig_type=std_logic lab=dn_i}
 C {lab_pin.sym} 880 700 0 0 {name=l58 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 920 670 0 1 {name=l59 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 700 0 1 {name=l60 sig_type=std_logic lab=vdd}
-T {about 12 fF on the PFD} 1290 590 0 0 0.2 0.2 {}
+T {2u n, 4u p: the same 13 fF on the PFD as the up side, the n switch needs two stages for its polarity} 1290 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1350 700 0 0 {name=MND1DN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1370 670 0 1 {name=l61 sig_type=std_logic lab=dn_i}
 C {lab_pin.sym} 1330 700 0 0 {name=l62 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1370 730 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1370 700 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {fanout 4 from the first stage, drives 35f of n switch, sized as up for equal delay} 1740 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 700 0 0 {name=MPD2DN l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2u n, 4u p: fanout 2 into 25 fF of n switch and dummy turn-off} 1740 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 700 0 0 {name=MPD2DN l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 730 0 1 {name=l65 sig_type=std_logic lab=dn_d}
 C {lab_pin.sym} 1780 700 0 0 {name=l66 sig_type=std_logic lab=dn_i}
 C {lab_pin.sym} 1820 670 0 1 {name=l67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 700 0 1 {name=l68 sig_type=std_logic lab=vdd}
-T {fanout 4 from the first stage, drives 35f of n switch, sized as up for equal delay} 2190 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2250 700 0 0 {name=MND2DN l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2u n, 4u p: fanout 2 into 25 fF of n switch and dummy turn-off} 2190 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2250 700 0 0 {name=MND2DN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2270 670 0 1 {name=l69 sig_type=std_logic lab=dn_d}
 C {lab_pin.sym} 2230 700 0 0 {name=l70 sig_type=std_logic lab=dn_i}
 C {lab_pin.sym} 2270 730 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2270 700 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {about 12 fF on the PFD} -60 940 0 0 0.2 0.2 {}
+T {2u n, 4u p: same as the dn stage} -60 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1050 0 0 {name=MPD1DNB l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1080 0 1 {name=l73 sig_type=std_logic lab=dnb_i}
 C {lab_pin.sym} -20 1050 0 0 {name=l74 sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 20 1020 0 1 {name=l75 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1050 0 1 {name=l76 sig_type=std_logic lab=vdd}
-T {about 12 fF on the PFD} 390 940 0 0 0.2 0.2 {}
+T {2u n, 4u p: same as the dn stage} 390 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 450 1050 0 0 {name=MND1DNB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 1020 0 1 {name=l77 sig_type=std_logic lab=dnb_i}
 C {lab_pin.sym} 430 1050 0 0 {name=l78 sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 470 1080 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 470 1050 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {fanout 4 from the first stage, drives 35f of n switch, sized as up for equal delay} 840 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1050 0 0 {name=MPD2DNB l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2u n, 4u p: same as the dn stage} 840 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1050 0 0 {name=MPD2DNB l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1080 0 1 {name=l81 sig_type=std_logic lab=dnb_d}
 C {lab_pin.sym} 880 1050 0 0 {name=l82 sig_type=std_logic lab=dnb_i}
 C {lab_pin.sym} 920 1020 0 1 {name=l83 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 1050 0 1 {name=l84 sig_type=std_logic lab=vdd}
-T {fanout 4 from the first stage, drives 35f of n switch, sized as up for equal delay} 1290 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 1050 0 0 {name=MND2DNB l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2u n, 4u p: same as the dn stage} 1290 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 1050 0 0 {name=MND2DNB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1370 1020 0 1 {name=l85 sig_type=std_logic lab=dnb_d}
 C {lab_pin.sym} 1330 1050 0 0 {name=l86 sig_type=std_logic lab=dnb_i}
 C {lab_pin.sym} 1370 1080 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1370 1050 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {p switch unit, charges xu in under 10 ps} 1740 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1050 0 0 {name=MPSU l=0.13u w=12u ng=4 m=2 model=sg13_lv_pmos spiceprefix=X}
+T {p switch 6u, small so that one stage switches it with a fast edge, the replica loop takes up its drop} 1740 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1050 0 0 {name=MPSU l=0.13u w=3u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 1080 0 1 {name=l89 sig_type=std_logic lab=xu}
 C {lab_pin.sym} 1780 1050 0 0 {name=l90 sig_type=std_logic lab=upb_d}
 C {lab_pin.sym} 1820 1020 0 1 {name=l91 sig_type=std_logic lab=vddp}
@@ -149,13 +125,13 @@ C {lab_pin.sym} 2270 1080 0 1 {name=l93 sig_type=std_logic lab=out}
 C {lab_pin.sym} 2230 1050 0 0 {name=l94 sig_type=std_logic lab=vbpa}
 C {lab_pin.sym} 2270 1020 0 1 {name=l95 sig_type=std_logic lab=xu}
 C {lab_pin.sym} 2270 1050 0 1 {name=l96 sig_type=std_logic lab=vdd}
-T {pulls xu to vbp, p type so it keeps its drive down to vbp} -60 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MPOU l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {3u, pulls xu to vbp, p type so it keeps its drive down to vbp} -60 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MPOU l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1430 0 1 {name=l97 sig_type=std_logic lab=xu}
 C {lab_pin.sym} -20 1400 0 0 {name=l98 sig_type=std_logic lab=up_d}
 C {lab_pin.sym} 20 1370 0 1 {name=l99 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 1400 0 1 {name=l100 sig_type=std_logic lab=vdd}
-T {n switch unit, discharges xd in under 10 ps} 390 1290 0 0 0.2 0.2 {}
+T {n switch unit, kept at the size of its replica in the bias cell, discharges xd in under 10 ps} 390 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 450 1400 0 0 {name=MNSD l=0.13u w=4u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 1370 0 1 {name=l101 sig_type=std_logic lab=xd}
 C {lab_pin.sym} 430 1400 0 0 {name=l102 sig_type=std_logic lab=dn_d}
@@ -167,14 +143,14 @@ C {lab_pin.sym} 920 1370 0 1 {name=l105 sig_type=std_logic lab=out}
 C {lab_pin.sym} 880 1400 0 0 {name=l106 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 920 1430 0 1 {name=l107 sig_type=std_logic lab=xd}
 C {lab_pin.sym} 920 1400 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {pulls xd to vbnoff, n type so it keeps its drive up to vbn} 1290 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 1400 0 0 {name=MNOD l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2u, pulls xd to vbnoff, n type so it keeps its drive up to vbn} 1290 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 1400 0 0 {name=MNOD l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1370 1370 0 1 {name=l109 sig_type=std_logic lab=xd}
 C {lab_pin.sym} 1330 1400 0 0 {name=l110 sig_type=std_logic lab=dnb_d}
 C {lab_pin.sym} 1370 1430 0 1 {name=l111 sig_type=std_logic lab=vbnoff}
 C {lab_pin.sym} 1370 1400 0 1 {name=l112 sig_type=std_logic lab=vss}
 T {dummy, same as MPSU} 1740 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1400 0 0 {name=MPSUD l=0.13u w=12u ng=4 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1400 0 0 {name=MPSUD l=0.13u w=3u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 1430 0 1 {name=l113 sig_type=std_logic lab=xud}
 C {lab_pin.sym} 1780 1400 0 0 {name=l114 sig_type=std_logic lab=up_d}
 C {lab_pin.sym} 1820 1370 0 1 {name=l115 sig_type=std_logic lab=vddp}
@@ -186,7 +162,7 @@ C {lab_pin.sym} 2230 1400 0 0 {name=l118 sig_type=std_logic lab=vbpa}
 C {lab_pin.sym} 2270 1370 0 1 {name=l119 sig_type=std_logic lab=xud}
 C {lab_pin.sym} 2270 1400 0 1 {name=l120 sig_type=std_logic lab=vdd}
 T {dummy, same as MPOU} -60 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1750 0 0 {name=MPOUD l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1750 0 0 {name=MPOUD l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1780 0 1 {name=l121 sig_type=std_logic lab=xud}
 C {lab_pin.sym} -20 1750 0 0 {name=l122 sig_type=std_logic lab=upb_d}
 C {lab_pin.sym} 20 1720 0 1 {name=l123 sig_type=std_logic lab=vbp}
@@ -204,7 +180,7 @@ C {lab_pin.sym} 880 1750 0 0 {name=l130 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 920 1780 0 1 {name=l131 sig_type=std_logic lab=xdd}
 C {lab_pin.sym} 920 1750 0 1 {name=l132 sig_type=std_logic lab=vss}
 T {dummy, same as MNOD} 1290 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 1750 0 0 {name=MNODD l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 1750 0 0 {name=MNODD l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1370 1720 0 1 {name=l133 sig_type=std_logic lab=xdd}
 C {lab_pin.sym} 1330 1750 0 0 {name=l134 sig_type=std_logic lab=dn_d}
 C {lab_pin.sym} 1370 1780 0 1 {name=l135 sig_type=std_logic lab=vbnoff}
@@ -232,7 +208,7 @@ C {lab_pin.sym} 430 2100 0 0 {name=l148 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 470 2070 0 1 {name=l149 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 470 2100 0 1 {name=l150 sig_type=std_logic lab=vdd}
 T {replica of MPSU, one unit} 840 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 2100 0 0 {name=MPSR l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2100 0 0 {name=MPSR l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 2130 0 1 {name=l151 sig_type=std_logic lab=xur}
 C {lab_pin.sym} 880 2100 0 0 {name=l152 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 2070 0 1 {name=l153 sig_type=std_logic lab=vddr}
@@ -320,19 +296,19 @@ C {sg13g2_pr/cap_cpara.sym} 0 3150 0 0 {name=CW4 model=cparasitic C=3f spicepref
 C {lab_pin.sym} 0 3120 0 0 {name=l203 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 0 3180 0 0 {name=l204 sig_type=std_logic lab=vss}
 T {driver to switch and dummy} 390 3040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 450 3150 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 450 3150 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 450 3120 0 0 {name=l205 sig_type=std_logic lab=up_d}
 C {lab_pin.sym} 450 3180 0 0 {name=l206 sig_type=std_logic lab=vss}
 T {driver to switch and dummy} 840 3040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 3150 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 900 3150 0 0 {name=CW6 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 900 3120 0 0 {name=l207 sig_type=std_logic lab=upb_d}
 C {lab_pin.sym} 900 3180 0 0 {name=l208 sig_type=std_logic lab=vss}
 T {driver to switch and dummy} 1290 3040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1350 3150 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1350 3150 0 0 {name=CW7 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1350 3120 0 0 {name=l209 sig_type=std_logic lab=dn_d}
 C {lab_pin.sym} 1350 3180 0 0 {name=l210 sig_type=std_logic lab=vss}
 T {driver to switch and dummy} 1740 3040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 3150 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1800 3150 0 0 {name=CW8 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1800 3120 0 0 {name=l211 sig_type=std_logic lab=dnb_d}
 C {lab_pin.sym} 1800 3180 0 0 {name=l212 sig_type=std_logic lab=vss}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}

@@ -27,7 +27,7 @@ C {lab_pin.sym} 380 0 0 0 {name=l9 lab=pa_d}
 C {lab_pin.sym} 420 30 0 1 {name=l10 lab=pa_d}
 C {lab_pin.sym} 420 -30 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 420 0 0 1 {name=l12 lab=vdd}
-T {mirror sits near the inverter trip point} 340 -75 0 0 0.2 0.2 {}
+T {sets the mirror level, which also biases MPG} 340 -75 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPAO l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 0 0 0 {name=l13 lab=pa_d}
 C {lab_pin.sym} 620 30 0 1 {name=l14 lab=pa_o}
@@ -51,39 +51,39 @@ T {73 fF, keeps 90% of the mirror swing} 1140 -75 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=RFB w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -30 0 0 {name=l25 lab=cx}
 C {lab_pin.sym} 1400 30 0 0 {name=l26 lab=cz}
-T {20k puts the inverter at its own trip point} 1340 -75 0 0 0.2 0.2 {}
+T {20k sets MNG to carry the current of MPG} 1340 -75 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MNG l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 250 0 0 {name=l27 lab=cx}
 C {lab_pin.sym} 20 220 0 1 {name=l28 lab=cz}
 C {lab_pin.sym} 20 280 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 20 250 0 1 {name=l30 lab=vss}
-T {self-biased, so duty holds as the mirror level moves} -60 175 0 0 0.2 0.2 {}
+T {self-biased through RFB to sink what MPG sources} -60 175 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 250 0 0 {name=MPG l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 250 0 0 {name=l31 lab=cx}
+C {lab_pin.sym} 180 250 0 0 {name=l31 lab=pa_o}
 C {lab_pin.sym} 220 280 0 1 {name=l32 lab=cz}
 C {lab_pin.sym} 220 220 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 220 250 0 1 {name=l34 lab=vdd}
-T {pMOS 2x for equal edges} 140 175 0 0 0.2 0.2 {}
+T {gate on pa_o, half of MPAO, so G draws a mirrored current at every corner} 140 175 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=MNH l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 250 0 0 {name=l35 lab=cz}
+C {lab_pin.sym} 380 250 0 0 {name=l35 lab=cy}
 C {lab_pin.sym} 420 220 0 1 {name=l36 lab=cw}
 C {lab_pin.sym} 420 280 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 420 250 0 1 {name=l38 lab=vss}
-T {as G, squares the edges} 340 175 0 0 0.2 0.2 {}
+T {self-biased at its own trip point, squares the edges} 340 175 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 250 0 0 {name=MPH l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 250 0 0 {name=l39 lab=cz}
+C {lab_pin.sym} 580 250 0 0 {name=l39 lab=cy}
 C {lab_pin.sym} 620 280 0 1 {name=l40 lab=cw}
 C {lab_pin.sym} 620 220 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 620 250 0 1 {name=l42 lab=vdd}
 T {pMOS 2x for equal edges} 540 175 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 250 0 0 {name=MNCK l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 250 0 0 {name=l43 lab=cw}
+C {lab_pin.sym} 780 250 0 0 {name=l43 lab=cv}
 C {lab_pin.sym} 820 220 0 1 {name=l44 lab=ck}
 C {lab_pin.sym} 820 280 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 820 250 0 1 {name=l46 lab=vss}
 T {drives stage 1 and the retimer clock} 740 175 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 250 0 0 {name=MPCK l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 250 0 0 {name=l47 lab=cw}
+C {lab_pin.sym} 980 250 0 0 {name=l47 lab=cv}
 C {lab_pin.sym} 1020 280 0 1 {name=l48 lab=ck}
 C {lab_pin.sym} 1020 220 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 1020 250 0 1 {name=l50 lab=vdd}
@@ -136,18 +136,18 @@ C {lab_pin.sym} 1020 530 0 1 {name=l80 lab=D1_y}
 C {lab_pin.sym} 1020 470 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 1020 500 0 1 {name=l82 lab=vdd}
 T {precharge, 2x for equal edges} 940 425 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=MND1B l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=MND1B l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 500 0 0 {name=l83 lab=D1_x}
 C {lab_pin.sym} 1220 470 0 1 {name=l84 lab=D1_y}
 C {lab_pin.sym} 1220 530 0 1 {name=l85 lab=D1_n2}
 C {lab_pin.sym} 1220 500 0 1 {name=l86 lab=vss}
-T {evaluate stack, 1u each} 1140 425 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 500 0 0 {name=MND1C l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {evaluate stack, 2u each, so D1_y falls early in a short clock high at slow} 1140 425 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 500 0 0 {name=MND1C l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 500 0 0 {name=l87 lab=ck}
 C {lab_pin.sym} 1420 470 0 1 {name=l88 lab=D1_n2}
 C {lab_pin.sym} 1420 530 0 1 {name=l89 lab=vss}
 C {lab_pin.sym} 1420 500 0 1 {name=l90 lab=vss}
-T {clocked foot of the stack} 1340 425 0 0 0.2 0.2 {}
+T {clocked foot of the stack, as D1B} 1340 425 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 750 0 0 {name=MPD1D l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 750 0 0 {name=l91 lab=D1_y}
 C {lab_pin.sym} 20 780 0 1 {name=l92 lab=qb1}
@@ -207,13 +207,13 @@ C {lab_pin.sym} 180 1000 0 0 {name=l127 lab=D2_x}
 C {lab_pin.sym} 220 970 0 1 {name=l128 lab=D2_y}
 C {lab_pin.sym} 220 1030 0 1 {name=l129 lab=D2_n2}
 C {lab_pin.sym} 220 1000 0 1 {name=l130 lab=vss}
-T {as in stage 1} 140 925 0 0 0.2 0.2 {}
+T {1u, clocked at half the rate of stage 1} 140 925 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MND2C l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1000 0 0 {name=l131 lab=q1}
 C {lab_pin.sym} 420 970 0 1 {name=l132 lab=D2_n2}
 C {lab_pin.sym} 420 1030 0 1 {name=l133 lab=vss}
 C {lab_pin.sym} 420 1000 0 1 {name=l134 lab=vss}
-T {as in stage 1} 340 925 0 0 0.2 0.2 {}
+T {1u, as D2B} 340 925 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1000 0 0 {name=MPD2D l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 1000 0 0 {name=l135 lab=D2_y}
 C {lab_pin.sym} 620 1030 0 1 {name=l136 lab=qb2}
@@ -273,13 +273,13 @@ C {lab_pin.sym} 780 1250 0 0 {name=l171 lab=D3_x}
 C {lab_pin.sym} 820 1220 0 1 {name=l172 lab=D3_y}
 C {lab_pin.sym} 820 1280 0 1 {name=l173 lab=D3_n2}
 C {lab_pin.sym} 820 1250 0 1 {name=l174 lab=vss}
-T {as in stage 1} 740 1175 0 0 0.2 0.2 {}
+T {1u, as in stage 2} 740 1175 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1250 0 0 {name=MND3C l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1250 0 0 {name=l175 lab=q2}
 C {lab_pin.sym} 1020 1220 0 1 {name=l176 lab=D3_n2}
 C {lab_pin.sym} 1020 1280 0 1 {name=l177 lab=vss}
 C {lab_pin.sym} 1020 1250 0 1 {name=l178 lab=vss}
-T {as in stage 1} 940 1175 0 0 0.2 0.2 {}
+T {1u, as in stage 2} 940 1175 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1250 0 0 {name=MPD3D l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 1250 0 0 {name=l179 lab=D3_y}
 C {lab_pin.sym} 1220 1280 0 1 {name=l180 lab=qb3}
@@ -339,13 +339,13 @@ C {lab_pin.sym} 1380 1500 0 0 {name=l215 lab=D4_x}
 C {lab_pin.sym} 1420 1470 0 1 {name=l216 lab=D4_y}
 C {lab_pin.sym} 1420 1530 0 1 {name=l217 lab=D4_n2}
 C {lab_pin.sym} 1420 1500 0 1 {name=l218 lab=vss}
-T {as in stage 1} 1340 1425 0 0 0.2 0.2 {}
+T {1u, as in stage 2} 1340 1425 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1750 0 0 {name=MND4C l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1750 0 0 {name=l219 lab=q3}
 C {lab_pin.sym} 20 1720 0 1 {name=l220 lab=D4_n2}
 C {lab_pin.sym} 20 1780 0 1 {name=l221 lab=vss}
 C {lab_pin.sym} 20 1750 0 1 {name=l222 lab=vss}
-T {as in stage 1} -60 1675 0 0 0.2 0.2 {}
+T {1u, as in stage 2} -60 1675 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1750 0 0 {name=MPD4D l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 1750 0 0 {name=l223 lab=D4_y}
 C {lab_pin.sym} 220 1780 0 1 {name=l224 lab=qb4}
@@ -405,13 +405,13 @@ C {lab_pin.sym} 380 2000 0 0 {name=l259 lab=RA_x}
 C {lab_pin.sym} 420 1970 0 1 {name=l260 lab=RA_y}
 C {lab_pin.sym} 420 2030 0 1 {name=l261 lab=RA_n2}
 C {lab_pin.sym} 420 2000 0 1 {name=l262 lab=vss}
-T {as in stage 1} 340 1925 0 0 0.2 0.2 {}
+T {1u, clocked by q1 at half rate} 340 1925 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 2000 0 0 {name=MNRAC l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 2000 0 0 {name=l263 lab=q1}
 C {lab_pin.sym} 620 1970 0 1 {name=l264 lab=RA_n2}
 C {lab_pin.sym} 620 2030 0 1 {name=l265 lab=vss}
 C {lab_pin.sym} 620 2000 0 1 {name=l266 lab=vss}
-T {as in stage 1} 540 1925 0 0 0.2 0.2 {}
+T {1u, as RAB} 540 1925 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 2000 0 0 {name=MPRAD l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 2000 0 0 {name=l267 lab=RA_y}
 C {lab_pin.sym} 820 2030 0 1 {name=l268 lab=raqb}
@@ -471,13 +471,13 @@ C {lab_pin.sym} 980 2250 0 0 {name=l303 lab=RT_x}
 C {lab_pin.sym} 1020 2220 0 1 {name=l304 lab=RT_y}
 C {lab_pin.sym} 1020 2280 0 1 {name=l305 lab=RT_n2}
 C {lab_pin.sym} 1020 2250 0 1 {name=l306 lab=vss}
-T {as in stage 1} 940 2175 0 0 0.2 0.2 {}
+T {1u, enough at the 3.2 GHz that the loop runs} 940 2175 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2250 0 0 {name=MNRTC l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 2250 0 0 {name=l307 lab=rck}
 C {lab_pin.sym} 1220 2220 0 1 {name=l308 lab=RT_n2}
 C {lab_pin.sym} 1220 2280 0 1 {name=l309 lab=vss}
 C {lab_pin.sym} 1220 2250 0 1 {name=l310 lab=vss}
-T {as in stage 1} 1140 2175 0 0 0.2 0.2 {}
+T {1u, as RTB} 1140 2175 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2250 0 0 {name=MPRTD l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 2250 0 0 {name=l311 lab=RT_y}
 C {lab_pin.sym} 1420 2280 0 1 {name=l312 lab=rqb}
@@ -580,3 +580,31 @@ C {sg13g2_pr/cap_cpara.sym} 800 3000 0 0 {name=CWINN model=cparasitic C=2f spice
 C {lab_pin.sym} 800 2970 0 0 {name=l367 lab=in_n}
 C {lab_pin.sym} 800 3030 0 0 {name=l368 lab=vss}
 T {input route} 740 2925 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 3250 0 0 {name=CCH model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 3220 0 0 {name=l369 lab=cy}
+C {lab_pin.sym} 1000 3280 0 0 {name=l370 lab=cz}
+T {54 fF, because the level of cz follows MNG and not the trip point of H} 940 3175 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 3250 0 0 {name=RFBH w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 3220 0 0 {name=l371 lab=cy}
+C {lab_pin.sym} 1200 3280 0 0 {name=l372 lab=cw}
+T {20k, as RFB} 1140 3175 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 3250 0 0 {name=CWCY model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1400 3220 0 0 {name=l373 lab=cy}
+C {lab_pin.sym} 1400 3280 0 0 {name=l374 lab=vss}
+T {inverter input} 1340 3175 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3500 0 0 {name=MNH2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 3500 0 0 {name=l375 lab=cw}
+C {lab_pin.sym} 20 3470 0 1 {name=l376 lab=cv}
+C {lab_pin.sym} 20 3530 0 1 {name=l377 lab=vss}
+C {lab_pin.sym} 20 3500 0 1 {name=l378 lab=vss}
+T {same as H, so it trips at the mean of cw, and adds the gain that H lacks at slow} -60 3425 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 3500 0 0 {name=MPH2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 3500 0 0 {name=l379 lab=cw}
+C {lab_pin.sym} 220 3530 0 1 {name=l380 lab=cv}
+C {lab_pin.sym} 220 3470 0 1 {name=l381 lab=vdd}
+C {lab_pin.sym} 220 3500 0 1 {name=l382 lab=vdd}
+T {pMOS 2x for equal edges} 140 3425 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 3500 0 0 {name=CWCV model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 400 3470 0 0 {name=l383 lab=cv}
+C {lab_pin.sym} 400 3530 0 0 {name=l384 lab=vss}
+T {inverter link} 340 3425 0 0 0.2 0.2 {}

@@ -1,0 +1,274 @@
+#!/usr/bin/env python3
+"""Logic bench: the RTL in Icarus around the loop model."""
+
+import argparse
+import glob
+import os
+import re
+import resource
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TARGET_HZ = 6.4e9
+COUNT_HZ = 6.25e6          # one count of a 1024-cycle window
+# QVCO's largest shift from -40 to 125 C at fixed band and vctrl (bands bench at typical,
+# -0.41% at band 15 and 0.35 V)
+DRIFT = -0.0041
+RAMP_US = 100.0
+VERDICT = re.compile(r"^case (\S+): (PASS|FAIL.*)$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def read_params(path):
+    """Read the figures of a loop parameter file that the bench needs."""
+    if not os.path.isfile(path):
+        raise BenchError(f"missing parameter file {path}")
+    scalars = {}
+    curves = {band: [] for band in range(16)}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split("#", 1)[0].split()
+            if not words:
+                continue
+            try:
+                if words[0] == "curve":
+                    band, volts, hertz = int(words[1]), float(words[2]), float(words[3])
+                    curves[band].append((volts, hertz))
+                elif words[0] not in ("pump", "corner"):
+                    scalars[words[0]] = float(words[1])
+            except (IndexError, KeyError, ValueError):
+                raise BenchError(f"{path}:{number}: garbled line: {line.strip()}")
+    for key in ("vdd_v", "vmid_v", "vwin_low_v", "vwin_high_v"):
+        if key not in scalars:
+            raise BenchError(f"{path}: no {key}")
+    if any(len(points) < 2 for points in curves.values()):
+        raise BenchError(f"{path}: a band has fewer than two curve points")
+    return scalars, {band: sorted(points) for band, points in curves.items()}
+
+
+def frequency(points, volts):
+    """Interpolate one tuning curve, held at its ends as the model does."""
+    if volts <= points[0][0]:
+        return points[0][1]
+    for (v0, f0), (v1, f1) in zip(points, points[1:]):
+        if volts <= v1:
+            return f0 + (f1 - f0) * (volts - v0) / (v1 - v0)
+    return points[-1][1]
+
+
+def settled_vctrl(points, target, vdd):
+    """Control voltage at which a curve reaches the target, or None."""
+    low, high = 0.0, vdd
+    if not frequency(points, low) <= target <= frequency(points, high):
+        return None
+    for _ in range(40):
+        middle = (low + high) / 2
+        if frequency(points, middle) < target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def code_range(scalars, curves, scale):
+    """Codes that a correct search may choose: the nearest at vmid, and any within two counts of it."""
+    errors = [abs(frequency(curves[band], scalars["vmid_v"]) * scale - TARGET_HZ) for band in range(16)]
+    allowed = [band for band in range(16) if errors[band] <= min(errors) + 2 * COUNT_HZ]
+    return min(allowed), max(allowed)
+
+
+def out_of_range_scale(curves, above):
+    """freq_scale at which no band reaches the target anywhere on its curve."""
+    if above:
+        return 0.97 * TARGET_HZ / max(points[-1][1] for points in curves.values())
+    return 1.03 * TARGET_HZ / min(points[0][1] for points in curves.values())
+
+
+def drift_start(scalars, curves, drift):
+    """Starting freq_scale that leaves vctrl near the window edge that the drift pushes towards.
+
+    The start must lie 10 mV inside the window, and the drift must carry vctrl 15 mV past it.
+    Of those starts the one that goes furthest past the edge is taken.
+    """
+    vdd = scalars["vdd_v"]
+    best = None
+    for step in range(-400, 401):
+        scale = 1.0 + step * 1e-4
+        low, high = code_range(scalars, curves, scale)
+        if low != high:
+            continue
+        start = settled_vctrl(curves[low], TARGET_HZ / scale, vdd)
+        end = settled_vctrl(curves[low], TARGET_HZ / (scale * (1 + drift)), vdd)
+        if start is None or end is None:
+            continue
+        if not scalars["vwin_low_v"] + 0.01 <= start <= scalars["vwin_high_v"] - 0.01:
+            continue
+        past = end - scalars["vwin_high_v"] if drift < 0 else scalars["vwin_low_v"] - end
+        if best is None or past > best[0]:
+            best = (past, scale, start, end)
+    if best is None or best[0] < 0.015:
+        raise BenchError(f"no starting scale lets a drift of {drift:+.2%} cross the vctrl window")
+    return best
+
+
+def compile_benches(work, model_dir):
+    rtl = sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv")))
+    models = sorted(glob.glob(os.path.join(model_dir, "*.sv")))
+    if not rtl:
+        raise BenchError("no RTL in rtl/")
+    if not models:
+        raise BenchError(f"no models in {model_dir}")
+    print("compile logic_tb and reset_tb", flush=True)
+    for top, sources in (("logic_tb", rtl + models + [os.path.join(ROOT, "tb", "logic_tb.sv")]),
+                         ("reset_tb", rtl + [os.path.join(ROOT, "tb", "reset_tb.sv")])):
+        run = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", os.path.join(work, top + ".vvp")] + sources,
+                             capture_output=True, text=True)
+        if run.returncode != 0:
+            raise BenchError(f"iverilog failed on {top}:\n{run.stdout}{run.stderr}")
+
+
+def simulate(work, top, plusargs):
+    run = subprocess.run(["vvp", "-n", os.path.join(work, top + ".vvp")] + plusargs,
+                         capture_output=True, text=True, cwd=work)
+    output = run.stdout + run.stderr
+    if run.returncode != 0:
+        raise BenchError(f"vvp {top} {' '.join(plusargs)} exited with {run.returncode}:\n{output}")
+    return output
+
+
+def run_case(work, name, scenario, params, extra=()):
+    """Run one case and return its verdict line and output."""
+    print(f"run {name}", flush=True)
+    output = simulate(work, "logic_tb", [f"+case={scenario}", f"+name={name}", f"+params={params}"] + list(extra))
+    verdicts = [VERDICT.match(line) for line in output.splitlines()]
+    verdicts = [match for match in verdicts if match and match.group(1) == name]
+    if len(verdicts) != 1:
+        raise BenchError(f"case {name} gave no verdict:\n{output}")
+    for line in output.splitlines():
+        if line.startswith("  ") and "Scope:" not in line:
+            print(line, flush=True)
+    return verdicts[0].group(2), output
+
+
+def all_cases(work, cases_dir, drift):
+    files = {corner: os.path.join(cases_dir, f"loop_{corner}.txt") for corner in ("typical", "slow", "fast")}
+    params = {corner: read_params(path) for corner, path in files.items()}
+
+    def lock_args(corner):
+        low, high = code_range(*params[corner], 1.0)
+        return [f"+code_low={low}", f"+code_high={high}"]
+
+    above = out_of_range_scale(params["typical"][1], above=True)
+    below = out_of_range_scale(params["typical"][1], above=False)
+    _, drift_scale, drift_from, drift_to = drift_start(*params["slow"], drift)
+    print(f"drift case: freq_scale from {drift_scale:.4f}, vctrl {drift_from:.3f} V would reach "
+          f"{drift_to:.3f} V without a band step", flush=True)
+    vdd_slow = params["slow"][0]["vdd_v"]
+
+    plan = [
+        ("lock_typical", "lock", "typical", lock_args("typical")),
+        ("lock_slow", "lock", "slow", lock_args("slow")),
+        ("lock_fast", "lock", "fast", lock_args("fast")),
+        ("above_top_band", "out_of_range", "typical", [f"+scale={above:.6f}"]),
+        ("below_bottom_band", "out_of_range", "typical", [f"+scale={below:.6f}"]),
+        ("osc_dead", "osc_dead", "typical", []),
+        ("pump_dead_after_lock", "pump_dead", "typical", []),
+        ("osc_dead_after_lock", "osc_dead_locked", "typical", []),
+        ("reset_mid_search", "reset_search", "typical", lock_args("typical")),
+        ("temperature_drift", "drift", "slow",
+         [f"+scale={drift_scale:.6f}", f"+drift={drift}", f"+ramp_us={RAMP_US}"]),
+        ("repeated_loss", "repeated_loss", "typical", []),
+        ("q_leads", "q_leads", "typical", []),
+        ("c1_at_0v_slow", "lock", "slow", lock_args("slow") + ["+vc1=0"]),
+        ("c1_at_vdd_slow", "lock", "slow", lock_args("slow") + [f"+vc1={vdd_slow}"]),
+    ]
+
+    results = []
+    vmid_code = None
+    for name, scenario, corner, extra in plan:
+        # The starts from 0 V and vdd must choose the code chosen from vmid
+        if name.startswith("c1_at") and vmid_code is not None:
+            extra = extra + [f"+expect_code={vmid_code}"]
+        extra = extra + [f"+vdd={params[corner][0]['vdd_v']}"]
+        verdict, output = run_case(work, name, scenario, files[corner], extra)
+        if name.startswith("c1_at") and vmid_code is None:
+            verdict = "FAIL (no code chosen from vmid to compare with)"
+        if name == "lock_slow":
+            found = re.search(r"^  code (\d+),", output, re.M)
+            vmid_code = int(found.group(1)) if found else None
+        print(f"case {name}: {verdict}", flush=True)
+        results.append((name, verdict))
+
+    print("run reset_tb", flush=True)
+    output = simulate(work, "reset_tb", [])
+    found = re.search(r"^unknown_outputs = (\d+)$", output, re.M)
+    if not found:
+        raise BenchError(f"reset_tb printed no unknown_outputs:\n{output}")
+    for line in output.splitlines():
+        if line.startswith("  "):
+            print(line, flush=True)
+
+    failed = [name for name, verdict in results if verdict != "PASS"]
+    if failed:
+        print("failed cases: " + ", ".join(failed))
+    print(f"failures = {len(failed)}")
+    print(f"cases = {len(results)}")
+    print(f"unknown_outputs = {found.group(1)}")
+
+
+def cold_start(work, params, vc1):
+    scalars, _ = read_params(params)
+    print("run cold_start", flush=True)
+    output = simulate(work, "logic_tb", ["+case=cold_start", f"+params={params}", f"+vc1={vc1}",
+                                         f"+vdd={scalars['vdd_v']}"])
+    for line in output.splitlines():
+        if line.startswith("  "):
+            print(line, flush=True)
+    names = ("code", "vctrl_settled_v", "lock_time_us", "locked", "cal_fail", "lost")
+    for name in names:
+        found = re.search(rf"^{name} = (\S+)$", output, re.M)
+        if not found:
+            raise BenchError(f"cold_start printed no {name}:\n{output}")
+        print(f"{name} = {found.group(1)}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--params", help="loop parameter file, for a single case")
+    parser.add_argument("--case", choices=["cold_start"], help="single case to run with --params")
+    parser.add_argument("--vc1", type=float, default=0.0, help="C1 at the start of cold_start, in volts")
+    parser.add_argument("--cases-dir", default=os.path.join(ROOT, "tests", "cases"),
+                        help="folder of loop_typical.txt, loop_slow.txt and loop_fast.txt")
+    parser.add_argument("--drift", type=float, default=DRIFT,
+                        help="fractional change of the QVCO frequency from -40 to 125 C")
+    parser.add_argument("--model-dir", default=os.path.join(ROOT, "model"))
+    parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "logic")))
+    args = parser.parse_args()
+    if bool(args.params) != bool(args.case):
+        parser.error("--params and --case go together")
+
+    try:
+        os.makedirs(args.work, exist_ok=True)
+        compile_benches(args.work, args.model_dir)
+        if args.case:
+            cold_start(args.work, os.path.abspath(args.params), args.vc1)
+        else:
+            all_cases(args.work, os.path.abspath(args.cases_dir), args.drift)
+    except BenchError as error:
+        print(f"logic bench cannot run: {error}", file=sys.stderr)
+        return 1
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = usage.ru_utime + usage.ru_stime
+    if args.case:
+        print(f"simulation CPU time {seconds:.1f} s")
+    else:
+        print(f"cpu_s = {seconds:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
