@@ -11,9 +11,8 @@ vb2 band2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
 vb1 band1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 vb0 band0 0 {vdd*(code - 2*floor(code/2))}
 
-* CML tail reference
-iref vdd vbn_cml 200u
-xref vbn_cml vbn_cml 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=1
+* CML tail bias from the bias cell
+xbias vdd 0 vbn_cml vbp vbn vmid bias
 
 * oscillator with its loop loads
 .include ../spice/qvco.spice
@@ -48,7 +47,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     alterparam code = $code
     alterparam vsel = $vsel
     reset
-    tran 3p 5n 3n 3p
+    tran 3p 3.8n 2.4n 3p
     let osc_i = v(osc_i_p) - v(osc_i_n)
     let vctrl_level = v(vctrl)
     wrdata bands_{$code}_{$vsel}.txt osc_i vctrl_level
@@ -62,7 +61,7 @@ foreach code 7 8
     alterparam code = $code
     alterparam vsel = $vsel
     reset
-    tran 3p 5n 3n 3p
+    tran 3p 3.8n 2.4n 3p
     let osc_i = v(osc_i_p) - v(osc_i_n)
     let vctrl_level = v(vctrl)
     wrdata bands_{$code}_{$vsel}.txt osc_i vctrl_level

@@ -15,9 +15,9 @@ CODES = range(16)
 POINTS = {code: ["0", "1"] for code in CODES}
 POINTS[7] = POINTS[8] = ["0", "0.25", "0.5", "0.75", "1"]
 
-# Amplitude settles within the first 3 ns, which the deck does not store
-START = 3.2e-9
-STOP = 4.9e-9
+# Amplitude settles within the first 2.4 ns, which the deck does not store
+START = 2.5e-9
+STOP = 3.7e-9
 
 
 def point(run, code, vsel):

@@ -1,18 +1,16 @@
-Quadrature VCO phase and duty from a wrong-sense start
+Quadrature VCO phase and duty at 6.4 GHz from a wrong-sense start
 
-* supplies and control
+* supplies, band code and control voltage
+.param code=10 vc={vdd/2} sense=0
 vdd vdd 0 {vdd}
-vctrl vctrl 0 {vdd/2}
+vctrl vctrl 0 {vc}
+vb3 band3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vb2 band2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vb1 band1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vb0 band0 0 {vdd*(code - 2*floor(code/2))}
 
-* band code 7
-vb3 band3 0 0
-vb2 band2 0 {vdd}
-vb1 band1 0 {vdd}
-vb0 band0 0 {vdd}
-
-* CML tail reference
-iref vdd vbn_cml 200u
-xref vbn_cml vbn_cml 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=1
+* CML tail bias from the bias cell
+xbias vdd 0 vbn_cml vbp vbn vmid bias
 
 * oscillator with its loop loads
 .include ../spice/qvco.spice
@@ -26,6 +24,12 @@ xdiv_load_n 0 div_n 0 0 sg13_lv_nmos w=7u l=0.13u ng=7 m=1
 xreplica_load_p 0 replica_p 0 0 sg13_lv_nmos w=7u l=0.13u ng=7 m=1
 xreplica_load_n 0 replica_n 0 0 sg13_lv_nmos w=7u l=0.13u ng=7 m=1
 
+* order latches as in the loop, one clocked by each tank and sampling the other, with 10 fF of logic on each output
+xorder_iq vdd 0 osc_i_p osc_i_n osc_q_p osc_q_n order_iq order_latch
+xorder_qi vdd 0 osc_q_p osc_q_n osc_i_p osc_i_n order_qi order_latch
+xorder_iq_load order_iq 0 cap_cmim w=2.5u l=2.5u m=1
+xorder_qi_load order_qi 0 cap_cmim w=2.5u l=2.5u m=1
+
 * output buffers, 60 fF on each output
 xbuf_i vdd 0 vbn_cml osc_i_p osc_i_n i_p i_n cml_buf
 xbuf_q vdd 0 vbn_cml osc_q_p osc_q_n q_p q_n cml_buf
@@ -34,18 +38,131 @@ xcin i_n 0 cap_cmim w=6.3u l=6.3u m=1
 xcqp q_p 0 cap_cmim w=6.3u l=6.3u m=1
 xcqn q_n 0 cap_cmim w=6.3u l=6.3u m=1
 
-* wrong-sense kick: Q tank first, I tank a quarter cycle later
-ikq osc_q_n osc_q_p pulse(0 2m 0 5p 5p 10p 1)
-iki osc_i_n osc_i_p pulse(0 2m 40p 5p 5p 10p 1)
+* start kick: sense 0 puts Q first (the wrong sense), sense 1 puts I first
+ikq osc_q_n osc_q_p pulse(0 2m {sense*40p} 5p 5p 10p 1)
+iki osc_i_n osc_i_p pulse(0 2m {(1 - sense)*40p} 5p 5p 10p 1)
 
+.save v(vdd) v(vctrl) v(osc_i_p) v(osc_i_n) v(osc_q_p) v(osc_q_n) v(i_p) v(i_n) v(q_p) v(q_n)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 3p 12n 6n 3p
+echo "code vctrl frequency" > iq_search.txt
+
+* Search on the nominal sample. The kit's devices drop their mismatch while mm_ok is 0,
+* and get the sample's own draw back when it returns to 1, because reset restarts the seed.
+alterparam sg13_lv_nmos mm_ok = 0
+alterparam sg13_lv_pmos mm_ok = 0
+alterparam cap_cmim mm_ok = 0
+alterparam rppd mm_ok = 0
+alterparam rsil mm_ok = 0
+alterparam sense = 1
+
+* Keep the search state in shell variables, because destroy clears every vector.
+* A code within 30 MHz of 6.4 GHz at mid-supply is the nearest one, because neighbouring
+* codes are 60 to 85 MHz apart there at every corner.
+* step the band at mid-supply until 6.4 GHz is passed or met, at most 6 runs
+set code = 10
+set last_code = -1
+set last_f = 0
+set runs = 0
+set passed = 0
+while $passed = 0
+  alterparam code = $code
+  reset
+  tran 3p 3n 2n 3p
+  let osc_i = v(osc_i_p) - v(osc_i_n)
+  meas tran search_start when osc_i=0 rise=2
+  meas tran search_stop when osc_i=0 rise=6
+  let f = 4/(search_stop - search_start)
+  let middle = mean(v(vdd))/2
+  set f = "$&f"
+  set middle = "$&middle"
+  destroy all
+  echo "$code $middle $f" >> iq_search.txt
+  echo "iq search: code $code at $middle V gives $f Hz"
+  let runs = $runs + 1
+  set runs = "$&runs"
+  if abs($f - 6.4e9) < 30e6
+    set passed = 1
+    set last_code = -1
+  end
+  if $last_code >= 0
+    if ($f - 6.4e9)*($last_f - 6.4e9) <= 0
+      set passed = 1
+    end
+  end
+  if $passed = 0
+    let next = $code - 1
+    if $f > 6.4e9
+      let next = $code + 1
+    end
+    set last_code = $code
+    set last_f = $f
+    set code = "$&next"
+    if $code < 0 | $code > 15 | $runs >= 6
+      set passed = 1
+      set code = $last_code
+      set f = $last_f
+    end
+  end
+end
+
+* keep the code nearer to 6.4 GHz
+if $last_code >= 0
+  if abs($last_f - 6.4e9) < abs($f - 6.4e9)
+    set code = $last_code
+    set f = $last_f
+  end
+end
+
+* second point on the chosen band at least 50 mV away, then vctrl on the chord through both
+let step = (6.4e9 - $f)/400e6
+if abs(step) < 0.05
+  let step = 0.05
+  if $f > 6.4e9
+    let step = -0.05
+  end
+end
+let guess = $middle + step
+if guess < 0.2
+  let guess = 0.2
+end
+if guess > 2*$middle - 0.2
+  let guess = 2*$middle - 0.2
+end
+set guess = "$&guess"
+alterparam code = $code
+alterparam vc = $guess
+reset
+tran 3p 3n 2n 3p
+let osc_i = v(osc_i_p) - v(osc_i_n)
+meas tran search_start when osc_i=0 rise=2
+meas tran search_stop when osc_i=0 rise=6
+let f_guess = 4/(search_stop - search_start)
+set f_guess = "$&f_guess"
+destroy all
+echo "$code $guess $f_guess" >> iq_search.txt
+echo "iq search: code $code at $guess V gives $f_guess Hz"
+let vctrl_found = $middle + (6.4e9 - $f)*($guess - $middle)/($f_guess - $f)
+set vctrl_found = "$&vctrl_found"
+
+* The sample itself at the found point, started in the wrong sense. At slow-cold the right
+* mode takes up to 10 ns to build up from that start, so the lag is judged after it.
+alterparam sg13_lv_nmos mm_ok = 1
+alterparam sg13_lv_pmos mm_ok = 1
+alterparam cap_cmim mm_ok = 1
+alterparam rppd mm_ok = 1
+alterparam rsil mm_ok = 1
+alterparam sense = 0
+alterparam vc = $vctrl_found
+reset
+tran 3p 14n 9n 3p
 let i_diff = v(i_p) - v(i_n)
 let q_diff = v(q_p) - v(q_n)
 let osc_i = v(osc_i_p) - v(osc_i_n)
 let osc_q = v(osc_q_p) - v(osc_q_n)
-wrdata iq.txt i_diff q_diff osc_i osc_q
+let vctrl_level = v(vctrl)
+wrdata iq.txt i_diff q_diff osc_i osc_q vctrl_level
+echo "iq run: code $code at $vctrl_found V from a wrong-sense start"
 .endc
 .end

@@ -11,9 +11,8 @@ vb2 band2 0 pwl(0 0 1n {vdd*(floor(code/4) - 2*floor(code/8))})
 vb1 band1 0 pwl(0 0 1n {vdd*(floor(code/2) - 2*floor(code/4))})
 vb0 band0 0 pwl(0 0 1n {vdd*(code - 2*floor(code/2))})
 
-* CML tail reference
-iref vdd vbn_cml 200u
-xref vbn_cml vbn_cml 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=1
+* CML tail bias from the bias cell
+xbias vdd 0 vbn_cml vbp vbn vmid bias
 
 * oscillator with its loop loads
 .include ../spice/qvco.spice

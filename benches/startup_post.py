@@ -12,6 +12,10 @@ CASES = [(code, sense) for code in (0, 7, 15) for sense in (0, 1)]
 START = 12.5e-9
 STOP = 15.9e-9
 
+# Judge the sense while the right mode is still growing, as it is at slow-cold by 16 ns,
+# but never on a swing near the simulator's noise
+LEAST_SWING = 0.02
+
 
 def main():
     run = post.run_folder()
@@ -22,10 +26,10 @@ def main():
         data = read_wrdata(run / f"startup_{code}_{sense}.txt", ("i_diff", "q_diff"), until=STOP)
         t = data["time"]
         kick = "Q first" if sense else "I first"
-        lag = quadrature.start_lag_deg(t, data["i_diff"], data["q_diff"], START)
+        lag = quadrature.start_lag_deg(t, data["i_diff"], data["q_diff"], START, LEAST_SWING)
         lags.append(lag)
         if lag is None:
-            print(f"  code {code:2d}, kick {kick}: no steady quadrature, counted as a failed start")
+            print(f"  code {code:2d}, kick {kick}: no steady quadrature or too little swing, counted as a failed start")
             continue
         f = frequency(t, data["i_diff"], 0.0, START)
         print(f"  code {code:2d}, kick {kick}: {f / 1e9:.4f} GHz, Q lags I by {lag:.2f} deg")

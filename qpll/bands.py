@@ -95,3 +95,26 @@ def solve(vctrl, f, target):
     step = min(np.searchsorted(vctrl, volts), len(vctrl) - 1)
     kvco = float((f[step] - f[step - 1]) / (vctrl[step] - vctrl[step - 1]))
     return volts, kvco
+
+
+def operating_point(codes, volts, hertz, target):
+    """Band, control voltage and Kvco at target from a band search, on the chord through the last run and the one before it on the same code."""
+    codes, volts, hertz = (np.asarray(v, dtype=float) for v in (codes, volts, hertz))
+    if len(codes) < 2 or not codes.shape == volts.shape == hertz.shape:
+        raise MeasureError("a band search needs two or more runs of equal columns")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(hertz))):
+        raise MeasureError("NaN or infinite point in the band search")
+    code = codes[-1]
+    earlier = np.nonzero(codes[:-1] == code)[0]
+    if code != round(code) or not 0 <= code <= 15 or len(earlier) == 0:
+        raise MeasureError(f"the search's last run, on code {code:g}, has no earlier run on that code")
+
+    # Chord through the two runs of the chosen code
+    first = earlier[-1]
+    (v0, v1), (f0, f1) = volts[[first, -1]], hertz[[first, -1]]
+    if v1 == v0:
+        raise MeasureError("the two runs of the chosen code share one control voltage")
+    kvco = (f1 - f0) / (v1 - v0)
+    if not kvco > 0:
+        raise MeasureError(f"code {code:g}: frequency does not rise with vctrl ({f0:.6g} to {f1:.6g} Hz)")
+    return int(code), float(v0 + (target - f0) / kvco), float(kvco)

@@ -31,6 +31,20 @@ def window_lags_deg(t, i_diff, q_diff, windows):
     return lags
 
 
+def window_swings(t, v, windows):
+    """Half the peak-to-peak of v in each (begin, end) window, which must lie inside the record."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.shape != v.shape or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("time and value must be finite arrays of one shape")
+    swings = []
+    for begin, end in windows:
+        keep = (t >= begin) & (t <= end)
+        if np.count_nonzero(keep) < 3:
+            raise MeasureError(f"the record does not cover {begin:g} to {end:g} s")
+        swings.append(float(np.ptp(v[keep]) / 2))
+    return swings
+
+
 def iq_figures(t, i_diff, q_diff, windows):
     """Lags by window, the worst phase error and the duty of I and Q over the last window."""
     lags = window_lags_deg(t, i_diff, q_diff, windows)
@@ -46,11 +60,18 @@ def iq_figures(t, i_diff, q_diff, windows):
     }
 
 
-def start_lag_deg(t, i_diff, q_diff, start):
-    """Lag of Q behind I after start, or None when the oscillator is dead or I and Q do not run together."""
+def start_lag_deg(t, i_diff, q_diff, start, least_swing=0.0):
+    """Lag of Q behind I after start, or None when the oscillator is dead, swings less than least_swing or I and Q do not run together."""
     # Garbled input raises here, before a dead oscillator can be told from it
     for v in (i_diff, q_diff):
         measure.crossings(t, v)
+
+    # Count a start that has not built up its swing as dead
+    late = np.asarray(t, dtype=float) >= start
+    if not np.any(late):
+        raise MeasureError(f"the record ends before {start:g} s")
+    if min(np.ptp(np.asarray(v, dtype=float)[late]) / 2 for v in (i_diff, q_diff)) < least_swing:
+        return None
 
     try:
         return measure.quadrature_lag_deg(t, i_diff, q_diff, start)

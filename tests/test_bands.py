@@ -87,7 +87,7 @@ def test_bad_tables_fail(rows):
 
 def band_files(folder, skip=None):
     """One file a run of the bands deck, each a sine at the frequency of a straight band."""
-    t = np.arange(3.0015e-9, 5.0e-9, 3e-12)
+    t = np.arange(2.4015e-9, 3.8e-9, 3e-12)
     for code in range(16):
         vsels = ["0", "0.25", "0.5", "0.75", "1"] if code in (7, 8) else ["0", "1"]
         for vsel in vsels:
@@ -141,3 +141,34 @@ def test_solve_finds_the_control_voltage_and_slope():
 def test_solve_refuses_a_bad_curve(hertz, target):
     with pytest.raises(MeasureError):
         bands.solve([0.2, 0.6, 1.0], hertz, target)
+
+
+def test_operating_point_from_the_last_two_runs():
+    codes = [9, 10, 10]
+    volts = [0.6, 0.6, 0.7]
+    hertz = [6.45e9, 6.37e9, 6.41e9]
+    code, vctrl, kvco = bands.operating_point(codes, volts, hertz, 6.4e9)
+    assert code == 10
+    assert kvco == pytest.approx(400e6, rel=1e-9)
+    assert vctrl == pytest.approx(0.675, abs=1e-9)
+
+    # The chord gives the same point whichever run came first
+    code, vctrl, kvco = bands.operating_point([10, 10], [0.7, 0.6], [6.41e9, 6.37e9], 6.4e9)
+    assert (code, vctrl, kvco) == (10, pytest.approx(0.675, abs=1e-9), pytest.approx(400e6, rel=1e-9))
+
+    # A search that passed 6.4 GHz and came back to the nearer code
+    code, vctrl, kvco = bands.operating_point([9, 8, 9], [0.6, 0.6, 0.5], [6.39e9, 6.47e9, 6.35e9], 6.4e9)
+    assert (code, vctrl, kvco) == (9, pytest.approx(0.625, abs=1e-9), pytest.approx(400e6, rel=1e-9))
+
+
+@pytest.mark.parametrize("codes, volts, hertz", [
+    ([10], [0.6], [6.4e9]),
+    ([9, 10], [0.6, 0.7], [6.45e9, 6.41e9]),
+    ([10, 10], [0.6, 0.6], [6.37e9, 6.41e9]),
+    ([10, 10], [0.6, 0.7], [6.41e9, 6.37e9]),
+    ([10, 10], [0.6, 0.7], [6.37e9, np.nan]),
+    ([16, 16], [0.6, 0.7], [6.37e9, 6.41e9]),
+])
+def test_operating_point_refuses_a_bad_search(codes, volts, hertz):
+    with pytest.raises(MeasureError):
+        bands.operating_point(codes, volts, hertz, 6.4e9)

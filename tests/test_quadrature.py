@@ -11,11 +11,11 @@ F = 6.4e9
 WINDOWS = [(8e-9, 10e-9), (10e-9, 12e-9)]
 
 
-def pair(lag_deg=90.0, duty_i=50.0, duty_q=50.0, late_lag_deg=None, stop=12e-9):
+def pair(lag_deg=90.0, duty_i=50.0, duty_q=50.0, late_lag_deg=None, stop=12e-9, frequency=F):
     """I and Q from 6 ns, Q lagging by lag_deg, and by late_lag_deg after 10 ns where given."""
     t = np.arange(6e-9, stop + 0.5e-12, 1e-12)
     lag = np.where(t < 10e-9, lag_deg, lag_deg if late_lag_deg is None else late_lag_deg)
-    return t, clock(t, F, 0.0, duty_i), clock(t, F, lag / 360 / F, duty_q)
+    return t, clock(t, frequency, 0.0, duty_i), clock(t, frequency, lag / 360 / frequency, duty_q)
 
 
 @pytest.mark.parametrize("lag, error", [(90.0, 0.0), (86.0, 4.0), (94.0, 4.0), (-90.0, 180.0), (0.0, 90.0),
@@ -67,9 +67,17 @@ def test_uncovered_window_or_flat_signal_fails():
         quadrature.iq_figures(t, i, q, WINDOWS)
 
 
-def iq_file(folder, **options):
-    t, i, q = pair(**options)
-    write_wrdata(folder / "iq.txt", {"time": t, "i_diff": i, "q_diff": q, "osc_i": i, "osc_q": q})
+SEARCH = "code vctrl frequency\n9 0.6 6.45e9\n10 0.6 6.37e9\n10 0.7 6.41e9\n"
+
+
+def iq_file(folder, frequency=F, vctrl=0.675, search=SEARCH, tank_swing=1.0, **options):
+    options.setdefault("stop", 14e-9)
+    t, i, q = pair(frequency=frequency, **options)
+    level = np.full_like(t, vctrl)
+    write_wrdata(folder / "iq.txt", {"time": t, "i_diff": i, "q_diff": q, "osc_i": tank_swing * i,
+                                     "osc_q": tank_swing * q, "vctrl_level": level})
+    if search is not None:
+        (folder / "iq_search.txt").write_text(search)
 
 
 def test_post_prints_known_figures(tmp_path, run_post):
@@ -79,14 +87,42 @@ def test_post_prints_known_figures(tmp_path, run_post):
     assert measure.value(done.stdout, "phase_error_deg") == pytest.approx(3.0, abs=0.02)
     assert measure.value(done.stdout, "duty_min_pct") == pytest.approx(50.0, abs=0.01)
     assert measure.value(done.stdout, "duty_max_pct") == pytest.approx(52.0, abs=0.01)
+    assert measure.value(done.stdout, "band") == 10
+    assert measure.value(done.stdout, "vctrl_v") == pytest.approx(0.675, abs=1e-4)
+    assert measure.value(done.stdout, "kvco_mhz_per_v") == pytest.approx(400.0, abs=0.1)
+    assert measure.value(done.stdout, "frequency_ghz") == pytest.approx(6.4, abs=1e-3)
 
 
 def test_post_fails_on_a_missing_garbled_or_short_file(tmp_path, run_post):
     assert run_post("iq_post.py", tmp_path).returncode != 0
-    iq_file(tmp_path, stop=11.5e-9)
+    iq_file(tmp_path, stop=13.5e-9)
     assert run_post("iq_post.py", tmp_path).returncode != 0
     t, i, q = pair()
     write_wrdata(tmp_path / "iq.txt", {"time": t, "i_diff": i, "q_diff": q, "osc_i": i})
     done = run_post("iq_post.py", tmp_path)
     assert done.returncode != 0
     assert "phase_error_deg" not in done.stdout
+
+
+@pytest.mark.parametrize("options", [
+    {"search": None},
+    {"search": "code vctrl frequency\n10 0.6 6.37e9\n"},
+    {"search": "code vctrl frequency\n10 0.6 6.37e9\n10 0.7 garbled\n"},
+    {"vctrl": 0.6},
+    {"frequency": 6.6e9},
+    {"frequency": 6.2e9},
+    {"tank_swing": 0.01},
+])
+def test_post_fails_on_a_bad_search_or_a_run_off_6_4_ghz(tmp_path, run_post, options):
+    iq_file(tmp_path, **options)
+    done = run_post("iq_post.py", tmp_path)
+    assert done.returncode != 0
+    assert "phase_error_deg" not in done.stdout
+
+
+def test_window_swings_are_half_the_peak_to_peak():
+    t, i, _ = pair()
+    swings = quadrature.window_swings(t, 0.3 * i, WINDOWS)
+    assert swings == pytest.approx([0.3, 0.3], abs=1e-3)
+    with pytest.raises(MeasureError):
+        quadrature.window_swings(t, i, [(12e-9, 14e-9)])

@@ -95,3 +95,10 @@ def test_post_fails_on_a_missing_or_short_file(tmp_path, run_post):
     keep = t < 15e-9
     write_wrdata(tmp_path / "startup_15_0.txt", {"time": t[keep], "i_diff": i[keep], "q_diff": q[keep]})
     assert run_post("startup_post.py", tmp_path).returncode != 0
+
+
+def test_start_that_has_not_built_up_is_a_failed_start():
+    t, i, q = start()
+    assert quadrature.start_lag_deg(t, i, q, START, least_swing=0.1) == pytest.approx(90.0, abs=0.02)
+    assert quadrature.start_lag_deg(t, 0.05 * i, 0.05 * q, START, least_swing=0.1) is None
+    assert quadrature.start_lag_deg(t, i, 0.05 * q, START, least_swing=0.1) is None

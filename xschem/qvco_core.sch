@@ -28,38 +28,38 @@ C {lab_pin.sym} 500 -370 0 1 {name=l6 lab=i_n}
 C {lab_pin.sym} 500 -430 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 500 -400 0 1 {name=l8 lab=vdd}
 T {matches MPI1} 540 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MNI1 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MNI1 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l9 lab=i_n}
 C {lab_pin.sym} 20 -230 0 1 {name=l10 lab=i_p}
 C {lab_pin.sym} 20 -170 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 20 -200 0 1 {name=l12 lab=vss}
-T {half of MP, about equal gm, 5 mW core at typical} 60 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 -200 0 0 {name=MNI2 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2/3 of MP, holds the common mode down against the coupling pairs so the core starts at slow-cold, 7.1 mW core at typical} 60 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 -200 0 0 {name=MNI2 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 -200 0 0 {name=l13 lab=i_p}
 C {lab_pin.sym} 500 -230 0 1 {name=l14 lab=i_n}
 C {lab_pin.sym} 500 -170 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 500 -200 0 1 {name=l16 lab=vss}
 T {matches MNI1} 540 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 -400 0 0 {name=MCI1 l=0.13u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -400 0 0 {name=MCI1 l=0.13u w=48u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 -400 0 0 {name=l17 lab=gq_p}
 C {lab_pin.sym} 980 -370 0 1 {name=l18 lab=i_p}
 C {lab_pin.sym} 980 -430 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 980 -400 0 1 {name=l20 lab=vdd}
-T {half of MP, ratio 0.5 for I/Q error at coil Q 13.4} 1020 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -400 0 0 {name=MCI2 l=0.13u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {equal to MP, ratio 1 holds I/Q error under 3.2 deg at slow} 1020 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -400 0 0 {name=MCI2 l=0.13u w=48u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -400 0 0 {name=l21 lab=gq_n}
 C {lab_pin.sym} 1460 -370 0 1 {name=l22 lab=i_n}
 C {lab_pin.sym} 1460 -430 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 1460 -400 0 1 {name=l24 lab=vdd}
-T {half of MP, ratio 0.5 for I/Q error at coil Q 13.4} 1500 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 960 -150 0 0 {name=RGI1 w=1u l=3u b=0 m=1 body=vss model=rppd spiceprefix=X}
+T {equal to MP, ratio 1 holds I/Q error under 3.2 deg at slow} 1500 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 960 -150 0 0 {name=RGI1 w=2u l=3u b=0 m=1 body=vss model=rppd spiceprefix=X}
 C {lab_pin.sym} 960 -180 0 0 {name=l25 lab=i_p}
 C {lab_pin.sym} 960 -120 0 0 {name=l26 lab=gi_p}
-T {845 ohm, 45 deg lag with coupling gate C} 1000 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1440 -150 0 0 {name=RGI2 w=1u l=3u b=0 m=1 body=vss model=rppd spiceprefix=X}
+T {422 ohm, 45 deg lag with coupling gate C, 2 um wide to match} 1000 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1440 -150 0 0 {name=RGI2 w=2u l=3u b=0 m=1 body=vss model=rppd spiceprefix=X}
 C {lab_pin.sym} 1440 -180 0 0 {name=l27 lab=i_n}
 C {lab_pin.sym} 1440 -120 0 0 {name=l28 lab=gi_n}
-T {845 ohm, 45 deg lag with coupling gate C} 1480 -170 0 0 0.2 0.2 {}
+T {422 ohm, 45 deg lag with coupling gate C, 2 um wide to match} 1480 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CBI0P model=cap_cmim w=3.465u l=3.465u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l29 lab=i_p}
 C {lab_pin.sym} 0 230 0 0 {name=l30 lab=si0_p}
@@ -208,10 +208,10 @@ C {sg13g2_pr/rppd.sym} 800 1700 0 0 {name=RVI2 w=0.5u l=38u b=0 m=1 body=vss mod
 C {lab_pin.sym} 800 1670 0 0 {name=l107 lab=vi_n}
 C {lab_pin.sym} 800 1730 0 0 {name=l108 lab=vbv}
 T {20k, gate bias, light tank load} 840 1680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2080 1300 0 0 {name=CFI model=cap_cmim w=5.15u l=5.15u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2080 1300 0 0 {name=CFI model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 2080 1270 0 0 {name=l109 lab=i_p}
 C {lab_pin.sym} 2080 1330 0 0 {name=l110 lab=i_n}
-T {41 fF, puts top band at 7.35 GHz} 2120 1280 0 0 0.2 0.2 {}
+T {19 fF, puts top band at 7.35 GHz} 2120 1280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1600 1300 0 0 {name=CWIP model=cparasitic C=8f spiceprefix=X}
 C {lab_pin.sym} 1600 1270 0 0 {name=l111 lab=i_p}
 C {lab_pin.sym} 1600 1330 0 0 {name=l112 lab=vss}
@@ -220,14 +220,14 @@ C {sg13g2_pr/cap_cpara.sym} 1840 1300 0 0 {name=CWIN model=cparasitic C=8f spice
 C {lab_pin.sym} 1840 1270 0 0 {name=l113 lab=i_n}
 C {lab_pin.sym} 1840 1330 0 0 {name=l114 lab=vss}
 T {8 fF, route to coil, buffer, divider} 1880 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 1500 0 0 {name=CWIGP model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1600 1500 0 0 {name=CWIGP model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1600 1470 0 0 {name=l115 lab=gi_p}
 C {lab_pin.sym} 1600 1530 0 0 {name=l116 lab=vss}
-T {1 fF, short gate route} 1640 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1840 1500 0 0 {name=CWIGN model=cparasitic C=1f spiceprefix=X}
+T {2 fF, gate route along 24 fingers} 1640 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1840 1500 0 0 {name=CWIGN model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1840 1470 0 0 {name=l117 lab=gi_n}
 C {lab_pin.sym} 1840 1530 0 0 {name=l118 lab=vss}
-T {1 fF, short gate route} 1880 1480 0 0 0.2 0.2 {}
+T {2 fF, gate route along 24 fingers} 1880 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -400 0 0 {name=MPQ1 l=0.13u w=48u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -400 0 0 {name=l119 lab=q_n}
 C {lab_pin.sym} 2260 -370 0 1 {name=l120 lab=q_p}
@@ -240,38 +240,38 @@ C {lab_pin.sym} 2740 -370 0 1 {name=l124 lab=q_n}
 C {lab_pin.sym} 2740 -430 0 1 {name=l125 lab=vdd}
 C {lab_pin.sym} 2740 -400 0 1 {name=l126 lab=vdd}
 T {matches MPQ1} 2780 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -200 0 0 {name=MNQ1 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -200 0 0 {name=MNQ1 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 -200 0 0 {name=l127 lab=q_n}
 C {lab_pin.sym} 2260 -230 0 1 {name=l128 lab=q_p}
 C {lab_pin.sym} 2260 -170 0 1 {name=l129 lab=vss}
 C {lab_pin.sym} 2260 -200 0 1 {name=l130 lab=vss}
-T {half of MP, about equal gm, 5 mW core at typical} 2300 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2720 -200 0 0 {name=MNQ2 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2/3 of MP, holds the common mode down against the coupling pairs so the core starts at slow-cold, 7.1 mW core at typical} 2300 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2720 -200 0 0 {name=MNQ2 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2700 -200 0 0 {name=l131 lab=q_p}
 C {lab_pin.sym} 2740 -230 0 1 {name=l132 lab=q_n}
 C {lab_pin.sym} 2740 -170 0 1 {name=l133 lab=vss}
 C {lab_pin.sym} 2740 -200 0 1 {name=l134 lab=vss}
 T {matches MNQ1} 2780 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -400 0 0 {name=MCQ1 l=0.13u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -400 0 0 {name=MCQ1 l=0.13u w=48u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3180 -400 0 0 {name=l135 lab=gi_n}
 C {lab_pin.sym} 3220 -370 0 1 {name=l136 lab=q_p}
 C {lab_pin.sym} 3220 -430 0 1 {name=l137 lab=vdd}
 C {lab_pin.sym} 3220 -400 0 1 {name=l138 lab=vdd}
-T {half of MP, ratio 0.5 for I/Q error at coil Q 13.4} 3260 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3680 -400 0 0 {name=MCQ2 l=0.13u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {equal to MP, ratio 1 holds I/Q error under 3.2 deg at slow} 3260 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3680 -400 0 0 {name=MCQ2 l=0.13u w=48u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3660 -400 0 0 {name=l139 lab=gi_p}
 C {lab_pin.sym} 3700 -370 0 1 {name=l140 lab=q_n}
 C {lab_pin.sym} 3700 -430 0 1 {name=l141 lab=vdd}
 C {lab_pin.sym} 3700 -400 0 1 {name=l142 lab=vdd}
-T {half of MP, ratio 0.5 for I/Q error at coil Q 13.4} 3740 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3200 -150 0 0 {name=RGQ1 w=1u l=3u b=0 m=1 body=vss model=rppd spiceprefix=X}
+T {equal to MP, ratio 1 holds I/Q error under 3.2 deg at slow} 3740 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3200 -150 0 0 {name=RGQ1 w=2u l=3u b=0 m=1 body=vss model=rppd spiceprefix=X}
 C {lab_pin.sym} 3200 -180 0 0 {name=l143 lab=q_p}
 C {lab_pin.sym} 3200 -120 0 0 {name=l144 lab=gq_p}
-T {845 ohm, 45 deg lag with coupling gate C} 3240 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3680 -150 0 0 {name=RGQ2 w=1u l=3u b=0 m=1 body=vss model=rppd spiceprefix=X}
+T {422 ohm, 45 deg lag with coupling gate C, 2 um wide to match} 3240 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3680 -150 0 0 {name=RGQ2 w=2u l=3u b=0 m=1 body=vss model=rppd spiceprefix=X}
 C {lab_pin.sym} 3680 -180 0 0 {name=l145 lab=q_n}
 C {lab_pin.sym} 3680 -120 0 0 {name=l146 lab=gq_n}
-T {845 ohm, 45 deg lag with coupling gate C} 3720 -170 0 0 0.2 0.2 {}
+T {422 ohm, 45 deg lag with coupling gate C, 2 um wide to match} 3720 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2240 200 0 0 {name=CBQ0P model=cap_cmim w=3.465u l=3.465u m=1 spiceprefix=X}
 C {lab_pin.sym} 2240 170 0 0 {name=l147 lab=q_p}
 C {lab_pin.sym} 2240 230 0 0 {name=l148 lab=sq0_p}
@@ -420,10 +420,10 @@ C {sg13g2_pr/rppd.sym} 3040 1700 0 0 {name=RVQ2 w=0.5u l=38u b=0 m=1 body=vss mo
 C {lab_pin.sym} 3040 1670 0 0 {name=l225 lab=vq_n}
 C {lab_pin.sym} 3040 1730 0 0 {name=l226 lab=vbv}
 T {20k, gate bias, light tank load} 3080 1680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4320 1300 0 0 {name=CFQ model=cap_cmim w=5.15u l=5.15u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4320 1300 0 0 {name=CFQ model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 4320 1270 0 0 {name=l227 lab=q_p}
 C {lab_pin.sym} 4320 1330 0 0 {name=l228 lab=q_n}
-T {41 fF, puts top band at 7.35 GHz} 4360 1280 0 0 0.2 0.2 {}
+T {19 fF, puts top band at 7.35 GHz} 4360 1280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 3840 1300 0 0 {name=CWQP model=cparasitic C=8f spiceprefix=X}
 C {lab_pin.sym} 3840 1270 0 0 {name=l229 lab=q_p}
 C {lab_pin.sym} 3840 1330 0 0 {name=l230 lab=vss}
@@ -432,14 +432,14 @@ C {sg13g2_pr/cap_cpara.sym} 4080 1300 0 0 {name=CWQN model=cparasitic C=8f spice
 C {lab_pin.sym} 4080 1270 0 0 {name=l231 lab=q_n}
 C {lab_pin.sym} 4080 1330 0 0 {name=l232 lab=vss}
 T {8 fF, route to coil, buffer, divider} 4120 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3840 1500 0 0 {name=CWQGP model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3840 1500 0 0 {name=CWQGP model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 3840 1470 0 0 {name=l233 lab=gq_p}
 C {lab_pin.sym} 3840 1530 0 0 {name=l234 lab=vss}
-T {1 fF, short gate route} 3880 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4080 1500 0 0 {name=CWQGN model=cparasitic C=1f spiceprefix=X}
+T {2 fF, gate route along 24 fingers} 3880 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 4080 1500 0 0 {name=CWQGN model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 4080 1470 0 0 {name=l235 lab=gq_n}
 C {lab_pin.sym} 4080 1530 0 0 {name=l236 lab=vss}
-T {1 fF, short gate route} 4120 1480 0 0 0.2 0.2 {}
+T {2 fF, gate route along 24 fingers} 4120 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4800 900 0 0 {name=RDT w=0.5u l=9.8u b=0 m=1 body=vss model=rppd spiceprefix=X}
 C {lab_pin.sym} 4800 870 0 0 {name=l237 lab=vdd}
 C {lab_pin.sym} 4800 930 0 0 {name=l238 lab=vbv}
