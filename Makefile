@@ -8,7 +8,7 @@ PYTHON ?= python3
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist test lock lock-full behavioural crossings signoff clean
+.PHONY: all setup netlist test lock lock-full behavioural crossings signoff synth logic model-check clean
 
 all: netlist
 
@@ -26,23 +26,39 @@ build/netlist/%.spice: xschem/%.sch
 
 test: setup netlist
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) -s model-check
 
 setup:
 	@$(PYTHON) -m pip install -q -r requirements.txt
 	@mkdir -p $(HOME)/.xschem
 
-# Lock at typical: split run, figures and the lock transient plot
-lock: setup netlist
-	signoff sim signoff/qpll.toml lock --corner typical
-	$(PYTHON) doc/plot_lock.py build/signoff/qpll.sim.lock/spec/lock/typical doc/lock_transient.png \
-	    "Settling run of the lock bench, typical (signoff sim lock)"
+# Run a loop bench through signoff at one corner and show the loop script's progress as it runs.
+# signoff sim exits non-zero while any row of the bench is open, so the target passes on the
+# script's own locked = 1 and fails when the loop does not lock or a run fails.
+define loop_bench
+	@rm -rf build/signoff/qpll.sim.$(1)
+	@mkdir -p build
+	@echo "signoff sim $(1) at $(2), progress from build/signoff/qpll.sim.$(1)/spec/$(1)/$(2)/command.log"
+	@log=build/signoff/qpll.sim.$(1)/spec/$(1)/$(2)/command.log; \
+	signoff sim signoff/qpll.toml $(1) --corner $(2) >build/$(1)_$(2).log 2>&1 & pid=$$!; \
+	while [ ! -f $$log ] && kill -0 $$pid 2>/dev/null; do sleep 2; done; \
+	tail -n +1 --pid=$$pid -f $$log 2>/dev/null; wait $$pid; \
+	grep -E "^(row|$(1) )" build/$(1)_$(2).log; \
+	grep -q "^locked = 1$$" $$log || { echo "$(1): the loop did not lock or a run failed"; exit 1; }
+endef
 
-# The whole loop on transistors for 1.5 us at one corner, about 75 CPU minutes
+# Lock at typical: split run against the model, figures and the lock transient plot
+lock: setup netlist
+	$(call loop_bench,lock,typical)
+	$(PYTHON) doc/plot_lock.py build/signoff/qpll.sim.lock/spec/lock/typical doc/lock_transient.png \
+	    "Settling run of the lock bench against the model, typical (signoff sim lock)"
+
+# The whole loop on transistors for 1.5 us at one corner against the model, about 75 CPU minutes
 CORNER ?= typical
 lock-full: setup netlist
-	signoff sim signoff/qpll.toml lock_full --corner $(CORNER)
+	$(call loop_bench,lock_full,$(CORNER))
 	$(PYTHON) doc/plot_lock.py build/signoff/qpll.sim.lock_full/spec/lock_full/$(CORNER) doc/lock_full_$(CORNER).png \
-	    "Whole transistor loop, $(CORNER) (signoff sim lock_full)"
+	    "Whole transistor loop against the model, $(CORNER) (signoff sim lock_full)"
 
 # Close the loop on behavioural blocks
 behavioural:
@@ -56,11 +72,55 @@ behavioural:
 CROSSINGS := slow_cold,fast_hot,fast_mos_high_mim,slow_mos_low_mim
 crossings: setup netlist
 	@mkdir -p build
-	signoff sim crossings/crossings.toml bands divider pfd pump --corner $(CROSSINGS) -j 4 \
+	signoff sim crossings/crossings.toml bands divider pfd pump order spur iq startup --corner $(CROSSINGS) -j 4 \
 	    2>&1 | tee build/crossings.log
 
 signoff: netlist
 	signoff run signoff/qpll.toml
+
+# Check and synthesise the logic, failing on a latch, a loop or an undriven signal
+# read_slang leaves an undriven net as a constant, so the check runs on read_verilog first.
+synth:
+	@mkdir -p build/synth
+	@echo "check rtl"
+	@yosys -p "read_verilog -sv rtl/*.sv; hierarchy -check -top pll_ctrl; proc; flatten; check -assert -nolatches" \
+	    >build/synth/check.log 2>&1 || { grep -i -E "warning|error" build/synth/check.log; exit 1; }
+	@echo "synthesise pll_ctrl"
+	@yosys -p "read_slang rtl/*.sv --top pll_ctrl; synth -top pll_ctrl; check -assert -nolatches; tee -o build/synth/stat.txt stat" \
+	    >build/synth/synth.log 2>&1 || { grep -i -E "warning|error" build/synth/synth.log; exit 1; }
+	@grep -q "Build succeeded: 0 errors, 0 warnings" build/synth/synth.log || { grep -i "warning" build/synth/synth.log; exit 1; }
+	@if grep -h -i "warning" build/synth/check.log build/synth/synth.log | grep -i -E "latch|driver|undriven|unknown|undefined"; then exit 1; fi
+	@grep -E "cells$$" build/synth/stat.txt
+
+# The loop model alone: lock, hold path, hooks, planted assertions and the parameter reader
+MODEL_PARAMS ?= tests/cases/loop_typical.txt
+MODEL_READER_CASES := missing_file:cannot.open missing_key:missing.key garbled_line:garbled.line short_table:pump.lines
+
+model-check:
+	@mkdir -p build/model
+	@test -f $(MODEL_PARAMS) || { echo "model-check: no parameter file $(MODEL_PARAMS)"; echo "0 passed, 1 failed"; exit 1; }
+	iverilog -g2012 -o build/model/model_tb.vvp model/*.sv tb/model_tb.sv
+	@rm -f build/model/missing_file.txt
+	@sed '/^r1_ohm/d' $(MODEL_PARAMS) >build/model/missing_key.txt
+	@sed 's/^c1_f .*/c1_f 70p/' $(MODEL_PARAMS) >build/model/garbled_line.txt
+	@sed '0,/^pump /{/^pump /d}' $(MODEL_PARAMS) >build/model/short_table.txt
+	@passed=0; failed=0; \
+	for item in $(MODEL_READER_CASES); do \
+	    name=$${item%%:*}; message=$${item#*:}; \
+	    if vvp -n build/model/model_tb.vvp +params=build/model/$$name.txt >build/model/$$name.log 2>&1; then \
+	        echo "case reader_$$name: FAIL (the run went on)"; failed=$$((failed + 1)); \
+	    elif grep -q "$$message" build/model/$$name.log; then \
+	        echo "case reader_$$name: PASS"; passed=$$((passed + 1)); \
+	    else \
+	        echo "case reader_$$name: FAIL (no message like $$message)"; failed=$$((failed + 1)); \
+	    fi; \
+	done; \
+	vvp -n build/model/model_tb.vvp +params=$(MODEL_PARAMS) +passed=$$passed +failed=$$failed | tee build/model/model_tb.log
+	@tail -n 1 build/model/model_tb.log | grep -q "^[0-9]* passed, 0 failed$$"
+
+# The logic's self-checking bench around the loop model
+logic:
+	$(PYTHON) tb/logic_bench.py
 
 clean:
 	rm -rf build

@@ -69,5 +69,6 @@ foreach code 7 8
   end
 end
 echo "band runs done"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -65,6 +65,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata divider.txt v(vdd) v(tank_p) v(tank_n) v(mid_p) v(mid_n) v(fb) v(xdiv16.q1) v(xdiv16.q4) v(xdiv16.rck) v(xdiv16.ra) i(vdiv) v(sweep_p) v(sweep_n) v(xdiv16s.q1) v(xdiv16s.q4) v(fbs)
 echo "wrote divider.txt"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 
 .end

@@ -164,5 +164,6 @@ let osc_q = v(osc_q_p) - v(osc_q_n)
 let vctrl_level = v(vctrl)
 wrdata iq.txt i_diff q_diff osc_i osc_q vctrl_level
 echo "iq run: code $code at $vctrl_found V from a wrong-sense start"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

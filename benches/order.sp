@@ -133,5 +133,6 @@ let load_current_q_p = -i(vload_qp)
 let load_current_q_n = -i(vload_qn)
 wrdata order_load.txt v(load_i_p) v(load_i_n) v(load_q_p) v(load_q_n) load_current_i_p load_current_i_n load_current_q_p load_current_q_n
 echo "order load done"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

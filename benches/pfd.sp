@@ -185,6 +185,7 @@ print refbuf_edge_ps
 print upb_skew_ps
 print div2_ok
 print power_mw
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 
 .end

@@ -166,6 +166,7 @@ print icp_r1_min_v
 print icp_r1_max_v
 print cml_ref_ua
 print power_mw
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 
 .end

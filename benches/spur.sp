@@ -178,6 +178,7 @@ print static_offset_ps
 print pfd_cp_gain_ua
 print r1_kohm
 print gain_r1_v
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 
 .end

@@ -47,5 +47,6 @@ foreach code 0 7 15
   end
 end
 echo "start-up runs done"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -39,13 +39,16 @@ Findings on the plan
      - high
      - Neighbour compare over 1024 cycles after the search, Kvco of 400 MHz/V ±25%,
        window comparator and band step.
-     - Logic and model, second release. Pending.
+     - Logic bench: the calibrated code and settled vctrl at typical, slow and fast, the
+       search started with C1 at 0 V and at vdd at slow, and the QVCO's own temperature
+       drift while locked. Cold start in the model bench at every corner.
    * - DR4
      - A calibration that cannot succeed is not flagged, and a dead oscillator hangs the
        sequencer.
      - high
      - cal_fail on the pump's reach, window and lock time-outs, three restarts at most.
-     - Logic bench, second release. Pending.
+     - Logic bench cases above_top_band, below_bottom_band, osc_dead,
+       osc_dead_after_lock, pump_dead_after_lock and repeated_loss.
    * - DR5
      - Plain coupling lets the QVCO run in either sense, so the loop can lock with Q
        leading.
@@ -60,8 +63,9 @@ Findings on the plan
      - high
      - Icp of 150 µA from a supply-independent voltage across a replica rppd. R1 9.5 kΩ,
        C1 70 pF, C2 0.8 pF, R3 1.5 kΩ, C3 1.4 pF.
-     - ``pump`` bench (Icp·R1 at every corner). Bandwidth and peaking rows come with
-       the model in the second release.
+     - ``pump`` bench (Icp·R1 at every corner). Bandwidth and peaking at both ends of
+       the landing window at every corner in the ``model`` bench. The filter is now
+       re-centred for the detector's gain (see R1 below).
    * - DR7
      - 2^16 random samples, a ring locked to the loop and unexchanged samplers make the
        self-test misread phase and duty.
@@ -75,16 +79,19 @@ Findings on the plan
      - high
      - Mirrored order latch. Every self-test input has its twin. Coupling ratio set at
        the cold corner's coil Q.
-     - ``iq`` bench. The Q tank already carries a replica divider. Latches and
-       samplers join the bench in their releases.
+     - ``iq`` bench. The Q tank carries a replica divider, and both tanks carry the
+       mirrored order latches. The ``order`` bench holds their load on each tank node
+       and its spread. Samplers join in the fourth release.
    * - DR9
      - The agreement check passed a model with Kvco 30% low, pump gain from a DC sweep
        missed a slow pump, and the lock test passed a loop slipping 0.78 ps an edge.
      - medium
      - model_error_pct includes the fitted natural frequency and damping. Pump gain
        from charge per cycle through the real PFD. Lock also bounds the slope.
-     - Lock rule with its slope bound in ``qpll/lock.py`` and its tests. Agreement in
-       the second release. Pending.
+     - Lock rule with its slope bound in ``qpll/lock.py`` and its tests. model_error_pct
+       with the fitted natural frequency and damping, the pump model from the charge
+       table through the real detector, in the ``lock`` bench at every corner. The
+       planted fault c1_array_count must fail loop_peaking.
    * - DR10
      - The loop run's CPU time was an estimate.
      - medium
@@ -122,9 +129,106 @@ Sampler offsets under one exchange control (fourth release)
    with a quarter of the samples taken in each of the four states and the counts
    corrected for each.
 
-Lock on a loop that is open or slipping (second release)
+Lock on a loop that is open or slipping (built in the second release)
    A loop left 20 MHz off with a dead pump reads 256 or 257 in every 256-cycle window,
    so four windows report lock while the feedback slips, and loss needs three counts of
    error. Lock must count back-to-back windows and accumulate the count error without
    clearing it, assert lock only while the sum stays within ±1 over a long run of
    windows, and flag loss when it passes ±2.
+   The logic does this, and the logic bench's case pump_dead_after_lock covers it. The
+   planted fault count_error_cleared, which clears the sum every window, fails that case.
+
+Review of the first release
+---------------------------
+
+The first release was read as a design review, and the plan for the later releases was
+read again by a reviewer who had no part in it. The repairs below were made first in this
+release, and each later case has its test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R1
+     - Detector and pump gave 624, 856 and 507 µA near lock, so the loop would sit at
+       10.6 to 17.1 MHz with up to 4.8 dB of peaking.
+     - high
+     - Third attempt at the pulse chains: the pump's switches and drivers were rebuilt,
+       which halved the gain to 292, 321 and 321 µA. No detector met the gain and reset
+       rows together. The filter's impedances were halved for the gain it has.
+     - ``spur`` and ``pfd`` benches at every corner. The gain rows stay unmet after three
+       attempts (pending). ``model`` bench: 3.33, 5.66 and 3.12 MHz with 0.72, 0.66 and
+       0.90 dB.
+   * - R2
+     - Benches fed the CML tails from an ideal 200 µA source.
+     - medium
+     - ``bands``, ``iq``, ``startup`` and ``divider`` take their tails from the bias cell.
+     - The benches themselves.
+   * - R3
+     - The iq bench ran at band 7 with vctrl at mid-supply, away from the operating point.
+     - medium
+     - The bench finds the band and vctrl that give 6.4 GHz at its corner on the nominal
+       sample, then runs each mismatch sample there.
+     - ``iq`` bench, which prints the band, vctrl, Kvco and frequency it ran at.
+   * - R4
+     - div16_tspc failed a 4 GHz input at slow-cold, with the top band at 3.70 GHz into it.
+     - medium
+     - Converter redesigned: mirror-biased first inverter, coupled second inverter and a
+       third inverter.
+     - ``divider`` bench row div16_headroom (at least 3.89 GHz): 4.2 GHz at slow and
+       slow-cold.
+   * - R5
+     - ``make lock`` ran silent for 16 minutes and then failed, so its plot was never drawn.
+     - low
+     - The target shows the script's progress and fails only when the loop does not lock
+       or a run fails.
+     - ``make lock``.
+   * - R6
+     - The lock script wrote its decks as Python strings.
+     - low
+     - Plain decks ``benches/loop_*.sp``, filled through ``.param`` and ``.include``.
+     - The ``model`` and ``lock`` benches.
+   * - DR13
+     - The band search counted before vctrl reached vmid after hold, and dropped the MSB
+       at slow.
+     - high
+     - The sequencer waits hold_wait cycles (20 µs, five time constants of the hold path
+       at slow with the re-centred filter) before the first count. The filter model
+       carries the hold path.
+     - Logic bench cases c1_at_0v_slow and c1_at_vdd_slow. Cold start from C1 at 0 V in
+       the ``model`` bench at every corner.
+   * - DR14
+     - A detector gain inside 120 to 200 µA could still put the loop at 6.5 MHz.
+     - high
+     - A row on gain near lock times R1, with the band that the loop equations give for
+       bandwidth and peaking with 10% margin at the landing windows' extreme Kvco.
+     - Rows detector_gain_r1_min and detector_gain_r1_max (``spur`` bench, 1.185 to
+       1.63 V from ``doc/detector_gain_band.py``). Met at typical and fast, missed at slow
+       (1.73 V, pending), where the loop itself measures 5.66 MHz.
+   * - DR15
+     - A linear model differs from the transistors by about 74% of the step, because the
+       detector's gain near lock is not its gain on a 500 ps step.
+     - high
+     - The pump model is the charge per reference cycle through the real detector from
+       -1 to +1 ns.
+     - model_agreement at every corner (``lock`` bench). The linear model's figure is
+       printed beside it.
+   * - DR16
+     - The self-test's phase reading depends on how evenly the samples spread.
+     - high
+     - Ring ratio and dither chosen so the sample phases walk evenly, modelled with the
+       real sequence.
+     - Fourth release. Pending.
+   * - DR17
+     - The schematic's worst I/Q error was 3.61° at slow, which left no room for layout.
+     - high
+     - Coupling pairs widened to the pMOS pairs' width with the gate resistor halved, and
+       the core nMOS widened to keep the start-up at slow-cold.
+     - Row iq_phase_error_schematic (at most 3.2°): 1.70°, 2.29° and 1.39°. The iq bench
+       at slow-cold gave 2.63° (``make crossings``).
+

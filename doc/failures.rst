@@ -22,6 +22,23 @@ Whole transistor loop too slow for CI
    The whole transistor run is kept as ``make lock-full``. At typical it locked and took
    4030 CPU seconds, and its result is recorded in the README.
 
+Second-order fit on an overdamped loop
+   Fitting the step response towards zero gave a 308% error where the curves agreed to
+   1.7%, and fitting the final value freely gave a damping of 293 and 37.9% at typical.
+   The fit now holds the final value at the lock rule's static error, which gives 1 to 4%
+   on every run.
+
+Bridged VCO output slowed the settling run
+   Bridging the fitted oscillator's 6.4 GHz output back to an analog node took 77 CPU s
+   against 53 for the same 300 ns. Only the feedback is bridged now, and the VCO count is
+   left to the transistor runs. The slow settling run takes 234 s, against 652 s in the
+   first release.
+
+Feedback edge of the charge table
+   Driving the charge table's feedback through a reference buffer gave a model error of
+   10.2% at slow. Driving it with the divider's measured edge, centred with the measured
+   buffer delay, gave 1.3%.
+
 Detector powered up set
    At fast the first check runs drifted away from lock, with C1 falling even when the
    feedback was late. The divider's output was high at the operating point, so the DN
@@ -97,6 +114,36 @@ CML divide-by-2 stopped toggling at 8 GHz at slow
    converter's input pair was narrowed to 4 µm (14 fF) with a 14 fF dummy to match, and
    the clock bias and load resistance were raised.
 
+div16_tspc stopped at 4 GHz at slow-cold
+   At ss, 1.14 V, -40 °C the self-biased inverter after the converter's mirror sat
+   where both devices were barely on, so its gain at 4 GHz was about 1. The clock
+   reached 1.0 V at 42% duty and the first stage stopped. A wider tail let the first
+   stage toggle but not the second. The inverter's pMOS now takes its gate from the
+   mirror output, and the feedback resistor sets the nMOS to match.
+
+Converter duty of 70% at slow-cold
+   With the next inverter coupled directly, duty was 51% at typical and 70% at
+   slow-cold, because the first inverter's output level is the nMOS Vgs at the mirrored
+   current, not the next inverter's trip point. That inverter is now coupled through a
+   54 fF MIM and self-biased through its own 20 kΩ.
+
+One input edge lost after a frequency step at slow
+   In the divider bench's frequency sweep the divider lost an edge just after stepping
+   to 4.2 GHz at slow and slow-cold, though it divided 4.2 GHz when started there. A
+   third converter inverter and a 2 µm evaluate stack in the first stage moved the
+   first failure to 4.4 GHz.
+
+Frequency sweep counted slips that were not there
+   Each frequency step shifts the ripple chain's delay by a fraction of a cycle, so one
+   period held 17 whole input edges, and the retimer moves fb by whole clock cycles.
+   The post script counts input phase over the first and last stages' periods and asks
+   for exactly one fb edge a ripple period.
+
+Divider bench over its CPU budget
+   A third div16_tspc took the bench to 137 CPU seconds at typical, because every run
+   is held to the 2.5 ps step that 8 GHz needs. One chain now takes 8 GHz and then
+   6.4 GHz.
+
 Oscillator
 ----------
 
@@ -129,6 +176,79 @@ Kvco outside 400 MHz/V ±25% at the top bands
    range it spans 354 to 556 MHz/V at typical and up to 630 at slow, while 6.4 GHz
    sees 383 to 481. Kvco was centred near 410 MHz/V at 6.4 GHz. A varactor switched
    with the bands would hold it, and is left for a later cut.
+
+I/Q error of 4.7° once the iq bench ran at 6.4 GHz
+   With the tails from the bias cell and the oscillator at the band and control voltage
+   that give 6.4 GHz, the worst of 20 samples at slow was 4.67° with the first core.
+   Runs with one kind of mismatch at a time (six samples each) gave about 1.4° rms from
+   the MOS devices, 0.5° from MIM and 0.3° from resistors. The coupling pairs were
+   widened to the width of the pMOS pairs and the gate resistor halved to 422 Ω to keep
+   the 45° lag. On the two worst samples a ratio of 0.75 gave 3.53° and 2.28°, and a
+   ratio of 1 gave 3.09° and 1.55°.
+
+Slow build-up at slow-cold with the stronger coupling
+   At a coupling ratio of 1 the tank swing at slow-cold was 10 mV 8 ns after the
+   wrong-sense kick, because the coupling current lifts the common mode and leaves the
+   core pMOS little overdrive. The core nMOS were widened from 24 to 32 µm, and the fixed
+   MIM was cut from 41 to 19 fF to keep the top band. Every iq sample reaches full swing
+   by 10 ns, and the bench judges the lag from 10 to 14 ns.
+
+Band search state lost in the iq deck
+   ``destroy all`` clears the search's own vectors, and ``meas`` does not accept
+   v(a,b). The search state is kept in shell variables, and meas reads a vector made
+   with let.
+
+Band search that came back to its first code
+   At slow the search passed 6.4 GHz and returned to code 9, so its last two runs were
+   on different codes. The chord is taken through the last run and the earlier run on
+   the same code.
+
+Lag read from an oscillator that had not built up
+   The first posts measured lag from zero crossings alone, so a 10 mV tank passed. The
+   iq post needs 200 mV at the tanks, and the startup post 20 mV at the buffers.
+
+iq bench over 30 CPU seconds a sample (open)
+   A first cut with 12 ns sample runs took 29.8 s a sample at typical and 37 s at fast.
+   A second with 10 ns runs took 22.6 to 24.7 s but could not cover the build-up at
+   slow-cold. The third, with 14 ns runs, 3 ns search runs and fewer saved vectors,
+   takes 26.3 to 30.5 s, and 34.0 s at fast, where each simulated nanosecond costs about
+   1.5 s.
+
+bands bench over 3 CPU minutes with the bias cell
+   It took 215 s a corner with 5 ns runs. Runs of 3.8 ns, of which 2.4 ns settle, take
+   166 s and moved the slow corner's lowest band by 0.16%.
+
+Short tuning runs read high
+   The model and lock benches' 1.7 ns tuning runs read the preset band 21 MHz high at
+   slow with an earlier core. The transistor runs then started 21 MHz off, neither
+   corrected within ten cycles, and the lock bench gave locked = 0. Every curve is now
+   moved onto one 8 ns run of the whole oscillator at the lock point.
+
+Bands cannot be stepped within one run
+   The bank's bottom plates settle for nanoseconds after a band change, so some bands
+   read up to 650 MHz high when stepped within one transient. Each band has its own run.
+
+Order latches
+-------------
+
+Sense amplifier clocked from the tank decided too late
+   A StrongARM whose tail and resets were driven by the sinusoidal tank started to
+   decide late, and the quadrature data reverses a quarter cycle (39 ps) after the
+   clock edge, so it never regenerated. CMOS buffers in front of it were too slow. The
+   data is now sampled by transmission gates and resolved while it is held.
+
+Clocked-inverter master could not follow quadrature data
+   A master-slave flop clocked from the tanks gives the master a quarter cycle to swing
+   from rail to rail. It stopped mid-rail at typical and read wrong at slow. It was
+   replaced by the transmission-gate sampler.
+
+Single-ended slave misread the held level at slow
+   At ss, 1.14 V, 125 °C the tank swing falls to 0.96 V peak differential, so the held
+   high level reached only 0.56 to 0.6 V, under the slave's trip point, and both
+   outputs read 0. A pMOS-input StrongARM on the held nodes was too slow at 1.14 V and
+   its kickback smeared the held nodes. An nMOS StrongARM on the tank with the sine
+   clock on its tail never precharged. A small differential comparator between the two
+   held nodes now decides, so the trip point and the clock kicks cancel.
 
 Pump, bias and filter
 ---------------------
@@ -163,7 +283,7 @@ Control node larger than assumed
    measures 0.35 pF at the preset band (4 MHz, typical), so C3's device was cut to
    1.1 pF.
 
-Detector and pump gain 3 to 6 times Icp near lock (open)
+Detector and pump gain about twice Icp near lock (open after three attempts)
    Through the real detector the pump delivers 644, 896 and 485 µA of charge a second of
    phase offset at typical, slow and fast, against 150 µA (spur bench with the QVCO
    unloaded, later 624, 856 and 507 µA with its loop loads). The detector's UP minus DN
@@ -184,6 +304,46 @@ Detector and pump gain 3 to 6 times Icp near lock (open)
    drive them with fast edges, and a reset delay that is mostly the resistor's, so that
    it spreads far less than the 1.9 times it does now from fast to slow.
 
+   Attempt 3 measured the width at every node and the net pump charge, with fb from
+   20 ps early to 20 ps late and the pump's output held at mid-supply (hand-run decks).
+   The flop outputs carry the offset whole. The later pulse is then cut at each stage
+   before its node has settled. The flop's output falls with a long tail, because the
+   node between its stacked nMOS pulls the dynamic node down by 0.35 V when the clock
+   rises. Every stage after it ran at a fanout of 4 or more, with edges of about 80 ps
+   against pulses of 110 ps, and the pump's switch gates changed width by 3 ps for each
+   ps of offset. The pump's drivers were rebuilt. The p switch is 6 µm instead of 24,
+   and the pump's own replica shrank with it, so that the replica loop keeps the current.
+   The p switch is driven from up through one inverter and the n switch from dn through
+   two. With the detector unchanged, the gain fell to 292, 321 and 321 µA at typical,
+   slow and fast (spur bench), and the pump's rows still hold.
+
+   The detector variants tried in attempt 3 (hand-run, typical) met either the gain or
+   the reset row, never both. A clock device next to the output node with a keeper and
+   a chain at fanout 2 gave 168 µA with a 196 ps reset. Outputs gated by the reset
+   through NAND gates gave 150 µA with a 199 ps reset. A reset taken through an rppd
+   from each flop output, into a gate whose threshold moves against the gate delay,
+   held the reset within 103 to 149 ps at typical, slow, fast and both temperature
+   crossings, but gave 237 µA at typical and 297 µA at slow. Every variant whose UP
+   minus DN width followed the offset grew UP by only 12 ps for fb 20 ps late, under
+   the 16 ps of the pfd_gain_up row, because the reset gate's delay depends on both
+   edges when they arrive within one transition. The gain rows stay unmet after three
+   attempts, and the filter was re-centred for the gain that the detector has.
+
+Filter re-centred for twice Icp
+   With the filter of the plan, the model bench put the loop at 7.5 MHz at typical and
+   9.6 MHz with 2.5 dB of peaking at slow, because the detector and pump give about
+   twice Icp near lock. Every impedance of the filter was halved (R1 4.75 kΩ, C1 140 pF,
+   C2 1.6 pF, R3 750 Ω, C3 2.2 pF), which gives the loop the response that the plan
+   designed for Icp with the gain that the detector has. The Icp·R1 rows of the bias
+   cell keep their ±8% about the new nominal of 0.7125 V. The hold path's time constant
+   grew to 3.7 µs at slow, so the sequencer's hold wait is 20 µs.
+
+Spur bench operating point failed at slow-cold
+   At ss, 1.14 V, -40 °C the spur deck stopped in its first operating point, because
+   the detector's flop nodes are held only by leakage. The deck sets
+   ``.option rshunt=1e12``, as the divider decks do, which moved the typical gain by
+   0.2%.
+
 Pump current following a Vgs
    The first bias set the pump current by a transistor's Vgs across the replica
    resistor, centred so that the three locked corners agreed. At the crossings it moved
@@ -195,3 +355,57 @@ Pump current following a Vgs
    the ΔVgs pair in moderate inversion spread ±14%, and its PTAT core did not start until
    its start-up was rebuilt as a mirror that lifts the release node against a weak
    pull-down.
+
+Logic and models
+----------------
+
+Stale band code for one cycle at the start of the search
+   The sequencer switched the band to the search's code on entering the search, but
+   the search preset the MSB only on the next edge, so band 0 showed for 10 ns and the
+   model's divider saw 8.14 GHz, above its highest input frequency. The search keeps
+   the MSB preset (code 8) whenever it is idle.
+
+Undriven nets hidden by read_slang
+   read_slang gives an undriven variable a constant x, and Yosys ``check`` then reports
+   nothing. ``make synth`` runs the check on ``read_verilog -sv`` first.
+
+Lock held while vctrl runs away after the oscillator stops
+   With no feedback the pump drives vctrl past 0.85 V within 7 ns, while lock is judged
+   on whole windows and drops 2.5 µs later, so the model's lock-window assertion fires
+   in between. This is inherent to a count-based detector. The logic bench's case of an
+   oscillator stopping after lock judges the model's assertions up to the stop only.
+
+Icarus 13 and real-number models
+   ``$isunknown`` on a concatenation gave wrong results, so each signal is tested on
+   its own. ``solve`` and ``before`` are keywords in SystemVerilog.
+
+Jitter
+------
+
+Kick pulse that never ended
+   An ngspice pulse with a width of 0 stays on, so the first impulse-sensitivity kicks
+   were DC currents and gave a false frequency shift. The kick's top now lasts a tenth
+   of its edge.
+
+Snapshot corrupted by ``option interp``
+   With ``save all`` over a window, the stored node voltages of the bias-point snapshot
+   reached -4.9 V. The option is not used.
+
+Kicks of one sign read as a drift
+   The average sensitivity could not be told from a change of frequency. The kicks
+   alternate in sign.
+
+Least squares that dropped the kicks
+   Columns in coulombs (1e-15) fell under the solver's cut-off. The fit solves for
+   radians a kick and divides by the charge afterwards.
+
+Phase steps that settle over several cycles
+   After a kick the phase settles over 5 to 10 cycles. The step is fitted as
+   (a + b·n)·exp(-n/τ), with τ chosen for the least scatter about an odd-harmonic
+   Fourier fit.
+
+Edge noise counted at every later stage
+   With the other nodes free, each node also carried the amplified noise of the stages
+   before it (808 fs an edge at UP). The other nodes are held when an edge's noise is
+   taken.
+

@@ -17,6 +17,11 @@ def main(arguments):
             sys.exit(f"plot_lock: {folder / name} is missing")
     edges = np.loadtxt(folder / "lock_edges.csv", delimiter=",", skiprows=1, ndmin=2)
     control = np.loadtxt(folder / "lock_vctrl.csv", delimiter=",", skiprows=1, ndmin=2)
+    model = None
+    if (folder / "lock_model.csv").is_file():
+        model = np.loadtxt(folder / "lock_model.csv", delimiter=",", skiprows=1, ndmin=2)
+        if len(model) != len(edges):
+            sys.exit(f"plot_lock: {len(model)} model edges against {len(edges)} measured ones")
 
     import matplotlib
     matplotlib.use("Agg")
@@ -24,7 +29,12 @@ def main(arguments):
 
     # Draw phase error and control voltage on one time axis
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)
-    top.plot(edges[:, 0] * 1e9, edges[:, 1] * 1e12, ".", markersize=2)
+    top.plot(edges[:, 0] * 1e9, edges[:, 1] * 1e12, ".", markersize=2, label="transistors")
+
+    # The model's edges are counted from the first measured edge
+    if model is not None:
+        top.plot((model[:, 0] + edges[0, 0]) * 1e9, model[:, 1] * 1e12, linewidth=0.8, label="model")
+        top.legend(fontsize=8)
     top.set_ylabel("phase error (ps)")
     top.grid(True, alpha=0.3)
     bottom.plot(control[:, 0] * 1e9, control[:, 1], linewidth=0.8)

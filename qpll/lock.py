@@ -82,7 +82,9 @@ def correction(ref_edges, fb_edges, t, integral, cycles):
 
 
 def verdict(ref_edges, fb_edges, vco_edges, last=LAST_EDGES, ratio=RATIO):
-    """Lock figures over the last reference edges: spread, slope, VCO count, and 1 when all three hold."""
+    """Lock figures over the last reference edges: spread, slope, VCO count, and 1 when all three hold.
+
+    With no VCO edges (a model divider, which cannot miscount) the count is left out of the rule and the figures."""
     ref_edges = np.asarray(ref_edges, dtype=float)
     times, errors = phase_errors(ref_edges, fb_edges)
     if len(errors) < last or len(ref_edges) < last + 1:
@@ -90,16 +92,13 @@ def verdict(ref_edges, fb_edges, vco_edges, last=LAST_EDGES, ratio=RATIO):
     tail = errors[-last:] * 1e12
     spread = float(np.max(np.abs(tail - tail.mean())))
     slope = float(np.polyfit(np.arange(last), tail, 1)[0])
-    counts = cycles_per_period(ref_edges[-(last + 1):], vco_edges)
-    locked = spread <= WINDOW_PS and abs(slope) < SLOPE_PS and bool(np.all(counts == ratio))
-    return {
-        "locked": int(locked),
-        "spread_ps": spread,
-        "slope_ps_per_edge": slope,
-        "phase_error_ps": float(tail.mean()),
-        "count_min": int(counts.min()),
-        "count_max": int(counts.max()),
-    }
+    found = {"spread_ps": spread, "slope_ps_per_edge": slope, "phase_error_ps": float(tail.mean())}
+    locked = spread <= WINDOW_PS and abs(slope) < SLOPE_PS
+    if vco_edges is not None:
+        counts = cycles_per_period(ref_edges[-(last + 1):], vco_edges)
+        locked = locked and bool(np.all(counts == ratio))
+        found.update(count_min=int(counts.min()), count_max=int(counts.max()))
+    return {"locked": int(locked), **found}
 
 
 def main(arguments):

@@ -13,8 +13,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TARGET_HZ = 6.4e9
 COUNT_HZ = 6.25e6          # one count of a 1024-cycle window
 # QVCO's largest shift from -40 to 125 C at fixed band and vctrl (bands bench at typical,
-# -0.41% at band 15 and 0.35 V)
+# -0.41% at band 15 and 0.35 V), and a shift well past it that must make the band step
 DRIFT = -0.0041
+STEP_DRIFT = -0.01
 RAMP_US = 100.0
 VERDICT = re.compile(r"^case (\S+): (PASS|FAIL.*)$")
 
@@ -115,6 +116,27 @@ def drift_start(scalars, curves, drift):
     return best
 
 
+def drift_worst_start(scalars, curves, drift):
+    """Starting freq_scale whose calibrated vctrl ends nearest the window edge that the drift pushes towards."""
+    vdd = scalars["vdd_v"]
+    best = None
+    for step in range(-400, 401):
+        scale = 1.0 + step * 1e-4
+        low, high = code_range(scalars, curves, scale)
+        if low != high:
+            continue
+        start = settled_vctrl(curves[low], TARGET_HZ / scale, vdd)
+        end = settled_vctrl(curves[low], TARGET_HZ / (scale * (1 + drift)), vdd)
+        if start is None or end is None:
+            continue
+        reach = end if drift < 0 else -end
+        if best is None or reach > best[0]:
+            best = (reach, scale, start, end)
+    if best is None:
+        raise BenchError(f"no starting scale for a drift of {drift:+.2%}")
+    return best
+
+
 def compile_benches(work, model_dir):
     rtl = sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv")))
     models = sorted(glob.glob(os.path.join(model_dir, "*.sv")))
@@ -164,8 +186,11 @@ def all_cases(work, cases_dir, drift):
 
     above = out_of_range_scale(params["typical"][1], above=True)
     below = out_of_range_scale(params["typical"][1], above=False)
-    _, drift_scale, drift_from, drift_to = drift_start(*params["slow"], drift)
-    print(f"drift case: freq_scale from {drift_scale:.4f}, vctrl {drift_from:.3f} V would reach "
+    _, hold_scale, hold_from, hold_to = drift_worst_start(*params["slow"], drift)
+    print(f"drift case: freq_scale from {hold_scale:.4f}, vctrl {hold_from:.3f} V should reach "
+          f"{hold_to:.3f} V", flush=True)
+    _, drift_scale, drift_from, drift_to = drift_start(*params["slow"], STEP_DRIFT)
+    print(f"band step case: freq_scale from {drift_scale:.4f}, vctrl {drift_from:.3f} V would reach "
           f"{drift_to:.3f} V without a band step", flush=True)
     vdd_slow = params["slow"][0]["vdd_v"]
 
@@ -179,8 +204,10 @@ def all_cases(work, cases_dir, drift):
         ("pump_dead_after_lock", "pump_dead", "typical", []),
         ("osc_dead_after_lock", "osc_dead_locked", "typical", []),
         ("reset_mid_search", "reset_search", "typical", lock_args("typical")),
-        ("temperature_drift", "drift", "slow",
-         [f"+scale={drift_scale:.6f}", f"+drift={drift}", f"+ramp_us={RAMP_US}"]),
+        ("temperature_drift", "drift_hold", "slow",
+         [f"+scale={hold_scale:.6f}", f"+drift={drift}", f"+ramp_us={RAMP_US}"]),
+        ("vwin_band_step", "drift", "slow",
+         [f"+scale={drift_scale:.6f}", f"+drift={STEP_DRIFT}", f"+ramp_us={RAMP_US}"]),
         ("repeated_loss", "repeated_loss", "typical", []),
         ("q_leads", "q_leads", "typical", []),
         ("c1_at_0v_slow", "lock", "slow", lock_args("slow") + ["+vc1=0"]),

@@ -314,9 +314,17 @@ module logic_tb;
 
     // Reset asserted in the middle of the search
     task automatic run_reset_mid_search;
+        integer polls;
         apply_reset;
-        wait_us(22.0);
-        check(dut.state_code == 3 && hold === 1'b1, "search not running at 22 us");
+
+        // Wait for the search to start, then reset a few windows into it
+        polls = 0;
+        while (dut.state_code != 3 && polls < 400) begin
+            wait_us(0.1);
+            polls = polls + 1;
+        end
+        wait_us(3.0);
+        check(dut.state_code == 3 && hold === 1'b1, "search not running 3 us after it started");
         $display("  %8.2f us  reset during the search, band %0d", $realtime / US, band);
         rst_n = 1'b0;
         #(1000.0);
@@ -355,6 +363,30 @@ module logic_tb;
         check(lock === 1'b1 && lost === 1'b0 && cal_fail === 1'b0, "not locked again without loss");
         check(in_window(vctrl), $sformatf("settled vctrl %.3f V outside the matched window", vctrl));
         $display("  band %0d to %0d, settled vctrl %.3f V", code_before, band, vctrl);
+    endtask
+
+    // Drift by the QVCO's own shift over the temperature range while locked
+    task automatic run_drift_hold;
+        integer step;
+        integer code_before;
+        freq_scale = scale_start;
+        apply_reset;
+        wait_lock_or_fail(400.0);
+        check(lock === 1'b1, "no lock before the drift");
+        wait_us(5.0);
+        code_before = band;
+        $display("  %8.2f us  ramp freq_scale by %.2f%% over %.0f us from vctrl %.3f V", $realtime / US,
+                 100.0 * drift, ramp_us, vctrl);
+        for (step = 1; step <= 200; step = step + 1) begin
+            wait_us(ramp_us / 200.0);
+            freq_scale = scale_start * (1.0 + drift * step / 200.0);
+            check(lock === 1'b1 && lost === 1'b0, "lock dropped during the drift");
+        end
+        wait_us(30.0);
+        check(lock === 1'b1 && lost === 1'b0 && cal_fail === 1'b0, "not locked after the drift");
+        check(band == code_before, "band changed under the QVCO's own drift");
+        check(in_window(vctrl), $sformatf("settled vctrl %.3f V outside the matched window", vctrl));
+        $display("  band %0d held, settled vctrl %.3f V", band, vctrl);
     endtask
 
     // Lose lock after every lock until the restarts run out
@@ -416,6 +448,7 @@ module logic_tb;
         else if (case_name == "osc_dead_locked") run_osc_dead_locked;
         else if (case_name == "reset_search") run_reset_mid_search;
         else if (case_name == "drift") run_drift;
+        else if (case_name == "drift_hold") run_drift_hold;
         else if (case_name == "repeated_loss") run_repeated_loss;
         else if (case_name == "q_leads") run_q_leads;
         else $fatal(1, "logic_tb: unknown case %s", case_name);

@@ -103,3 +103,11 @@ def test_divider_delay_is_from_the_last_input_edge():
         lock.delay_to_edge([], fast)
     with pytest.raises(MeasureError):
         lock.delay_to_edge([1e-12], fast + 1e-9)
+
+
+def test_model_divider_run_is_judged_without_a_count():
+    ref, fb, _ = edges(error=np.full(120, 3e-12))
+    result = lock.verdict(ref, fb, None)
+    assert result["locked"] == 1 and "count_min" not in result
+    drift = 0.7e-12 * np.arange(120)
+    assert lock.verdict(*edges(error=drift)[:2], None)["locked"] == 0

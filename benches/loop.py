@@ -1,0 +1,658 @@
+#!/usr/bin/env python3
+"""Loop model and lock benches"""
+
+import argparse
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from qpll import bands, lock, loop, measure  # noqa: E402
+from qpll.measure import MeasureError  # noqa: E402
+
+TARGET_HZ = 6.4e9
+REF_HZ = 200e6
+RATIO = 32
+COUNT_HZ = 6.25e6
+PHASE_STEP = 0.5e-9
+CHECK_STEP = 50e-12
+CHECK_CYCLES = 10
+SETTLE_STOP = 1.5e-6
+FULL_STOP = 1.5e-6
+FIRST_EDGE_WINDOW = 11e-9
+FLUSH_AFTER = 1e-9
+BANDS = range(16)
+SEARCH_START = 7
+TUNE_POINTS = ("0", "0.25", "0.5", "0.75", "1")
+TUNE_START = 1.0e-9
+TUNE_STOP = 1.7e-9
+FIRST_HIGHEST_HZ = 6.6e9
+SEARCH_HIGHEST_HZ = 7.2e9
+NEXT_BAND_MARGIN = 1.025
+BAND_STEP_HZ = 70e6
+PUMP_OFFSETS = ("-1000p", "-100p", "-50p", "-20p", "-10p", "-5p", "0", "5p", "10p", "20p", "50p", "100p", "1000p")
+PUMP_WINDOW = (3.5e-9, 7.9e-9)
+PUMP_STOP = 8e-9
+OSCILLATOR_START = 3e-9
+OSCILLATOR_STOP = 8e-9
+DIVIDER_INPUTS = ("7.5g", "9g")
+DIVIDER_STOP = 14.5e-9
+MIM_F_PER_M2 = 1.5e-3
+BANDWIDTH_MHZ = (2.5, 6.0)
+SIMULATION_ERROR = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
+                              r"Unable to open|no such vector|is not available|failed!$")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def number(text):
+    """A SPICE value such as 10p or 9g as a float."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9}
+    text = text.strip().lower()
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+class Runner:
+    """Runs the plain decks of benches/ at one corner, each in its own folder with a generated set-up."""
+
+    def __init__(self, folder, header, netlist, vdd, corner):
+        self.folder, self.header, self.netlist = Path(folder), Path(header), Path(netlist)
+        self.vdd, self.corner = vdd, corner
+        self.cpu = {}
+
+    def run(self, deck, name, params=None, files=None):
+        """Run benches/DECK.sp in folder NAME with a .params include, and return the folder and the log."""
+        place = self.folder / name
+        place.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / "benches" / f"{deck}.sp", place / f"{deck}.sp")
+
+        # Write the corner's set-up, the kit's init file and the run's own values
+        (place / "setup.spice").write_text("\n".join([
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f".include {ROOT}/spice/qvco.spice",
+            f".include {ROOT}/spice/pll_analog.spice",
+        ]) + "\n")
+        init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+        (place / ".spiceinit").write_text(init.read_text() + "set num_threads=1\n")
+        if params is not None:
+            (place / f"{deck}.params").write_text("".join(f".param {key}={value}\n" for key, value in params.items()))
+        for file_name, text in (files or {}).items():
+            (place / file_name).write_text(text)
+
+        # Run and check the log
+        print(f"loop: running {name}", flush=True)
+        environment = dict(os.environ, PDK=os.environ.get("PDK", "ihp-sg13g2"))
+        begin = os.times()
+        with open(place / f"{deck}.log", "w") as out:
+            done = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=place, stdout=out, stderr=subprocess.STDOUT,
+                                  env=environment)
+        end = os.times()
+        self.cpu[name] = end.children_user + end.children_system - begin.children_user - begin.children_system
+        print(f"loop: {name} took {self.cpu[name]:.1f} CPU s", flush=True)
+        text = (place / f"{deck}.log").read_text(errors="replace")
+        problem = SIMULATION_ERROR.search(text)
+        if done.returncode or problem:
+            raise MeasureError(f"{name}: ngspice failed ({problem[0].strip() if problem else f'exit {done.returncode}'});"
+                               f" see {place / f'{deck}.log'}")
+        return place, text
+
+
+def node_params(capacitance):
+    """Units and side of a MIM array of the control node's capacitance."""
+    units = max(1, round(capacitance / 0.1e-12))
+    side = np.sqrt(capacitance / units / MIM_F_PER_M2)
+    return {"node_side": f"{side * 1e6:.3f}u", "node_units": units}
+
+
+# Block measurements
+
+def tuning_curve(runner, code, highest):
+    """Frequency of one band at each point of the matched window, with the time step set for highest.
+
+    A band that runs above highest is run again with its own top frequency, so that every run keeps
+    50 steps a cycle."""
+    for _ in range(2):
+        place, _ = runner.run("loop_tune", f"tune_band{code}", {"code": code, "highest_hz": f"{highest:.4e}"})
+        points = []
+        for point in TUNE_POINTS:
+            wave = measure.read_wrdata(place / f"tune_{point}.txt", ("osc_i", "vctrl_level"), until=TUNE_STOP)
+            points.append((float(np.mean(wave["vctrl_level"])),
+                           measure.frequency(wave["time"], wave["osc_i"], 0.0, TUNE_START)))
+        vctrl, f = np.array(sorted(points)).T
+        if f.max() <= highest:
+            break
+        highest = 1.02 * f.max()
+    else:
+        raise MeasureError(f"band {code} runs at {f.max() / 1e9:.3f} GHz, above the step's {highest / 1e9:.3f} GHz")
+    print(f"loop: band {code}: {f[0] / 1e9:.4f} GHz at {vctrl[0]:.3f} V to {f[-1] / 1e9:.4f} GHz at {vctrl[-1]:.3f} V",
+          flush=True)
+    return vctrl, f
+
+
+def all_curves(runner):
+    """Every band's curve, from the lowest band up, each run stepped for the band below's top plus 2.5%."""
+    curves, highest = {}, FIRST_HIGHEST_HZ
+    for code in sorted(BANDS, reverse=True):
+        curves[code] = tuning_curve(runner, code, highest)
+        highest = NEXT_BAND_MARGIN * curves[code][1].max()
+    return curves
+
+
+def filter_values(runner, vlock):
+    """R1, C1, C2, R3 and C3 of the netlist's lpf at the corner, each simulated alone."""
+    lines = loop.filter_devices(runner.netlist.read_text(errors="replace"))
+    _, log = runner.run("loop_filter", "filter", {"vlock": f"{vlock:.4f}"},
+                        {"loop_filter_devices.spice": "\n".join(lines) + "\n"})
+    values = {name: measure.value(log, name) for name in ("r1_ohm", "r3_ohm", "c1_f", "c2_f", "c3_f")}
+    for name, value in values.items():
+        if not value > 0:
+            raise MeasureError(f"filter: {name} is {value}")
+    return values
+
+
+def hold_path(runner):
+    _, log = runner.run("loop_hold", "hold")
+    return measure.value(log, "vmid_v"), measure.value(log, "r_hold_ohm")
+
+
+def control_node(runner, code, vlock):
+    _, log = runner.run("loop_cnode", "control_node", {"code": code, "vlock": f"{vlock:.4f}"})
+    capacitance = measure.value(log, "capacitance")
+    if not 1e-15 < capacitance < 10e-12:
+        raise MeasureError(f"control node of {capacitance:g} F")
+    return capacitance
+
+
+def charge_table(runner, vlock, capacitance, fb_rise, delay):
+    """Net pump charge of one reference cycle against the feedback's offset, read at the detector's inputs."""
+    place, _ = runner.run("loop_pump", "pump", {"vlock": f"{vlock:.4f}", "fb_edge": f"{fb_rise / 0.8:.4e}",
+                                                "buffer_delay": f"{delay:.4e}", **node_params(capacitance)})
+    rows = []
+    for label in PUMP_OFFSETS:
+        wave = measure.read_wrdata(place / f"pump_{label}.txt", ("v(ref_buf)", "v(fb)", "pump_current"), until=PUMP_STOP)
+        t = wave["time"]
+        ref_edges = measure.crossings(t, wave["v(ref_buf)"], runner.vdd / 2, start=PUMP_WINDOW[0])
+        fb_edges = measure.crossings(t, wave["v(fb)"], runner.vdd / 2, start=PUMP_WINDOW[0] - 1.2e-9)
+        if len(ref_edges) == 0 or len(fb_edges) == 0:
+            raise MeasureError(f"pump {label}: no edge pair in the window")
+        offset = float(fb_edges[np.argmin(np.abs(fb_edges - ref_edges[0]))] - ref_edges[0])
+        if abs(offset - number(label)) > 10e-12:
+            raise MeasureError(f"pump {label}: offset at the detector is {offset * 1e12:.1f} ps")
+        inside = (t >= PUMP_WINDOW[0]) & (t <= PUMP_WINDOW[1])
+        rows.append((offset, float(np.trapezoid(wave["pump_current"][inside], t[inside]))))
+    rows.sort()
+    for offset, charge in rows:
+        print(f"loop: offset {offset * 1e12:8.1f} ps, charge {charge * 1e15:8.2f} fC", flush=True)
+    return np.array(rows)
+
+
+def divider_run(runner, label, stop):
+    """Edges of the divider's input and output at one input frequency, and its ratio (0 where it fails)."""
+    place, _ = runner.run("loop_divider", f"divider_{label}", {"fin": label, "stop_time": f"{stop:.4e}"})
+    wave = measure.read_wrdata(place / "divider.txt", ("tank", "v(fb)"), until=stop)
+    t = wave["time"]
+    fb_edges = measure.crossings(t, wave["v(fb)"], runner.vdd / 2, start=1.5e-9)
+    tank_edges = measure.crossings(t, wave["tank"], 0.0)
+    ratio = 0
+    if len(fb_edges) >= 3:
+        inside = tank_edges[(tank_edges >= fb_edges[0]) & (tank_edges < fb_edges[-1])]
+        ratio = lock.division_ratio(fb_edges, inside)
+    print(f"loop: divider at {number(label) / 1e9:.1f} GHz, {len(fb_edges)} feedback edges, divides by {ratio}", flush=True)
+    return t, wave["v(fb)"], fb_edges, tank_edges, ratio
+
+
+def oscillator(runner, code, vctrl):
+    """Frequency from 3 ns on, and the divider's delay and feedback rise, of the oscillator with its whole loop load.
+
+    The delay is taken from the last VCO edge before the feedback's first edge after 3 ns, so it is the
+    divider's delay modulo one VCO period."""
+    place, _ = runner.run("loop_oscillator", "oscillator", {"code": code, "vctrl": f"{vctrl:.5f}"})
+    wave = measure.read_wrdata(place / "oscillator.txt", ("osc_i", "v(fb)"), until=OSCILLATOR_STOP)
+    t, vco, fb = wave["time"], wave["osc_i"], wave["v(fb)"]
+    fb_edges = measure.crossings(t, fb, runner.vdd / 2, start=OSCILLATOR_START)
+    delay = lock.delay_to_edge(fb_edges, measure.crossings(t, vco, 0.0))
+    rise = measure.edge_time(t, fb, 0.1 * runner.vdd, 0.9 * runner.vdd, start=fb_edges[0] - 200e-12)
+    return measure.frequency(t, vco, start=OSCILLATOR_START), delay, rise
+
+
+def divider_fmax(runner):
+    """Highest input frequency, of those tried from the top down, at which the divider divides by 32."""
+    for label in sorted(DIVIDER_INPUTS, key=number, reverse=True):
+        if divider_run(runner, label, DIVIDER_STOP)[-1] == RATIO:
+            return number(label)
+    raise MeasureError("the divider divides none of the inputs tried")
+
+
+def preset_band(runner, middle):
+    """Curves of the bands measured while searching for the one whose frequency at vmid is nearest 6.4 GHz.
+
+    The search starts at the middle band and jumps by the design's band step, then walks one band at a time
+    from the nearest band until two neighbouring bands lie either side of 6.4 GHz."""
+    curves = {}
+    code = SEARCH_START
+    for _ in range(len(BANDS)):
+        highest = max([SEARCH_HIGHEST_HZ] + [1.04 * f.max() for _, f in curves.values()])
+        curves[code] = tuning_curve(runner, code, highest)
+        errors = {band: float(np.interp(middle, *curve)) - TARGET_HZ for band, curve in curves.items()}
+        if any(band + 1 in errors and (errors[band] > 0) != (errors[band + 1] > 0) for band in errors):
+            break
+        if len(curves) == 1:
+            jump = int(np.clip(round(errors[code] / BAND_STEP_HZ), -3, 3)) or int(np.sign(errors[code]))
+            following = code + jump
+        else:
+            nearest = min(errors, key=lambda band: abs(errors[band]))
+            following = nearest + int(np.sign(errors[nearest]))
+        if following not in BANDS or following in curves:
+            break
+        code = following
+    chosen, _ = loop.calibrated_band(curves, middle, TARGET_HZ)
+    return chosen, curves
+
+
+# Benches
+
+def measure_blocks(runner, all_bands):
+    """Every block figure that the model needs, at the corner."""
+    vmid, r_hold = hold_path(runner)
+    if all_bands:
+        curves = all_curves(runner)
+        band, _ = loop.calibrated_band(curves, vmid, TARGET_HZ)
+    else:
+        band, curves = preset_band(runner, vmid)
+    vlock, _ = bands.solve(*curves[band], TARGET_HZ)
+    print(f"loop: band {band}, 6.4 GHz at {vlock:.4f} V", flush=True)
+
+    # Move every curve onto a longer run of the whole oscillator at the lock point, because the short
+    # tuning runs can read high and the settling and transistor runs start from that point
+    frequency, delay, rise = oscillator(runner, band, vlock)
+    offset = frequency - TARGET_HZ
+    curves = {code: (vctrl, f + offset) for code, (vctrl, f) in curves.items()}
+    band, _ = loop.calibrated_band(curves, vmid, TARGET_HZ) if all_bands else (band, None)
+    vlock, _ = bands.solve(*curves[band], TARGET_HZ)
+    print(f"loop: {frequency / 1e9:.4f} GHz in the longer run, curves moved by {offset / 1e6:.1f} MHz,"
+          f" band {band}, 6.4 GHz at {vlock:.4f} V", flush=True)
+    capacitance = control_node(runner, band, vlock)
+    filter_found = filter_values(runner, vlock)
+    blocks = {
+        "band": band, "vlock": vlock, "curves": curves, "cnode": capacitance, "filter": filter_found,
+        "vmid": vmid, "r_hold": r_hold, "delay": delay, "fb_rise": rise, "curve_offset": offset,
+    }
+    blocks["table"] = charge_table(runner, vlock, capacitance, rise, buffer_delay(runner, blocks))
+    return blocks
+
+
+def parameter_file(runner, blocks, fmax):
+    return {
+        "corner": runner.corner, "vdd_v": runner.vdd, "ref_hz": REF_HZ, "ratio": RATIO,
+        **blocks["filter"], "cnode_f": blocks["cnode"], "r_hold_ohm": blocks["r_hold"], "vmid_v": blocks["vmid"],
+        "icp_a": loop.charge_gain(blocks["table"][:, 0], blocks["table"][:, 1]),
+        "div_delay_s": blocks["delay"], "div_fmax_hz": fmax,
+        "vwin_low_v": 0.40, "vwin_high_v": runner.vdd - 0.40,
+        "pump": blocks["table"], "curves": blocks["curves"],
+    }
+
+
+def helper(command, prefix, rename=None):
+    """Run a helper script, echo its progress and return its figures."""
+    print(f"loop: running {' '.join(command)}", flush=True)
+    done = subprocess.run([sys.executable, *command], cwd=ROOT, capture_output=True, text=True)
+    figures = {}
+    for line in done.stdout.splitlines():
+        found = FIGURE.match(line)
+        if found:
+            figures[found[1]] = float(found[2])
+        elif line.strip():
+            print(line if line.startswith(f"{prefix}:") else f"{prefix}: {line}", flush=True)
+    if done.returncode:
+        raise MeasureError(f"{command[0]} exited with {done.returncode}: {done.stderr.strip()[-400:]}")
+    return {(rename(name) if rename else name): value for name, value in figures.items()}
+
+
+def model(runner, helpers=True):
+    blocks = measure_blocks(runner, all_bands=True)
+    fmax = divider_fmax(runner)
+    found = parameter_file(runner, blocks, fmax)
+    path = runner.folder / "loop_params.txt"
+    loop.write_params(path, found, [
+        f"Loop parameters measured by the model bench at {runner.corner}",
+        "vwin_low_v and vwin_high_v are the design values, not measured",
+        "div_delay_s is read modulo one VCO period, from the VCO edge just before the feedback edge",
+        f"curves are runs of 1.7 ns moved by {blocks['curve_offset'] / 1e6:.1f} MHz onto a run of 8 ns at the lock point",
+    ])
+    print(f"loop: wrote {path}", flush=True)
+    write_curves(runner.folder / "tuning_curves.csv", blocks["curves"])
+
+    # Bandwidth and peaking at both ends of the landing window
+    curve = blocks["curves"][blocks["band"]]
+    low, high, residual = loop.landing_window(blocks["curves"], blocks["band"], blocks["vmid"], TARGET_HZ, COUNT_HZ)
+    gains = {name: loop.kvco_at(*curve, volts) for name, volts in (("lock", blocks["vlock"]), ("low", low), ("high", high))}
+    results = {}
+    for end in ("low", "high"):
+        model_loop = loop.Loop.from_file(path, gains[end])
+        results[end] = (model_loop.bandwidth_hz() / 1e6, model_loop.peaking_db())
+    margins = {end: min(results[end][0] - BANDWIDTH_MHZ[0], BANDWIDTH_MHZ[1] - results[end][0]) for end in results}
+    worst = min(margins, key=margins.get)
+    figures = {
+        "bandwidth_mhz": results[worst][0],
+        "peaking_db": max(peaking for _, peaking in results.values()),
+        "bandwidth_low_end_mhz": results["low"][0],
+        "bandwidth_high_end_mhz": results["high"][0],
+        "peaking_low_end_db": results["low"][1],
+        "peaking_high_end_db": results["high"][1],
+        "gain_ua": found["icp_a"] * 1e6,
+        "gain_r1_v": found["icp_a"] * found["r1_ohm"],
+        "kvco_lock_mhz_per_v": gains["lock"] / 1e6,
+        "kvco_low_end_mhz_per_v": gains["low"] / 1e6,
+        "kvco_high_end_mhz_per_v": gains["high"] / 1e6,
+        "band": blocks["band"],
+        "vctrl_lock_v": blocks["vlock"],
+        "landing_low_v": low,
+        "landing_high_v": high,
+        "landing_residual_mhz": residual / 1e6,
+        "control_node_ff": blocks["cnode"] * 1e15,
+        "r1_kohm": found["r1_ohm"] / 1e3,
+        "c1_pf": found["c1_f"] * 1e12,
+        "c2_pf": found["c2_f"] * 1e12,
+        "r3_kohm": found["r3_ohm"] / 1e3,
+        "c3_pf": found["c3_f"] * 1e12,
+        "vmid_v": blocks["vmid"],
+        "r_hold_kohm": blocks["r_hold"] / 1e3,
+        "divider_delay_ps": blocks["delay"] * 1e12,
+        "divider_fmax_ghz": fmax / 1e9,
+        "curve_offset_mhz": blocks["curve_offset"] / 1e6,
+        "blocks_cpu_s": sum(runner.cpu.values()),
+    }
+
+    # Jitter budget and the logic's cold start on the same parameter file
+    if helpers:
+        for script in ("benches/jitter.py", "tb/logic_bench.py"):
+            if not (ROOT / script).is_file():
+                raise MeasureError(f"{script} is missing")
+        figures.update(helper(["benches/jitter.py", "--loop", str(path)], "jitter",
+                              lambda name: name if name not in figures else f"jitter_{name}"))
+        figures.update(helper(["tb/logic_bench.py", "--params", str(path), "--case", "cold_start"], "cold start",
+                              lambda name: f"cold_{name}"))
+        if "rj_ps" not in figures or "cold_code" not in figures:
+            raise MeasureError("a helper printed no rj_ps or no code")
+    return figures
+
+
+def write_curves(path, curves):
+    rows = [(code, v, f) for code, (vctrl, hertz) in sorted(curves.items()) for v, f in zip(vctrl, hertz)]
+    np.savetxt(path, rows, delimiter=",", fmt=["%d", "%.4f", "%.6e"], header="band,vctrl_v,freq_hz", comments="")
+
+
+# Settling run and the model against it
+
+def settle_models(runner, blocks):
+    """The fitted oscillator, divider and feedback edge as XSPICE models."""
+    volts, hertz = blocks["curves"][blocks["band"]]
+    return "\n".join([
+        ".model oscillator d_osc(cntl_array=[" + " ".join(f"{v:.5f}" for v in volts) + "]",
+        "+ freq_array=[" + " ".join(f"{f:.6e}" for f in hertz) + "]",
+        "+ duty_cycle=0.5 init_phase=0 rise_delay=1e-13 fall_delay=1e-13)",
+        f".model divider d_fdiv(div_factor={RATIO} high_cycles={RATIO // 2} i_count=0"
+        f" rise_delay={blocks['delay']:.4e} fall_delay={blocks['delay']:.4e})",
+        f".model analog dac_bridge(out_low=0 out_high={runner.vdd} t_rise={blocks['fb_rise'] / 0.8:.4e}"
+        f" t_fall={blocks['fb_rise'] / 0.8:.4e})",
+    ]) + "\n"
+
+
+def settle(runner, blocks):
+    """Settling run from a -0.5 ns step: transistor detector, pump and filter around the fitted oscillator and divider."""
+    models = settle_models(runner, blocks)
+    params = {"vlock": f"{blocks['vlock']:.5f}", **node_params(blocks["cnode"])}
+
+    # Find the feedback's first edge with the reference held off
+    first_params = dict(params, ref_delay="1", stop_time=f"{FIRST_EDGE_WINDOW:.4e}")
+    place, _ = runner.run("loop_settle", "settle_first_edge", first_params, {"loop_settle_models.spice": models})
+    wave = measure.read_wrdata(place / "loop_settle.txt", ("v(fb)",))
+    edges = measure.crossings(wave["time"], wave["v(fb)"], runner.vdd / 2)
+    if len(edges) == 0:
+        raise MeasureError("the feedback never rose in the first-edge run")
+
+    settle_params = dict(params, ref_delay=f"{edges[0] + PHASE_STEP - buffer_delay(runner, blocks):.5e}",
+                         stop_time=f"{SETTLE_STOP:.4e}")
+    place, _ = runner.run("loop_settle", "settle", settle_params, {"loop_settle_models.spice": models})
+    wave = measure.read_wrdata(place / "loop_settle.txt", ("v(ref_buf)", "v(fb)", "v(vctrl)"), until=SETTLE_STOP * 0.999)
+    t = wave["time"]
+    ref_edges, fb_edges = (measure.crossings(t, wave[name], runner.vdd / 2) for name in ("v(ref_buf)", "v(fb)"))
+    figures = lock.verdict(ref_edges, fb_edges, None)
+    times, errors = lock.phase_errors(ref_edges, fb_edges)
+    final = float(np.mean(wave["v(vctrl)"][t >= t[-1] - 40 / REF_HZ]))
+    return figures, times, errors, final, (t, wave["v(vctrl)"])
+
+
+def buffer_delay(runner, blocks):
+    """Delay of the reference buffer into its loop load, from a short settling run with the reference at 2 ns."""
+    if not hasattr(runner, "buffer_delay"):
+        place, _ = runner.run("loop_settle", "settle_buffer", {
+            "vlock": f"{blocks['vlock']:.5f}", "ref_delay": "2e-9", "stop_time": "4e-9", **node_params(blocks["cnode"])},
+            {"loop_settle_models.spice": settle_models(runner, blocks)})
+        wave = measure.read_wrdata(place / "loop_settle.txt", ("v(ref_buf)",))
+        edges = measure.crossings(wave["time"], wave["v(ref_buf)"], runner.vdd / 2, start=1.5e-9)
+        if len(edges) == 0:
+            raise MeasureError("the reference buffer never rose")
+        runner.buffer_delay = float(edges[0] - 2e-9)
+    return runner.buffer_delay
+
+
+def model_response(blocks, first_error, cycles):
+    """The per-cycle loop model's phase error at each reference edge, from the same step and control voltage."""
+    found = blocks["filter"]
+    cycle_model = loop.CycleModel(blocks["table"][:, 0], blocks["table"][:, 1], *blocks["curves"][blocks["band"]],
+                                  found["r1_ohm"], found["c1_f"], found["c2_f"], found["r3_ohm"],
+                                  found["c3_f"] + blocks["cnode"], RATIO, REF_HZ)
+    return cycle_model.run(blocks["vlock"], first_error, cycles)
+
+
+def linear_response(blocks, times, first_error):
+    """The s-domain loop at the small-signal gain and the Kvco at the lock point, for comparison only."""
+    found = blocks["filter"]
+    gain = loop.charge_gain(blocks["table"][:, 0], blocks["table"][:, 1])
+    kvco = loop.kvco_at(*blocks["curves"][blocks["band"]], blocks["vlock"])
+    linear = loop.Loop(gain, kvco, found["r1_ohm"], found["c1_f"], found["c2_f"], found["r3_ohm"],
+                       found["c3_f"] + blocks["cnode"], RATIO, REF_HZ)
+    return first_error * linear.step_response(times)
+
+
+def agreement(folder, times, errors, predicted, linear):
+    compared = loop.compare_steps(times, errors, predicted)
+    np.savetxt(folder / "lock_model.csv", np.column_stack([times, predicted]), delimiter=",",
+               header="ref_edge_s,phase_error_s", comments="")
+    return {
+        "model_error_pct": max(compared["curve_pct"], compared["omega_pct"], compared["zeta_pct"]),
+        "model_curve_error_pct": compared["curve_pct"],
+        "model_omega_error_pct": compared["omega_pct"],
+        "model_damping_error_pct": compared["zeta_pct"],
+        "fitted_natural_mhz": compared["omega_measured"] / (2 * np.pi * 1e6),
+        "fitted_damping": compared["zeta_measured"],
+        "model_natural_mhz": compared["omega_model"] / (2 * np.pi * 1e6),
+        "model_damping": compared["zeta_model"],
+        "linear_curve_error_pct": 100 * float(np.max(np.abs(linear - errors))) / abs(errors[0]),
+    }
+
+
+def save_transient(folder, times, errors, control):
+    np.savetxt(folder / "lock_edges.csv", np.column_stack([times, errors]), delimiter=",",
+               header="ref_edge_s,phase_error_s", comments="")
+    t, vctrl = control
+    keep = slice(None, None, max(1, len(t) // 4000))
+    np.savetxt(folder / "lock_vctrl.csv", np.column_stack([t[keep], vctrl[keep]]), delimiter=",",
+               header="time_s,vctrl_v", comments="")
+
+
+# Transistor runs of the whole loop
+
+def transistor_params(code, vlock, stop, ref_delay, release, flush):
+    return {"code": code, "vlock": f"{vlock:.5f}", "stop_time": f"{stop:.5e}", "ref_delay": f"{ref_delay:.5e}",
+            "release": f"{release:.5e}", "flush": f"{flush:.5e}"}
+
+
+def transistor_first_edges(runner, code, vlock):
+    """The feedback's first two rising edges under hold, and the time of a flush edge where DN is left high."""
+    never = 1.0
+    place, _ = runner.run("loop_transistor", "loop_first_edge",
+                          transistor_params(code, vlock, FIRST_EDGE_WINDOW, never, never, never))
+    wave = measure.read_wrdata(place / "loop_transistor.txt", ("v(xpll.fb)", "v(xpll.up)", "v(xpll.dn)"))
+    t = wave["time"]
+    edges = measure.crossings(t, wave["v(xpll.fb)"], runner.vdd / 2)
+    if len(edges) < 2:
+        raise MeasureError(f"the feedback rose {len(edges)} times in the first {FIRST_EDGE_WINDOW * 1e9:g} ns")
+    flush = edges[0] + FLUSH_AFTER
+    up, dn = (float(np.interp(flush, t, wave[f"v(xpll.{node})"])) > runner.vdd / 2 for node in ("up", "dn"))
+    if up:
+        raise MeasureError("UP is high after the feedback's first edge with no reference edge")
+    return float(edges[0]), float(edges[1]), flush if dn else never
+
+
+def loop_edges(place, vdd, release):
+    wave = measure.read_wrdata(place / "loop_transistor.txt", ("v(xpll.ref_buf)", "v(xpll.fb)", "osc_i", "v(vctrl)"))
+    t = wave["time"]
+    ref_edges = measure.crossings(t, wave["v(xpll.ref_buf)"], vdd / 2, start=release)
+    fb_edges = measure.crossings(t, wave["v(xpll.fb)"], vdd / 2, start=release)
+    vco_edges = measure.crossings(t, wave["osc_i"], 0.0)
+    return wave, ref_edges, fb_edges, vco_edges
+
+
+def supply_power(wave, vdd, periods):
+    t = wave["time"]
+    return -measure.time_average(t, wave["i(vsupply)"], t[-1] - periods / REF_HZ, t[-1]) * vdd
+
+
+def transistor_check(runner, code, vlock, first_edges, delay, step, label):
+    """Ten reference cycles on transistors from the locked control voltage, with the feedback late by step."""
+    first, second, flush = first_edges
+    ref_delay = second - step - delay
+    stop = ref_delay + delay + (CHECK_CYCLES + 0.2) / REF_HZ
+    release = (first + second) / 2
+    place, _ = runner.run("loop_transistor", f"loop_{label}", transistor_params(code, vlock, stop, ref_delay, release, flush))
+    wave, ref_edges, fb_edges, vco_edges = loop_edges(place, runner.vdd, release)
+    if len(fb_edges) < CHECK_CYCLES + 1:
+        raise MeasureError(f"loop_{label}: only {len(fb_edges)} feedback edges")
+    counts = lock.cycles_per_period(fb_edges[:CHECK_CYCLES + 1], vco_edges)
+
+    # C1's voltage integrates the net pump charge
+    found = lock.correction(ref_edges, fb_edges, wave["time"], wave["v(xpll.xlpf.zero)"], CHECK_CYCLES)
+    return {
+        f"{label}_count_min": int(counts.min()),
+        f"{label}_count_max": int(counts.max()),
+        f"{label}_error_first_ps": found["error_first"] * 1e12,
+        f"{label}_error_last_ps": found["error_last"] * 1e12,
+        f"{label}_c1_move_mv": found["moved"] * 1e3,
+        f"{label}_correction": found["right"],
+        f"{label}_power_mw": supply_power(wave, runner.vdd, 4) * 1e3,
+    }
+
+
+def split(runner):
+    blocks = measure_blocks(runner, all_bands=False)
+    settling, times, errors, locked_vctrl, control = settle(runner, blocks)
+    save_transient(runner.folder, times, errors, control)
+    predicted = model_response(blocks, errors[0], len(errors))
+    linear = linear_response(blocks, times - times[0], errors[0])
+    compared = agreement(runner.folder, times - times[0], errors, predicted, linear)
+
+    first_edges = transistor_first_edges(runner, blocks["band"], locked_vctrl)
+    delay = buffer_delay(runner, blocks)
+    late = transistor_check(runner, blocks["band"], locked_vctrl, first_edges, delay, CHECK_STEP, "late")
+    early = transistor_check(runner, blocks["band"], locked_vctrl, first_edges, delay, -CHECK_STEP, "early")
+    counts_right = all(check[f"{label}_count_{end}"] == RATIO for check, label in ((early, "early"), (late, "late"))
+                       for end in ("min", "max"))
+    return {
+        "locked": int(settling["locked"] and counts_right and early["early_correction"] and late["late_correction"]),
+        "power_mw": early["early_power_mw"],
+        **compared,
+        "settle_locked": settling["locked"],
+        "settle_spread_ps": settling["spread_ps"],
+        "settle_slope_ps": settling["slope_ps_per_edge"],
+        "settle_phase_error_ps": settling["phase_error_ps"],
+        "settle_phase_step_ps": errors[0] * 1e12,
+        "settle_vctrl_v": locked_vctrl,
+        **early, **late,
+        "preset_band": blocks["band"],
+        "preset_vctrl_v": blocks["vlock"],
+        "kvco_mhz_per_v": loop.kvco_at(*blocks["curves"][blocks["band"]], blocks["vlock"]) / 1e6,
+        "curve_offset_mhz": blocks["curve_offset"] / 1e6,
+        "gain_ua": loop.charge_gain(blocks["table"][:, 0], blocks["table"][:, 1]) * 1e6,
+        "control_node_ff": blocks["cnode"] * 1e15,
+        "divider_delay_ps": blocks["delay"] * 1e12,
+        "blocks_cpu_s": sum(cpu for name, cpu in runner.cpu.items() if not name.startswith(("settle", "loop_"))),
+        "settle_cpu_s": runner.cpu["settle"] + runner.cpu["settle_first_edge"] + runner.cpu["settle_buffer"],
+        "transistor_cpu_s": runner.cpu["loop_early"] + runner.cpu["loop_late"] + runner.cpu["loop_first_edge"],
+    }
+
+
+def full(runner, stop):
+    """The whole transistor loop from the preset band with a 0.5 ns phase error, judged by the lock rule."""
+    blocks = measure_blocks(runner, all_bands=False)
+    first, second, flush = transistor_first_edges(runner, blocks["band"], blocks["vlock"])
+    release = (first + second) / 2
+    params = transistor_params(blocks["band"], blocks["vlock"], stop, second + PHASE_STEP - buffer_delay(runner, blocks),
+                               release, flush)
+    place, _ = runner.run("loop_transistor", "loop_full", params)
+    wave, ref_edges, fb_edges, vco_edges = loop_edges(place, runner.vdd, release)
+    figures = lock.verdict(ref_edges, fb_edges, vco_edges)
+    times, errors = lock.phase_errors(ref_edges, fb_edges)
+    save_transient(runner.folder, times, errors, (wave["time"], wave["v(vctrl)"]))
+    predicted = model_response(blocks, errors[0], len(errors))
+    linear = linear_response(blocks, times - times[0], errors[0])
+    compared = agreement(runner.folder, times - times[0], errors, predicted, linear)
+    return {
+        "locked": figures["locked"],
+        "power_mw": supply_power(wave, runner.vdd, 40) * 1e3,
+        **compared,
+        "lock_spread_ps": figures["spread_ps"],
+        "lock_slope_ps": figures["slope_ps_per_edge"],
+        "static_phase_error_ps": figures["phase_error_ps"],
+        "vco_count_min": figures["count_min"],
+        "vco_count_max": figures["count_max"],
+        "phase_step_ps": errors[0] * 1e12,
+        "preset_band": blocks["band"],
+        "preset_vctrl_v": blocks["vlock"],
+        "kvco_mhz_per_v": loop.kvco_at(*blocks["curves"][blocks["band"]], blocks["vlock"]) / 1e6,
+        "gain_ua": loop.charge_gain(blocks["table"][:, 0], blocks["table"][:, 1]) * 1e6,
+        "loop_cpu_s": runner.cpu["loop_full"],
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Measure the loop's blocks at the corner, then run the model or lock the loop")
+    parser.add_argument("bench", choices=("model", "lock", "full"), help="model: loop model figures; lock: split run "
+                        "against the model; full: the whole transistor loop against the model")
+    parser.add_argument("--stop", type=float, default=FULL_STOP, help="length of the full transistor run")
+    parser.add_argument("--no-helpers", action="store_true", help="leave out the jitter and cold-start scripts")
+    args = parser.parse_args()
+    environment = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("DIR", "HEADER", "NETLIST", "VDD", "CORNER")}
+    if missing := [name for name, value in environment.items() if not value]:
+        sys.exit(f"loop: SIGNOFF_{missing[0]} is not set; run it through signoff sim")
+    runner = Runner(environment["DIR"], environment["HEADER"], environment["NETLIST"], float(environment["VDD"]),
+                    environment["CORNER"])
+    try:
+        if args.bench == "model":
+            results = model(runner, helpers=not args.no_helpers)
+        elif args.bench == "lock":
+            results = split(runner)
+        else:
+            results = full(runner, args.stop)
+    except (MeasureError, OSError) as error:
+        sys.exit(f"loop: {error}")
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    print(f"loop: CPU {sum(runner.cpu.values()):.0f} s in ngspice", flush=True)
+
+    # Report the bench's whole CPU time, its helpers and simulators included
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -5,9 +5,10 @@ die-to-die link on IHP SG13G2. It multiplies a 200 MHz reference by 32 and drive
 Q, with Q lagging I by 90°, into the lane drivers through CML buffers loaded by 60 fF.
 It is built on sg13_lv devices from a 1.2 V supply (1.14 to 1.26 V) over -40 to 125 °C.
 
-This is the first release: the whole loop at transistor level. The logic and the
-real-number models, the drawn QVCO core, and the self-test with the datasheet follow in
-three later releases.
+This is the second release. It holds the whole loop at transistor level, the control
+logic in synthesisable SystemVerilog, real-number models of the analog blocks that close
+the loop around the logic, and an estimate of random jitter from device noise. The drawn
+QVCO core, then the self-test with the datasheet, follow in two later releases.
 
 ## Design
 
@@ -23,9 +24,10 @@ The loop is an integer-N charge-pump PLL after the 3.96 GHz UWB synthesizer of
 (Journal of Semiconductors, 2009), scaled to 6.4 GHz and SG13G2.
 
 - The oscillator is a tail-less quadrature LC VCO (section 3.1 of that paper). Two
-  cross-coupled cores are joined by pMOS coupling pairs at half the width of the pMOS
-  negative-resistance pairs. Each coupling gate is fed from the other tank through an
-  845 Ω rppd, so that the gate capacitance adds a lag of about 45° in the coupling path.
+  cross-coupled cores are joined by pMOS coupling pairs of the same width as the pMOS
+  negative-resistance pairs, which keeps the worst I/Q error of 20 mismatch samples
+  under 3.2° on the schematic. Each coupling gate is fed from the other tank through a
+  422 Ω rppd, so that the gate capacitance adds a lag of about 45° in the coupling path.
   That lag leaves only the mode with Q lagging stable, whichever way the oscillator
   starts.
 - Each tank carries a 4-bit binary bank of switched MIM cells with floating-switch
@@ -36,9 +38,12 @@ The loop is an integer-N charge-pump PLL after the 3.96 GHz UWB synthesizer of
 - The charge pump switches on the source side of its current sources, with its turn-off
   devices tied to the bias rails (section 3.4). It sources and sinks 150 µA, set by a
   supply-independent voltage across a replica rppd so that Icp·R1 holds over corners.
-  A hold input ties its output to vmid.
-- The filter is third-order and passive, in rppd and cap_cmim: R1 9.5 kΩ with C1 70 pF,
-  C2 0.8 pF, then R3 1.5 kΩ and C3.
+  Its p switch is 6 µm wide and driven from UP through one inverter, and its n switch is
+  driven from DN through two. A hold input ties its output to vmid.
+- The filter is third-order and passive, in rppd and cap_cmim: R1 4.75 kΩ with C1
+  140 pF, C2 1.6 pF, then R3 750 Ω and C3 2.2 pF. Its impedances are half those of the
+  plan, because the detector and pump deliver about twice Icp near lock (see the
+  detector's entry in `doc/failures.rst`).
 - The detector is a TSPC phase-frequency detector of two flops and a NOR, whose reset
   runs through an rhigh resistor so that the reset pulse stays within 80 to 150 ps at
   every corner.
@@ -47,6 +52,14 @@ The loop is an integer-N charge-pump PLL after the 3.96 GHz UWB synthesizer of
   (section 3.5). A replica of the CML divider, with the converter's load, sits on the Q
   tank so that both tanks see the same load. TSPC divide-by-2 cells give the 100 MHz
   logic clock from the reference and the 100 MHz count clock from the feedback.
+- Two order latches tell the logic the sense of rotation. One is clocked by I and
+  samples Q, its mirror is clocked by Q and samples I, so both tanks carry the same
+  load (about 6 fF a node). Transmission gates hold the sampled tank voltages and a small
+  differential comparator decides between them, so the flag does not depend on the
+  tank's common mode. With Q lagging, order_iq reads 0 and order_qi reads 1.
+- A window comparator flags vctrl outside 0.40 V to vdd - 0.40 V. An rhigh divider sets
+  its two thresholds, and two comparators of about 2 µA each, biased from the pump's
+  vbn, draw about 21 µW at typical.
 
 Leaf cells are xschem schematics in `xschem/`, with the reason for each size beside the
 device. The levels above them (`spice/qvco.spice`, `spice/pll_analog.spice`) and the coil
@@ -64,104 +77,211 @@ model are hand-written SPICE.
 | clk_logic | out | reference divided by 2 |
 | clk_count | out | feedback divided by 2, 100 MHz in lock |
 | vctrl | out | control voltage, for benches only |
+| order_iq | out | latch clocked by I sampling Q, 0 with Q lagging |
+| order_qi | out | latch clocked by Q sampling I, 1 with Q lagging |
+| vwin_low | out | vctrl below 0.40 V |
+| vwin_high | out | vctrl above vdd - 0.40 V |
+
+## Logic
+
+The logic (`rtl/`, top `pll_ctrl`) runs from clk_logic, 100 MHz. After reset it holds the
+loop open (hold high), waits for the bias, then waits five time constants of the hold path
+so that vctrl sits at vmid before the first count. The band search presets each bit from
+MSB to LSB, waits 32 cycles, counts clk_count over 256 cycles and keeps the bit when the
+count is above 256. It then counts the chosen code and its neighbour on the error side
+over 1024 cycles each and keeps the nearer. The search ends in cal_fail when the final
+count is further from 1024 than the pump can pull (9 counts, 0.2 V at the least Kvco),
+or when a count window does not come back from the count domain within 4 windows.
+
+With the loop closed the logic counts back-to-back 256-cycle windows and sums their errors
+without clearing the sum, so a loop that is open or slipping by less than one count a
+window still walks away. Lock is asserted once the sum has stayed within ±1 for 16
+windows in a row with order_iq low and order_qi high. Loss of lock is the sum leaving ±2,
+one window off by more than 2, or a wrong order. It sets a sticky flag and, when enabled,
+restarts the search, three times in a row at most. While locked, a vwin flag held for a
+whole window moves the band one step towards the centre. Window control crosses to the
+count domain and back by toggle synchronisers, and the analog flags by two-flop
+synchronisers.
+
+| state | code | hold | what it does |
+|---|---|---|---|
+| IDLE | 0 | 1 | after reset or while enable is 0 |
+| BIAS | 1 | 1 | waits bias_wait cycles |
+| SETTLE | 2 | 1 | waits hold_wait cycles, and every restart comes back here |
+| SEARCH | 3 | 1 | successive approximation, then the neighbour compare |
+| TRACK | 4 | 0 | lock and loss of lock |
+| STEP | 5 | 0 | one band towards the centre, then 256 cycles to settle |
+| FAIL | 6 | 1 | keeps the band and answers the bus until start or enable is cleared |
+
+The register bus is synchronous on clk_logic (`addr[7:0]`, `wdata[15:0]`, `write`), and
+`rdata[15:0]` is registered, so a read appears one cycle after its address.
+
+| address | register | bits | reset | meaning |
+|---|---|---|---|---|
+| 00h | control | 0 enable, 1 restart_enable, 2 step_enable, 8 start | 1, 1, 1, 0 | start is write-only. It restarts from the bias wait and clears cal_fail, the restart count and the sticky flags |
+| 01h | status | 0 lock, 1 cal_fail, 2 lost, 3 order_fault, 4 band_stepped, 5 hold, 7:6 restarts, 10:8 fail cause, 14:12 state | 0 | bits 2 to 4 are sticky and cleared by writing 1. Fail cause: 1 pump's reach, 2 window time-out, 3 restarts used up, 4 lock time-out with restarts off |
+| 02h | band | 3:0 band now, 7:4 code of the last search | 8, 8 | |
+| 03h | last_count | 15:0 | 0 | count of the latest window |
+| 04h | error_sum | 15:0, signed | 0 | running sum of count errors |
+| 05h | bias_wait | 15:0 | 200 | logic cycles (2 µs) |
+| 06h | hold_wait | 15:0 | 2000 | logic cycles (20 µs, five time constants of the hold path at slow) |
+| 07h | lock_timeout | 7:0 | 32 | windows of 256 cycles, 0 turns it off |
+| 08h | reach | 7:0 | 9 | largest error allowed on a 1024-cycle count |
+| 10h to 1Fh | self-test | | 0 | reserved for the fourth release, reads 0 |
+
+`make synth` checks the RTL with Yosys (`read_verilog -sv` and `check -assert
+-nolatches`, because read_slang turns an undriven net into a constant) and synthesises it
+with read_slang. It fails on a latch or a warning about an undriven or unknown signal.
+
+## Models
+
+The real-number models in `model/` (Icarus 13, `iverilog -g2012`) close the loop around
+the logic. Each reads its figures at time 0 from a loop parameter file that the model
+bench writes at every corner (`tests/cases/loop_CORNER.txt`), and stops on a missing file,
+a missing key or a garbled line.
+
+- Pump: the detector's pulse opens at the first of the reference and feedback edges and
+  closes at the other. While it is open the charge follows the measured table Q(x), where
+  x is the time since the pulse opened (negative when the feedback came first), and it is
+  delivered over the pulse. Nothing flows while hold is high. The current towards a rail
+  falls to zero over the last 0.35 V, as the pump's sources leave saturation.
+- Filter: C2·dVp/dt = i - (Vp - Vc1)/R1 - (Vp - Vctrl)/R3 - hold·(Vp - Vmid)/Rhold,
+  C1·dVc1/dt = (Vp - Vc1)/R1 and (C3 + Cnode)·dVctrl/dt = (Vp - Vctrl)/R3, stepped with
+  the exact discrete form of the linear network at a fixed step.
+- QVCO: f = curve_band(Vctrl)·freq_scale, each curve piecewise-linear through the measured
+  points and flat beyond them, with the order flags and the window flags.
+- Divider: the VCO phase is integrated and the feedback edge placed every 32 cycles, plus
+  the measured delay. Above the measured highest input frequency it keeps dividing and an
+  assertion fails.
+
+The assertions fail the bench: vctrl inside the rails, vctrl inside the matched window
+while lock is high, the divider's input under its highest frequency, and band and hold
+never unknown. `make model-check` runs the models' own testbench (lock, hold time
+constant, hooks, planted assertion cases and the file reader).
+
+The loop's s-domain equations are in `qpll/loop.py`, with Kd = Icp/2π, the filter's
+impedance Z(s), G(s) = Kd·Z(s)·2π·Kvco/(s·N), the closed loop N·G/(1 + G) and the error
+transfer 1/(1 + G).
+
+### Jitter
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the
+random jitter is an estimate from simulated sensitivities and device noise
+(`benches/jitter.py`, `qpll/jitter.py`). Twenty 4 fC charge kicks on the I tank in one
+transient, 200 steps a cycle, give the QVCO's impulse sensitivity. `.noise` at 12 bias
+points over one cycle gives the tank's noise, weighted by the sensitivity after Hajimiri
+and Lee. The pump and bias noise comes from `.noise` of the pump output with UP and DN on,
+averaged over the measured on-time. The reference buffer, detector and divider give one
+timing error an edge from the noise current at each switching node divided by its
+current. R1 and R3 reach vctrl through the filter. The QVCO and filter terms are shaped
+by 1/(1 + G) and the others by N·G/(1 + G), and each is integrated from 10 kHz to
+100 MHz.
 
 ## Results
 
-Every figure below comes from one CI run (`.ci/run`, which runs `signoff run
-signoff/qpll.toml`) on a clean clone of commit 27ad25c on 2026-12-20, at the locked
-corners: typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast
-(ff, 1.26 V, -40 °C, passives bcs). Every netlist is the schematic. The verdict of that
-run was SIGNOFF OPEN: every row that is not met is on the pending list.
+The figures below come from `signoff sim signoff/qpll.toml BENCH --corner CORNER` runs of
+each bench on the schematic netlists of this release, at the locked corners: typical (tt,
+1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast (ff, 1.26 V, -40 °C,
+passives bcs). Every netlist is the schematic, and the loop rows come from the model
+fitted to those benches. `.ci/run` runs the same benches through `signoff run`, whose
+last line must be SIGNOFF OPEN or SIGNOFF PASS, and prints the pending list.
 
 | row | limit | typical | slow | fast | bench, netlist |
 |---|---|---|---|---|---|
 | lock_typical, lock_corners | 1 | 1 | 1 | 1 | lock (split run), transistors and fitted oscillator |
-| power | at most 32 mW at typical | 18.6 mW | 14.5 mW | 22.9 mW | lock, transistors |
-| band_low | at most 6.24 GHz | 5.949 | 5.855 | 5.991 | bands, schematic |
-| band_high | at least 6.56 GHz | 7.354 | 7.401 | 7.238 | bands, schematic |
-| band_overlap | at least 40% | 64.0 | 58.5 | 69.9 | bands, schematic |
-| iq_phase_error, worst of 20 samples | at most 4° | 2.67° | 3.61° | 1.73° | iq, schematic with mismatch |
-| duty_min, worst of 20 samples | at least 48% | 49.65 | 49.53 | 49.70 | iq, schematic with mismatch |
-| duty_max, worst of 20 samples | at most 52% | 50.39 | 50.51 | 50.36 | iq, schematic with mismatch |
-| reference_spur | at most -45 dBc | -89.3 | -91.2 | -93.5 | spur, schematic |
-| model rows, logic and flow | | not built | | | second release, pending |
+| power | at most 32 mW at typical | 20.3 mW | 15.8 mW | 25.6 mW | lock, transistors |
+| loop_bandwidth_min, loop_bandwidth_max | 2.5 to 6 MHz | 3.33 | 5.66 | 3.12 | model, fitted to the schematic's benches |
+| loop_peaking | at most 1.5 dB | 0.72 | 0.66 | 0.90 | model |
+| random_jitter | at most 1.5 ps at slow | 0.198 | 0.311 | 0.164 | model, an estimate from device noise |
+| model_agreement | at most 20% | 2.9 | 3.75 | 0.82 | lock, model against the settling run |
+| band_low | at most 6.24 GHz | 5.988 | 5.920 | 6.016 | bands, schematic |
+| band_high | at least 6.56 GHz | 7.373 | 7.476 | 7.217 | bands, schematic |
+| band_overlap | at least 40% | 63.6 | 57.5 | 69.5 | bands, schematic |
+| iq_phase_error, worst of 20 samples | at most 4° | 1.70° | 2.29° | 1.39° | iq at 6.4 GHz, schematic with mismatch |
+| duty_min, worst of 20 samples | at least 48% | 49.63 | 49.46 | 49.71 | iq, schematic with mismatch |
+| duty_max, worst of 20 samples | at most 52% | 50.39 | 50.54 | 50.35 | iq, schematic with mismatch |
+| reference_spur | at most -45 dBc | -91.2 | -88.6 | -93.0 | spur, schematic |
+| logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknown | 0, 15, 0 | | | logic, RTL and models, no corner |
+| self-test and flow rows | | not built | | | fourth release, pending |
 
-Each iq sample starts the QVCO with a kick in the wrong sense. The stretch row of 2° is
-missed at 8 of the 60 samples.
+The bandwidth and peaking figures are the worse of the two ends of the landing window of
+the band that the calibration chooses, with the detector's gain measured near lock. The
+typical model_agreement figure comes from the loop script's final fit applied to the
+saved edges of a typical lock run, the slow and fast ones from the lock bench itself.
+Each iq sample starts the QVCO with a kick in the wrong sense, at the band and control
+voltage that give 6.4 GHz at the corner (band 10 at 0.659 V, band 9 at 0.506 V and band 9
+at 0.561 V). The stretch row of 2° is missed by one sample at slow, and the jitter stretch
+row of 1.0 ps is met.
 
-The lock runs' own figures, from the same CI run:
+The model bench's own figures:
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| preset band, vctrl | 10, 0.679 V | 9, 0.576 V | 10, 0.702 V |
-| Kvco at the lock point | 384 MHz/V | 442 MHz/V | 351 MHz/V |
-| QVCO control node | 107 fF | 214 fF | 122 fF |
-| settling run: phase step, spread, slope | -500 ps, 0.69 ps, -0.012 ps an edge | -500 ps, 0.39 ps, -0.004 ps | -500 ps, 0.45 ps, -0.012 ps |
-| settling run: static phase error | -6.6 ps | -4.4 ps | -5.2 ps |
-| transistor runs: error over 10 cycles, fb 50 ps early | -50.9 to 19.6 ps | -51.0 to 30.3 ps | -50.8 to 15.9 ps |
-| transistor runs: error over 10 cycles, fb 50 ps late | 49.1 to 9.9 ps | 49.0 to -8.3 ps | 49.2 to 27.9 ps |
-| VCO cycles in every feedback period | 32 | 32 | 32 |
-| CPU of the settling run, of the transistor runs | 337 s, 426 s | 652 s, 413 s | 341 s, 468 s |
-| wall time of the lock bench | 16 min | 21 min | 17 min |
+| band chosen, vctrl at 6.4 GHz | 10, 0.677 V | 9, 0.522 V | 9, 0.585 V |
+| landing window | 0.568 to 0.796 V | 0.419 to 0.632 V | 0.485 to 0.690 V |
+| Kvco at lock, at the landing ends | 363, 389 and 340 MHz/V | 453, 466 and 410 | 362, 370 and 348 |
+| detector and pump gain near lock, times R1 | 296 µA, 1.41 V | 325 µA, 1.73 V | 308 µA, 1.30 V |
+| bandwidth at the landing ends | 3.86, 3.33 MHz | 5.66, 5.05 | 3.34, 3.12 |
+| hold path: vmid, Thevenin resistance | 0.600 V, 15.3 kΩ | 0.570 V, 18.5 kΩ | 0.630 V, 12.6 kΩ |
+| cold start of the RTL on the models | code 10, 0.677 V, lock at 98.8 µs | code 9, 0.522 V, 98.8 µs | code 9, 0.585 V, 98.8 µs |
+| jitter: QVCO, pump, detector, dividers, filter, bias, refbuf (ps) | 0.109, 0.041, 0.125, 0.071, 0.069, 0.005, 0.018 | 0.110, 0.049, 0.224, 0.154, 0.086, 0.007, 0.035 | 0.114, 0.033, 0.082, 0.048, 0.060, 0.005, 0.013 |
 
-The whole CI run took 30 minutes on 8 cores, and `make test` passed 109 tests. Earlier
-CI runs on commits 0ed3a9e and c4fe33b gave the same figures to the last digit, except
-the spur bench's, whose QVCO had no tank loads then.
+![Tuning curves](doc/tuning_curves.png)
+
+![Phase noise by source](doc/phase_noise.png)
+
+The lock bench's split run, from the same runs:
+
+| figure | slow | fast |
+|---|---|---|
+| settling run: step, spread, slope of the last 40 edges | -500.6 ps, 0.87 ps, -0.025 ps an edge | -500.2 ps, 1.17 ps, -0.050 ps an edge |
+| fitted natural frequency and damping, transistors and model | 0.371 and 0.381 MHz, 2.73 and 2.63 | 0.727 and 0.721 MHz, 1.081 and 1.079 |
+| transistor runs: error over 10 cycles, fb 50 ps early | -50.7 to -30.9 ps | -50.9 to -33.0 ps |
+| transistor runs: error over 10 cycles, fb 50 ps late | 49.3 to 19.8 ps | 49.1 to 32.9 ps |
+| VCO cycles in every feedback period | 32 | 32 |
+
+![Lock transient](doc/lock_transient.png)
 
 The project's own rows for the blocks' budgets are in `signoff/qpll.toml`. Their
-figures from the same run:
+figures from the same kind of runs:
 
 | figure | limit | least | greatest |
 |---|---|---|---|
 | reset pulse of the detector | 80 to 150 ps | 86.2 (fast) | 143.3 (slow) |
-| UP growth for fb 20 ps late | 16 to 24 ps | 21.9 | 23.0 |
-| reference buffer edge | at most 60 ps | 29.1 | 54.0 (slow) |
-| retimer margin | at least 60 ps | 78.1 (slow) | 132.5 |
-| pump up/down mismatch over the window | at most 5% | 0.23 | 1.42 (slow) |
-| Icp·R1 over 1.14 to 1.26 V | 1.311 to 1.539 V | 1.341 (slow) | 1.510 (fast) |
-| CML reference current | 170 to 230 µA | 185.1 | 218.6 |
-| detector and pump gain near lock | 120 to 200 µA | 507 (fast) | 856 (slow), missed and pending |
+| detector and pump gain near lock | 120 to 200 µA | 292 (typical) | 321 (slow), missed and pending |
+| gain near lock times R1 | 1.185 to 1.63 V | 1.36 (fast) | 1.71 (slow), missed and pending |
+| pump up/down mismatch over the window | at most 5% | 0.60 | 3.78 (slow) |
+| Icp·R1 over 1.14 to 1.26 V | 0.656 to 0.769 V | 0.671 (slow) | 0.755 (fast) |
+| retimer margin | at least 60 ps | 73.7 (slow) | 131.4 |
+| highest input that div16_tspc divides | at least 3.89 GHz | 4.2 (slow) | 5.6 |
+| worst I/Q error of 20 samples on the schematic | at most 3.2° | 1.39° (fast) | 2.29° (slow) |
+| order latches read Q lagging, and the reverse with I and Q exchanged | 1 | 1 | 1 |
+| order latches' load on a tank node, spread between nodes | at most 8 fF, 0.5 fF | 5.60 fF, 0.35 fF | 5.91 fF, 0.35 fF |
+| vwin_low threshold, vdd less the vwin_high threshold | 0.37 to 0.43 V | 0.385, 0.382 (slow) | 0.423, 0.421 (fast) |
 
-The detector's gain near lock is 3 to 6 times Icp, which is why the loop above settles
-in about 200 ns (`doc/lock_transient.png`). The loop's bandwidth and peaking rows come
-with the model in the second release, and will be judged with this gain. Two attempts to
-cut it are recorded in `doc/failures.rst`.
-
-The whole loop on transistors was also run once at typical for 1.5 µs, outside CI,
-with `make lock-full CORNER=typical` on commit 0ed3a9e. It locked by the same rule, and
-its transient follows the settling run's closely:
-
-| figure | whole transistor loop, typical |
-|---|---|
-| locked | 1 |
-| phase step | -500.9 ps |
-| spread and slope of the last 40 edges | 0.91 ps, -0.022 ps an edge |
-| static phase error | -3.1 ps |
-| VCO cycles in every reference period | 32 |
-| power | 18.56 mW |
-| control voltage at the end | 0.693 V, against 0.679 V from the fitted curve |
-| CPU of the loop run | 4030 s |
-
-![Lock transient](doc/lock_transient.png)
-
-![Whole transistor loop](doc/lock_full_typical.png)
-
-![Tuning curves](doc/tuning_curves.png)
-
-The settling run and the tuning curves were plotted from the CI run above, and the whole
-transistor loop from its own run, by `doc/plot_lock.py` and `doc/plot_tuning.py`.
+The band of gain times R1 comes from the loop equations (`doc/detector_gain_band.py`):
+it keeps bandwidth and peaking inside their limits with 10% margin for the landing
+windows' Kvco of 340 to 466 MHz/V. The Icp·R1 figures were measured with R1 at 9.5 kΩ
+(1.341 to 1.509 V) and are halved here with R1.
 
 ### Crossings
 
-`make crossings` ran the shortest bench of the oscillator, dividers, detector and pump
-once, outside CI, at slow-cold (ss, 1.14 V, -40 °C), fast-hot (ff, 1.14 V, 125 °C), fast
-transistors with MIM at wcs, and slow transistors with MIM at bcs. The bands held at
-every crossing (61.2% overlap and 5.73 to 7.10 GHz with fast transistors and high MIM),
-and so did the retimer (83.9 ps at slow-cold, 134.6 ps at fast-hot). The pump's first
-bias failed there and was redesigned, and its figures now hold at all seven corners. Three
-cases still miss and are on the pending list: the detector's reset pulse is 190 ps at
-slow-cold, the detector loses its DN pulse for a 20 ps offset at fast-hot, and
-div16_tspc stops dividing a 4 GHz input at slow-cold (3.2 GHz is what the loop needs).
+`make crossings` runs the shortest bench of each block once, outside CI, at slow-cold
+(ss, 1.14 V, -40 °C), fast-hot (ff, 1.14 V, 125 °C), fast transistors with MIM at wcs,
+and slow transistors with MIM at bcs. The runs of this release, bench by bench:
+
+- div16_tspc divides up to 4.2 GHz at slow-cold and 5.2 GHz or more elsewhere, with a
+  retimer margin of 80.4 ps at slow-cold and 136.2 ps at fast-hot (divider).
+- Both order latches read the right sense at all four crossings, and the window
+  thresholds stay within 0.381 to 0.404 V of their rails (order).
+- The worst I/Q error of 20 samples at slow-cold is 2.63°, with duty 49.56 to 50.44% (iq).
+- The pump's rows hold at all four (pump).
+
+Four cases still miss and are on the pending list: the detector's reset pulse is 190 ps
+at slow-cold, the detector loses its DN pulse for a 20 ps offset at fast-hot (which puts
+its gain near lock at 1833 µA there), and the start at code 15 with Q kicked first builds
+up too slowly at slow-cold (10 mV at the buffers after 16 ns; the first release's core
+reached 1 mV).
 
 ## Using it
 
@@ -172,14 +292,15 @@ targets.
 |---|---|
 | `signoff` | the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off |
 | ngspice 45, xschem | simulation and netlisting |
+| Icarus Verilog 13, Yosys with read_slang | the logic bench, the models' testbench and synthesis |
 | IHP SG13G2 PDK under `$PDK_ROOT` | device models and xschem symbols |
 | Python 3 with pip | measurements and plots (numpy, matplotlib, pytest from `requirements.txt`) |
 
 Two commands do all the set-up and the main work on a fresh machine:
 
 ```
-make lock    # the typical lock run: prints its figures and writes doc/lock_transient.png
-make test    # the tests of the project's measurement code
+make lock    # the typical lock run against the model: shows its progress, prints its figures, writes doc/lock_transient.png
+make test    # the tests of the project's measurement code and the models' testbench
 ```
 
 Other targets:
@@ -188,46 +309,117 @@ Other targets:
 |---|---|
 | `make netlist` | netlists every leaf into `build/netlist/` |
 | `make signoff` | `signoff run signoff/qpll.toml`, every row at every corner |
+| `make logic` | the logic bench: every case around the models, and the reset test |
+| `make model-check` | the models' own testbench on `tests/cases/loop_typical.txt` |
+| `make synth` | checks and synthesises the logic with Yosys |
 | `make behavioural` | the loop on behavioural blocks, as a check of the loop's parameters |
-| `make lock-full CORNER=typical` | the whole loop on transistors for 1.5 µs, about 70 CPU minutes a corner, plotted to `doc/lock_full_CORNER.png` |
+| `make lock-full CORNER=typical` | the whole loop on transistors for 1.5 µs against the model, about 70 CPU minutes a corner, plotted to `doc/lock_full_CORNER.png` |
 | `make crossings` | the shortest bench of each block at slow-cold, fast-hot and passives against transistors |
 
 One bench runs at one corner with `signoff sim signoff/qpll.toml BENCH --corner typical`.
-CI (`.ci/run`) installs what it needs, builds the netlists, runs `make test` and then
-`signoff run` on every configuration in `signoff/`, and passes on SIGNOFF PASS or
-SIGNOFF OPEN.
+CI (`.ci/run`) installs what it needs, builds the netlists, runs `make test` and
+`make synth`, then `signoff run` on every configuration in `signoff/`, and passes on
+SIGNOFF PASS or SIGNOFF OPEN. It prints the CPU time of every bench, which each bench
+prints as `cpu_s`, and their sum.
+
+The loop parameter files in `tests/cases/` were written by the model bench at each corner
+(`signoff sim signoff/qpll.toml model --corner CORNER`, file `loop_params.txt` in the run
+folder) and are read by the logic bench and the models' testbench. Write them again
+whenever a block changes.
+
+## Logic bench
+
+`make logic` (the `logic` bench of `signoff/qpll.toml`) compiles the RTL with the models
+in Icarus and runs each case with the loop parameter files of the three corners. It prints
+every case with its verdict, then `failures`, `cases` and `unknown_outputs`.
+
+| case | what must happen |
+|---|---|
+| lock_typical, lock_slow, lock_fast | calibration picks the nearest code and the loop locks with vctrl in the matched window |
+| above_top_band, below_bottom_band | no band reaches 6.4 GHz: cal_fail on the pump's reach, no lock claimed |
+| osc_dead | window time-out and cal_fail, registers still answer, a start command recovers |
+| pump_dead_after_lock | oscillator 20 MHz off with the pump dead: loss flagged, no lock claimed after it |
+| osc_dead_after_lock | loss flagged, then cal_fail on the window time-out |
+| reset_mid_search | outputs at their reset values, then a clean calibration and lock |
+| temperature_drift | the QVCO's own shift from -40 to 125 °C (-0.41%) from the landing edge it pushes towards: lock held, band held, vctrl in the matched window |
+| vwin_band_step | a shift of -1%, past the QVCO's own: vwin flags, the band steps once towards the centre, lock again without loss |
+| repeated_loss | four losses end in cal_fail after three restarts |
+| q_leads | the QVCO runs Q leading: never reported as lock |
+| c1_at_0v_slow, c1_at_vdd_slow | the search started with C1 at 0 V and at vdd picks the code chosen from vmid |
+
+The reset test drives every input unknown, asserts reset and fails on any unknown output
+bit. The shift of -0.41% is the largest that the bands bench showed at typical between
+-40 and 125 °C at a fixed band and control voltage (band 15 at 0.35 V).
 
 ## Lock runs
 
 The whole loop on transistors costs about 3 CPU seconds a nanosecond, and the 1.5 µs
 lock run took 4030 CPU seconds at typical, more than the 30 minutes a corner that CI
-allows. The `lock` bench therefore runs the
-split run that the specification allows, at every corner:
+allows. One loop script, `benches/loop.py`, therefore serves as two command benches, and
+each measures the blocks at its corner through the plain decks `benches/loop_*.sp` and
+shares nothing with the other. The script copies a deck into its own folder under the run
+folder, beside a generated `setup.spice` (the corner's header, the netlist and the
+hand-written levels), the kit's `.spiceinit` and a small `.params` file, so that you can
+run any deck again there with `ngspice -b DECK.sp`.
 
-1. The preset band is the one whose curve passes 6.4 GHz nearest mid-supply, found and
-   fitted from short transistor runs of the QVCO with its loop loads. vctrl is set from
-   that measured curve.
-2. The settling run keeps the reference buffer, detector, pump, bias, filter and count
-   divider as transistors, with the QVCO's measured control-node capacitance. The
-   oscillator and the divider are replaced by models fitted at the corner: the measured
-   tuning curve, and the measured delay and edge of the divider. The reference starts
-   0.5 ns after the feedback, and the run lasts 1.5 µs.
-3. Two runs of the whole loop on transistors, started at the locked control voltage with
-   the feedback 50 ps late and 50 ps early, last ten reference cycles. They must show 32
-   VCO cycles in every feedback period and a correction of the right sign: C1's voltage,
-   which integrates the net pump charge, moves the way that cuts the error, and the error
+| deck | what it measures |
+|---|---|
+| `loop_tune.sp` | one band at five points from 0.35 V to vdd - 0.35 V, QVCO with its loop loads |
+| `loop_oscillator.sp` | the whole oscillator and feedback path at the lock point, 8 ns |
+| `loop_cnode.sp` | capacitance of the control node (QVCO and window comparator) at 4 MHz |
+| `loop_filter.sp` | R1, C1, C2, R3 and C3, each device of lpf copied from the netlist and simulated alone |
+| `loop_hold.sp` | vmid and the Thevenin resistance of the pump node with hold high |
+| `loop_pump.sp` | net charge of one reference cycle through refbuf, pfd, cp, bias and lpf, -1 to +1 ns |
+| `loop_divider.sp` | whether the divider divides 7.5 and 9 GHz by 32 |
+| `loop_settle.sp` | the settling run |
+| `loop_transistor.sp` | the whole loop on transistors from a preset band and control voltage |
+
+The tuning runs are short and read 10 to 20 MHz high, nearly the same at every point, so
+every curve is moved by the difference between one 8 ns run of the whole oscillator at the
+lock point and the short run.
+
+The model bench (`model`) measures all 16 bands, picks the band whose frequency at vmid
+is nearest 6.4 GHz as the band search does, and writes `loop_params.txt` and
+`tuning_curves.csv` into its run folder. The gain of detector and pump is the slope of the
+charge table within ±20 ps. Bandwidth and peaking come from the loop equations at both
+ends of the landing window, the band's vctrl at 6.4 GHz less and plus the calibration
+residual (half the larger step to a neighbouring band at vmid, plus 6.25 MHz). The bench
+then runs `benches/jitter.py` and the cold start of the logic bench on the same file and
+prints their figures, the cold start's with the prefix `cold_`. It fails when either
+script fails.
+
+The lock bench (`lock`, or `make lock`) searches for the preset band from band 7,
+measures the blocks again and runs the split run that the specification allows:
+
+1. The settling run keeps the reference buffer, detector, pump, bias, filter and count
+   divider as transistors, with a MIM of the measured control-node capacitance. The
+   oscillator and divider are XSPICE models of the measured tuning curve and divider
+   delay. The reference starts 0.5 ns after the feedback, and the run lasts 1.5 µs.
+2. Two runs of ten reference cycles on the whole loop on transistors, from the settled
+   control voltage with the feedback 50 ps late and 50 ps early, must show 32 VCO cycles
+   in every feedback period and a correction of the right sign: C1's voltage, which
+   integrates the net pump charge, moves the way that cuts the error, and the error
    shrinks.
 
 The detector's flops can power up set, which would pump for the whole first feedback
-period. Every transistor run therefore starts with hold high. A short run finds the
-feedback's first two edges, and where DN is left high after the first one, a single
-reference edge clears it. Hold is released between the two edges, and the reference
-starts at the second.
+period. Every transistor run therefore starts with hold high, clears a DN left high by one
+reference edge, and releases hold between two feedback edges.
 
 `locked` is 1 when the settling run meets the lock rule and both transistor runs are
 right. The lock rule holds over the last 40 reference edges: each within 15 ps of their
-mean, a slope under 0.1 ps an edge, and 32 VCO cycles in every reference period. Power
-is taken from the transistor run with the feedback early.
+mean, a slope under 0.1 ps an edge, and 32 VCO cycles in every reference period (counted
+in the transistor runs). Power is taken from the transistor run with the feedback early.
+
+The model's response is a per-cycle simulation of the loop (`qpll.loop.CycleModel`).
+Each reference cycle the measured charge table gives the charge for the cycle's offset,
+which is spread over the pulse into the filter's network, and the tuning curve turns
+vctrl into VCO phase. It starts from the same step and control voltage as the settling
+run. `model_error_pct` is the largest of the curve difference as a share of the step and
+the errors of the natural frequency and damping of a second-order step response fitted to
+each curve, whose final value is held at the lock rule's static error. The bench also
+prints `linear_curve_error_pct`, the s-domain loop at the small-signal gain, for
+comparison: it differs by 20 to 37% of the step, because the detector's gain near lock is
+not its gain on a 500 ps step.
 
 ## Repository
 
@@ -235,16 +427,20 @@ is taken from the transistor run with the feedback early.
 |---|---|
 | `xschem/` | leaf schematics |
 | `spice/` | coil model, qvco and pll_analog |
-| `benches/` | ngspice benches, their post scripts and the lock script |
-| `qpll/` | measurements and the lock rule |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `benches/` | ngspice benches, their post scripts, the loop script and the jitter script |
+| `qpll/` | measurements, the lock rule, the loop equations and the jitter budget |
+| `rtl/` | the logic |
+| `model/` | real-number models of pump, filter, QVCO and dividers |
+| `tb/` | the logic bench, its reset test and the models' testbench |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | extra corners for the crossing runs |
-| `tests/` | tests, their cases and the planted faults |
+| `tests/` | tests, their cases (the loop parameter files) and the planted faults |
 | `doc/` | design review, design failures, plots and their generators |
 
 ## Not yet built
 
 `signoff/pending` lists every row and part that is not met or not built yet, with its
-reason, and CI prints it. In short: bandwidth, peaking, jitter and model agreement come
-with the models of the second release, the logic and its flow in the second release, the
-drawn QVCO in the third, and the self-test and datasheet in the fourth.
+reason, and CI prints it. In short: the drawn QVCO core comes in the third release, and
+the logic's OpenROAD flow, the self-test and the datasheet in the fourth. The detector's
+gain rows stay unmet after three attempts, with the filter re-centred so that the loop's
+own rows hold, and four crossing cases are listed.
