@@ -193,21 +193,19 @@ last line must be SIGNOFF OPEN or SIGNOFF PASS, and prints the pending list.
 | loop_bandwidth_min, loop_bandwidth_max | 2.5 to 6 MHz | 3.33 | 5.66 | 3.12 | model, fitted to the schematic's benches |
 | loop_peaking | at most 1.5 dB | 0.72 | 0.66 | 0.90 | model |
 | random_jitter | at most 1.5 ps at slow | 0.198 | 0.311 | 0.164 | model, an estimate from device noise |
-| model_agreement | at most 20% | 2.9 | 3.75 | 0.82 | lock, model against the settling run |
+| model_agreement | at most 20% | 2.92 | 3.75 | 0.82 | lock, model against the settling run |
 | band_low | at most 6.24 GHz | 5.988 | 5.920 | 6.016 | bands, schematic |
 | band_high | at least 6.56 GHz | 7.373 | 7.476 | 7.217 | bands, schematic |
 | band_overlap | at least 40% | 63.6 | 57.5 | 69.5 | bands, schematic |
 | iq_phase_error, worst of 20 samples | at most 4° | 1.70° | 2.29° | 1.39° | iq at 6.4 GHz, schematic with mismatch |
 | duty_min, worst of 20 samples | at least 48% | 49.63 | 49.46 | 49.71 | iq, schematic with mismatch |
 | duty_max, worst of 20 samples | at most 52% | 50.39 | 50.54 | 50.35 | iq, schematic with mismatch |
-| reference_spur | at most -45 dBc | -91.2 | -88.6 | -93.0 | spur, schematic |
+| reference_spur | at most -45 dBc | -97.2 | -94.6 | -99.6 | spur, schematic |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknown | 0, 15, 0 | | | logic, RTL and models, no corner |
 | self-test and flow rows | | not built | | | fourth release, pending |
 
 The bandwidth and peaking figures are the worse of the two ends of the landing window of
-the band that the calibration chooses, with the detector's gain measured near lock. The
-typical model_agreement figure comes from the loop script's final fit applied to the
-saved edges of a typical lock run, the slow and fast ones from the lock bench itself.
+the band that the calibration chooses, with the detector's gain measured near lock.
 Each iq sample starts the QVCO with a kick in the wrong sense, at the band and control
 voltage that give 6.4 GHz at the corner (band 10 at 0.659 V, band 9 at 0.506 V and band 9
 at 0.561 V). The stretch row of 2° is missed by one sample at slow, and the jitter stretch
@@ -232,13 +230,15 @@ The model bench's own figures:
 
 The lock bench's split run, from the same runs:
 
-| figure | slow | fast |
-|---|---|---|
-| settling run: step, spread, slope of the last 40 edges | -500.6 ps, 0.87 ps, -0.025 ps an edge | -500.2 ps, 1.17 ps, -0.050 ps an edge |
-| fitted natural frequency and damping, transistors and model | 0.371 and 0.381 MHz, 2.73 and 2.63 | 0.727 and 0.721 MHz, 1.081 and 1.079 |
-| transistor runs: error over 10 cycles, fb 50 ps early | -50.7 to -30.9 ps | -50.9 to -33.0 ps |
-| transistor runs: error over 10 cycles, fb 50 ps late | 49.3 to 19.8 ps | 49.1 to 32.9 ps |
-| VCO cycles in every feedback period | 32 | 32 |
+| figure | typical | slow | fast |
+|---|---|---|---|
+| settling run: step, spread, slope of the last 40 edges | -500.0 ps, 1.19 ps, -0.049 ps an edge | -500.6 ps, 0.87 ps, -0.025 ps | -500.2 ps, 1.17 ps, -0.050 ps |
+| settling run: static phase error, vctrl | 11.9 ps, 0.677 V | 2.7 ps, 0.523 V | 9.5 ps, 0.585 V |
+| fitted natural frequency and damping, transistors and model | 0.556 and 0.563 MHz, 1.47 and 1.43 | 0.371 and 0.381 MHz, 2.73 and 2.63 | 0.727 and 0.721 MHz, 1.081 and 1.079 |
+| linear s-domain model against the transistors | 24.1% of the step | 37.3% | 19.8% |
+| transistor runs: error over 10 cycles, fb 50 ps early | -51.1 to -23.5 ps | -50.7 to -30.9 ps | -50.9 to -33.0 ps |
+| transistor runs: error over 10 cycles, fb 50 ps late | 48.9 to 39.6 ps | 49.3 to 19.8 ps | 49.1 to 32.9 ps |
+| VCO cycles in every feedback period | 32 | 32 | 32 |
 
 ![Lock transient](doc/lock_transient.png)
 
@@ -248,10 +248,10 @@ figures from the same kind of runs:
 | figure | limit | least | greatest |
 |---|---|---|---|
 | reset pulse of the detector | 80 to 150 ps | 86.2 (fast) | 143.3 (slow) |
-| detector and pump gain near lock | 120 to 200 µA | 292 (typical) | 321 (slow), missed and pending |
-| gain near lock times R1 | 1.185 to 1.63 V | 1.36 (fast) | 1.71 (slow), missed and pending |
+| detector and pump gain near lock | 120 to 200 µA | 292.6 (typical) | 322.3 (slow), missed and pending |
+| gain near lock times R1 | 1.185 to 1.63 V | 1.345 (fast) | 1.718 (slow), missed and pending |
 | pump up/down mismatch over the window | at most 5% | 0.60 | 3.78 (slow) |
-| Icp·R1 over 1.14 to 1.26 V | 0.656 to 0.769 V | 0.671 (slow) | 0.755 (fast) |
+| Icp·R1 over 1.14 to 1.26 V | 0.656 to 0.769 V | 0.670 (slow) | 0.755 (fast) |
 | retimer margin | at least 60 ps | 73.7 (slow) | 131.4 |
 | highest input that div16_tspc divides | at least 3.89 GHz | 4.2 (slow) | 5.6 |
 | worst I/Q error of 20 samples on the schematic | at most 3.2° | 1.39° (fast) | 2.29° (slow) |
@@ -261,8 +261,18 @@ figures from the same kind of runs:
 
 The band of gain times R1 comes from the loop equations (`doc/detector_gain_band.py`):
 it keeps bandwidth and peaking inside their limits with 10% margin for the landing
-windows' Kvco of 340 to 466 MHz/V. The Icp·R1 figures were measured with R1 at 9.5 kΩ
-(1.341 to 1.509 V) and are halved here with R1.
+windows' Kvco of 340 to 466 MHz/V.
+
+### Planted faults
+
+Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the
+project, and the named row must fail there.
+
+| fault | slip | row that must fail |
+|---|---|---|
+| bank_bits_swapped | the capacitors of band bits 2 and 3 exchanged in both tanks | band_overlap |
+| c1_array_count | C1 drawn with 10 units instead of 100 | loop_peaking (model) |
+| count_error_cleared | the lock detector's running sum cleared every window | logic_bench |
 
 ### Crossings
 
