@@ -89,14 +89,9 @@ def out_of_range_scale(curves, above):
     return 1.03 * TARGET_HZ / min(points[0][1] for points in curves.values())
 
 
-def drift_start(scalars, curves, drift):
-    """Starting freq_scale that leaves vctrl near the window edge that the drift pushes towards.
-
-    The start must lie 10 mV inside the window, and the drift must carry vctrl 15 mV past it.
-    Of those starts the one that goes furthest past the edge is taken.
-    """
+def drift_starts(scalars, curves, drift):
+    """Starting freq_scale, calibrated vctrl and vctrl after the drift, for every start with one correct code."""
     vdd = scalars["vdd_v"]
-    best = None
     for step in range(-400, 401):
         scale = 1.0 + step * 1e-4
         low, high = code_range(scalars, curves, scale)
@@ -104,8 +99,18 @@ def drift_start(scalars, curves, drift):
             continue
         start = settled_vctrl(curves[low], TARGET_HZ / scale, vdd)
         end = settled_vctrl(curves[low], TARGET_HZ / (scale * (1 + drift)), vdd)
-        if start is None or end is None:
-            continue
+        if start is not None and end is not None:
+            yield scale, start, end
+
+
+def drift_start(scalars, curves, drift):
+    """Starting freq_scale that leaves vctrl near the window edge that the drift pushes towards.
+
+    The start must lie 10 mV inside the window, and the drift must carry vctrl 15 mV past it.
+    Of those starts the one that goes furthest past the edge is taken.
+    """
+    best = None
+    for scale, start, end in drift_starts(scalars, curves, drift):
         if not scalars["vwin_low_v"] + 0.01 <= start <= scalars["vwin_high_v"] - 0.01:
             continue
         past = end - scalars["vwin_high_v"] if drift < 0 else scalars["vwin_low_v"] - end
@@ -118,17 +123,8 @@ def drift_start(scalars, curves, drift):
 
 def drift_worst_start(scalars, curves, drift):
     """Starting freq_scale whose calibrated vctrl ends nearest the window edge that the drift pushes towards."""
-    vdd = scalars["vdd_v"]
     best = None
-    for step in range(-400, 401):
-        scale = 1.0 + step * 1e-4
-        low, high = code_range(scalars, curves, scale)
-        if low != high:
-            continue
-        start = settled_vctrl(curves[low], TARGET_HZ / scale, vdd)
-        end = settled_vctrl(curves[low], TARGET_HZ / (scale * (1 + drift)), vdd)
-        if start is None or end is None:
-            continue
+    for scale, start, end in drift_starts(scalars, curves, drift):
         reach = end if drift < 0 else -end
         if best is None or reach > best[0]:
             best = (reach, scale, start, end)

@@ -339,10 +339,9 @@ module logic_tb;
         check(in_window(vctrl), $sformatf("vctrl %.3f V outside the matched window", vctrl));
     endtask
 
-    // Drift across the temperature range while locked
-    task automatic run_drift;
+    // Lock, then ramp freq_scale by drift over ramp_us, optionally holding lock throughout
+    task automatic lock_and_drift(input bit hold_lock, output integer code_before);
         integer step;
-        integer code_before;
         freq_scale = scale_start;
         apply_reset;
         wait_lock_or_fail(400.0);
@@ -354,7 +353,14 @@ module logic_tb;
         for (step = 1; step <= 200; step = step + 1) begin
             wait_us(ramp_us / 200.0);
             freq_scale = scale_start * (1.0 + drift * step / 200.0);
+            if (hold_lock) check(lock === 1'b1 && lost === 1'b0, "lock dropped during the drift");
         end
+    endtask
+
+    // Drift far enough to leave the window while locked
+    task automatic run_drift;
+        integer code_before;
+        lock_and_drift(1'b0, code_before);
         wait_lock_or_fail(100.0);
         wait_us(30.0);
         check(window_flagged, "vwin never flagged while locked");
@@ -367,21 +373,8 @@ module logic_tb;
 
     // Drift by the QVCO's own shift over the temperature range while locked
     task automatic run_drift_hold;
-        integer step;
         integer code_before;
-        freq_scale = scale_start;
-        apply_reset;
-        wait_lock_or_fail(400.0);
-        check(lock === 1'b1, "no lock before the drift");
-        wait_us(5.0);
-        code_before = band;
-        $display("  %8.2f us  ramp freq_scale by %.2f%% over %.0f us from vctrl %.3f V", $realtime / US,
-                 100.0 * drift, ramp_us, vctrl);
-        for (step = 1; step <= 200; step = step + 1) begin
-            wait_us(ramp_us / 200.0);
-            freq_scale = scale_start * (1.0 + drift * step / 200.0);
-            check(lock === 1'b1 && lost === 1'b0, "lock dropped during the drift");
-        end
+        lock_and_drift(1'b1, code_before);
         wait_us(30.0);
         check(lock === 1'b1 && lost === 1'b0 && cal_fail === 1'b0, "not locked after the drift");
         check(band == code_before, "band changed under the QVCO's own drift");
