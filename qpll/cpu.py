@@ -14,10 +14,13 @@ class CpuError(Exception):
 
 
 def bench_of(log, root):
-    """Run group and bench of a log under a sign-off folder: the folders above spec/ and the one below it."""
+    """Run group and bench of a log under a sign-off folder: the folders above spec/ and the one below it.
+
+    A log outside every spec folder is the sign-off command's own, and has no bench (None).
+    """
     parts = log.relative_to(root).parts
     if "spec" not in parts[:-1]:
-        raise CpuError(f"{log}: not under a spec folder")
+        return None
     index = parts.index("spec")
     if index + 2 >= len(parts):
         raise CpuError(f"{log}: no bench folder below spec")
@@ -51,6 +54,8 @@ def collect(root):
     silent = set()
     for log in sorted(path for name in LOGS for path in root.rglob(name)):
         key = bench_of(log, root)
+        if key is None:
+            continue
         value = cpu_seconds(log)
         if log.name == "post.log" and value is None:
             continue

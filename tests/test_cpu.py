@@ -29,6 +29,14 @@ def test_fault_runs_are_grouped_apart(tmp_path):
     assert seconds[("faults/c1", "model")] == 90.0
 
 
+def test_signoff_logs_outside_spec_are_skipped(tmp_path):
+    write(tmp_path / "faults/c1/run.log", "SIGNOFF OPEN\n")
+    write(tmp_path / "faults/c1/run/spec/model/typical/command.log", "cpu_s = 90\n")
+    seconds, _, silent = cpu.collect(tmp_path)
+    assert seconds == {("faults/c1/run", "model"): 90.0}
+    assert silent == []
+
+
 def test_bench_without_cpu_is_listed(tmp_path):
     write(tmp_path / "spec/pfd/typical/run.log", "reset_pulse_ps = 100\n")
     write(tmp_path / "spec/iq/typical/run.log", "cpu_s = 3\n")

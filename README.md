@@ -179,12 +179,14 @@ by 1/(1 + G) and the others by N·G/(1 + G), and each is integrated from 10 kHz 
 
 ## Results
 
-The figures below come from `signoff sim signoff/qpll.toml BENCH --corner CORNER` runs of
-each bench on the schematic netlists of this release, at the locked corners: typical (tt,
-1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast (ff, 1.26 V, -40 °C,
-passives bcs). Every netlist is the schematic, and the loop rows come from the model
-fitted to those benches. `.ci/run` runs the same benches through `signoff run`, whose
-last line must be SIGNOFF OPEN or SIGNOFF PASS, and prints the pending list.
+The figures below come from one CI run (`.ci/run`, which runs `signoff run` on each
+configuration) on a clean clone of commit 361a0aa on 2026-12-20, at the locked corners:
+typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast (ff, 1.26 V,
+-40 °C, passives bcs). The same figures, to the last digit, came from `signoff sim` runs of
+each bench on the same netlists before it, and the tables of the model and lock benches'
+own figures come from those. Every netlist is the schematic, and the loop rows come from
+the model fitted to those benches. Both configurations ended SIGNOFF OPEN: every row that
+is not met is on the pending list, and the three planted faults were caught.
 
 | row | limit | typical | slow | fast | bench, netlist |
 |---|---|---|---|---|---|
@@ -262,6 +264,27 @@ figures from the same kind of runs:
 The band of gain times R1 comes from the loop equations (`doc/detector_gain_band.py`):
 it keeps bandwidth and peaking inside their limits with 10% margin for the landing
 windows' Kvco of 340 to 466 MHz/V.
+
+### CI time
+
+That CI run took 41 minutes on 8 cores. The CPU time of each bench, summed over corners
+and samples from the `cpu_s` that each run prints, was:
+
+| bench | CPU s | bench | CPU s |
+|---|---|---|---|
+| lock | 2217 | model | 1449 |
+| iq (60 samples) | 1828 | model under fault c1_array_count | 1179 |
+| spur | 1069 | bands under fault bank_bits_swapped | 449 |
+| bands | 488 | logic under fault count_error_cleared | 101 |
+| divider | 314 | startup | 295 |
+| pfd | 222 | logic | 117 |
+| order | 89 | pump | 78 |
+| qvco_core's bands | 19 | | |
+
+The benches total 9913 CPU seconds (165 CPU minutes), and the whole run, tests and
+synthesis included, 167 CPU minutes by the shell's own count. That is over the 150 CPU
+minutes that the project allows a CI run, and it stands on the pending list with the
+benches that set it. No run was made on a 2-core machine.
 
 ### Planted faults
 
