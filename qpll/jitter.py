@@ -89,7 +89,7 @@ def kick_sensitivity(t, v, kick_times, charge, tau=1.0, drift_order=5, lead_cycl
         raise MeasureError("the kicks are not inside the run's crossings")
     period = float(np.median(np.diff(rising)))
 
-    # Turn every crossing from the lead-in on into a phase against a straight line
+    # Turn every crossing from a few cycles before the first kick into a phase against a straight line
     keep = crossings >= kick_times[0] - lead_cycles * period
     crossings, direction = crossings[keep], direction[keep]
     count = np.arange(len(crossings))
