@@ -39,6 +39,15 @@ Feedback edge of the charge table
    10.2% at slow. Driving it with the divider's measured edge, centred with the measured
    buffer delay, gave 1.3%.
 
+Model slower than the whole transistor loop (open)
+   The whole loop on transistors at typical (``signoff sim ... lock_full``, 1.5 µs, 4011
+   CPU s) locked, but crossed zero about 40 ns before the model and overshot to +70 ps
+   against +48 ps. Its fitted natural frequency was 0.806 MHz against the model's 0.561,
+   and its damping 1.02 against 1.44. The split run of the same commit, with the
+   oscillator and divider replaced by their fitted models, agrees with the model within
+   2.9%, so the difference comes from the transistor oscillator or divider while vctrl
+   swings 70 mV during the slew. The cause is not found yet.
+
 Detector powered up set
    At fast the first check runs drifted away from lock, with C1 falling even when the
    feedback was late. The divider's output was high at the operating point, so the DN

@@ -179,11 +179,12 @@ by 1/(1 + G) and the others by N·G/(1 + G), and each is integrated from 10 kHz 
 
 ## Results
 
-The figures below come from one CI run (`.ci/run`, which runs `signoff run` on each
-configuration) on a clean clone of commit 361a0aa on 2026-12-20, at the locked corners:
-typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast (ff, 1.26 V,
--40 °C, passives bcs). The same figures, to the last digit, came from `signoff sim` runs of
-each bench on the same netlists before it, and the tables of the model and lock benches'
+The figures below come from two CI runs (`.ci/run`, which runs `signoff run` on each
+configuration) on clean clones of commits 361a0aa and 6465d60 on 2026-12-20, which gave
+the same figures, at the locked corners: typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V,
+125 °C, passives wcs) and fast (ff, 1.26 V, -40 °C, passives bcs). The same figures, to
+the last digit, came from `signoff sim` runs of each bench on the same netlists before
+them, and the tables of the model and lock benches'
 own figures come from those. Every netlist is the schematic, and the loop rows come from
 the model fitted to those benches. Both configurations ended SIGNOFF OPEN: every row that
 is not met is on the pending list, and the three planted faults were caught.
@@ -244,6 +245,29 @@ The lock bench's split run, from the same runs:
 
 ![Lock transient](doc/lock_transient.png)
 
+The whole loop on transistors was also run once at typical for 1.5 µs, outside CI, with
+`signoff sim signoff/qpll.toml lock_full --corner typical` (the run behind `make
+lock-full`) on the tree of commit b5a1026, whose blocks and loop script later commits of
+this release leave as they are. It locked by the same rule, but it settles faster than
+the model and the split run:
+
+| figure | whole transistor loop, typical |
+|---|---|
+| locked | 1 |
+| phase step, static phase error | -501.1 ps, 16.6 ps |
+| spread and slope of the last 40 edges | 1.99 ps, -0.070 ps an edge |
+| VCO cycles in every reference period | 32 |
+| power | 20.33 mW |
+| fitted natural frequency and damping, transistors and model | 0.806 and 0.561 MHz, 1.02 and 1.44 |
+| model against the whole loop | 40.4% (curve 8.8% of the step) |
+| CPU of the run | 4011 s |
+
+The whole loop crosses zero about 40 ns before the model and overshoots to +70 ps against
+the model's +48 ps, while the split run, whose oscillator and divider are fitted models,
+agrees with the model within 2.9%. The cause is not found yet and is on the pending list.
+
+![Whole transistor loop](doc/lock_full_typical.png)
+
 The project's own rows for the blocks' budgets are in `signoff/qpll.toml`. Their
 figures from the same kind of runs:
 
@@ -267,24 +291,26 @@ windows' Kvco of 340 to 466 MHz/V.
 
 ### CI time
 
-That CI run took 41 minutes on 8 cores. The CPU time of each bench, summed over corners
+`.ci/run` on a clean clone of commit 6465d60 took 39 minutes on 8 cores and ended with
+SIGNOFF OPEN for both configurations. The CPU time of each bench, summed over corners
 and samples from the `cpu_s` that each run prints, was:
 
 | bench | CPU s | bench | CPU s |
 |---|---|---|---|
-| lock | 2217 | model | 1449 |
-| iq (60 samples) | 1828 | model under fault c1_array_count | 1179 |
-| spur | 1069 | bands under fault bank_bits_swapped | 449 |
-| bands | 488 | logic under fault count_error_cleared | 101 |
-| divider | 314 | startup | 295 |
-| pfd | 222 | logic | 117 |
-| order | 89 | pump | 78 |
-| qvco_core's bands | 19 | | |
+| lock | 1744 | model | 1263 |
+| iq (60 samples) | 1618 | model under fault c1_array_count | 1276 |
+| spur | 933 | bands under fault bank_bits_swapped | 429 |
+| bands | 459 | logic under fault count_error_cleared | 96 |
+| divider | 212 | startup | 193 |
+| pfd | 177 | logic | 87 |
+| order | 66 | pump | 54 |
+| qvco_core's bands | 25 | | |
 
-The benches total 9913 CPU seconds (165 CPU minutes), and the whole run, tests and
-synthesis included, 167 CPU minutes by the shell's own count. That is over the 150 CPU
-minutes that the project allows a CI run, and it stands on the pending list with the
-benches that set it. No run was made on a 2-core machine.
+The benches total 8630 CPU seconds (143.8 CPU minutes), and the whole run, tests and
+synthesis included, 145.5 CPU minutes by the shell's own count, under the 150 that the
+project allows a CI run. The margin is thin: the earlier CI run on 361a0aa, made while
+other simulations shared the machine, counted 165 CPU minutes of benches and 167 in all
+for the same work. No run was made on a 2-core machine.
 
 ### Planted faults
 
@@ -306,9 +332,13 @@ and slow transistors with MIM at bcs. The runs of this release, bench by bench:
 - div16_tspc divides up to 4.2 GHz at slow-cold and 5.2 GHz or more elsewhere, with a
   retimer margin of 80.4 ps at slow-cold and 136.2 ps at fast-hot (divider).
 - Both order latches read the right sense at all four crossings, and the window
-  thresholds stay within 0.381 to 0.404 V of their rails (order).
+  thresholds stay within 0.381 to 0.404 V of their rails (order, run with an earlier cut
+  of the QVCO core than the final one).
 - The worst I/Q error of 20 samples at slow-cold is 2.63°, with duty 49.56 to 50.44% (iq).
-- The pump's rows hold at all four (pump).
+- The pump's rows held at all four before the filter was re-centred (Icp·R1 1.356 to
+  1.464 V with R1 at 9.5 kΩ), and were not run there again since (pump).
+- The spur and pfd benches were run there before the filter was re-centred: the gain near
+  lock was 212 to 354 µA at the three crossings other than fast-hot.
 
 Four cases still miss and are on the pending list: the detector's reset pulse is 190 ps
 at slow-cold, the detector loses its DN pulse for a 20 ps offset at fast-hot (which puts
