@@ -8,11 +8,44 @@ PYTHON ?= python3
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist test lock lock-full behavioural crossings signoff synth logic model-check clean
+.PHONY: all setup netlist layout layout-png test lock lock-full behavioural crossings signoff synth logic model-check clean
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS)
+
+# The drawn QVCO core: Magic runs the layout script with the kit's generators
+# and writes build/layout/qvco_core.gds (nothing of it is committed)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+layout: build/layout/qvco_core.pex.spice
+
+build/layout/qvco_core.gds: layout/qvco_core.tcl layout/extblock.py
+	@rm -rf $(@D)/magic && mkdir -p $(@D)/magic
+	@echo "layout qvco_core"
+	@LAYOUT_OUT=$(CURDIR)/$(@D)/magic magic -dnull -noconsole -rcfile $(MAGICRC) $< \
+	    >$(@D)/magic/magic.log 2>&1 </dev/null
+	@grep -q "^qvco_core bbox" $(@D)/magic/magic.log || { tail -20 $(@D)/magic/magic.log; exit 1; }
+	@grep "^cross-connection" $(@D)/magic/magic.log
+	@$(PYTHON_EXE) layout/extblock.py $(@D)/magic/qvco_core.gds
+	@cp $(@D)/magic/qvco_core.gds $@
+
+# Magic's flat C-only extraction of that GDS
+build/layout/magic/qvco_core.ext.spice: build/layout/qvco_core.gds layout/extract.tcl
+	@LAYOUT_OUT=$(CURDIR)/$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl \
+	    >$(@D)/extract.log 2>&1 </dev/null
+	@grep -q "^extracted qvco_core" $(@D)/extract.log || { tail -20 $(@D)/extract.log; exit 1; }
+	@test -s $@
+
+# The netlist that the benches simulate: that extraction with each
+# transistor's fingers merged back into one multi-finger device, in the
+# schematic's port order (layout/pex.py says why)
+build/layout/qvco_core.pex.spice: build/layout/magic/qvco_core.ext.spice build/netlist/qvco_core.spice layout/pex.py
+	@python3 layout/pex.py $< build/netlist/qvco_core.spice $@
+
+# doc/layout.png from the built layout (KLayout)
+layout-png: layout
+	$(PYTHON_EXE) doc/plot_layout.py build/layout/qvco_core.gds doc/layout.png
 
 # Netlist one leaf. xschem comments out the top cell's .subckt lines, so they are restored
 # here and the netlists can be included by the hand-written levels above.

@@ -82,14 +82,6 @@ C {sg13g2_pr/rppd.sym} 1520 200 0 0 {name=RBI0N w=0.5u l=38u b=0 m=1 body=vss mo
 C {lab_pin.sym} 1520 170 0 0 {name=l39 lab=si0_n}
 C {lab_pin.sym} 1520 230 0 0 {name=l40 lab=bandb0}
 T {20k, matches} 1560 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1840 200 0 0 {name=CWI0P model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1840 170 0 0 {name=l41 lab=si0_p}
-C {lab_pin.sym} 1840 230 0 0 {name=l42 lab=vss}
-T {1 fF a unit of bottom-plate route} 1880 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2080 200 0 0 {name=CWI0N model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2080 170 0 0 {name=l43 lab=si0_n}
-C {lab_pin.sym} 2080 230 0 0 {name=l44 lab=vss}
-T {1 fF a unit of bottom-plate route} 2120 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 460 0 0 {name=CBI1P model=cap_cmim w=3.398u l=3.398u m=2 spiceprefix=X}
 C {lab_pin.sym} 0 430 0 0 {name=l45 lab=i_p}
 C {lab_pin.sym} 0 490 0 0 {name=l46 lab=si1_p}
@@ -112,14 +104,6 @@ C {sg13g2_pr/rppd.sym} 1520 460 0 0 {name=RBI1N w=0.5u l=38u b=0 m=1 body=vss mo
 C {lab_pin.sym} 1520 430 0 0 {name=l55 lab=si1_n}
 C {lab_pin.sym} 1520 490 0 0 {name=l56 lab=bandb1}
 T {20k, matches} 1560 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1840 460 0 0 {name=CWI1P model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1840 430 0 0 {name=l57 lab=si1_p}
-C {lab_pin.sym} 1840 490 0 0 {name=l58 lab=vss}
-T {1 fF a unit of bottom-plate route} 1880 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2080 460 0 0 {name=CWI1N model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2080 430 0 0 {name=l59 lab=si1_n}
-C {lab_pin.sym} 2080 490 0 0 {name=l60 lab=vss}
-T {1 fF a unit of bottom-plate route} 2120 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 720 0 0 {name=CBI2P model=cap_cmim w=3.364u l=3.364u m=4 spiceprefix=X}
 C {lab_pin.sym} 0 690 0 0 {name=l61 lab=i_p}
 C {lab_pin.sym} 0 750 0 0 {name=l62 lab=si2_p}
@@ -142,14 +126,6 @@ C {sg13g2_pr/rppd.sym} 1520 720 0 0 {name=RBI2N w=0.5u l=38u b=0 m=1 body=vss mo
 C {lab_pin.sym} 1520 690 0 0 {name=l71 lab=si2_n}
 C {lab_pin.sym} 1520 750 0 0 {name=l72 lab=bandb2}
 T {20k, matches} 1560 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1840 720 0 0 {name=CWI2P model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1840 690 0 0 {name=l73 lab=si2_p}
-C {lab_pin.sym} 1840 750 0 0 {name=l74 lab=vss}
-T {1 fF a unit of bottom-plate route} 1880 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2080 720 0 0 {name=CWI2N model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 2080 690 0 0 {name=l75 lab=si2_n}
-C {lab_pin.sym} 2080 750 0 0 {name=l76 lab=vss}
-T {1 fF a unit of bottom-plate route} 2120 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 980 0 0 {name=CBI3P model=cap_cmim w=3.347u l=3.347u m=8 spiceprefix=X}
 C {lab_pin.sym} 0 950 0 0 {name=l77 lab=i_p}
 C {lab_pin.sym} 0 1010 0 0 {name=l78 lab=si3_p}
@@ -172,14 +148,6 @@ C {sg13g2_pr/rppd.sym} 1520 980 0 0 {name=RBI3N w=0.5u l=38u b=0 m=1 body=vss mo
 C {lab_pin.sym} 1520 950 0 0 {name=l87 lab=si3_n}
 C {lab_pin.sym} 1520 1010 0 0 {name=l88 lab=bandb3}
 T {20k, matches} 1560 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1840 980 0 0 {name=CWI3P model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1840 950 0 0 {name=l89 lab=si3_p}
-C {lab_pin.sym} 1840 1010 0 0 {name=l90 lab=vss}
-T {1 fF a unit of bottom-plate route} 1880 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2080 980 0 0 {name=CWI3N model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 2080 950 0 0 {name=l91 lab=si3_n}
-C {lab_pin.sym} 2080 1010 0 0 {name=l92 lab=vss}
-T {1 fF a unit of bottom-plate route} 2120 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=CVI1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1270 0 0 {name=l93 lab=i_p}
 C {lab_pin.sym} 0 1330 0 0 {name=l94 lab=vi_p}
@@ -208,26 +176,6 @@ C {sg13g2_pr/rppd.sym} 800 1700 0 0 {name=RVI2 w=0.5u l=38u b=0 m=1 body=vss mod
 C {lab_pin.sym} 800 1670 0 0 {name=l107 lab=vi_n}
 C {lab_pin.sym} 800 1730 0 0 {name=l108 lab=vbv}
 T {20k, gate bias, light tank load} 840 1680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2080 1300 0 0 {name=CFI model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 2080 1270 0 0 {name=l109 lab=i_p}
-C {lab_pin.sym} 2080 1330 0 0 {name=l110 lab=i_n}
-T {19 fF, puts top band at 7.35 GHz} 2120 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 1300 0 0 {name=CWIP model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1600 1270 0 0 {name=l111 lab=i_p}
-C {lab_pin.sym} 1600 1330 0 0 {name=l112 lab=vss}
-T {8 fF, route to coil, buffer, divider} 1640 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1840 1300 0 0 {name=CWIN model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1840 1270 0 0 {name=l113 lab=i_n}
-C {lab_pin.sym} 1840 1330 0 0 {name=l114 lab=vss}
-T {8 fF, route to coil, buffer, divider} 1880 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 1500 0 0 {name=CWIGP model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1600 1470 0 0 {name=l115 lab=gi_p}
-C {lab_pin.sym} 1600 1530 0 0 {name=l116 lab=vss}
-T {2 fF, gate route along 24 fingers} 1640 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1840 1500 0 0 {name=CWIGN model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1840 1470 0 0 {name=l117 lab=gi_n}
-C {lab_pin.sym} 1840 1530 0 0 {name=l118 lab=vss}
-T {2 fF, gate route along 24 fingers} 1880 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -400 0 0 {name=MPQ1 l=0.13u w=48u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -400 0 0 {name=l119 lab=q_n}
 C {lab_pin.sym} 2260 -370 0 1 {name=l120 lab=q_p}
@@ -294,14 +242,6 @@ C {sg13g2_pr/rppd.sym} 3760 200 0 0 {name=RBQ0N w=0.5u l=38u b=0 m=1 body=vss mo
 C {lab_pin.sym} 3760 170 0 0 {name=l157 lab=sq0_n}
 C {lab_pin.sym} 3760 230 0 0 {name=l158 lab=bandb0}
 T {20k, matches} 3800 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4080 200 0 0 {name=CWQ0P model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 4080 170 0 0 {name=l159 lab=sq0_p}
-C {lab_pin.sym} 4080 230 0 0 {name=l160 lab=vss}
-T {1 fF a unit of bottom-plate route} 4120 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4320 200 0 0 {name=CWQ0N model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 4320 170 0 0 {name=l161 lab=sq0_n}
-C {lab_pin.sym} 4320 230 0 0 {name=l162 lab=vss}
-T {1 fF a unit of bottom-plate route} 4360 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2240 460 0 0 {name=CBQ1P model=cap_cmim w=3.398u l=3.398u m=2 spiceprefix=X}
 C {lab_pin.sym} 2240 430 0 0 {name=l163 lab=q_p}
 C {lab_pin.sym} 2240 490 0 0 {name=l164 lab=sq1_p}
@@ -324,14 +264,6 @@ C {sg13g2_pr/rppd.sym} 3760 460 0 0 {name=RBQ1N w=0.5u l=38u b=0 m=1 body=vss mo
 C {lab_pin.sym} 3760 430 0 0 {name=l173 lab=sq1_n}
 C {lab_pin.sym} 3760 490 0 0 {name=l174 lab=bandb1}
 T {20k, matches} 3800 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4080 460 0 0 {name=CWQ1P model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 4080 430 0 0 {name=l175 lab=sq1_p}
-C {lab_pin.sym} 4080 490 0 0 {name=l176 lab=vss}
-T {1 fF a unit of bottom-plate route} 4120 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4320 460 0 0 {name=CWQ1N model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 4320 430 0 0 {name=l177 lab=sq1_n}
-C {lab_pin.sym} 4320 490 0 0 {name=l178 lab=vss}
-T {1 fF a unit of bottom-plate route} 4360 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2240 720 0 0 {name=CBQ2P model=cap_cmim w=3.364u l=3.364u m=4 spiceprefix=X}
 C {lab_pin.sym} 2240 690 0 0 {name=l179 lab=q_p}
 C {lab_pin.sym} 2240 750 0 0 {name=l180 lab=sq2_p}
@@ -354,14 +286,6 @@ C {sg13g2_pr/rppd.sym} 3760 720 0 0 {name=RBQ2N w=0.5u l=38u b=0 m=1 body=vss mo
 C {lab_pin.sym} 3760 690 0 0 {name=l189 lab=sq2_n}
 C {lab_pin.sym} 3760 750 0 0 {name=l190 lab=bandb2}
 T {20k, matches} 3800 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4080 720 0 0 {name=CWQ2P model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 4080 690 0 0 {name=l191 lab=sq2_p}
-C {lab_pin.sym} 4080 750 0 0 {name=l192 lab=vss}
-T {1 fF a unit of bottom-plate route} 4120 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4320 720 0 0 {name=CWQ2N model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 4320 690 0 0 {name=l193 lab=sq2_n}
-C {lab_pin.sym} 4320 750 0 0 {name=l194 lab=vss}
-T {1 fF a unit of bottom-plate route} 4360 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2240 980 0 0 {name=CBQ3P model=cap_cmim w=3.347u l=3.347u m=8 spiceprefix=X}
 C {lab_pin.sym} 2240 950 0 0 {name=l195 lab=q_p}
 C {lab_pin.sym} 2240 1010 0 0 {name=l196 lab=sq3_p}
@@ -384,14 +308,6 @@ C {sg13g2_pr/rppd.sym} 3760 980 0 0 {name=RBQ3N w=0.5u l=38u b=0 m=1 body=vss mo
 C {lab_pin.sym} 3760 950 0 0 {name=l205 lab=sq3_n}
 C {lab_pin.sym} 3760 1010 0 0 {name=l206 lab=bandb3}
 T {20k, matches} 3800 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4080 980 0 0 {name=CWQ3P model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 4080 950 0 0 {name=l207 lab=sq3_p}
-C {lab_pin.sym} 4080 1010 0 0 {name=l208 lab=vss}
-T {1 fF a unit of bottom-plate route} 4120 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4320 980 0 0 {name=CWQ3N model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 4320 950 0 0 {name=l209 lab=sq3_n}
-C {lab_pin.sym} 4320 1010 0 0 {name=l210 lab=vss}
-T {1 fF a unit of bottom-plate route} 4360 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2240 1300 0 0 {name=CVQ1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 2240 1270 0 0 {name=l211 lab=q_p}
 C {lab_pin.sym} 2240 1330 0 0 {name=l212 lab=vq_p}
@@ -420,26 +336,6 @@ C {sg13g2_pr/rppd.sym} 3040 1700 0 0 {name=RVQ2 w=0.5u l=38u b=0 m=1 body=vss mo
 C {lab_pin.sym} 3040 1670 0 0 {name=l225 lab=vq_n}
 C {lab_pin.sym} 3040 1730 0 0 {name=l226 lab=vbv}
 T {20k, gate bias, light tank load} 3080 1680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4320 1300 0 0 {name=CFQ model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 4320 1270 0 0 {name=l227 lab=q_p}
-C {lab_pin.sym} 4320 1330 0 0 {name=l228 lab=q_n}
-T {19 fF, puts top band at 7.35 GHz} 4360 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3840 1300 0 0 {name=CWQP model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 3840 1270 0 0 {name=l229 lab=q_p}
-C {lab_pin.sym} 3840 1330 0 0 {name=l230 lab=vss}
-T {8 fF, route to coil, buffer, divider} 3880 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4080 1300 0 0 {name=CWQN model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 4080 1270 0 0 {name=l231 lab=q_n}
-C {lab_pin.sym} 4080 1330 0 0 {name=l232 lab=vss}
-T {8 fF, route to coil, buffer, divider} 4120 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3840 1500 0 0 {name=CWQGP model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 3840 1470 0 0 {name=l233 lab=gq_p}
-C {lab_pin.sym} 3840 1530 0 0 {name=l234 lab=vss}
-T {2 fF, gate route along 24 fingers} 3880 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4080 1500 0 0 {name=CWQGN model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 4080 1470 0 0 {name=l235 lab=gq_n}
-C {lab_pin.sym} 4080 1530 0 0 {name=l236 lab=vss}
-T {2 fF, gate route along 24 fingers} 4120 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4800 900 0 0 {name=RDT w=0.5u l=9.8u b=0 m=1 body=vss model=rppd spiceprefix=X}
 C {lab_pin.sym} 4800 870 0 0 {name=l237 lab=vdd}
 C {lab_pin.sym} 4800 930 0 0 {name=l238 lab=vbv}
@@ -458,45 +354,45 @@ C {lab_pin.sym} 4820 -370 0 1 {name=l244 lab=bandb0}
 C {lab_pin.sym} 4820 -430 0 1 {name=l245 lab=vdd}
 C {lab_pin.sym} 4820 -400 0 1 {name=l246 lab=vdd}
 T {minimum, drives 20k loads only} 4860 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -300 0 0 {name=MNB0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -300 0 0 {name=MNB0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4780 -300 0 0 {name=l247 lab=band0}
 C {lab_pin.sym} 4820 -330 0 1 {name=l248 lab=bandb0}
 C {lab_pin.sym} 4820 -270 0 1 {name=l249 lab=vss}
 C {lab_pin.sym} 4820 -300 0 1 {name=l250 lab=vss}
-T {minimum, drives 20k loads only} 4860 -320 0 0 0.2 0.2 {}
+T {1 um, so that the drawn gate via clears the drain stripes; drives 20k loads only} 4860 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -100 0 0 {name=MPB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4780 -100 0 0 {name=l251 lab=band1}
 C {lab_pin.sym} 4820 -70 0 1 {name=l252 lab=bandb1}
 C {lab_pin.sym} 4820 -130 0 1 {name=l253 lab=vdd}
 C {lab_pin.sym} 4820 -100 0 1 {name=l254 lab=vdd}
 T {minimum, drives 20k loads only} 4860 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 0 0 0 {name=MNB1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 0 0 0 {name=MNB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4780 0 0 0 {name=l255 lab=band1}
 C {lab_pin.sym} 4820 -30 0 1 {name=l256 lab=bandb1}
 C {lab_pin.sym} 4820 30 0 1 {name=l257 lab=vss}
 C {lab_pin.sym} 4820 0 0 1 {name=l258 lab=vss}
-T {minimum, drives 20k loads only} 4860 -20 0 0 0.2 0.2 {}
+T {1 um, so that the drawn gate via clears the drain stripes; drives 20k loads only} 4860 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 200 0 0 {name=MPB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4780 200 0 0 {name=l259 lab=band2}
 C {lab_pin.sym} 4820 230 0 1 {name=l260 lab=bandb2}
 C {lab_pin.sym} 4820 170 0 1 {name=l261 lab=vdd}
 C {lab_pin.sym} 4820 200 0 1 {name=l262 lab=vdd}
 T {minimum, drives 20k loads only} 4860 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 300 0 0 {name=MNB2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 300 0 0 {name=MNB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4780 300 0 0 {name=l263 lab=band2}
 C {lab_pin.sym} 4820 270 0 1 {name=l264 lab=bandb2}
 C {lab_pin.sym} 4820 330 0 1 {name=l265 lab=vss}
 C {lab_pin.sym} 4820 300 0 1 {name=l266 lab=vss}
-T {minimum, drives 20k loads only} 4860 280 0 0 0.2 0.2 {}
+T {1 um, so that the drawn gate via clears the drain stripes; drives 20k loads only} 4860 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 500 0 0 {name=MPB3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4780 500 0 0 {name=l267 lab=band3}
 C {lab_pin.sym} 4820 530 0 1 {name=l268 lab=bandb3}
 C {lab_pin.sym} 4820 470 0 1 {name=l269 lab=vdd}
 C {lab_pin.sym} 4820 500 0 1 {name=l270 lab=vdd}
 T {minimum, drives 20k loads only} 4860 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 600 0 0 {name=MNB3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 600 0 0 {name=MNB3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4780 600 0 0 {name=l271 lab=band3}
 C {lab_pin.sym} 4820 570 0 1 {name=l272 lab=bandb3}
 C {lab_pin.sym} 4820 630 0 1 {name=l273 lab=vss}
 C {lab_pin.sym} 4820 600 0 1 {name=l274 lab=vss}
-T {minimum, drives 20k loads only} 4860 580 0 0 0.2 0.2 {}
+T {1 um, so that the drawn gate via clears the drain stripes; drives 20k loads only} 4860 580 0 0 0.2 0.2 {}
