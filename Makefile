@@ -8,7 +8,7 @@ PYTHON ?= python3
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist layout layout-png test lock lock-full behavioural crossings signoff synth logic model-check clean
+.PHONY: all setup netlist layout layout-png core-loads test lock lock-full behavioural crossings signoff synth logic model-check clean
 
 all: netlist layout
 
@@ -42,6 +42,10 @@ build/layout/magic/qvco_core.ext.spice: build/layout/qvco_core.gds layout/extrac
 # schematic's port order (layout/pex.py says why)
 build/layout/qvco_core.pex.spice: build/layout/magic/qvco_core.ext.spice build/netlist/qvco_core.spice layout/pex.py
 	@python3 layout/pex.py $< build/netlist/qvco_core.spice $@
+
+# Input capacitance of the core's loads at the three corners (benches/core_loads.sp)
+core-loads: netlist
+	@for c in typical slow fast; do signoff sim signoff/qvco_core.toml core_loads --corner $$c --out build/core_loads/$$c | head -1; done
 
 # doc/layout.png from the built layout (KLayout)
 layout-png: layout
@@ -81,14 +85,14 @@ define loop_bench
 endef
 
 # Lock at typical: split run against the model, figures and the lock transient plot
-lock: setup netlist
+lock: setup netlist layout
 	$(call loop_bench,lock,typical)
 	$(PYTHON) doc/plot_lock.py build/signoff/qpll.sim.lock/spec/lock/typical doc/lock_transient.png \
 	    "Settling run of the lock bench against the model, typical (signoff sim lock)"
 
 # The whole loop on transistors for 1.5 us at one corner against the model, about 75 CPU minutes
 CORNER ?= typical
-lock-full: setup netlist
+lock-full: setup netlist layout
 	$(call loop_bench,lock_full,$(CORNER))
 	$(PYTHON) doc/plot_lock.py build/signoff/qpll.sim.lock_full/spec/lock_full/$(CORNER) doc/lock_full_$(CORNER).png \
 	    "Whole transistor loop against the model, $(CORNER) (signoff sim lock_full)"
@@ -103,12 +107,12 @@ behavioural:
 
 # Shortest bench of each block at the crossings of the specification's ranges
 CROSSINGS := slow_cold,fast_hot,fast_mos_high_mim,slow_mos_low_mim
-crossings: setup netlist
+crossings: setup netlist layout
 	@mkdir -p build
 	signoff sim crossings/crossings.toml bands divider pfd pump order spur iq startup --corner $(CROSSINGS) -j 4 \
 	    2>&1 | tee build/crossings.log
 
-signoff: netlist
+signoff: netlist layout
 	signoff run signoff/qpll.toml
 
 # Check and synthesise the logic, failing on a latch, a loop or an undriven signal

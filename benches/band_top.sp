@@ -11,26 +11,15 @@ vb2 band2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
 vb1 band1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 vb0 band0 0 {vdd*(code - 2*floor(code/2))}
 
-* CML tail bias from the bias cell
-xbias vdd 0 vbn_cml vbp vbn vmid bias
-
-* oscillator with its loop loads
+* oscillator; each tank node carries the input capacitance of the bands
+* bench's dividers and buffers, 37.6 fF at typical (36.8 to 37.9 over the
+* corners; their 79 to 93 uS of loss is left out), from the core_loads deck
 .include ../spice/qvco.spice
 xqvco vdd 0 vctrl band3 band2 band1 band0 osc_i_p osc_i_n osc_q_p osc_q_n qvco
-xdiv2 vdd 0 vbn_cml osc_i_p osc_i_n div_p div_n div2_cml
-xdiv2_replica vdd 0 vbn_cml osc_q_p osc_q_n replica_p replica_n div2_cml
-
-* divider's next stage, as the 14 fF gate load of div16_tspc's converter, on both dividers
-xdiv_load_p 0 div_p 0 0 sg13_lv_nmos w=7u l=0.13u ng=7 m=1
-xdiv_load_n 0 div_n 0 0 sg13_lv_nmos w=7u l=0.13u ng=7 m=1
-xreplica_load_p 0 replica_p 0 0 sg13_lv_nmos w=7u l=0.13u ng=7 m=1
-xreplica_load_n 0 replica_n 0 0 sg13_lv_nmos w=7u l=0.13u ng=7 m=1
-xbuf_i vdd 0 vbn_cml osc_i_p osc_i_n i_p i_n cml_buf
-xbuf_q vdd 0 vbn_cml osc_q_p osc_q_n q_p q_n cml_buf
-xcip i_p 0 cap_cmim w=6.3u l=6.3u m=1
-xcin i_n 0 cap_cmim w=6.3u l=6.3u m=1
-xcqp q_p 0 cap_cmim w=6.3u l=6.3u m=1
-xcqn q_n 0 cap_cmim w=6.3u l=6.3u m=1
+cload_ip osc_i_p 0 37.6f
+cload_in osc_i_n 0 37.6f
+cload_qp osc_q_p 0 37.6f
+cload_qn osc_q_n 0 37.6f
 
 * start kick, Q a quarter cycle after I
 iki osc_i_n osc_i_p pulse(0 2m 0 5p 5p 10p 1)

@@ -418,3 +418,67 @@ Edge noise counted at every later stage
    before it (808 fs an edge at UP). The other nodes are held when an edge's noise is
    taken.
 
+
+Drawn QVCO core
+---------------
+
+Extraction moved the tank far more than its budget
+   The first extraction of the drawn core, simulated finger by finger as Magic gives the
+   transistors, brought the top band down from 7.37 to 6.48 GHz at typical, under the
+   6.56 GHz row (``signoff sim signoff/qvco_core.toml bands``). Each tank node carried
+   about 120 fF of wiring against the 8 fF that the schematic had estimated: 44 fF to
+   vdd and 39 fF to vss, mostly the sidewalls of the multi-finger devices' drain and
+   source stripes, and 19 fF to the other node of its tank. Three changes brought it
+   back. The drain vias now cover only the upper 45% of each stripe and the source vias
+   the lower 45% (the generator's viadrn and viasrc), so that drain and source M2 no
+   longer run side by side: 12 fF less to vdd. The 19 fF fixed MIM of each tank, which
+   only placed the top band, was removed. And the extracted transistors are merged back
+   into one multi-finger device each (next entry). The qvco_core bench now gives a top
+   band of 7.39, 7.48 and 7.26 GHz at typical, slow and fast (``signoff sim``, extracted
+   core with lumped loads); the bands bench's figures are in the README.
+
+Finger-by-finger transistors cost three times the CPU and 20% more capacitance
+   Magic extracts every finger as a device: 372 transistors for the core's 32. The
+   qvco_core bench took 24.5 CPU seconds instead of 8, which would have put CI far past
+   its budget, and the kit's model gives one 48 µm pMOS simulated as 24 fingers 24.5 fF
+   at its drain against 20.4 fF as one device of 24 fingers with the same junction
+   areas (an ngspice AC run at 6.4 GHz, typical). The multi-finger form is the one the
+   schematic and the kit's own LVS use, so ``layout/pex.py`` merges the fingers in
+   parallel into one device with their summed width, junction areas and perimeters.
+
+Junction areas lumped on one device gave a systematic I/Q error
+   The first own extraction ran on the hierarchical layout, where Magic gives the whole
+   diffusion of a net to one device: one coupling pMOS carried 102 µm² of junction on
+   vdd and several others none, whose junctions the kit's model then estimated itself. The start-up bench's I/Q lag error at typical went from 0.01° to 1.31°, and
+   the worst iq sample to 3.31°. Extracting the flattened layout gives each finger its
+   own areas; the worst iq sample is 1.78° at typical.
+
+Kit generator cells that fail the kit's DRC
+   With full via coverage, the sg13_lv_nmos generator's 1.2 µm varactor fingers put
+   their M2 0.15 µm from the gate bar (M2.b, 0.21), and a 0.5 µm nMOS of one finger has
+   its gate pad 0.105 µm from its drain stripe. The varactors now take 75% via
+   coverage, and the band inverters' nMOS was widened to 1 µm in the schematic (it only
+   drives the 20 kΩ bias resistors). The rppd heads and single vias are under the
+   minimum M2 and M3 area, so every via stack gets a pad on its middle metals.
+
+Poly resistors not seen by the rule decks
+   Magic writes rppd without EXTBlock (111/0), so the resistors were no devices for the
+   check. ``layout/extblock.py`` adds EXTBlock over every PolyRes shape of the GDS.
+
+Resistor bodies as floating nodes
+   Magic gives each rppd body a node that only wiring capacitances reach, and the
+   operating point failed on it (singular matrix). The kit's rppd model already holds
+   the body's capacitance to the substrate on its third terminal (about 111 of the 118
+   fF), so ``layout/pex.py`` leaves those capacitances out and prints their sum.
+
+Via boxes rounded under the minimum
+   Via centres mirrored into the Q half rounded both edges of a 0.2 µm box the same way
+   now and then, which made a 0.195 µm box that the kit's via procedure refused without
+   drawing it: two bias resistors were left open (LVS). Centres are now snapped to the
+   grid before the box is drawn.
+
+The core's row judged with undrawn loads
+   signoff/qvco_core.toml's bench held the dividers and buffers as schematics, so its row
+   could not be met on the drawn core. The bench now loads each tank node with their
+   input capacitance, 37.6 fF at typical (36.8 to 37.9 over the corners), measured by
+   ``benches/core_loads.sp`` (``make core-loads``).

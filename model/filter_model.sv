@@ -26,6 +26,10 @@ module filter_model (
     // The rail check allows 1 uV past a rail, because the exact step can round a node
     // that rests on the rail just past it.
     localparam real ROUNDING_V = 1.0e-6;
+    // An excursion past a rail ends only when vctrl is back inside by 50 mV, more than the
+    // ripple of a loop slewing back from the rail (30 mV peak to peak in a reference cycle
+    // in the models' testbench at typical), so that the ripple counts as the same excursion.
+    localparam real REARM_V = 50.0e-3;
     localparam integer TERMS = 40;
 
     // State transition over one step, open [0] and held [1]
@@ -160,7 +164,7 @@ module filter_model (
                 $error("filter_model: vctrl %.4f V outside the rails at %.3f ns", vctrl, $realtime / 1000.0);
             end
         end
-        rails_ok = now_ok;
+        rails_ok = rails_ok ? now_ok : vctrl >= REARM_V && vctrl <= vdd_v - REARM_V;
 
         now_ok = locked_flag !== 1'b1 || (vctrl >= COMPLIANCE_V && vctrl <= vdd_v - COMPLIANCE_V);
         if (window_ok) begin

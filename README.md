@@ -5,10 +5,11 @@ die-to-die link on IHP SG13G2. It multiplies a 200 MHz reference by 32 and drive
 Q, with Q lagging I by 90°, into the lane drivers through CML buffers loaded by 60 fF.
 It is built on sg13_lv devices from a 1.2 V supply (1.14 to 1.26 V) over -40 to 125 °C.
 
-This is the second release. It holds the whole loop at transistor level, the control
+This is the third release. It holds the whole loop at transistor level, the control
 logic in synthesisable SystemVerilog, real-number models of the analog blocks that close
-the loop around the logic, and an estimate of random jitter from device noise. The drawn
-QVCO core, then the self-test with the datasheet, follow in two later releases.
+the loop around the logic, an estimate of random jitter from device noise, and the QVCO
+core drawn in Magic, whose extracted netlist every bench that holds the core simulates.
+The self-test, the logic's physical flow and the datasheet follow in the fourth release.
 
 ## Design
 
@@ -64,6 +65,43 @@ The loop is an integer-N charge-pump PLL after the 3.96 GHz UWB synthesizer of
 Leaf cells are xschem schematics in `xschem/`, with the reason for each size beside the
 device. The levels above them (`spice/qvco.spice`, `spice/pll_analog.spice`) and the coil
 model are hand-written SPICE.
+
+### Layout of the QVCO core
+
+![QVCO core layout](doc/layout.png)
+
+`layout/qvco_core.tcl` is one Magic script that draws the core from the kit's own device
+generators (sg13_lv_pmos, sg13_lv_nmos, rppd, cap_cmim) and wires it by hand for this
+cell alone. `make layout` runs it into `build/layout/`, then extracts the GDS with
+capacitance only and writes the netlist that the benches simulate. Nothing that it builds
+is committed; `make layout-png` draws `doc/layout.png` from the built GDS with KLayout.
+
+- The cell is 148 by 174 µm. I is drawn at the left of a vertical axis and Q is its
+  mirror image at the right, so each device, strap and capacitor of one tank has its
+  twin at the same distance from the axis.
+- In each half, from the top: the row of pMOS (core pair and coupling pair, each 24
+  fingers of 2 µm), the core nMOS row, the four bank bits (the p side's capacitors, the
+  two tank spines, the n side's capacitors, the switch between them and the two 20 kΩ
+  bias resistors below), then the varactors with their 20 µm coupling MIMs and bias
+  resistors. Each tank node is one vertical Metal4 spine that every tank device reaches
+  by a Metal3 strap or through TopMetal1. The coil ports leave on TopMetal1 at the
+  cell's outer edges; the coils stay pi models outside the cell.
+- The four coupling cross-connections run on Metal3 across the axis with Metal4 drops,
+  and each track is raised by half the shortfall of its wire's horizontal run, so all
+  four are 94.2 µm long (the script prints each wire's Metal3 and Metal4 lengths).
+- Twelve Metal4 lines in a channel along the axis carry the shared nets (supplies,
+  vctrl, the band lines and their inverted copies, and the varactor bias); the band
+  inverters and the varactor bias divider sit under the channel.
+- `layout/extract.tcl` extracts the flattened GDS with Magic (capacitance only), after
+  `layout/extblock.py` has added the EXTBlock layer that Magic leaves out of the kit's
+  poly resistors. `layout/pex.py` then merges each transistor's fingers back into one
+  multi-finger device, as the schematic and the kit's LVS give it, puts the ports in
+  the schematic's order, copies rfmode=1 to the varactors, and leaves out the wiring
+  capacitance of the resistor bodies, which the kit's rppd model already carries.
+  `doc/failures.rst` says why each step is there.
+- Both configurations point at the GDS (`layout`) and at that netlist (`extracted`):
+  the sign-off command checks the GDS against the kit's KLayout rules, matches Magic's
+  extraction of it to the schematic, and matches the given netlist to the schematic.
 
 ### Ports of pll_analog
 
@@ -317,11 +355,12 @@ for the same work. No run was made on a 2-core machine.
 Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the
 project, and the named row must fail there.
 
-| fault | slip | row that must fail |
+| fault | slip | check that must fail |
 |---|---|---|
-| bank_bits_swapped | the capacitors of band bits 2 and 3 exchanged in both tanks | band_overlap |
+| bank_bits_swapped | the controls of band bits 2 and 3 exchanged at the bank of both tanks, in the schematic and the drawing alike | band_overlap |
 | c1_array_count | C1 drawn with 10 units instead of 100 | loop_peaking (model) |
 | count_error_cleared | the lock detector's running sum cleared every window | logic_bench |
+| coupling_gates_swapped (signoff/qvco_core.toml) | in the drawing, the Q core's coupling gates taken from the wrong polarity of I | lvs |
 
 ### Crossings
 
@@ -356,7 +395,8 @@ targets.
 | `signoff` | the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off |
 | ngspice 45, xschem | simulation and netlisting |
 | Icarus Verilog 13, Yosys with read_slang | the logic bench, the models' testbench and synthesis |
-| IHP SG13G2 PDK under `$PDK_ROOT` | device models and xschem symbols |
+| IHP SG13G2 PDK under `$PDK_ROOT` | device models, xschem symbols, Magic's technology and device generators |
+| Magic 8.3, KLayout's Python module | the QVCO core's layout and extraction, the layout plot |
 | Python 3 with pip | measurements and plots (numpy, matplotlib, pytest from `requirements.txt`) |
 
 Two commands do all the set-up and the main work on a fresh machine:
@@ -371,6 +411,9 @@ Other targets:
 | target | what it does |
 |---|---|
 | `make netlist` | netlists every leaf into `build/netlist/` |
+| `make layout` | draws the QVCO core into `build/layout/`, extracts it and writes the netlist that the benches simulate |
+| `make layout-png` | draws `doc/layout.png` from the built layout |
+| `make core-loads` | the input capacitance of the core's dividers and buffers at the three corners, for the qvco_core bench |
 | `make signoff` | `signoff run signoff/qpll.toml`, every row at every corner |
 | `make logic` | the logic bench: every case around the models, and the reset test |
 | `make model-check` | the models' own testbench on `tests/cases/loop_typical.txt` |
@@ -380,8 +423,8 @@ Other targets:
 | `make crossings` | the shortest bench of each block at slow-cold, fast-hot and passives against transistors |
 
 One bench runs at one corner with `signoff sim signoff/qpll.toml BENCH --corner typical`.
-CI (`.ci/run`) installs what it needs, builds the netlists, runs `make test` and
-`make synth`, then `signoff run` on every configuration in `signoff/`, and passes on
+CI (`.ci/run`) installs what it needs, builds the netlists and the layout, runs
+`make test` and `make synth`, then `signoff run` on every configuration in `signoff/`, and passes on
 SIGNOFF PASS or SIGNOFF OPEN. It prints the CPU time of every bench, which each bench
 prints as `cpu_s`, and their sum.
 
@@ -489,6 +532,7 @@ not its gain on a 500 ps step.
 | folder | contents |
 |---|---|
 | `xschem/` | leaf schematics |
+| `layout/` | the QVCO core's Magic script, its extraction script and the two steps after them |
 | `spice/` | coil model, qvco and pll_analog |
 | `benches/` | ngspice benches, their post scripts, the loop script and the jitter script |
 | `qpll/` | measurements, the lock rule, the loop equations and the jitter budget |
@@ -503,7 +547,7 @@ not its gain on a 500 ps step.
 ## Not yet built
 
 `signoff/pending` lists every row and part that is not met or not built yet, with its
-reason, and CI prints it. In short: the drawn QVCO core comes in the third release, and
-the logic's OpenROAD flow, the self-test and the datasheet in the fourth. The detector's
+reason, and CI prints it. In short: the logic's OpenROAD flow, the self-test and the
+datasheet come in the fourth release. The detector's
 gain rows stay unmet after three attempts, with the filter re-centred so that the loop's
 own rows hold, and four crossing cases are listed.
