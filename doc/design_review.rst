@@ -32,7 +32,8 @@ Findings on the plan
        range above 6.56 GHz.
      - medium
      - Range of 5.95 to 7.35 GHz at typical on the schematic.
-     - ``bands`` bench, band_high at slow.
+     - ``bands`` bench, band_high at slow. On the extracted core (third release): 7.495
+       GHz at slow, 7.285 at fast.
    * - DR3
      - Half a band step plus a 256-cycle count leaves vctrl outside the pump's matched
        window after calibration.
@@ -81,7 +82,8 @@ Findings on the plan
        the cold corner's coil Q.
      - ``iq`` bench. The Q tank carries a replica divider, and both tanks carry the
        mirrored order latches. The ``order`` bench holds their load on each tank node
-       and its spread. Samplers join in the fourth release.
+       and its spread. The drawn core is I's mirror image in Q (see the review of the
+       drawn core below). Samplers join in the fourth release.
    * - DR9
      - The agreement check passed a model with Kvco 30% low, pump gain from a DC sweep
        missed a slow pump, and the lock test passed a loop slipping 0.78 ps an edge.
@@ -232,3 +234,48 @@ release, and each later case has its test or run.
      - Row iq_phase_error_schematic (at most 3.2°): 1.70°, 2.29° and 1.39°. The iq bench
        at slow-cold gave 2.63° (``make crossings``).
 
+
+
+Review of the drawn QVCO core (third release)
+---------------------------------------------
+
+The drawing, its extraction and the benches on the extracted core were read again
+against DR2, DR8 and DR17, with the figures of the signoff run on the netlists of commit
+9ae2fe7 and of ``make layout``.
+
+I/Q symmetry of the floorplan (DR8)
+   - Q is the mirror image of I about the cell's vertical axis: every transistor,
+     capacitor array, resistor, strap, spine and port of one tank has its twin at the
+     same distance from the axis, drawn by the same procedure with the sign of x
+     changed.
+   - The shared nets run on twelve Metal4 lines in a channel along the axis, and each
+     tank reaches them by a Metal3 track that crosses the axis, so both tanks' tracks
+     are of one length.
+   - The four coupling cross-connections are 94.19 to 94.20 µm long, all on Metal3
+     across the axis with Metal4 drops at both ends. Their Metal3 runs are 71.9 to 85.7
+     µm and their Metal4 drops 8.5 to 22.3 µm: each track is raised by half the
+     shortfall of its horizontal run, so the lengths agree but the split between the
+     two layers does not. A mirror cannot map the coupling ring onto itself (Q+ is
+     driven from I-, I+ from Q+), so equal length is what the floorplan can give.
+   - The coil ports leave on TopMetal1 at the cell's two outer edges, at the same
+     height on both sides.
+
+What extraction showed
+   - Each tank node carries about 100 fF of wiring (100.11, 98.45, 100.11 and 98.47 fF
+     on i_p, i_n, q_p and q_n), against the 8 fF that the schematic estimated; about a
+     third is to vdd and a third to vss, mostly the sidewalls of the multi-finger
+     devices' stripes. I and Q agree within 0.02 fF, p and n differ by 1.66 fF in both
+     tanks. The coupling gates carry 21.04 to 21.65 fF each, against 2 fF estimated.
+   - The start-up bench's lag error on the nominal core, with no mismatch, went from
+     0.01° on the schematic to 0.69° at typical: the p/n difference within each tank
+     and the spread of the coupling gates' wiring are not symmetric under the
+     coupling ring's own rotation (I+ to Q+ to I- to Q-), which the mirror does not
+     preserve. The worst iq sample moved from 1.70°, 2.29° and 1.39° to 1.78°, 2.00°
+     and 1.55° at typical, slow and fast, inside the 4° row and the 3.2° budget that
+     DR17 set for the schematic, and under the 2° stretch row except at slow (2.0002°).
+   - Band overlap fell from 63.6%, 57.5% and 69.5% to 54.1%, 47.6% and 60.7%, because
+     the wiring is fixed capacitance that the bank and varactor steps do not scale
+     with; the 40% row holds.
+   - The first extraction, simulated finger by finger and with every net's diffusion on
+     one device, put the top band under its row and the nominal I/Q error at 1.31°.
+     Both were faults of the netlist, not of the drawing (``doc/failures.rst``).

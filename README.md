@@ -99,6 +99,9 @@ is committed; `make layout-png` draws `doc/layout.png` from the built GDS with K
   the schematic's order, copies rfmode=1 to the varactors, and leaves out the wiring
   capacitance of the resistor bodies, which the kit's rppd model already carries.
   `doc/failures.rst` says why each step is there.
+- The varactors keep rfmode=1 after extraction: the netlist that the iq bench simulated
+  in the signoff run below (`cells.spice` of its first typical sample) holds the four of
+  them, 14.4 µm of 12 fingers each, with rfmode=1.
 - Both configurations point at the GDS (`layout`) and at that netlist (`extracted`):
   the sign-off command checks the GDS against the kit's KLayout rules, matches Magic's
   extraction of it to the schematic, and matches the given netlist to the schematic.
@@ -217,40 +220,72 @@ by 1/(1 + G) and the others by N·G/(1 + G), and each is integrated from 10 kHz 
 
 ## Results
 
-The figures below come from two CI runs (`.ci/run`, which runs `signoff run` on each
-configuration) on clean clones of commits 361a0aa and 6465d60 on 2026-12-20, which gave
-the same figures, at the locked corners: typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V,
-125 °C, passives wcs) and fast (ff, 1.26 V, -40 °C, passives bcs). The same figures, to
-the last digit, came from `signoff sim` runs of each bench on the same netlists before
-them, and the tables of the model and lock benches'
-own figures come from those. Every netlist is the schematic, and the loop rows come from
-the model fitted to those benches. Both configurations ended SIGNOFF OPEN: every row that
-is not met is on the pending list, and the three planted faults were caught.
+The figures below come from one `signoff run signoff/qpll.toml` on 2026-12-20 whose
+netlists are those of commit 9ae2fe7 (the QVCO core extracted from its drawing, every
+other block its schematic), at the locked corners: typical (tt, 1.2 V, 27 °C), slow (ss,
+1.14 V, 125 °C, passives wcs) and fast (ff, 1.26 V, -40 °C, passives bcs). The loop rows
+come from the model fitted to those benches. The run ended SIGNOFF OPEN: every row that
+is not met is on the pending list, and the three planted faults were caught. The
+sign-off command marks every figure "schematic" because each bench also holds blocks that
+are not drawn.
 
 | row | limit | typical | slow | fast | bench, netlist |
 |---|---|---|---|---|---|
 | lock_typical, lock_corners | 1 | 1 | 1 | 1 | lock (split run), transistors and fitted oscillator |
-| power | at most 32 mW at typical | 20.3 mW | 15.8 mW | 25.6 mW | lock, transistors |
-| loop_bandwidth_min, loop_bandwidth_max | 2.5 to 6 MHz | 3.33 | 5.66 | 3.12 | model, fitted to the schematic's benches |
-| loop_peaking | at most 1.5 dB | 0.72 | 0.66 | 0.90 | model |
-| random_jitter | at most 1.5 ps at slow | 0.198 | 0.311 | 0.164 | model, an estimate from device noise |
-| model_agreement | at most 20% | 2.92 | 3.75 | 0.82 | lock, model against the settling run |
-| band_low | at most 6.24 GHz | 5.988 | 5.920 | 6.016 | bands, schematic |
-| band_high | at least 6.56 GHz | 7.373 | 7.476 | 7.217 | bands, schematic |
-| band_overlap | at least 40% | 63.6 | 57.5 | 69.5 | bands, schematic |
-| iq_phase_error, worst of 20 samples | at most 4° | 1.70° | 2.29° | 1.39° | iq at 6.4 GHz, schematic with mismatch |
-| duty_min, worst of 20 samples | at least 48% | 49.63 | 49.46 | 49.71 | iq, schematic with mismatch |
-| duty_max, worst of 20 samples | at most 52% | 50.39 | 50.54 | 50.35 | iq, schematic with mismatch |
-| reference_spur | at most -45 dBc | -97.2 | -94.6 | -99.6 | spur, schematic |
+| power | at most 32 mW at typical | 20.4 mW | 15.8 mW | 25.7 mW | lock, transistors |
+| loop_bandwidth_min, loop_bandwidth_max | 2.5 to 6 MHz | 3.19 | 5.27 | 2.87 | model, fitted to the benches |
+| loop_peaking | at most 1.5 dB | 0.75 | 0.59 | 0.95 | model |
+| random_jitter | at most 1.5 ps at slow | 0.200 | 0.306 | 0.168 | model, an estimate from device noise |
+| model_agreement | at most 20% | 2.58 | 2.24 | 0.84 | lock, model against the settling run |
+| band_low | at most 6.24 GHz | 6.023 | 5.937 | 6.076 | bands, extracted core |
+| band_high | at least 6.56 GHz | 7.410 | 7.495 | 7.285 | bands, extracted core |
+| band_overlap | at least 40% | 54.1 | 47.6 | 60.7 | bands, extracted core |
+| iq_phase_error, worst of 20 samples | at most 4° | 1.78° | 2.00° | 1.55° | iq at 6.4 GHz, extracted core with mismatch |
+| duty_min, worst of 20 samples | at least 48% | 49.66 | 49.55 | 49.74 | iq, extracted core with mismatch |
+| duty_max, worst of 20 samples | at most 52% | 50.48 | 50.62 | 50.42 | iq, extracted core with mismatch |
+| reference_spur | at most -45 dBc | -98.5 | -94.8 | -100.0 | spur, extracted core |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknown | 0, 15, 0 | | | logic, RTL and models, no corner |
 | self-test and flow rows | | not built | | | fourth release, pending |
 
 The bandwidth and peaking figures are the worse of the two ends of the landing window of
 the band that the calibration chooses, with the detector's gain measured near lock.
 Each iq sample starts the QVCO with a kick in the wrong sense, at the band and control
-voltage that give 6.4 GHz at the corner (band 10 at 0.659 V, band 9 at 0.506 V and band 9
-at 0.561 V). The stretch row of 2° is missed by one sample at slow, and the jitter stretch
-row of 1.0 ps is met.
+voltage that give 6.4 GHz at the corner (band 10 at 0.588 V, band 9 at 0.484 V and band
+10 at 0.572 V). The stretch row
+of 2° is missed at slow by 0.0002° (2.0002°), and the jitter stretch row of 1.0 ps is met.
+The logic bench ran on the loop parameter files of the second release; those of this
+run are now in `tests/cases/`.
+
+signoff/qvco_core.toml, on the drawn core alone (`signoff run signoff/qvco_core.toml` on
+the tree of 9ae2fe7) ended SIGNOFF PASS: zero errors in the kit's KLayout rules, the
+layout matches the schematic, the given netlist matches the schematic, and band_high is
+7.3944, 7.4835 and 7.2643 GHz at typical, slow and fast (at least 6.56) on the extracted
+core, with the dividers' and buffers' input capacitance on each tank node. The planted
+layout fault was caught by lvs.
+
+What extraction moved, schematic (the second release's CI run, 6465d60) beside
+extracted (this run):
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| frequency range, schematic | 5.988 to 7.373 GHz | 5.920 to 7.476 | 6.016 to 7.217 |
+| frequency range, extracted | 6.023 to 7.410 GHz | 5.937 to 7.495 | 6.076 to 7.285 |
+| band overlap, schematic and extracted | 63.6%, 54.1% | 57.5%, 47.6% | 69.5%, 60.7% |
+| Kvco at the lock point (model bench), schematic and extracted | 363, 362 MHz/V | 453, 428 | 362, 335 |
+| band and vctrl at lock, extracted | 10, 0.604 V | 9, 0.500 V | 10, 0.595 V |
+| worst I/Q error of 20 samples, schematic and extracted | 1.70°, 1.78° | 2.29°, 2.00° | 1.39°, 1.55° |
+| duty, worst of 20 samples, schematic | 49.63 to 50.39% | 49.46 to 50.54 | 49.71 to 50.35 |
+| duty, worst of 20 samples, extracted | 49.66 to 50.48% | 49.55 to 50.62 | 49.74 to 50.42 |
+| loop bandwidth, schematic and extracted | 3.33, 3.19 MHz | 5.66, 5.27 | 3.12, 2.87 |
+
+qvco_core.wiring_fF, the extracted wiring capacitance of the whole core, is 818.8 fF
+(signoff/qvco_core.toml's pex figure); the schematic had carried 100 fF of estimated wire
+loads in all (8 fF on each tank node, 2 fF on each coupling gate, 1 to 8 fF on each bank
+switch node). `make layout` prints the extracted wiring on the nodes that set the
+quadrature: 100.11, 98.45, 100.11 and 98.47 fF on i_p, i_n, q_p and q_n, and 21.04 to
+21.65 fF on the four coupling gates. The 19 fF fixed MIM of each tank was removed to
+make room for it (see `doc/failures.rst`), which is why the frequency range moved so
+little.
 
 The model bench's own figures:
 
@@ -366,14 +401,23 @@ project, and the named row must fail there.
 
 `make crossings` runs the shortest bench of each block once, outside CI, at slow-cold
 (ss, 1.14 V, -40 °C), fast-hot (ff, 1.14 V, 125 °C), fast transistors with MIM at wcs,
-and slow transistors with MIM at bcs. The runs of this release, bench by bench:
+and slow transistors with MIM at bcs. The runs so far, bench by bench; only the bands and
+iq runs were made again on the extracted core in this release, and the others are the
+second release's runs on the schematic:
 
 - div16_tspc divides up to 4.2 GHz at slow-cold and 5.2 GHz or more elsewhere, with a
   retimer margin of 80.4 ps at slow-cold and 136.2 ps at fast-hot (divider).
 - Both order latches read the right sense at all four crossings, and the window
   thresholds stay within 0.381 to 0.404 V of their rails (order, run with an earlier cut
   of the QVCO core than the final one).
-- The worst I/Q error of 20 samples at slow-cold is 2.63°, with duty 49.56 to 50.44% (iq).
+- On the extracted core (third release, `signoff sim crossings/crossings.toml bands iq
+  --corner slow_cold,fast_hot,fast_mos_high_mim,slow_mos_low_mim -j 8` on the tree of
+  9ae2fe7): the bands span 5.877 to 7.490 GHz at slow-cold, 6.120 to 7.378 at fast-hot,
+  5.868 to 7.268 with fast transistors and MIM at wcs, and 6.181 to 7.530 with slow
+  transistors and MIM at bcs, with overlaps of 45.6, 55.7, 51.4 and 56.7%; the worst
+  I/Q error of 20 samples is 2.15°, 2.17°, 1.60° and 2.03°, and duty stays within 49.58
+  to 50.56% over all 80 samples (bands, iq). On the schematic, in the second release,
+  slow-cold had given 2.63°.
 - The pump's rows held at all four before the filter was re-centred (Icp·R1 1.356 to
   1.464 V with R1 at 9.5 kΩ), and were not run there again since (pump).
 - The spur and pfd benches were run there before the filter was re-centred: the gain near
