@@ -251,28 +251,29 @@ I/Q symmetry of the floorplan (DR8)
    - The shared nets run on twelve Metal4 lines in a channel along the axis, and each
      tank reaches them by a Metal3 track that crosses the axis, so both tanks' tracks
      are of one length.
-   - The four coupling cross-connections are 94.19 to 94.20 µm long, all on Metal3
+   - The four coupling cross-connections are 95.19 to 95.20 µm long, all on Metal3
      across the axis with Metal4 drops at both ends. Their Metal3 runs are 71.9 to 85.7
-     µm and their Metal4 drops 8.5 to 22.3 µm: each track is raised by half the
+     µm and their Metal4 drops 9.5 to 23.3 µm: each track is raised by half the
      shortfall of its horizontal run, so the lengths agree but the split between the
      two layers does not. A mirror cannot map the coupling ring onto itself (Q+ is
-     driven from I-, I+ from Q+), so equal length is what the floorplan can give.
+     driven from I-, I+ from Q+), so equal length is what the floorplan can give, and
+     vdd shields between and beside the tracks keep the wires from coupling to each
+     other (0.12 to 0.18 fF left between any two coupling gates).
    - The coil ports leave on TopMetal1 at the cell's two outer edges, at the same
      height on both sides.
 
 What extraction showed
-   - Each tank node carries about 100 fF of wiring (100.11, 98.45, 100.11 and 98.47 fF
+   - Each tank node carries about 100 fF of wiring (100.58, 99.13, 100.59 and 99.14 fF
      on i_p, i_n, q_p and q_n), against the 8 fF that the schematic estimated; about a
      third is to vdd and a third to vss, mostly the sidewalls of the multi-finger
-     devices' stripes. I and Q agree within 0.02 fF, p and n differ by 1.66 fF in both
-     tanks. The coupling gates carry 21.04 to 21.65 fF each, against 2 fF estimated.
-   - The start-up bench's lag error on the nominal core, with no mismatch, went from
-     0.01° on the schematic to 0.69° at typical: the p/n difference within each tank
-     and the spread of the coupling gates' wiring are not symmetric under the
-     coupling ring's own rotation (I+ to Q+ to I- to Q-), which the mirror does not
-     preserve. The worst iq sample moved from 1.70°, 2.29° and 1.39° to 1.78°, 2.00°
-     and 1.55° at typical, slow and fast, inside the 4° row and the 3.2° budget that
-     DR17 set for the schematic, and under the 2° stretch row except at slow (2.0002°).
+     devices' stripes. I and Q agree within 0.01 fF, p and n differ by 1.45 fF in both
+     tanks. The coupling gates carry 26.05 to 26.96 fF each, against 2 fF estimated.
+   - Without the shields, the start-up bench's lag error on the nominal core, with no
+     mismatch, was 0.69° at typical against 0.01° on the schematic: the tracks coupled
+     0.3 to 1.9 fF to their neighbours, unevenly under the ring's own rotation (I+ to
+     Q+ to I- to Q-). Equalising p and n, or the four gates, in a copy of the netlist
+     moved it by under 0.06°. With the shields it is 0.22°, 0.23° and 0.22° at typical,
+     slow and fast (``signoff sim`` of the startup bench).
    - Band overlap fell from 63.6%, 57.5% and 69.5% to 54.1%, 47.6% and 60.7%, because
      the wiring is fixed capacitance that the bank and varactor steps do not scale
      with; the 40% row holds.

@@ -453,6 +453,17 @@ Junction areas lumped on one device gave a systematic I/Q error
    the worst iq sample to 3.31°. Extracting the flattened layout gives each finger its
    own areas; the worst iq sample is 1.78° at typical.
 
+Coupling tracks that coupled unevenly
+   With the junctions mended, the start-up bench's lag error on the nominal core was
+   still 0.69° at typical (0.01° on the schematic). Making p and n equal in each tank
+   (1.46 fF added to n in a copy of the netlist) left it at 0.70°, and making the four
+   coupling gates equal left 0.64°. The cause was the four cross-connection tracks,
+   stacked 2.25 µm apart over 72 to 86 µm: each coupled 0.3 to 1.9 fF to its
+   neighbours, and a linear stack cannot give the coupling ring (I+ to Q+ to I- to Q-)
+   equal neighbours. vdd shields on Metal3 now run between the tracks and on both sides
+   of them: the couplings fell to 0.12 to 0.18 fF and the lag error to 0.22° at
+   typical, for about 5 fF more on each coupling gate (``signoff sim ... startup``).
+
 Kit generator cells that fail the kit's DRC
    With full via coverage, the sg13_lv_nmos generator's 1.2 µm varactor fingers put
    their M2 0.15 µm from the gate bar (M2.b, 0.21), and a 0.5 µm nMOS of one finger has

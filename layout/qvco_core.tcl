@@ -188,10 +188,11 @@ proc half {side p n cp cn} {
     foreach u [list $::mp $::mn] { ustack 2 4 $u [expr {$yP+1.22}] }
     reach vdd [expr {$yP-0.45}]
     reach vss [expr {$yN-0.45}]
-    # tank ports at the outer edge on TopMetal1
+    # tank ports at the outer edge on TopMetal1; both bars start at the p spine,
+    # so that p and n carry bars of one length
     foreach {u y net} [list $sp -3.0 $p $sn -6.5 $n] {
         ustack 4 6 $u $y 0.9 0.9
-        urect metal6 [expr {$u-0.8}] [expr {$y-0.9}] $::W [expr {$y+0.9}]
+        urect metal6 [expr {$sp-0.8}] [expr {$y-0.9}] $::W [expr {$y+0.9}]
         pin $net metal6 [X [expr {$::W-0.5}]] $y
     }
 
@@ -316,11 +317,14 @@ set yr_pin [expr {$yrg + 1.74}]; set yg_pin [expr {$yP + 1.22}]
 set runs {}
 foreach {net sr ur sg ug} $wires { lappend runs [expr {2*$C + $ur + $ug}] }
 set longest [tcl::mathfunc::max {*}$runs]
-set t0 [expr {$yr_pin + 1.5}]
+set t0 [expr {$yr_pin + 2.0}]
 set report {}
+set tracks {}; set xmin 0; set xmax 0
 foreach {net sr ur sg ug} $wires run $runs {
     set t [expr {$t0 + ($longest - $run)/2.0}]
     set xr [expr {$sr*($C+$ur)}]; set xg [expr {$sg*($C+$ug)}]
+    lappend tracks $t
+    set xmin [expr {min($xmin, $xr, $xg)}]; set xmax [expr {max($xmax, $xr, $xg)}]
     rect metal3 $xr [expr {$t-0.2}] $xg [expr {$t+0.2}]
     rect metal4 [expr {$xr-0.2}] $yr_pin [expr {$xr+0.2}] [expr {$t+0.2}]
     rect metal4 [expr {$xg-0.2}] $yg_pin [expr {$xg+0.2}] [expr {$t+0.2}]
@@ -329,6 +333,19 @@ foreach {net sr ur sg ug} $wires run $runs {
     lappend report [format "%s M3 %.2f M4 %.2f total %.2f um" $net [expr {abs($xr-$xg)}] \
         [expr {2*$t-$yr_pin-$yg_pin}] $len]
 }
+# vdd shields on M3 between the tracks and on both sides of them: a linear stack
+# of four tracks cannot give the ring's rotation (I+ to Q+ to I- to Q-) equal
+# neighbours, so each track sees shields instead of the other wires. They reach
+# vdd through one M4 drop on the axis to the pMOS source strap.
+set tracks [lsort -real $tracks]
+set shields [list [expr {[lindex $tracks 0] - 1.1}] [expr {[lindex $tracks end] + 1.1}]]
+foreach a [lrange $tracks 0 end-1] b [lrange $tracks 1 end] { lappend shields [expr {($a+$b)/2.0}] }
+foreach y $shields {
+    rect metal3 [expr {$xmin-0.5}] [expr {$y-0.2}] [expr {$xmax+0.5}] [expr {$y+0.2}]
+    via 3 0 $y
+}
+rect metal4 -0.2 [expr {$yP-0.45}] 0.2 [expr {[tcl::mathfunc::max {*}$shields]+0.2}]
+via 3 0 [expr {$yP-0.45}]
 
 # --- shared block under the channel ----------------------------------------
 # inverters: drain stripe on its bandb line, gate to band line, source to vdd/vss

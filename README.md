@@ -88,7 +88,9 @@ is committed; `make layout-png` draws `doc/layout.png` from the built GDS with K
   cell's outer edges; the coils stay pi models outside the cell.
 - The four coupling cross-connections run on Metal3 across the axis with Metal4 drops,
   and each track is raised by half the shortfall of its wire's horizontal run, so all
-  four are 94.2 µm long (the script prints each wire's Metal3 and Metal4 lengths).
+  four are 95.2 µm long (the script prints each wire's Metal3 and Metal4 lengths).
+  vdd shields on Metal3 run between the tracks and outside them, so that no track
+  couples to another.
 - Twelve Metal4 lines in a channel along the axis carry the shared nets (supplies,
   vctrl, the band lines and their inverted copies, and the varactor bias); the band
   inverters and the varactor bias divider sit under the channel.
