@@ -464,6 +464,26 @@ Coupling tracks that coupled unevenly
    of them: the couplings fell to 0.12 to 0.18 fF and the lag error to 0.22° at
    typical, for about 5 fF more on each coupling gate (``signoff sim ... startup``).
 
+Band step at the top bit grown by extraction
+   The loop parameter files from the extracted core made the logic bench's
+   temperature_drift case fail at slow: from the worst calibrated start, 0.680 V, the
+   QVCO's own drift of -0.41% carried vctrl to 0.764 V, past the window comparator's
+   0.74 V, so the band stepped and lock dropped (the second release's start was 0.653 V,
+   ending at 0.727 V). The curves showed why: the step from code 7 to 8, where bit 3
+   takes over from bits 0 to 2, had grown to 91, 103 and 80 MHz at typical, slow and
+   fast against 71 to 77, 81 to 88 and 61 to 64 MHz beside it, as the drawn banks'
+   bottom-plate wiring no longer scaled with their weight. Bit 3's unit was trimmed from
+   3.347 to 3.30 µm a side (2.9% less capacitance) in the schematic and the drawing.
+
+Landing at the top of the window at slow after the trim
+   With bit 3 trimmed, 6.4 GHz fell between bands 9 and 10 at slow, the calibration
+   chose band 10 and vctrl landed at 0.666 V, 96 mV above vmid. There, at 1.14 V and
+   125 °C, the detector and pump gave 431 µA near lock against 325 µA at 0.532 V, and the
+   model put the bandwidth at the landing window's low end at 6.51 MHz, over the 6 MHz
+   row (``signoff sim ... model``). The extracted core's bands sat 20 to 40 MHz low at
+   every corner, so every landing was 50 to 96 mV above vmid. The coil was made 1%
+   smaller, 1.98 nH, which moves every band up 0.5%.
+
 Kit generator cells that fail the kit's DRC
    With full via coverage, the sg13_lv_nmos generator's 1.2 µm varactor fingers put
    their M2 0.15 µm from the gate bar (M2.b, 0.21), and a 0.5 µm nMOS of one finger has

@@ -89,7 +89,7 @@ dev RDT  rppd {w 0.5 l 9.8 bar 0 guard 0}
 dev CV   cap_cmim {w 20 l 20}
 dev CDV  cap_cmim {w 10 l 10}
 # bank bit k: 2^k units a side (unit sizes from the schematic), switch 2^k x 4 um
-set unit {3.465 3.398 3.364 3.347}
+set unit {3.465 3.398 3.364 3.3}
 foreach k {0 1 2 3} {
     set m [expr {1 << $k}]
     set nx [expr {min($m, 4)}]

@@ -126,11 +126,11 @@ C {sg13g2_pr/rppd.sym} 1520 720 0 0 {name=RBI2N w=0.5u l=38u b=0 m=1 body=vss mo
 C {lab_pin.sym} 1520 690 0 0 {name=l71 lab=si2_n}
 C {lab_pin.sym} 1520 750 0 0 {name=l72 lab=bandb2}
 T {20k, matches} 1560 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 980 0 0 {name=CBI3P model=cap_cmim w=3.347u l=3.347u m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 980 0 0 {name=CBI3P model=cap_cmim w=3.3u l=3.3u m=8 spiceprefix=X}
 C {lab_pin.sym} 0 950 0 0 {name=l77 lab=i_p}
 C {lab_pin.sym} 0 1010 0 0 {name=l78 lab=si3_p}
-T {x8, step for 65% overlap, trimmed for DNL} 40 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 320 980 0 0 {name=CBI3N model=cap_cmim w=3.347u l=3.347u m=8 spiceprefix=X}
+T {x8, step for 65% overlap, trimmed for DNL on the extracted core} 40 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 320 980 0 0 {name=CBI3N model=cap_cmim w=3.3u l=3.3u m=8 spiceprefix=X}
 C {lab_pin.sym} 320 950 0 0 {name=l79 lab=i_n}
 C {lab_pin.sym} 320 1010 0 0 {name=l80 lab=si3_n}
 T {matches CBI3P} 360 960 0 0 0.2 0.2 {}
@@ -286,11 +286,11 @@ C {sg13g2_pr/rppd.sym} 3760 720 0 0 {name=RBQ2N w=0.5u l=38u b=0 m=1 body=vss mo
 C {lab_pin.sym} 3760 690 0 0 {name=l189 lab=sq2_n}
 C {lab_pin.sym} 3760 750 0 0 {name=l190 lab=bandb2}
 T {20k, matches} 3800 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2240 980 0 0 {name=CBQ3P model=cap_cmim w=3.347u l=3.347u m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2240 980 0 0 {name=CBQ3P model=cap_cmim w=3.3u l=3.3u m=8 spiceprefix=X}
 C {lab_pin.sym} 2240 950 0 0 {name=l195 lab=q_p}
 C {lab_pin.sym} 2240 1010 0 0 {name=l196 lab=sq3_p}
-T {x8, step for 65% overlap, trimmed for DNL} 2280 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2560 980 0 0 {name=CBQ3N model=cap_cmim w=3.347u l=3.347u m=8 spiceprefix=X}
+T {x8, step for 65% overlap, trimmed for DNL on the extracted core} 2280 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2560 980 0 0 {name=CBQ3N model=cap_cmim w=3.3u l=3.3u m=8 spiceprefix=X}
 C {lab_pin.sym} 2560 950 0 0 {name=l197 lab=q_n}
 C {lab_pin.sym} 2560 1010 0 0 {name=l198 lab=sq3_n}
 T {matches CBQ3P} 2600 960 0 0 0.2 0.2 {}

@@ -34,7 +34,7 @@ The loop is an integer-N charge-pump PLL after the 3.96 GHz UWB synthesizer of
 - Each tank carries a 4-bit binary bank of switched MIM cells with floating-switch
   bottom plates and an sg13_lv_nmos varactor (rfmode=1) coupled through a MIM and biased
   by its own rppd divider. Band code 0 is the highest frequency. The coil is a pi model
-  of 2 nH with Q = 10 at 6.4 GHz and 27 °C, whose series resistance follows TopMetal2's
+  of 1.98 nH with Q = 10 at 6.4 GHz and 27 °C, whose series resistance follows TopMetal2's
   3800 ppm/K.
 - The charge pump switches on the source side of its current sources, with its turn-off
   devices tied to the bias rails (section 3.4). It sources and sinks 150 µA, set by a
