@@ -32,8 +32,8 @@ Findings on the plan
        range above 6.56 GHz.
      - medium
      - Range of 5.95 to 7.35 GHz at typical on the schematic.
-     - ``bands`` bench, band_high at slow. On the extracted core (third release): 7.495
-       GHz at slow, 7.285 at fast.
+     - ``bands`` bench, band_high at slow. On the extracted core (third release): 7.518
+       GHz at slow, 7.289 at fast.
    * - DR3
      - Half a band step plus a 256-cycle count leaves vctrl outside the pump's matched
        window after calibration.
@@ -240,8 +240,8 @@ Review of the drawn QVCO core (third release)
 ---------------------------------------------
 
 The drawing, its extraction and the benches on the extracted core were read again
-against DR2, DR8 and DR17, with the figures of the signoff run on the netlists of commit
-9ae2fe7 and of ``make layout``.
+against DR2, DR8 and DR17, with the figures of the CI run of commit e732f04 and of
+``make layout``.
 
 I/Q symmetry of the floorplan (DR8)
    - Q is the mirror image of I about the cell's vertical axis: every transistor,
@@ -263,20 +263,23 @@ I/Q symmetry of the floorplan (DR8)
      height on both sides.
 
 What extraction showed
-   - Each tank node carries about 100 fF of wiring (100.58, 99.13, 100.59 and 99.14 fF
+   - Each tank node carries about 100 fF of wiring (100.50, 99.06, 100.50 and 99.06 fF
      on i_p, i_n, q_p and q_n), against the 8 fF that the schematic estimated; about a
      third is to vdd and a third to vss, mostly the sidewalls of the multi-finger
-     devices' stripes. I and Q agree within 0.01 fF, p and n differ by 1.45 fF in both
+     devices' stripes. I and Q agree to 0.01 fF, p and n differ by 1.44 fF in both
      tanks. The coupling gates carry 26.05 to 26.96 fF each, against 2 fF estimated.
    - Without the shields, the start-up bench's lag error on the nominal core, with no
      mismatch, was 0.69° at typical against 0.01° on the schematic: the tracks coupled
      0.3 to 1.9 fF to their neighbours, unevenly under the ring's own rotation (I+ to
      Q+ to I- to Q-). Equalising p and n, or the four gates, in a copy of the netlist
-     moved it by under 0.06°. With the shields it is 0.22°, 0.23° and 0.22° at typical,
-     slow and fast (``signoff sim`` of the startup bench).
-   - Band overlap fell from 63.6%, 57.5% and 69.5% to 54.1%, 47.6% and 60.7%, because
-     the wiring is fixed capacitance that the bank and varactor steps do not scale
-     with; the 40% row holds.
+     moved it by under 0.06° (``signoff sim`` of the startup bench). With the shields
+     it is 0.22°, 0.23° and 0.21° at typical, slow and fast.
+   - The worst iq sample of 20 went from 1.70°, 2.29° and 1.39° on the schematic to
+     1.45°, 1.39° and 1.61° on the extracted core, inside the 4° row, the 3.2° that DR17
+     set for the schematic and the 2° stretch row at every corner.
+   - Band overlap fell to 54.1%, 47.6% and 60.7% on the first extraction, mostly at the
+     step from code 7 to 8, where bit 3's bottom-plate wiring no longer matched its
+     weight; with bit 3 trimmed it is 61.8%, 55.4% and 67.9%.
    - The first extraction, simulated finger by finger and with every net's diffusion on
      one device, put the top band under its row and the nominal I/Q error at 1.31°.
      Both were faults of the netlist, not of the drawing (``doc/failures.rst``).

@@ -76,7 +76,7 @@ cell alone. `make layout` runs it into `build/layout/`, then extracts the GDS wi
 capacitance only and writes the netlist that the benches simulate. Nothing that it builds
 is committed; `make layout-png` draws `doc/layout.png` from the built GDS with KLayout.
 
-- The cell is 148 by 174 µm. I is drawn at the left of a vertical axis and Q is its
+- The cell is 148 by 175 µm. I is drawn at the left of a vertical axis and Q is its
   mirror image at the right, so each device, strap and capacitor of one tank has its
   twin at the same distance from the axis.
 - In each half, from the top: the row of pMOS (core pair and coupling pair, each 24
@@ -222,109 +222,114 @@ by 1/(1 + G) and the others by N·G/(1 + G), and each is integrated from 10 kHz 
 
 ## Results
 
-The figures below come from one `signoff run signoff/qpll.toml` on 2026-12-20 whose
-netlists are those of commit 9ae2fe7 (the QVCO core extracted from its drawing, every
-other block its schematic), at the locked corners: typical (tt, 1.2 V, 27 °C), slow (ss,
-1.14 V, 125 °C, passives wcs) and fast (ff, 1.26 V, -40 °C, passives bcs). The loop rows
-come from the model fitted to those benches. The run ended SIGNOFF OPEN: every row that
-is not met is on the pending list, and the three planted faults were caught. The
-sign-off command marks every figure "schematic" because each bench also holds blocks that
-are not drawn.
+The figures below come from the CI run (`.ci/run`, which runs `signoff run` on each
+configuration) on a clean clone of commit e732f04 on 2026-12-20, at the locked corners:
+typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast (ff, 1.26
+V, -40 °C, passives bcs). Every bench that holds the QVCO core simulated the core
+extracted from its drawing; every other block is its schematic. The loop rows come from
+the model fitted to those benches. signoff/qpll.toml ended SIGNOFF OPEN (every row that
+is not met is on the pending list, and the three planted faults were caught), and
+signoff/qvco_core.toml ended SIGNOFF PASS. The sign-off command marks the figures of
+signoff/qpll.toml "schematic" because each of its benches also holds blocks that are not
+drawn.
 
 | row | limit | typical | slow | fast | bench, netlist |
 |---|---|---|---|---|---|
 | lock_typical, lock_corners | 1 | 1 | 1 | 1 | lock (split run), transistors and fitted oscillator |
-| power | at most 32 mW at typical | 20.4 mW | 15.8 mW | 25.7 mW | lock, transistors |
-| loop_bandwidth_min, loop_bandwidth_max | 2.5 to 6 MHz | 3.19 | 5.27 | 2.87 | model, fitted to the benches |
-| loop_peaking | at most 1.5 dB | 0.75 | 0.59 | 0.95 | model |
-| random_jitter | at most 1.5 ps at slow | 0.200 | 0.306 | 0.168 | model, an estimate from device noise |
-| model_agreement | at most 20% | 2.58 | 2.24 | 0.84 | lock, model against the settling run |
-| band_low | at most 6.24 GHz | 6.023 | 5.937 | 6.076 | bands, extracted core |
-| band_high | at least 6.56 GHz | 7.410 | 7.495 | 7.285 | bands, extracted core |
-| band_overlap | at least 40% | 54.1 | 47.6 | 60.7 | bands, extracted core |
-| iq_phase_error, worst of 20 samples | at most 4° | 1.78° | 2.00° | 1.55° | iq at 6.4 GHz, extracted core with mismatch |
-| duty_min, worst of 20 samples | at least 48% | 49.66 | 49.55 | 49.74 | iq, extracted core with mismatch |
-| duty_max, worst of 20 samples | at most 52% | 50.48 | 50.62 | 50.42 | iq, extracted core with mismatch |
-| reference_spur | at most -45 dBc | -98.5 | -94.8 | -100.0 | spur, extracted core |
+| power | at most 32 mW at typical | 20.3 mW | 15.8 mW | 25.6 mW | lock, transistors |
+| loop_bandwidth_min, loop_bandwidth_max | 2.5 to 6 MHz | 3.38 | 5.34 | 2.76 | model, fitted to the benches |
+| loop_peaking | at most 1.5 dB | 0.73 | 0.57 | 0.96 | model |
+| random_jitter | at most 1.5 ps at slow | 0.201 | 0.298 | 0.164 | model, an estimate from device noise |
+| model_agreement | at most 20% | 2.55 | 4.32 | 0.88 | lock, model against the settling run |
+| band_low | at most 6.24 GHz | 6.051 | 5.971 | 6.095 | bands, extracted core |
+| band_high | at least 6.56 GHz | 7.426 | 7.518 | 7.289 | bands, extracted core |
+| band_overlap | at least 40% | 61.8 | 55.4 | 67.9 | bands, extracted core |
+| iq_phase_error, worst of 20 samples | at most 4° | 1.45° | 1.39° | 1.61° | iq at 6.4 GHz, extracted core with mismatch |
+| duty_min, worst of 20 samples | at least 48% | 49.68 | 49.57 | 49.77 | iq, extracted core with mismatch |
+| duty_max, worst of 20 samples | at most 52% | 50.49 | 50.63 | 50.43 | iq, extracted core with mismatch |
+| reference_spur | at most -45 dBc | -97.9 | -95.0 | -99.9 | spur, extracted core |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknown | 0, 15, 0 | | | logic, RTL and models, no corner |
 | self-test and flow rows | | not built | | | fourth release, pending |
 
 The bandwidth and peaking figures are the worse of the two ends of the landing window of
 the band that the calibration chooses, with the detector's gain measured near lock.
 Each iq sample starts the QVCO with a kick in the wrong sense, at the band and control
-voltage that give 6.4 GHz at the corner (band 10 at 0.588 V, band 9 at 0.484 V and band
-10 at 0.572 V). The stretch row
-of 2° is missed at slow by 0.0002° (2.0002°), and the jitter stretch row of 1.0 ps is met.
-The logic bench ran on the loop parameter files of the second release; those of this
-run are now in `tests/cases/`.
+voltage that give 6.4 GHz at the corner (band 11 at 0.686 V, band 10 at 0.571 V and band
+11 at 0.683 V). The stretch rows of 2° (I/Q) and 1.0 ps (jitter) are met at every corner.
+In the logic bench's temperature_drift case, the worst calibrated start at slow (0.657 V)
+ends 3 mV inside the window comparator's 0.74 V after the QVCO's own drift; the margin
+is thin, and `doc/failures.rst` says how it was won back from extraction.
 
-signoff/qvco_core.toml, on the drawn core alone (`signoff run signoff/qvco_core.toml` on
-the tree of 9ae2fe7) ended SIGNOFF PASS: zero errors in the kit's KLayout rules, the
-layout matches the schematic, the given netlist matches the schematic, and band_high is
-7.3944, 7.4835 and 7.2643 GHz at typical, slow and fast (at least 6.56) on the extracted
-core, with the dividers' and buffers' input capacitance on each tank node. The planted
-layout fault was caught by lvs.
+signoff/qvco_core.toml, on the drawn core alone, ended SIGNOFF PASS in the same CI run:
+zero errors in the kit's KLayout rules, the layout matches the schematic, the given
+netlist matches the schematic, band_high is 7.4105, 7.5068 and 7.2689 GHz at typical,
+slow and fast on the extracted core (at least 6.56; with the dividers' and buffers' input
+capacitance on each tank node), and the planted layout fault was caught by lvs. The cell
+is 25900 µm².
 
 What extraction moved, schematic (the second release's CI run, 6465d60) beside
-extracted (this run):
+extracted (this run). Between the two, the tank was re-centred for the extraction: the
+19 fF fixed MIM of each tank was removed, bit 3's unit was trimmed from 3.347 to 3.30
+µm, and the coil went from 2 to 1.98 nH (see `doc/failures.rst`).
 
 | figure | typical | slow | fast |
 |---|---|---|---|
 | frequency range, schematic | 5.988 to 7.373 GHz | 5.920 to 7.476 | 6.016 to 7.217 |
-| frequency range, extracted | 6.023 to 7.410 GHz | 5.937 to 7.495 | 6.076 to 7.285 |
-| band overlap, schematic and extracted | 63.6%, 54.1% | 57.5%, 47.6% | 69.5%, 60.7% |
-| Kvco at the lock point (model bench), schematic and extracted | 363, 362 MHz/V | 453, 428 | 362, 335 |
-| band and vctrl at lock, extracted | 10, 0.604 V | 9, 0.500 V | 10, 0.595 V |
-| worst I/Q error of 20 samples, schematic and extracted | 1.70°, 1.78° | 2.29°, 2.00° | 1.39°, 1.55° |
+| frequency range, extracted | 6.051 to 7.426 GHz | 5.971 to 7.518 | 6.095 to 7.289 |
+| band overlap, schematic and extracted | 63.6%, 61.8% | 57.5%, 55.4% | 69.5%, 67.9% |
+| Kvco at the lock point (model bench), schematic and extracted | 363, 375 MHz/V | 453, 401 | 362, 315 |
+| band and vctrl at lock (model bench), schematic | 10, 0.677 V | 9, 0.522 V | 9, 0.585 V |
+| band and vctrl at lock (model bench), extracted | 10, 0.520 V | 10, 0.588 V | 11, 0.708 V |
+| worst I/Q error of 20 samples, schematic and extracted | 1.70°, 1.45° | 2.29°, 1.39° | 1.39°, 1.61° |
 | duty, worst of 20 samples, schematic | 49.63 to 50.39% | 49.46 to 50.54 | 49.71 to 50.35 |
-| duty, worst of 20 samples, extracted | 49.66 to 50.48% | 49.55 to 50.62 | 49.74 to 50.42 |
-| loop bandwidth, schematic and extracted | 3.33, 3.19 MHz | 5.66, 5.27 | 3.12, 2.87 |
+| duty, worst of 20 samples, extracted | 49.68 to 50.49% | 49.57 to 50.63 | 49.77 to 50.43 |
+| lag error of the nominal core at start-up, schematic and extracted | 0.01°, 0.22° | 0.01°, 0.23° | 0.01°, 0.21° |
+| loop bandwidth, schematic and extracted | 3.33, 3.38 MHz | 5.66, 5.34 | 3.12, 2.76 |
 
-qvco_core.wiring_fF, the extracted wiring capacitance of the whole core, is 818.8 fF
-(signoff/qvco_core.toml's pex figure); the schematic had carried 100 fF of estimated wire
-loads in all (8 fF on each tank node, 2 fF on each coupling gate, 1 to 8 fF on each bank
-switch node). `make layout` prints the extracted wiring on the nodes that set the
-quadrature: 100.11, 98.45, 100.11 and 98.47 fF on i_p, i_n, q_p and q_n, and 21.04 to
-21.65 fF on the four coupling gates. The 19 fF fixed MIM of each tank was removed to
-make room for it (see `doc/failures.rst`), which is why the frequency range moved so
-little.
+qvco_core.wiring_fF, the extracted wiring capacitance of the whole core, is 855.2 fF
+(signoff/qvco_core.toml's pex figure in the same CI run; 818.8 fF on the first drawing,
+before the shields were added); the schematic had carried 100 fF of estimated wire loads
+in all (8 fF on each tank node,
+2 fF on each coupling gate, 1 to 8 fF on each bank switch node). `make layout` prints the
+extracted wiring on the nodes that set the quadrature: 100.50, 99.06, 100.50 and 99.06 fF
+on i_p, i_n, q_p and q_n, and 26.05 to 26.96 fF on the four coupling gates.
 
 The model bench's own figures:
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| band chosen, vctrl at 6.4 GHz | 10, 0.677 V | 9, 0.522 V | 9, 0.585 V |
-| landing window | 0.568 to 0.796 V | 0.419 to 0.632 V | 0.485 to 0.690 V |
-| Kvco at lock, at the landing ends | 363, 389 and 340 MHz/V | 453, 466 and 410 | 362, 370 and 348 |
-| detector and pump gain near lock, times R1 | 296 µA, 1.41 V | 325 µA, 1.73 V | 308 µA, 1.30 V |
-| bandwidth at the landing ends | 3.86, 3.33 MHz | 5.66, 5.05 | 3.34, 3.12 |
+| band chosen, vctrl at 6.4 GHz | 10, 0.520 V | 10, 0.588 V | 11, 0.708 V |
+| landing window | 0.410 to 0.633 V | 0.478 to 0.714 V | 0.597 to 0.825 V |
+| Kvco at lock, at the landing ends | 375, 379 and 358 MHz/V | 401, 425 and 345 | 315, 329 and 302 |
+| detector and pump gain near lock, times R1 | 283 µA, 1.34 V | 333 µA, 1.77 V | 319 µA, 1.35 V |
+| bandwidth at the landing ends | 3.60, 3.38 MHz | 5.34, 4.38 | 3.02, 2.76 |
 | hold path: vmid, Thevenin resistance | 0.600 V, 15.3 kΩ | 0.570 V, 18.5 kΩ | 0.630 V, 12.6 kΩ |
-| cold start of the RTL on the models | code 10, 0.677 V, lock at 98.8 µs | code 9, 0.522 V, 98.8 µs | code 9, 0.585 V, 98.8 µs |
-| jitter: QVCO, pump, detector, dividers, filter, bias, refbuf (ps) | 0.109, 0.041, 0.125, 0.071, 0.069, 0.005, 0.018 | 0.110, 0.049, 0.224, 0.154, 0.086, 0.007, 0.035 | 0.114, 0.033, 0.082, 0.048, 0.060, 0.005, 0.013 |
+| cold start of the RTL on the models | code 10, 0.520 V, lock at 98.8 µs | code 10, 0.588 V, 98.8 µs | code 11, 0.708 V, 98.8 µs |
+| jitter: QVCO, pump, detector, dividers, filter, bias, refbuf (ps) | 0.111, 0.042, 0.125, 0.071, 0.072, 0.005, 0.018 | 0.114, 0.045, 0.214, 0.146, 0.077, 0.006, 0.033 | 0.120, 0.031, 0.079, 0.046, 0.054, 0.005, 0.012 |
 
 ![Tuning curves](doc/tuning_curves.png)
 
 ![Phase noise by source](doc/phase_noise.png)
 
-The lock bench's split run, from the same runs:
+The lock bench's split run, from the same run:
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| settling run: step, spread, slope of the last 40 edges | -500.0 ps, 1.19 ps, -0.049 ps an edge | -500.6 ps, 0.87 ps, -0.025 ps | -500.2 ps, 1.17 ps, -0.050 ps |
-| settling run: static phase error, vctrl | 11.9 ps, 0.677 V | 2.7 ps, 0.523 V | 9.5 ps, 0.585 V |
-| fitted natural frequency and damping, transistors and model | 0.556 and 0.563 MHz, 1.47 and 1.43 | 0.371 and 0.381 MHz, 2.73 and 2.63 | 0.727 and 0.721 MHz, 1.081 and 1.079 |
-| linear s-domain model against the transistors | 24.1% of the step | 37.3% | 19.8% |
-| transistor runs: error over 10 cycles, fb 50 ps early | -51.1 to -23.5 ps | -50.7 to -30.9 ps | -50.9 to -33.0 ps |
-| transistor runs: error over 10 cycles, fb 50 ps late | 48.9 to 39.6 ps | 49.3 to 19.8 ps | 49.1 to 32.9 ps |
+| settling run: step, spread, slope of the last 40 edges | -500.0 ps, 1.25 ps, -0.048 ps an edge | -500.6 ps, 0.94 ps, -0.030 ps | -500.0 ps, 1.56 ps, -0.062 ps |
+| settling run: static phase error, vctrl | 12.2 ps, 0.521 V | 2.7 ps, 0.589 V | 10.1 ps, 0.708 V |
+| fitted natural frequency and damping, transistors and model | 0.563 and 0.569 MHz, 1.43 and 1.39 | 0.349 and 0.360 MHz, 2.67 and 2.56 | 0.665 and 0.659 MHz, 1.034 and 1.034 |
+| linear s-domain model against the transistors | 24.2% of the step | 36.2% | 21.4% |
+| transistor runs: error over 10 cycles, fb 50 ps early | -51.0 to -35.2 ps | -50.7 to -30.9 ps | -51.0 to -28.9 ps |
+| transistor runs: error over 10 cycles, fb 50 ps late | 49.1 to 30.4 ps | 49.3 to 23.0 ps | 49.0 to 38.5 ps |
 | VCO cycles in every feedback period | 32 | 32 | 32 |
 
 ![Lock transient](doc/lock_transient.png)
 
 The whole loop on transistors was also run once at typical for 1.5 µs, outside CI, with
 `signoff sim signoff/qpll.toml lock_full --corner typical` (the run behind `make
-lock-full`) on the tree of commit b5a1026, whose blocks and loop script later commits of
-this release leave as they are. It locked by the same rule, but it settles faster than
-the model and the split run:
+lock-full`) in the second release, on the tree of commit b5a1026 with the schematic core.
+It was not run again on the extracted core. It locked by the same rule, but it settled
+faster than the model and the split run:
 
 | figure | whole transistor loop, typical |
 |---|---|
@@ -366,26 +371,28 @@ windows' Kvco of 340 to 466 MHz/V.
 
 ### CI time
 
-`.ci/run` on a clean clone of commit 6465d60 took 39 minutes on 8 cores and ended with
-SIGNOFF OPEN for both configurations. The CPU time of each bench, summed over corners
-and samples from the `cpu_s` that each run prints, was:
+`.ci/run` on a clean clone of commit e732f04 took 32 minutes on 8 cores (exit 0), with
+signoff/qpll.toml SIGNOFF OPEN and signoff/qvco_core.toml SIGNOFF PASS. The CPU time of
+each bench, summed over corners and samples from the `cpu_s` that each run prints, was:
 
 | bench | CPU s | bench | CPU s |
 |---|---|---|---|
-| lock | 1744 | model | 1263 |
-| iq (60 samples) | 1618 | model under fault c1_array_count | 1276 |
-| spur | 933 | bands under fault bank_bits_swapped | 429 |
-| bands | 459 | logic under fault count_error_cleared | 96 |
-| divider | 212 | startup | 193 |
-| pfd | 177 | logic | 87 |
-| order | 66 | pump | 54 |
-| qvco_core's bands | 25 | | |
+| lock | 1914 | model | 1158 |
+| iq (60 samples) | 1379 | model under fault c1_array_count | 1088 |
+| spur | 864 | bands under fault bank_bits_swapped | 401 |
+| bands | 445 | logic under fault count_error_cleared | 81 |
+| startup | 259 | divider | 230 |
+| pfd | 145 | logic | 78 |
+| order | 90 | pump | 74 |
+| qvco_core's bands | 9 | | |
 
-The benches total 8630 CPU seconds (143.8 CPU minutes), and the whole run, tests and
-synthesis included, 145.5 CPU minutes by the shell's own count, under the 150 that the
-project allows a CI run. The margin is thin: the earlier CI run on 361a0aa, made while
-other simulations shared the machine, counted 165 CPU minutes of benches and 167 in all
-for the same work. No run was made on a 2-core machine.
+The benches total 8213 CPU seconds (136.9 CPU minutes), and the whole run, the layout,
+tests and synthesis included, 139.0 CPU minutes by the shell's own count, under the 150
+that the project allows a CI run. The count moves with the machine's load: the CI run of
+the commit before (d2a899f, the same benches before the bank trim and the coil change)
+counted 165.0 CPU minutes of benches, and in it the benches that hold no QVCO core
+(divider, pfd, pump, logic) took 1.07 to 1.49 times their CPU of this run. No run
+was made on a 2-core machine.
 
 ### Planted faults
 
@@ -414,12 +421,12 @@ second release's runs on the schematic:
   of the QVCO core than the final one).
 - On the extracted core (third release, `signoff sim crossings/crossings.toml bands iq
   --corner slow_cold,fast_hot,fast_mos_high_mim,slow_mos_low_mim -j 8` on the tree of
-  9ae2fe7): the bands span 5.877 to 7.490 GHz at slow-cold, 6.120 to 7.378 at fast-hot,
-  5.868 to 7.268 with fast transistors and MIM at wcs, and 6.181 to 7.530 with slow
-  transistors and MIM at bcs, with overlaps of 45.6, 55.7, 51.4 and 56.7%; the worst
-  I/Q error of 20 samples is 2.15°, 2.17°, 1.60° and 2.03°, and duty stays within 49.58
-  to 50.56% over all 80 samples (bands, iq). On the schematic, in the second release,
-  slow-cold had given 2.63°.
+  e732f04): the bands span 5.912 to 7.515 GHz at slow-cold, 6.144 to 7.387 at fast-hot,
+  5.892 to 7.279 with fast transistors and MIM at wcs, and 6.212 to 7.551 with slow
+  transistors and MIM at bcs (28 MHz inside band_low's 6.24 GHz), with overlaps of
+  52.7, 63.7, 58.8 and 64.5%; the worst I/Q error of 20 samples is 1.63°, 1.99°, 1.69°
+  and 1.14°, and duty stays within 49.60 to 50.58% over all 80 samples (bands, iq). On
+  the schematic, in the second release, slow-cold had given 2.63°.
 - The pump's rows held at all four before the filter was re-centred (Icp·R1 1.356 to
   1.464 V with R1 at 9.5 kΩ), and were not run there again since (pump).
 - The spur and pfd benches were run there before the filter was re-centred: the gain near
