@@ -433,9 +433,10 @@ Extraction moved the tank far more than its budget
    the lower 45% (the generator's viadrn and viasrc), so that drain and source M2 no
    longer run side by side: 12 fF less to vdd. The 19 fF fixed MIM of each tank, which
    only placed the top band, was removed. And the extracted transistors are merged back
-   into one multi-finger device each (next entry). The qvco_core bench now gives a top
+   into one multi-finger device each (next entry). The qvco_core bench then gave a top
    band of 7.39, 7.48 and 7.26 GHz at typical, slow and fast (``signoff sim``, extracted
-   core with lumped loads); the bands bench's figures are in the README.
+   core with lumped loads, before the shields, the bit-3 trim and the coil change); the
+   final figures are in the README.
 
 Finger-by-finger transistors cost three times the CPU and 20% more capacitance
    Magic extracts every finger as a device: 372 transistors for the core's 32. The
@@ -451,7 +452,8 @@ Junction areas lumped on one device gave a systematic I/Q error
    diffusion of a net to one device: one coupling pMOS carried 102 µm² of junction on
    vdd and several others none, whose junctions the kit's model then estimated itself. The start-up bench's I/Q lag error at typical went from 0.01° to 1.31°, and
    the worst iq sample to 3.31°. Extracting the flattened layout gives each finger its
-   own areas; the worst iq sample is 1.78° at typical.
+   own areas; the worst iq sample was then 1.78° at typical (``signoff sim``, before the
+   shields).
 
 Coupling tracks that coupled unevenly
    With the junctions mended, the start-up bench's lag error on the nominal core was

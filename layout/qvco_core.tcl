@@ -109,7 +109,7 @@ proc reach {net y} {
 }
 
 # --- half cell -------------------------------------------------------------
-# s = -1 (I) or +1 (Q); p, n tank nets; cp, cn nets on the coupling gates
+# s = -1 (I) or +1 (Q); p, n tank nets (the coupling gates are wired after both halves)
 proc X {u} { return [expr {$::s * ($::C + $u)}] }
 proc urect {layer u1 y1 u2 y2} { rect $layer [X $u1] $y1 [X $u2] $y2 }
 proc uvia {n u y {w 0.2} {h 0.2}} { via $n [X $u] $y $w $h }
@@ -134,13 +134,12 @@ proc ringtie {ur ux y} {
 set ip_l 29.3;  set ip_r 30.8    ;# p spine
 set in_l 33.2;  set in_r 34.7    ;# n spine
 set yP 0.0; set yN -7.0
-set ybot_spine 0
 
-proc half {side p n cp cn} {
+proc half {side p n} {
     global yP yN ip_l ip_r in_l in_r
     set ::s $side
     set sp [expr {($ip_l+$ip_r)/2}]; set sn [expr {($in_l+$in_r)/2}]
-    # row P: MP1 (p) 8, MC1 (p, gate cp) 24, MC2 (n, gate cn) 40, MP2 (n) 56
+    # row P: MP1 (p) 8, MC1 (p) 24, MC2 (n) 40, MP2 (n) 56
     foreach u {8 24 40 56} { put P24 [X $u] $yP }
     foreach u {8 24 40 56} { strap $u 24 0.13 $yP d 0.25 0.65; strap $u 24 0.13 $yP s -0.65 -0.25 }
     urect metal3 1.6 [expr {$yP+0.19}] $ip_r [expr {$yP+0.71}]        ;# drains p
@@ -262,7 +261,6 @@ proc half {side p n cp cn} {
         ustack 4 6 $sp_u $yv 0.9 0.9
         urect metal5 [expr {$u-10.6}] [expr {$yv-11.6}] [expr {$u+10.6}] [expr {$yv-10.3}]
     }
-    set ::yspine_bot_used [expr {$yv - 1.0}]
     set yvm [expr {$yv - 11.6 - 0.5 - 1.37}]
     # a gate finger of each varactor lies on the u column of its vi drop
     foreach u [list $uP $uN] {
@@ -305,8 +303,8 @@ set mp [stripe 24 24 0.13 18.5]; set mn [stripe 40 24 0.13 4.5]
 set yrg 5.0                   ;# RG centre
 set ybank -11.0               ;# top of bank bit 3
 
-half -1 i_p i_n gq_p gq_n
-half  1 q_p q_n gi_n gi_p
+half -1 i_p i_n
+half  1 q_p q_n
 
 # --- coupling cross-connections: M4 up from each pin, M3 across the axis ---
 # wire = (RG side, RG column, gate side, gate column); equal total length:

@@ -102,8 +102,8 @@ is committed; `make layout-png` draws `doc/layout.png` from the built GDS with K
   capacitance of the resistor bodies, which the kit's rppd model already carries.
   `doc/failures.rst` says why each step is there.
 - The varactors keep rfmode=1 after extraction: the netlist that the iq bench simulated
-  in the signoff run below (`cells.spice` of its first typical sample) holds the four of
-  them, 14.4 µm of 12 fingers each, with rfmode=1.
+  in the CI run of the Results section (`cells.spice` of its first typical sample) holds
+  the four of them, 14.4 µm of 12 fingers each, with rfmode=1 (read).
 - Both configurations point at the GDS (`layout`) and at that netlist (`extracted`):
   the sign-off command checks the GDS against the kit's KLayout rules, matches Magic's
   extraction of it to the schematic, and matches the given netlist to the schematic.
@@ -255,7 +255,7 @@ The bandwidth and peaking figures are the worse of the two ends of the landing w
 the band that the calibration chooses, with the detector's gain measured near lock.
 Each iq sample starts the QVCO with a kick in the wrong sense, at the band and control
 voltage that give 6.4 GHz at the corner (band 11 at 0.686 V, band 10 at 0.571 V and band
-11 at 0.683 V). The stretch rows of 2° (I/Q) and 1.0 ps (jitter) are met at every corner.
+11 at 0.683 V). The I/Q stretch row of 2° is met at every corner, and the jitter stretch row of 1.0 ps at slow, its one corner.
 In the logic bench's temperature_drift case, the worst calibrated start at slow (0.657 V)
 ends 3 mV inside the window comparator's 0.74 V after the QVCO's own drift; the margin
 is thin, and `doc/failures.rst` says how it was won back from extraction.
