@@ -78,16 +78,20 @@ proc put {key x y {orient 0}} {
 proc pitch {l} { return [expr {$l + 0.38}] }
 proc stripe {cx nf l k} { return [expr {$cx + ($k - $nf/2.0) * [pitch $l]}] }
 
-dev P24  sg13_lv_pmos  {w 2 l 0.13 nf 24 conn_gates 1 guard 1 viadrn -45 viasrc +45}
-dev N16  sg13_lv_nmos  {w 2 l 0.13 nf 16 conn_gates 1 guard 1 viadrn -45 viasrc +45}
-dev VAR  sg13_lv_nmos  {w 1.2 l 0.5 nf 12 conn_gates 1 guard 1 viadrn 75 viasrc 75}
-dev PINV sg13_lv_pmos  {w 1 l 0.13 nf 1 guard 1}
-dev NINV sg13_lv_nmos  {w 1 l 0.13 nf 1 guard 1}
-dev RG   rppd {w 2 l 3 bar 0 guard 0}
-dev RB   rppd {w 0.5 l 38 bar 0 guard 0}
-dev RDT  rppd {w 0.5 l 9.8 bar 0 guard 0}
-dev CV   cap_cmim {w 20 l 20}
-dev CDV  cap_cmim {w 10 l 10}
+# Sizes are the schematic's (xschem/qvco_core.sch gives their reasons); w is per
+# finger here. Drain vias cover the upper 45% of each stripe and source vias the
+# lower 45%, so drain and source M2 never run side by side (12 fF less on each
+# tank node); the varactors take 75%, which keeps their M2 0.21 um off the gate bar.
+dev P24  sg13_lv_pmos  {w 2 l 0.13 nf 24 conn_gates 1 guard 1 viadrn -45 viasrc +45} ;# core and coupling pMOS, 48 um
+dev N16  sg13_lv_nmos  {w 2 l 0.13 nf 16 conn_gates 1 guard 1 viadrn -45 viasrc +45} ;# core nMOS, 32 um
+dev VAR  sg13_lv_nmos  {w 1.2 l 0.5 nf 12 conn_gates 1 guard 1 viadrn 75 viasrc 75} ;# varactor, 14.4 um
+dev PINV sg13_lv_pmos  {w 1 l 0.13 nf 1 guard 1}     ;# band inverter
+dev NINV sg13_lv_nmos  {w 1 l 0.13 nf 1 guard 1}     ;# band inverter, 1 um so its gate via clears its stripes
+dev RG   rppd {w 2 l 3 bar 0 guard 0}                ;# coupling-gate resistor, 422 ohm
+dev RB   rppd {w 0.5 l 38 bar 0 guard 0}             ;# bank and varactor bias, 20 kohm
+dev RDT  rppd {w 0.5 l 9.8 bar 0 guard 0}            ;# top of the varactor bias divider
+dev CV   cap_cmim {w 20 l 20}                        ;# varactor coupling MIM
+dev CDV  cap_cmim {w 10 l 10}                        ;# varactor bias decoupling
 # bank bit k: 2^k units a side (unit sizes from the schematic), switch 2^k x 4 um
 set unit {3.465 3.398 3.364 3.3}
 foreach k {0 1 2 3} {
