@@ -371,28 +371,38 @@ windows' Kvco of 340 to 466 MHz/V.
 
 ### CI time
 
-`.ci/run` on a clean clone of commit e732f04 took 32 minutes on 8 cores (exit 0), with
-signoff/qpll.toml SIGNOFF OPEN and signoff/qvco_core.toml SIGNOFF PASS. The CPU time of
-each bench, summed over corners and samples from the `cpu_s` that each run prints, was:
+`.ci/run` on a clean clone of commit 10562fb took 32 minutes on 8 cores (exit 0), with
+signoff/qpll.toml SIGNOFF OPEN and signoff/qvco_core.toml SIGNOFF PASS, and the same
+rows as the run of e732f04 in the Results section (model_agreement 2.39% at typical
+against 2.55%, band overlap 61.74% against 61.77%: Magic lists the extracted
+capacitances in another order from run to run, the values are the same). The CPU time
+of each bench, summed over corners and samples from the `cpu_s` that each run prints:
 
-| bench | CPU s | bench | CPU s |
-|---|---|---|---|
-| lock | 1914 | model | 1158 |
-| iq (60 samples) | 1379 | model under fault c1_array_count | 1088 |
-| spur | 864 | bands under fault bank_bits_swapped | 401 |
-| bands | 445 | logic under fault count_error_cleared | 81 |
-| startup | 259 | divider | 230 |
-| pfd | 145 | logic | 78 |
-| order | 90 | pump | 74 |
-| qvco_core's bands | 9 | | |
+| bench | CPU s, 10562fb | CPU s, e732f04 |
+|---|---|---|
+| lock | 2064 | 1914 |
+| iq (60 samples) | 1609 | 1379 |
+| model | 1187 | 1158 |
+| model under fault c1_array_count | 1035 | 1088 |
+| spur | 863 | 864 |
+| bands | 451 | 445 |
+| bands under fault bank_bits_swapped | 416 | 401 |
+| startup | 261 | 259 |
+| divider | 251 | 230 |
+| pfd | 188 | 145 |
+| logic, and under fault count_error_cleared | 98, 93 | 78, 81 |
+| order | 80 | 90 |
+| pump | 69 | 74 |
+| qvco_core's bands | 8 | 9 |
 
-The benches total 8213 CPU seconds (136.9 CPU minutes), and the whole run, the layout,
-tests and synthesis included, 139.0 CPU minutes by the shell's own count, under the 150
-that the project allows a CI run. The count moves with the machine's load: the CI run of
-the commit before (d2a899f, the same benches before the bank trim and the coil change)
+The benches total 8671 CPU seconds (144.5 CPU minutes) in the run of 10562fb and 8213
+(136.9) in that of e732f04; the whole runs, layout, tests and synthesis included, took
+146.5 and 139.0 CPU minutes by the shell's own count, under the 150 that the project
+allows a CI run but with a margin of 2 to 7%. The count moves with the machine's load:
+the run of d2a899f, with the same benches before the bank trim and the coil change,
 counted 165.0 CPU minutes of benches, and in it the benches that hold no QVCO core
-(divider, pfd, pump, logic) took 1.07 to 1.49 times their CPU of this run. No run
-was made on a 2-core machine.
+(divider, pfd, pump, logic) took 1.07 to 1.49 times their CPU of the run of e732f04. No
+run was made on a 2-core machine.
 
 ### Planted faults
 
