@@ -30,6 +30,7 @@ module ctrl_regs (
     input  logic [3:0]  chosen,
     input  logic [15:0] last_count,
     input  logic [15:0] error_sum,
+    input  logic [15:0] st_rdata,
     output logic        lost
 );
 
@@ -98,8 +99,7 @@ module ctrl_regs (
             stepped     <= stepped_set | (stepped & !(write && addr == ADDR_STATUS && wdata[4]));
         end
 
-    // Registered read
-    // Addresses 10h to 1Fh are kept for the self-test results and read zero.
+    // Registered read, with the self-test at 10h to 1Fh
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) rdata <= '0;
         else
@@ -113,7 +113,7 @@ module ctrl_regs (
                 ADDR_HOLD_WAIT:    rdata <= hold_wait;
                 ADDR_LOCK_TIMEOUT: rdata <= {8'd0, lock_timeout};
                 ADDR_REACH:        rdata <= {8'd0, reach};
-                default:           rdata <= '0;
+                default:           rdata <= addr[7:4] == 4'h1 ? st_rdata : '0;
             endcase
 
 endmodule

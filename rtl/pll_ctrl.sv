@@ -13,12 +13,19 @@ module pll_ctrl (
     input  logic [7:0]  addr,
     input  logic [15:0] wdata,
     input  logic        write,
+    input  logic        st_clk,
+    input  logic        st_i,
+    input  logic        st_q,
     output logic [15:0] rdata,
     output logic [3:0]  band,
     output logic        hold,
     output logic        lock,
     output logic        cal_fail,
-    output logic        lost
+    output logic        lost,
+    output logic        st_en,
+    output logic        st_swap_iq,
+    output logic        st_swap_pn,
+    output logic [2:0]  st_ratio
 );
 
     logic        rst_logic_n;
@@ -73,6 +80,14 @@ module pll_ctrl (
     logic        stepped_set;
     logic [15:0] last_count;
 
+    logic        st_rst_n;
+    logic        st_done;
+    logic [15:0] st_rdata;
+    logic [16:0] st_count_i;
+    logic [16:0] st_count_q;
+    logic [16:0] st_count_differ;
+    logic [16:0] st_count_i_only;
+
     reset_sync reset_logic (
         .clk        (clk_logic),
         .rst_n      (rst_n),
@@ -118,6 +133,7 @@ module pll_ctrl (
         .chosen          (chosen),
         .last_count      (last_count),
         .error_sum       (error_sum),
+        .st_rdata        (st_rdata),
         .lost            (lost)
     );
 
@@ -218,6 +234,49 @@ module pll_ctrl (
         .restarts       (restarts),
         .lost_set       (lost_set),
         .stepped_set    (stepped_set)
+    );
+
+    // Self-test. The sample domain runs only while st_en starts the ring, and is held in
+    // reset otherwise, so its counts cross back once done has passed a synchroniser.
+    st_control selftest_control (
+        .clk          (clk_logic),
+        .rst_n        (rst_logic_n),
+        .addr         (addr),
+        .wdata        (wdata),
+        .write        (write),
+        .rdata        (st_rdata),
+        .st_en        (st_en),
+        .done         (st_done),
+        .count_i      (st_count_i),
+        .count_q      (st_count_q),
+        .count_differ (st_count_differ),
+        .count_i_only (st_count_i_only)
+    );
+
+    reset_sync reset_sample (
+        .clk        (st_clk),
+        .rst_n      (st_en),
+        .rst_sync_n (st_rst_n)
+    );
+
+    st_dither dither (
+        .clk   (st_clk),
+        .rst_n (st_rst_n),
+        .ratio (st_ratio)
+    );
+
+    st_counts counts (
+        .clk          (st_clk),
+        .rst_n        (st_rst_n),
+        .sample_a     (st_i),
+        .sample_b     (st_q),
+        .swap_iq      (st_swap_iq),
+        .swap_pn      (st_swap_pn),
+        .done         (st_done),
+        .count_i      (st_count_i),
+        .count_q      (st_count_q),
+        .count_differ (st_count_differ),
+        .count_i_only (st_count_i_only)
     );
 
     // Last window count, from either engine

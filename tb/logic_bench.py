@@ -140,8 +140,9 @@ def compile_benches(work, model_dir):
         raise BenchError("no RTL in rtl/")
     if not models:
         raise BenchError(f"no models in {model_dir}")
-    print("compile logic_tb and reset_tb", flush=True)
+    print("compile logic_tb, selftest_tb and reset_tb", flush=True)
     for top, sources in (("logic_tb", rtl + models + [os.path.join(ROOT, "tb", "logic_tb.sv")]),
+                         ("selftest_tb", rtl + [os.path.join(ROOT, "tb", "selftest_tb.sv")]),
                          ("reset_tb", rtl + [os.path.join(ROOT, "tb", "reset_tb.sv")])):
         run = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", os.path.join(work, top + ".vvp")] + sources,
                              capture_output=True, text=True)
@@ -158,10 +159,11 @@ def simulate(work, top, plusargs):
     return output
 
 
-def run_case(work, name, scenario, params, extra=()):
+def run_case(work, name, scenario, params, extra=(), top="logic_tb"):
     """Run one case and return its verdict line and output."""
     print(f"run {name}", flush=True)
-    output = simulate(work, "logic_tb", [f"+case={scenario}", f"+name={name}", f"+params={params}"] + list(extra))
+    plusargs = [f"+case={scenario}", f"+name={name}"] + ([f"+params={params}"] if params else [])
+    output = simulate(work, top, plusargs + list(extra))
     verdicts = [VERDICT.match(line) for line in output.splitlines()]
     verdicts = [match for match in verdicts if match and match.group(1) == name]
     if len(verdicts) != 1:
@@ -223,6 +225,23 @@ def all_cases(work, cases_dir, drift):
         if name == "lock_slow":
             found = re.search(r"^  code (\d+),", output, re.M)
             vmid_code = int(found.group(1)) if found else None
+        print(f"case {name}: {verdict}", flush=True)
+        results.append((name, verdict))
+
+    # Self-test with known injected errors. The ring runs at 1.18 ns with 300 fs of period
+    # jitter. The offsets are shares of the VCO cycle by which a sampler narrows what it reads.
+    selftest_plan = [
+        ("selftest_nominal", "measure_pass", []),
+        ("selftest_phase_plus_8", "measure_phase_fail", ["+phase=8", "+seed=2"]),
+        ("selftest_phase_minus_8", "measure_phase_fail", ["+phase=-8", "+seed=3"]),
+        ("selftest_duty_i_plus_3", "measure_duty_fail", ["+duty_i=3", "+seed=4"]),
+        ("selftest_duty_q_minus_3", "measure_duty_fail", ["+duty_q=-3", "+seed=5"]),
+        ("selftest_sampler_offsets", "measure_pass",
+         ["+offset_a=2", "+offset_b=-1", "+skew_a=2", "+phase=1.5", "+seed=7"]),
+        ("selftest_ring_stopped", "ring_stopped", []),
+    ]
+    for name, scenario, extra in selftest_plan:
+        verdict, _ = run_case(work, name, scenario, None, extra, top="selftest_tb")
         print(f"case {name}: {verdict}", flush=True)
         results.append((name, verdict))
 

@@ -103,12 +103,19 @@ module logic_tb;
         .addr      (addr),
         .wdata     (wdata),
         .write     (write),
+        .st_clk    (1'b0),
+        .st_i      (1'b0),
+        .st_q      (1'b0),
         .rdata     (rdata),
         .band      (band),
         .hold      (hold),
         .lock      (lock),
         .cal_fail  (cal_fail),
-        .lost      (lost)
+        .lost      (lost),
+        .st_en     (),
+        .st_swap_iq(),
+        .st_swap_pn(),
+        .st_ratio  ()
     );
 
     // Watch lock, band steps and the window flags

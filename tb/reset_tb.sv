@@ -14,6 +14,9 @@ module reset_tb;
     logic [7:0]  addr;
     logic [15:0] wdata;
     logic        write;
+    logic        st_clk;
+    logic        st_i;
+    logic        st_q;
 
     wire  [15:0] rdata;
     wire  [3:0]  band;
@@ -21,8 +24,12 @@ module reset_tb;
     wire         lock;
     wire         cal_fail;
     wire         lost;
+    wire         st_en;
+    wire         st_swap_iq;
+    wire         st_swap_pn;
+    wire  [2:0]  st_ratio;
 
-    logic [24:0] ever_unknown = '0;
+    logic [30:0] ever_unknown = '0;
     logic        clocks_on = 1'b0;
 
     pll_ctrl dut (
@@ -36,22 +43,29 @@ module reset_tb;
         .addr      (addr),
         .wdata     (wdata),
         .write     (write),
+        .st_clk    (st_clk),
+        .st_i      (st_i),
+        .st_q      (st_q),
         .rdata     (rdata),
         .band      (band),
         .hold      (hold),
         .lock      (lock),
         .cal_fail  (cal_fail),
-        .lost      (lost)
+        .lost      (lost),
+        .st_en     (st_en),
+        .st_swap_iq(st_swap_iq),
+        .st_swap_pn(st_swap_pn),
+        .st_ratio  (st_ratio)
     );
 
     // Count the output bits that are unknown now
     task automatic sample_outputs(input string phase);
-        logic [24:0] outputs;
+        logic [30:0] outputs;
         integer bit_index;
         integer unknown;
-        outputs = {rdata, band, hold, lock, cal_fail, lost, 1'b0};
+        outputs = {rdata, band, hold, lock, cal_fail, lost, st_en, st_swap_iq, st_swap_pn, st_ratio, 1'b0};
         unknown = 0;
-        for (bit_index = 1; bit_index < 25; bit_index = bit_index + 1)
+        for (bit_index = 1; bit_index < 31; bit_index = bit_index + 1)
             if ($isunknown(outputs[bit_index])) begin
                 ever_unknown[bit_index] = 1'b1;
                 unknown = unknown + 1;
@@ -65,6 +79,7 @@ module reset_tb;
     initial begin
         // Every input unknown, then reset
         {clk_logic, clk_count, rst_n, order_iq, order_qi, vwin_low, vwin_high} = 'x;
+        {st_clk, st_i, st_q} = 'x;
         addr  = 'x;
         wdata = 'x;
         write = 1'bx;
