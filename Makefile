@@ -109,7 +109,7 @@ behavioural:
 CROSSINGS := slow_cold,fast_hot,fast_mos_high_mim,slow_mos_low_mim
 crossings: setup netlist layout
 	@mkdir -p build
-	signoff sim crossings/crossings.toml bands divider pfd pump order spur iq startup --corner $(CROSSINGS) -j 4 \
+	signoff sim crossings/crossings.toml bands divider pfd pump order spur iq startup ring ring_divider sampler --corner $(CROSSINGS) -j 4 \
 	    2>&1 | tee build/crossings.log
 
 signoff: netlist layout
@@ -158,6 +158,12 @@ model-check:
 # The logic's self-checking bench around the loop model
 logic:
 	$(PYTHON) tb/logic_bench.py
+
+# The logic through the stock OpenROAD flow into build/flow/, with slack, violations and power.
+# The flow's own make lvs fails as installed and is left out.
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run_flow.py
 
 clean:
 	rm -rf build

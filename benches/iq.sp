@@ -38,6 +38,20 @@ xcin i_n 0 cap_cmim w=6.3u l=6.3u m=1
 xcqp q_p 0 cap_cmim w=6.3u l=6.3u m=1
 xcqn q_n 0 cap_cmim w=6.3u l=6.3u m=1
 
+* self-test samplers idle on the buffer outputs, as in the loop: clock low, no exchange.
+* The decoder and the hold latches sit behind nodes that are held at a rail while the
+* self-test is idle (the select lines and the sense stages' outputs), so nothing of them
+* reaches I or Q and they are left out.
+vst_low st_low 0 0
+xrst_clk st_low st_clk 0 rppd w=0.5u l=2u m=1 b=0
+xrst_sel_b0 st_low st_sel_b0 0 rppd w=0.5u l=2u m=1 b=0
+xrst_sel_b1 vdd st_sel_b1 0 rppd w=0.5u l=2u m=1 b=0
+xrst_sel_b2 vdd st_sel_b2 0 rppd w=0.5u l=2u m=1 b=0
+xrst_sel_b3 vdd st_sel_b3 0 rppd w=0.5u l=2u m=1 b=0
+xst_mux vdd 0 i_p i_n q_p q_n st_sel_b0 st_sel_b1 st_sel_b2 st_sel_b3 st_a_p st_a_n st_b_p st_b_n st_mux
+xst_sense_a vdd 0 st_clk st_a_p st_a_n st_decide_a_p st_decide_a_n st_latch
+xst_sense_b vdd 0 st_clk st_b_p st_b_n st_decide_b_p st_decide_b_n st_latch
+
 * start kick: sense 0 puts Q first (the wrong sense), sense 1 puts I first
 ikq osc_q_n osc_q_p pulse(0 2m {sense*40p} 5p 5p 10p 1)
 iki osc_i_n osc_i_p pulse(0 2m {(1 - sense)*40p} 5p 5p 10p 1)
@@ -60,7 +74,9 @@ alterparam sense = 1
 * Keep the search state in shell variables, because destroy clears every vector.
 * A code within 30 MHz of 6.4 GHz at mid-supply is the nearest one, because neighbouring
 * codes are 60 to 85 MHz apart there at every corner.
-* step the band at mid-supply until 6.4 GHz is passed or met, at most 6 runs
+* step the band at mid-supply until 6.4 GHz is passed or met, at most 6 runs. Each search
+* run reads four cycles from 1.4 ns, which the tanks reach near their running swing from
+* the initial conditions.
 set code = 10
 set last_code = -1
 set last_f = 0
@@ -69,10 +85,10 @@ set passed = 0
 while $passed = 0
   alterparam code = $code
   reset
-  tran 3p 3n 2n 3p
+  tran 3p 2.4n 1.4n 3p
   let osc_i = v(osc_i_p) - v(osc_i_n)
-  meas tran search_start when osc_i=0 rise=2
-  meas tran search_stop when osc_i=0 rise=6
+  meas tran search_start when osc_i=0 rise=1
+  meas tran search_stop when osc_i=0 rise=5
   let f = 4/(search_stop - search_start)
   let middle = mean(v(vdd))/2
   set f = "$&f"
@@ -134,10 +150,10 @@ set guess = "$&guess"
 alterparam code = $code
 alterparam vc = $guess
 reset
-tran 3p 3n 2n 3p
+tran 3p 2.4n 1.4n 3p
 let osc_i = v(osc_i_p) - v(osc_i_n)
-meas tran search_start when osc_i=0 rise=2
-meas tran search_stop when osc_i=0 rise=6
+meas tran search_start when osc_i=0 rise=1
+meas tran search_stop when osc_i=0 rise=5
 let f_guess = 4/(search_stop - search_start)
 set f_guess = "$&f_guess"
 destroy all

@@ -2,6 +2,7 @@
 """Loop model and lock benches"""
 
 import argparse
+import json
 import os
 import re
 import resource
@@ -17,6 +18,10 @@ sys.path.insert(0, str(ROOT))
 
 from qpll import bands, lock, loop, measure  # noqa: E402
 from qpll.measure import MeasureError  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches"))
+import ring_post  # noqa: E402
+import sampler_post  # noqa: E402
 
 TARGET_HZ = 6.4e9
 REF_HZ = 200e6
@@ -47,6 +52,8 @@ DIVIDER_INPUTS = ("7.5g", "9g")
 DIVIDER_STOP = 14.5e-9
 MIM_F_PER_M2 = 1.5e-3
 BANDWIDTH_MHZ = (2.5, 6.0)
+SAMPLER_COPIES = 10
+SAMPLER_SEED = 4
 SIMULATION_ERROR = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
                               r"Unable to open|no such vector|is not available|failed!$")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -79,6 +86,7 @@ class Runner:
             f".include {self.netlist}",
             f".include {ROOT}/spice/qvco.spice",
             f".include {ROOT}/spice/pll_analog.spice",
+            f".include {ROOT}/spice/selftest.spice",
         ]) + "\n")
         init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
         (place / ".spiceinit").write_text(init.read_text() + "set num_threads=1\n")
@@ -210,17 +218,19 @@ def divider_run(runner, label, stop):
 
 
 def oscillator(runner, code, vctrl):
-    """Frequency from 3 ns on, and the divider's delay and feedback rise, of the oscillator with its whole loop load.
+    """Frequency from 3 ns on, the divider's delay and feedback rise, and the I buffer's differential
+    amplitude, of the oscillator with its whole loop load.
 
     The delay is taken from the last VCO edge before the feedback's first edge after 3 ns, so it is the
     divider's delay modulo one VCO period."""
     place, _ = runner.run("loop_oscillator", "oscillator", {"code": code, "vctrl": f"{vctrl:.5f}"})
-    wave = measure.read_wrdata(place / "oscillator.txt", ("osc_i", "v(fb)"), until=OSCILLATOR_STOP)
+    wave = measure.read_wrdata(place / "oscillator.txt", ("osc_i", "v(fb)", "out_i"), until=OSCILLATOR_STOP)
     t, vco, fb = wave["time"], wave["osc_i"], wave["v(fb)"]
     fb_edges = measure.crossings(t, fb, runner.vdd / 2, start=OSCILLATOR_START)
     delay = lock.delay_to_edge(fb_edges, measure.crossings(t, vco, 0.0))
     rise = measure.edge_time(t, fb, 0.1 * runner.vdd, 0.9 * runner.vdd, start=fb_edges[0] - 200e-12)
-    return measure.frequency(t, vco, start=OSCILLATOR_START), delay, rise
+    amplitude = float(np.ptp(wave["out_i"][t >= OSCILLATOR_START])) / 2
+    return measure.frequency(t, vco, start=OSCILLATOR_START), delay, rise, amplitude
 
 
 def divider_fmax(runner):
@@ -272,7 +282,7 @@ def measure_blocks(runner, all_bands):
 
     # Move every curve onto a longer run of the whole oscillator at the lock point, because the short
     # tuning runs can read high and the settling and transistor runs start from that point
-    frequency, delay, rise = oscillator(runner, band, vlock)
+    frequency, delay, rise, amplitude = oscillator(runner, band, vlock)
     offset = frequency - TARGET_HZ
     curves = {code: (vctrl, f + offset) for code, (vctrl, f) in curves.items()}
     band, _ = loop.calibrated_band(curves, vmid, TARGET_HZ) if all_bands else (band, None)
@@ -284,6 +294,7 @@ def measure_blocks(runner, all_bands):
     blocks = {
         "band": band, "vlock": vlock, "curves": curves, "cnode": capacitance, "filter": filter_found,
         "vmid": vmid, "r_hold": r_hold, "delay": delay, "fb_rise": rise, "curve_offset": offset,
+        "amplitude": amplitude,
     }
     blocks["table"] = charge_table(runner, vlock, capacitance, rise, buffer_delay(runner, blocks))
     return blocks
@@ -380,8 +391,71 @@ def model(runner, helpers=True):
                               lambda name: name if name not in figures else f"jitter_{name}"))
         figures.update(helper(["tb/logic_bench.py", "--params", str(path), "--case", "cold_start"], "cold start",
                               lambda name: f"cold_{name}"))
+        figures.update(selftest(runner, blocks["amplitude"]))
         if "rj_ps" not in figures or "cold_code" not in figures:
             raise MeasureError("a helper printed no rj_ps or no code")
+    return figures
+
+
+def selftest_ring(runner):
+    """Ring frequency at the corner and its period jitter, estimated from its power."""
+    place, _ = runner.run("loop_ring", "selftest_ring")
+    data = measure.read_wrdata(place / "loop_ring.txt", ("v(vaux)", "v(ring_out)", "i(vring)", "v(vtn)", "v(vtp)"))
+    t, rail = data["time"], float(np.mean(data["v(vaux)"]))
+    rises = measure.crossings(t, data["v(ring_out)"], rail / 2, "rise", 2e-9)
+    if len(rises) < 20:
+        raise MeasureError(f"selftest_ring: {len(rises)} ring cycles after 2 ns")
+    ring_hz = (len(rises) - 1) / (rises[-1] - rises[0])
+    power = -measure.time_average(t, data["i(vring)"], rises[0], rises[-1]) * rail
+    vt = (float(data["v(vtn)"][-1]) + rail - float(data["v(vtp)"][-1])) / 2
+    jitter = ring_post.period_jitter(power, ring_hz, rail, vt, float(os.environ["SIGNOFF_TEMP"]))
+    print(f"loop: ring {ring_hz / 1e9:.4f} GHz, {power * 1e6:.1f} uW, period jitter {jitter * 1e15:.0f} fs (estimate)",
+          flush=True)
+    return ring_hz, jitter
+
+
+def mismatch_header(runner, seed):
+    """The corner's header with the kit's mismatch sections and a fixed seed."""
+    text = runner.header.read_text()
+    text, count = re.subn(r"^(\.lib\s+\S+\s+(?:mos|res|cap|hbt)_[a-z]+)\s*$", r"\1_mismatch", text, flags=re.M)
+    if count < 3:
+        raise MeasureError(f"{runner.header}: found {count} corner sections to switch to mismatch")
+    text, count = re.subn(r"seed=\d+", f"seed={seed}", text)
+    if count != 1:
+        raise MeasureError(f"{runner.header}: no seed option")
+    path = runner.folder / "mismatch_header.spice"
+    path.write_text(text)
+    return path
+
+
+def selftest(runner, amplitude):
+    """Offsets, instants and apertures of 20 samplers under mismatch, the ring, and the self-test model."""
+    ring_hz, jitter = selftest_ring(runner)
+
+    # Ten copies of the two samplers in one run, each drawing its own devices
+    mismatch = Runner(runner.folder, mismatch_header(runner, SAMPLER_SEED), runner.netlist, runner.vdd, runner.corner)
+    place, _ = mismatch.run("sampler_array", "selftest_samplers")
+    runner.cpu["selftest_samplers"] = mismatch.cpu["selftest_samplers"]
+    found = sampler_post.array_figures(place, copies=SAMPLER_COPIES)
+    pairs = []
+    for copy in range(1, SAMPLER_COPIES + 1):
+        pairs.append([[found[f"offset_{side}_mv_{copy}"] * 1e-3, found[f"delay_{side}_ps_{copy}"] * 1e-12,
+                       found[f"aperture_{side}_ps_{copy}"] * 1e-12] for side in ("a", "b")])
+    samplers = runner.folder / "selftest_samplers.json"
+    samplers.write_text(json.dumps(pairs, indent=1) + "\n")
+
+    figures = helper(["model/selftest.py", "--ring-ghz", f"{ring_hz / 1e9:.6f}", "--jitter-fs", f"{jitter * 1e15:.1f}",
+                      "--amplitude", f"{amplitude:.4f}", "--samplers", str(samplers), "--ratio", "64", "--ratio", "64.5"],
+                     "selftest", lambda name: f"selftest_{name}")
+    figures.update({
+        "selftest_ring_ghz": ring_hz / 1e9,
+        "selftest_ring_jitter_fs": jitter * 1e15,
+        "selftest_amplitude_v": amplitude,
+        "sampler_offset_max_mv": found["offset_max_mv"],
+        "sampler_aperture_max_ps": found["aperture_max_ps"],
+        "sampler_skew_max_ps": found["skew_max_ps"],
+        "sampler_clk_to_out_max_ps": found["clk_to_out_max_ps"],
+    })
     return figures
 
 

@@ -39,14 +39,15 @@ xload_count clk_count 0 cap_cmim w=2.5u l=2.5u m=1
 .option rshunt=1e12
 
 .tran 1p 8n 0 3p
-.save v(osc_i_p) v(osc_i_n) v(fb)
+.save v(osc_i_p) v(osc_i_n) v(fb) v(i_p) v(i_n)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
 let osc_i = v(osc_i_p) - v(osc_i_n)
-wrdata oscillator.txt osc_i v(fb)
+let out_i = v(i_p) - v(i_n)
+wrdata oscillator.txt osc_i v(fb) out_i
 echo "oscillator run done"
 .endc
 .end

@@ -23,7 +23,7 @@ rref ref_source ref 100
 
 * the loop, with 60 fF on each buffer output and about 10 fF of logic on each clock
 xpll vdd 0 ref i_p i_n q_p q_n band3 band2 band1 band0 hold clk_logic clk_count vctrl
-+ order_iq order_qi vwin_low vwin_high pll_analog
++ order_iq order_qi vwin_low vwin_high pll_loop
 xload_i_p i_p 0 cap_cmim w=6.3u l=6.3u m=1
 xload_i_n i_n 0 cap_cmim w=6.3u l=6.3u m=1
 xload_q_p q_p 0 cap_cmim w=6.3u l=6.3u m=1

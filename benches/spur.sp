@@ -168,7 +168,7 @@ end
 
 
 * run the settled loop until the ripple is steady and write the control node
-tran 3p 80n 0 3p
+tran 3p 60n 0 3p
 wrdata spur_loop.txt v(vctrl) v(pump) i(vpump)
 let static_offset_ps = $offsetval*1e12
 let pfd_cp_gain_ua = $gainval*1e6

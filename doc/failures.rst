@@ -515,3 +515,79 @@ The core's row judged with undrawn loads
    could not be met on the drawn core. The bench now loads each tank node with their
    input capacitance, 37.6 fF at typical (36.8 to 37.9 over the corners), measured by
    ``benches/core_loads.sp`` (``make core-loads``).
+
+Self-test ring and divider
+--------------------------
+
+Counting by edges missed at 1.75 GHz
+   At slow-cold the divider's output edge came about 70 ps before an input edge, and its
+   delay changed by 16 ps between ratios. Counting input edges between output edges then
+   gave 11 at P = 4 and 9 at P = 0 although the chain was right. The ring bench now counts
+   cycles as interpolated phase and rounds them, and a period more than a quarter cycle
+   from a whole number counts as 0, which always fails.
+
+First divide-by-2/3 cell missed the modulus at 1.75 GHz
+   With the plain cell, at slow, the modulus reached the first cell 510 ps after its clock
+   edge in a 571 ps cycle, so P = 1 gave 8 and P = 2 gave 11. The first cell now takes the
+   modulus from the second cell's flop input at the edge where its own output is about to
+   rise and delays it through two flops of its own, which gives that path two input
+   cycles. Every P from 0 to 7 then divides right at 1.75 GHz at every corner and crossing.
+
+Ring bench too slow
+   The first deck held a second divider at 1.75 GHz, the two samplers and 5 ps steps, and
+   took 345 CPU s at typical. The speed check moved to its own bench (``ring_divider``),
+   st_clk is loaded with 30 fF, and the step is a fiftieth of a probed ring period. A step
+   of 40 ps read the fast ring 2.9% low, 17 ps 0.5% low.
+
+Divider's operating point at fast with MIM at wcs
+   The slave latches are bistable loops while the clock is low, and the operating point
+   failed at ff, 1.2 V, 27 °C with MIM at wcs. ``.nodeset`` on every slave node fixed it.
+   The current sources that fed the threshold devices of the jitter estimate needed source
+   stepping at slow, so 2.2 MΩ resistors replace them.
+
+Self-test samplers
+------------------
+
+SR latch loaded the decision nodes
+   A NAND SR latch driven straight from the StrongARM's nodes loaded them by its held
+   state, and both samplers kept that state for a 1 mV input (typical, no mismatch).
+   Inverters now buffer the nodes into the SR latch, with a dummy inverter on its other
+   output.
+
+Offset set by the cross-coupled nMOS (open)
+   With the inputs near vdd - 0.18 V the input pair's drains fall to about 0.1 V early in
+   the decision, so the pair works in triode and the cross-coupled nMOS decide. Taken one
+   device group at a time at typical (20 seeds, two samplers), the 6 × 0.25 µm pair gave
+   4.2 mV of offset sigma, the cross nMOS 9.7, the exchange network 2.4, the cross pMOS 1.2
+   and the resets 0.8 mV. Cross nMOS of 4 µm gave 10.2 mV and were kept. 8 µm gave 9.2 mV
+   but no output edge at slow; a tail 0.5 µm long gave 10.3 to 11.1 mV; a double-tail latch
+   gave 8.0 mV but decided 60 ps late and not at all at slow; 0.26 µm cross nMOS with a
+   6 × 0.5 µm pair gave 7.4 mV with 95 to 134 ps of aperture. The 5 mV sigma aimed at is
+   not met after these five attempts. The exchanges cancel the offset of each sampler to
+   first order, and the self-test model reads the phase and duty with the offsets measured
+   on 20 mismatch copies.
+
+Clock-to-output failed just past the offset
+   15 of 20 samples gave no output edge, because the floating tail sat at 0.73 V before the
+   second clock edge against 0.95 V at the operating point, and a 20 ps time step moved the
+   decision by more than 1 mV. A pMOS now holds the tail at vdd while the clock is low.
+
+Exchange network sets the aperture and the load
+   About 1.9 kΩ of pass device against about 10 fF smears an input step by 44 ps on its
+   own; the latch alone has 20 to 25 ps of aperture. Pass devices of 2 µm with two fingers
+   gave 67 ps at 17.8 fF of load a node, 1 µm gave 11.2 fF with 30% of the 6.4 GHz swing
+   lost. 1.5 µm was kept: 14.7 fF a node, 23% lost at typical, aperture 48 to 103 ps. The
+   20 ps aimed at is not met; the self-test model takes the measured aperture.
+
+Logic flow
+----------
+
+Detailed routing took minutes on a lightly filled block
+   With placement density 0.60 and abutting cells, pin access took 94 s twice and the
+   router's first pass left 1770 violations, mostly Metal2 spacing and shorts, although
+   global routing filled Metal2 to 24% only; the run was stopped after 15 minutes. Area
+   mapping at 50% utilisation cut synthesis from 4433 to 4184 cells only. One free site
+   beside every cell and density 0.45 cut pin access to 18 s and the first pass to 1029
+   violations, which the router cleared; the flow then took 672 CPU s, 537 of them in
+   detailed routing. Keeping the Metal1-to-Metal2 vias on Metal1 failed (DRT-0073, no
+   access point).

@@ -99,27 +99,43 @@ def readings(times, states, sampler_a, sampler_b, amplitude, phase_error_deg, du
 
 
 def evaluate(ring_s, jitter_s, samplers, amplitude, seeds=SEEDS):
-    """Worst phase and duty reading errors over the injected errors, samplers and seeds."""
+    """Worst readings over the samplers and seeds: the phase error over the injected phase
+    errors, the duty error over the injected duty errors, and the phase error that an
+    injected duty error leaves, in that order."""
     sample_edges, states, count = schedule()
-    worst_phase, worst_duty = 0.0, 0.0
+    worst_phase, worst_duty, worst_cross = 0.0, 0.0, 0.0
     for seed in seeds:
         times = edge_times(ring_s, jitter_s, seed, count)[sample_edges]
-        for pair in samplers:
-            a, b = pair
-            cases = [(error, 0.0, 0.0) for error in PHASE_ERRORS_DEG]
-            cases += [(0.0, error, 0.0) for error in DUTY_ERRORS_PCT]
-            cases += [(0.0, 0.0, error) for error in DUTY_ERRORS_PCT]
-            for phase_error, duty_i, duty_q in cases:
-                phase, duty_i_error, duty_q_error = readings(times, states, a, b, amplitude,
-                                                             phase_error, duty_i, duty_q)
+        for a, b in samplers:
+            for error in PHASE_ERRORS_DEG:
+                phase, duty_i, duty_q = readings(times, states, a, b, amplitude, error, 0.0, 0.0)
                 worst_phase = max(worst_phase, abs(phase))
-                worst_duty = max(worst_duty, abs(duty_i_error), abs(duty_q_error))
-    return worst_phase, worst_duty
+            for error in DUTY_ERRORS_PCT:
+                for injected in ((error, 0.0), (0.0, error)):
+                    phase, duty_i, duty_q = readings(times, states, a, b, amplitude, 0.0, *injected)
+                    worst_duty = max(worst_duty, abs(duty_i), abs(duty_q))
+                    worst_cross = max(worst_cross, abs(phase))
+    return worst_phase, worst_duty, worst_cross
 
 
 def repeat_ring(ratio_cycles):
     """Ring period at which the phases would repeat every sample at the lower ratio, without dither."""
     return ratio_cycles / VCO_HZ / RATIO_LOW
+
+
+def sweep(args, samplers):
+    """Worst readings against the ring's frequency, to show how evenly the phases spread."""
+    low, high, count = args.sweep.split(",")
+    worst = []
+    for ghz in np.linspace(float(low), float(high), int(count)):
+        phase, duty, _ = evaluate(1e-9 / ghz, args.jitter_fs * 1e-15, samplers[:4], args.amplitude, seeds=SEEDS[:2])
+        worst.append(phase)
+        print(f"ring {ghz:.4f} GHz: phase {phase:.3f} deg, duty {duty:.3f} %", flush=True)
+    worst = np.array(worst)
+    for share in (50, 90, 95):
+        print(f"phase_p{share}_deg = {np.percentile(worst, share):.3f}")
+    print(f"phase_max_deg = {worst.max():.3f}")
+    print(f"share_over_1_5_deg = {np.mean(worst > 1.5):.3f}")
 
 
 def main():
@@ -131,22 +147,29 @@ def main():
                         help="JSON list of [[offset_a_v, delay_a_s, aperture_a_s], [offset_b_v, delay_b_s, aperture_b_s]]")
     parser.add_argument("--ratio", type=float, action="append", default=[],
                         help="also run a ring at which the phases would repeat at this many VCO cycles a sample")
+    parser.add_argument("--sweep", metavar="LOW,HIGH,COUNT",
+                        help="sweep the ring frequency in GHz instead, with the first four pairs and two seeds")
     args = parser.parse_args()
     with open(args.samplers) as handle:
         samplers = [tuple(tuple(float(value) for value in sampler) for sampler in pair) for pair in json.load(handle)]
     if not samplers or any(len(pair) != 2 or any(len(sampler) != 3 for sampler in pair) for pair in samplers):
         sys.exit("selftest: the sampler file needs pairs of (offset, delay, aperture)")
 
+    if args.sweep:
+        sweep(args, samplers)
+        return
+
     rings = [("ring", 1e-9 / args.ring_ghz)] + [(f"repeat_{ratio:g}", repeat_ring(ratio)) for ratio in args.ratio]
     figures = {}
     for label, ring in rings:
         print(f"selftest: ring of {1e12 * ring:.1f} ps ({label}), {len(samplers)} sampler pairs, "
               f"seeds {SEEDS}", flush=True)
-        phase, duty = evaluate(ring, args.jitter_fs * 1e-15, samplers, args.amplitude)
+        phase, duty, cross = evaluate(ring, args.jitter_fs * 1e-15, samplers, args.amplitude)
         figures[f"phase_error_{label}_deg"] = phase
         figures[f"duty_error_{label}_pct"] = duty
-    figures["phase_error_deg"] = max(value for name, value in figures.items() if name.startswith("phase_"))
-    figures["duty_error_pct"] = max(value for name, value in figures.items() if name.startswith("duty_"))
+        figures[f"phase_under_duty_{label}_deg"] = cross
+    figures["phase_error_deg"] = max(value for name, value in figures.items() if name.startswith("phase_error_"))
+    figures["duty_error_pct"] = max(value for name, value in figures.items() if name.startswith("duty_error_"))
     for name, value in figures.items():
         print(f"{name.replace('.', '_')} = {value:.4g}")
 

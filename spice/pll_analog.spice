@@ -1,6 +1,6 @@
-* pll_analog: the whole 6.4 GHz quadrature PLL
+* pll_loop: the 6.4 GHz quadrature PLL's loop, its outputs and its flags
 
-.subckt pll_analog vdd vss ref i_p i_n q_p q_n band3 band2 band1 band0 hold clk_logic clk_count vctrl
+.subckt pll_loop vdd vss ref i_p i_n q_p q_n band3 band2 band1 band0 hold clk_logic clk_count vctrl
 + order_iq order_qi vwin_low vwin_high
 
 * reference path
@@ -39,4 +39,14 @@ xvwin vdd vss vbn vctrl vwin_low vwin_high vwin_cmp
 xbuf_i vdd vss vbn_cml osc_i_p osc_i_n i_p i_n cml_buf
 xbuf_q vdd vss vbn_cml osc_q_p osc_q_n q_p q_n cml_buf
 
+.ends pll_loop
+
+* pll_analog: the loop and the self-test that samples its outputs
+.subckt pll_analog vdd vss ref i_p i_n q_p q_n band3 band2 band1 band0 hold clk_logic clk_count vctrl
++ order_iq order_qi vwin_low vwin_high
++ st_en st_swap_iq st_swap_pn st_ratio2 st_ratio1 st_ratio0 st_clk st_i st_q
+xloop vdd vss ref i_p i_n q_p q_n band3 band2 band1 band0 hold clk_logic clk_count vctrl
++ order_iq order_qi vwin_low vwin_high pll_loop
+xselftest vdd vss i_p i_n q_p q_n st_en st_swap_iq st_swap_pn st_ratio2 st_ratio1 st_ratio0
++ st_clk st_i st_q selftest
 .ends pll_analog

@@ -87,5 +87,13 @@ def test_repeat_ring_repeats_at_the_lower_ratio():
 
 def test_evaluate_meets_the_row_at_a_plain_ring():
     pairs = [((0.004, 30e-12, 12e-12), (-0.003, 31e-12, 12e-12))]
-    phase, duty = selftest.evaluate(1 / 0.85e9, 300e-15, pairs, 0.35, seeds=(1,))
-    assert 0 < phase < 1.5 and 0 < duty < 0.8
+    phase, duty, cross = selftest.evaluate(1 / 0.85e9, 300e-15, pairs, 0.35, seeds=(1,))
+    assert 0 < phase < 1.5 and 0 < duty < 0.8 and 0 < cross < 1.5
+
+
+def test_aperture_magnifies_an_injected_duty_error():
+    # A 72 ps window passes 53% of the 6.4 GHz swing but all of the shift, so 3% reads as 5.6%
+    times = even_times(65536)
+    wide = (0.0, 0.0, 72e-12)
+    _, duty_i, _ = selftest.readings(times, states_of(65536), wide, wide, 0.45, 0.0, 3.0, 0.0)
+    assert duty_i == pytest.approx(2.6, abs=0.2)

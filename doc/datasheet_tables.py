@@ -1,0 +1,119 @@
+#!/usr/bin/env python3
+"""Datasheet tables from a sign-off run"""
+
+import argparse
+import csv
+import re
+import sys
+from pathlib import Path
+
+CORNERS = ("typical", "slow", "fast")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+EXTRACTED = "extracted core, schematic blocks"
+SCHEMATIC = "schematic"
+MODEL = "model fitted to the benches"
+SPLIT = "transistors, fitted oscillator"
+
+# label, limit, source, where the figure comes from, format
+LOOP = [
+    ("Locks from a preset band with a phase error", "1", "transistors (lock bench)", ("row", "lock_corners", None), "{:.0f}"),
+    ("Supply power in lock, self-test idle (mW)", "at most 32 at typical", "transistors (lock bench)", ("log", "lock", "power_mw"), "{:.2f}"),
+    ("Loop bandwidth (MHz)", "2.5 to 6", MODEL, ("row", "loop_bandwidth_min", None), "{:.2f}"),
+    ("Peaking (dB)", "at most 1.5", MODEL, ("row", "loop_peaking", None), "{:.2f}"),
+    ("Random jitter, 10 kHz to 100 MHz (ps rms)", "at most 1.5 at slow", MODEL + ", estimate from device noise", ("log", "model", "rj_ps"), "{:.3f}"),
+    ("Model against the settling run (%)", "at most 20", SPLIT, ("row", "model_agreement", None), "{:.2f}"),
+    ("Reference spur (dBc)", "at most -45", EXTRACTED + " (spur bench)", ("row", "reference_spur", None), "{:.1f}"),
+    ("Band chosen at lock", "", MODEL, ("log", "model", "band"), "{:.0f}"),
+    ("vctrl at lock (V)", "0.35 to vdd - 0.35", MODEL, ("log", "model", "vctrl_lock_v"), "{:.3f}"),
+    ("Kvco at lock (MHz/V)", "", MODEL, ("log", "model", "kvco_lock_mhz_per_v"), "{:.0f}"),
+]
+
+OSCILLATOR = [
+    ("Lowest frequency of band 15 (GHz)", "at most 6.24", EXTRACTED, ("row", "band_low", None), "{:.3f}"),
+    ("Highest frequency of band 0 (GHz)", "at least 6.56", EXTRACTED, ("row", "band_high", None), "{:.3f}"),
+    ("Least overlap of neighbouring bands (%)", "at least 40", EXTRACTED, ("row", "band_overlap", None), "{:.1f}"),
+    ("I/Q phase error, worst of 20 samples (deg)", "at most 4", EXTRACTED + ", mismatch", ("row", "iq_phase_error", "max"), "{:.2f}"),
+    ("Duty cycle, lowest of 20 samples (%)", "at least 48", EXTRACTED + ", mismatch", ("row", "duty_min", "min"), "{:.2f}"),
+    ("Duty cycle, highest of 20 samples (%)", "at most 52", EXTRACTED + ", mismatch", ("row", "duty_max", "max"), "{:.2f}"),
+]
+
+SELFTEST = [
+    ("Phase reading error, injected -8 to +8 deg (deg)", "at most 1.5", "model on the real sample sequence", ("row", "selftest_phase_reading", None), "{:.2f}"),
+    ("Duty reading error, injected -3 to +3% (%)", "at most 0.8", "model on the real sample sequence", ("row", "selftest_duty_reading", None), "{:.3f}"),
+    ("Phase reading error at the corner's ring (deg)", "", "model", ("log", "model", "selftest_phase_error_ring_deg"), "{:.2f}"),
+    ("Phase reading error, ring repeating at 64 VCO cycles (deg)", "", "model", ("log", "model", "selftest_phase_error_repeat_64_deg"), "{:.2f}"),
+    ("Phase reading error, ring repeating at 64.5 VCO cycles (deg)", "", "model", ("log", "model", "selftest_phase_error_repeat_64_5_deg"), "{:.2f}"),
+    ("Sampler offset, worst of 20 samples (mV)", "", SCHEMATIC + ", mismatch", ("log", "model", "sampler_offset_max_mv"), "{:.1f}"),
+    ("Sampler aperture, worst of 20 samples (ps)", "", SCHEMATIC + ", mismatch", ("log", "model", "sampler_aperture_max_ps"), "{:.1f}"),
+    ("Ring frequency (GHz)", "", SCHEMATIC, ("log", "model", "selftest_ring_ghz"), "{:.4f}"),
+    ("Ring period jitter (fs rms)", "", SCHEMATIC + ", estimate from power", ("log", "model", "selftest_ring_jitter_fs"), "{:.0f}"),
+    ("Sample clock at ratio 11 (MHz)", "at most 125", SCHEMATIC, ("row", "st_clk_max", None), "{:.1f}"),
+    ("Ring and divider running (uW)", "at most 300 at typical", SCHEMATIC, ("log", "ring", "ring_power_uw"), "{:.0f}"),
+    ("Ring and divider idle (nA)", "at most 100", SCHEMATIC, ("row", "ring_idle_current", None), "{:.1f}"),
+]
+
+
+def read_rows(folder):
+    rows = {}
+    with open(folder / "spec" / "values.csv") as handle:
+        for entry in csv.DictReader(handle):
+            rows.setdefault(entry["row"], []).append((entry["where"], float(entry["value"])))
+    return rows
+
+
+def read_log(folder, bench, corner, figure):
+    for name in ("command.log", "post.log", "run.log"):
+        path = folder / "spec" / bench / corner / name
+        if path.is_file():
+            for line in path.read_text(errors="replace").splitlines():
+                found = FIGURE.match(line)
+                if found and found[1] == figure:
+                    return float(found[2])
+    return None
+
+
+def value(folder, rows, source, corner):
+    kind, name, mode = source
+    if kind == "log":
+        return read_log(folder, name, corner, mode)
+    entries = [number for where, number in rows.get(name, []) if where.split()[0] == corner]
+    if not entries:
+        return None
+    if len(entries) > 1 and mode is None:
+        raise SystemExit(f"datasheet_tables: row {name} has {len(entries)} values at {corner} and no rule to pick one")
+    return max(entries) if mode == "max" else min(entries) if mode == "min" else entries[0]
+
+
+def table(title, entries, folder, rows):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", "   :widths: 34 14 10 10 10 22", "",
+             "   * - Figure", "     - Limit", "     - Typical", "     - Slow", "     - Fast", "     - Source"]
+    for label, limit, source, where, style in entries:
+        cells = []
+        for corner in CORNERS:
+            number = value(folder, rows, where, corner)
+            cells.append("n/a" if number is None else style.format(number))
+        if all(cell == "n/a" for cell in cells):
+            raise SystemExit(f"datasheet_tables: no value for '{label}'")
+        lines += [f"   * - {label}", f"     - {limit}"] + [f"     - {cell}" for cell in cells] + [f"     - {source}"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="build/signoff/qpll of the sign-off run")
+    parser.add_argument("--label", required=True, help="the run's name, such as the CI run on a commit")
+    parser.add_argument("--out", default="doc/datasheet_figures.rst")
+    args = parser.parse_args()
+    folder = Path(args.run)
+    rows = read_rows(folder)
+    text = [f".. Generated by doc/datasheet_tables.py from {args.label}; do not edit.", ""]
+    text.append(table("Loop", LOOP, folder, rows))
+    text.append(table("Oscillator and outputs", OSCILLATOR, folder, rows))
+    text.append(table("Self-test", SELFTEST, folder, rows))
+    Path(args.out).write_text("\n".join(text))
+    print(f"wrote {args.out}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

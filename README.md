@@ -62,6 +62,15 @@ The loop is an integer-N charge-pump PLL after the 3.96 GHz UWB synthesizer of
   its two thresholds, and two comparators of about 2 µA each, biased from the pump's
   vbn, draw about 21 µW at typical.
 
+- The self-test samples the output clocks on silicon. Two StrongARM samplers (st_latch,
+  each followed by an SR hold latch, st_hold) read the buffer outputs through an exchange
+  network of 16 pMOS pass devices (st_mux, decoded by st_decode), so that each sampler
+  reads I or Q in either polarity. A seven-stage ring (st_ring) runs only while st_en is
+  high, and three divide-by-2/3 cells (st_div) divide it by 8 + P, with P set by the
+  logic every sample. The ring runs at 0.84, 0.57 and 1.18 GHz at typical, slow and fast
+  (ring bench), so the sample clock stays under 108 MHz. `spice/selftest.spice` joins
+  these cells, and `pll_analog` is the loop (`pll_loop`) with the self-test beside it.
+
 Leaf cells are xschem schematics in `xschem/`, with the reason for each size beside the
 device. The levels above them (`spice/qvco.spice`, `spice/pll_analog.spice`) and the coil
 model are hand-written SPICE.
@@ -124,6 +133,11 @@ is committed; `make layout-png` draws `doc/layout.png` from the built GDS with K
 | order_qi | out | latch clocked by Q sampling I, 1 with Q lagging |
 | vwin_low | out | vctrl below 0.40 V |
 | vwin_high | out | vctrl above vdd - 0.40 V |
+| st_en | in | high starts the self-test ring |
+| st_swap_iq, st_swap_pn | in | exchange I with Q and p with n at the samplers' inputs |
+| st_ratio2 to st_ratio0 | in | P, the ring divider's ratio less 8 |
+| st_clk | out | sample clock, the ring divided by 8 + P |
+| st_i, st_q | out | outputs of samplers A and B, which read I and Q with both exchanges low |
 
 ## Logic
 
@@ -170,7 +184,44 @@ The register bus is synchronous on clk_logic (`addr[7:0]`, `wdata[15:0]`, `write
 | 06h | hold_wait | 15:0 | 2000 | logic cycles (20 µs, five time constants of the hold path at slow) |
 | 07h | lock_timeout | 7:0 | 32 | windows of 256 cycles, 0 turns it off |
 | 08h | reach | 7:0 | 9 | largest error allowed on a 1024-cycle count |
-| 10h to 1Fh | self-test | | 0 | reserved for the fourth release, reads 0 |
+| 10h | st_control | 0 start | 0 | write-only. Starts the ring and one self-test run, ignored while a run is busy |
+| 11h | st_status | 0 busy, 1 done, 2 phase_pass, 3 duty_pass, 4 timeout | 0 | start clears bits 1 to 4 |
+| 12h | st_i_high | 15:0 | 0 | samples with I high, of 65536 (FFFFh for all of them) |
+| 13h | st_q_high | 15:0 | 0 | samples with Q high |
+| 14h | st_differ | 15:0 | 0 | samples with I differing from Q |
+| 15h | st_i_only | 15:0 | 0 | samples with I high and Q low |
+| 16h | st_duty_i | 15:0, signed | 0 | duty error of I, st_i_high - 32768, in 1/65536 of a cycle (0.0015%) |
+| 17h | st_duty_q | 15:0, signed | 0 | duty error of Q, st_q_high - 32768 |
+| 18h | st_phase | 15:0, signed | 0 | spacing of Q's rising edge after I's less 90 degrees, st_i_only - 16384, in 360/65536 degrees (0.0055 degrees) |
+| 19h | st_time | 15:0 | 0 | length of the last run in units of 4 logic cycles (40 ns), from start to the counts' hand-over or the time-out |
+| 1Ah | st_phase_limit | 15:0 | 728 | phase_pass is set when the magnitude of st_phase is at most this (728 is 4.0 degrees) |
+| 1Bh | st_duty_limit | 15:0 | 1311 | duty_pass is set when both duty errors are at most this (1311 is 2.0%) |
+
+### Self-test
+
+Writing 1 to st_control starts a run. The logic raises st_en, which starts the ring, and
+the sample domain (clocked by st_clk) comes out of reset two edges later. It waits 16
+samples, then takes 16384 samples in each of the four exchange states (st_swap_iq,
+st_swap_pn = 00, 01, 10, 11), with two samples skipped after each change. It undoes the
+exchanges for each sample, so that the counts are always those of I and Q, and counts I
+high, Q high, I differing from Q, and I high with Q low over the 65536 samples. The
+samplers' decisions are captured at the next edge and pass a second flop, so the exchange
+state is delayed by three edges to match. Sampler offset and the skew between samplers
+cancel to first order because each sampler reads I and Q, and each polarity, for a
+quarter of the run.
+
+The divider's ratio is 11 or 12, chosen each sample by the carry of a 16-bit accumulator
+that adds 25033 (0.382 of its range) and a bit of a 15-bit LFSR. The sample phases then
+walk over the VCO cycle in an irregular order, so 2^16 samples read the phase far better
+than samples at random phases would (DR16 in `doc/design_review.rst`).
+
+When the sample domain is done it raises done, and the logic domain takes the counts once
+done has passed a two-flop synchroniser. The counts stop changing at the edge that raises
+done, so they are stable when they are taken. The logic then drops st_en, which stops the
+ring and resets the sample domain. A run takes about 0.9 ms at typical. A run that has not
+finished after 2^18 logic cycles (2.6 ms) sets the time-out flag. The I-high-with-Q-low
+count is the spacing of Q's rising edge after I's as a share of the cycle, whatever the
+duty cycles, and st_phase gives it less 90° in units of 360/65536°.
 
 `make synth` checks the RTL with Yosys (`read_verilog -sv` and `check -assert
 -nolatches`, because read_slang turns an undriven net into a constant) and synthesises it
