@@ -159,6 +159,15 @@ model-check:
 logic:
 	$(PYTHON) tb/logic_bench.py
 
+# The self-test model's worst phase reading against the ring's frequency, with the samplers
+# that a model bench run measured (signoff run or signoff sim of the model bench at typical)
+SAMPLERS ?= build/signoff/qpll/spec/model/typical/selftest_samplers.json
+.PHONY: selftest-sweep
+selftest-sweep:
+	@test -f $(SAMPLERS) || { echo "no $(SAMPLERS): run the model bench first"; exit 1; }
+	$(PYTHON) model/selftest.py --sweep 0.552,1.252,141 --jitter-fs 417 --amplitude 0.45 \
+	    --samplers $(SAMPLERS) | tee build/selftest_sweep.log
+
 # The logic through the stock OpenROAD flow into build/flow/, with slack, violations and power.
 # The flow's own make lvs fails as installed and is left out.
 .PHONY: flow

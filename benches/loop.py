@@ -402,9 +402,9 @@ def selftest_ring(runner):
     place, _ = runner.run("loop_ring", "selftest_ring")
     data = measure.read_wrdata(place / "loop_ring.txt", ("v(vaux)", "v(ring_out)", "i(vring)", "v(vtn)", "v(vtp)"))
     t, rail = data["time"], float(np.mean(data["v(vaux)"]))
-    rises = measure.crossings(t, data["v(ring_out)"], rail / 2, "rise", 2e-9)
+    rises = measure.crossings(t, data["v(ring_out)"], rail / 2, "rise")[4:]
     if len(rises) < 20:
-        raise MeasureError(f"selftest_ring: {len(rises)} ring cycles after 2 ns")
+        raise MeasureError(f"selftest_ring: {len(rises)} ring cycles after the fourth")
     ring_hz = (len(rises) - 1) / (rises[-1] - rises[0])
     power = -measure.time_average(t, data["i(vring)"], rises[0], rises[-1]) * rail
     vt = (float(data["v(vtn)"][-1]) + rail - float(data["v(vtp)"][-1])) / 2

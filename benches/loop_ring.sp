@@ -24,19 +24,20 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* probe the period, then 40 cycles at 50 steps a cycle
+* probe the period, then 40 cycles at 50 steps a cycle. The ring starts from its
+* operating point, which at slow takes over 5 ns to grow into an oscillation.
 let probe_first_s = -1
 let probe_second_s = -1
-tran 5p 6n 0 17p
+tran 5p 14n 0 17p
 let half = v(vaux)[0] / 2
-meas tran probe_first_s when v(ring_out)=$&half rise=2
-meas tran probe_second_s when v(ring_out)=$&half rise=3
+meas tran probe_first_s when v(ring_out)=$&half rise=3
+meas tran probe_second_s when v(ring_out)=$&half rise=4
 if probe_second_s <= probe_first_s
   echo "loop_ring: the ring does not run"
   quit 1
 end
 let step = (probe_second_s - probe_first_s) / 50
-let stop = 2n + 42 * (probe_second_s - probe_first_s)
+let stop = probe_second_s + 42 * (probe_second_s - probe_first_s)
 tran 5p $&stop 0 $&step
 wrdata loop_ring.txt v(vaux) v(ring_out) i(vring) v(vtn) v(vtp)
 echo "ring run done"

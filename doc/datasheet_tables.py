@@ -54,6 +54,60 @@ SELFTEST = [
 ]
 
 
+FLOW = [
+    ("Routing violations", "0", ("log", "flow", "route_violations"), "{:.0f}"),
+    ("Antenna violations", "", ("log", "flow", "antenna_violations"), "{:.0f}"),
+    ("Worst setup slack at slow (ns)", "at least 0", ("log", "flow", "setup_slack_slow_ns"), "{:.3f}"),
+    ("Worst hold slack at slow (ns)", "at least 0", ("log", "flow", "hold_slack_slow_ns"), "{:.3f}"),
+    ("Worst setup slack at fast (ns)", "at least 0", ("log", "flow", "setup_slack_fast_ns"), "{:.3f}"),
+    ("Worst hold slack at fast (ns)", "at least 0", ("log", "flow", "hold_slack_fast_ns"), "{:.3f}"),
+    ("Cells, fill and taps left out", "", ("log", "flow", "cell_count"), "{:.0f}"),
+    ("Core area (um2)", "", ("log", "flow", "core_area_um2"), "{:.0f}"),
+    ("Power at typical, every clock running (mW)", "", ("log", "flow", "power_mw"), "{:.2f}"),
+    ("Power at typical, self-test idle (mW)", "at most 10.1", ("log", "flow", "power_idle_mw"), "{:.2f}"),
+    ("Clock network's power, every clock running (mW)", "", ("log", "flow", "power_clock_mw"), "{:.2f}"),
+]
+
+
+def power_table(folder):
+    """Supply power of each part at each corner, and the sum at typical that the power row holds."""
+    loop = [read_log(folder, "lock", corner, "power_mw") for corner in CORNERS]
+    idle_na = [read_log(folder, "ring", corner, "idle_current_na") for corner in CORNERS]
+    vdd = {"typical": 1.2, "slow": 1.14, "fast": 1.26}
+    ring = [read_log(folder, "ring", corner, "ring_power_uw") for corner in CORNERS]
+    logic_idle = read_log(folder, "flow", "typical", "power_idle_mw")
+    logic_running = read_log(folder, "flow", "typical", "power_mw")
+    if None in loop or None in idle_na or None in ring or logic_idle is None or logic_running is None:
+        raise SystemExit("datasheet_tables: a power figure is missing")
+
+    def row(label, cells, source):
+        return [f"   * - {label}"] + [f"     - {cell}" for cell in cells] + [f"     - {source}"]
+
+    lines = [".. list-table:: Supply power", "   :header-rows: 1", "   :widths: 40 12 12 12 24", "",
+             "   * - Part", "     - Typical", "     - Slow", "     - Fast", "     - Source"]
+    lines += row("Loop, outputs and flags in lock (mW)", [f"{value:.2f}" for value in loop],
+                 "transistors (lock bench)")
+    lines += row("Self-test idle: ring and divider stopped (uW)",
+                 [f"{value * vdd[corner] * 1e-3:.3f}" for value, corner in zip(idle_na, CORNERS)], SCHEMATIC + " (ring bench)")
+    lines += row("Logic, self-test idle (mW)", [f"{logic_idle:.2f}", "n/a", "n/a"], "routed logic, OpenSTA (flow bench)")
+    lines += row("Sum with the self-test idle (mW), at most 32 at typical",
+                 [f"{loop[0] + logic_idle:.2f}", "n/a", "n/a"], "the three above")
+    lines += row("Self-test running: ring and divider (uW)", [f"{value:.0f}" for value in ring], SCHEMATIC + " (ring bench)")
+    lines += row("Logic, every clock running (mW)", [f"{logic_running:.2f}", "n/a", "n/a"], "routed logic, OpenSTA (flow bench)")
+    return "\n".join(lines) + "\n"
+
+
+def flow_table(folder):
+    lines = [".. list-table:: pll_ctrl through the stock OpenROAD flow", "   :header-rows: 1", "   :widths: 60 20 20", "",
+             "   * - Figure", "     - Value", "     - Limit"]
+    for label, limit, (_, bench, figure), style in FLOW:
+        number = read_log(folder, bench, "typical", figure)
+        if number is None:
+            raise SystemExit(f"datasheet_tables: no {bench}.{figure}")
+        lines += [f"   * - {label}", f"     - {style.format(number)}", f"     - {limit}"]
+    return "\n".join(lines) + "\n"
+
+
 def read_rows(folder):
     rows = {}
     with open(folder / "spec" / "values.csv") as handle:
@@ -111,6 +165,8 @@ def main():
     text.append(table("Loop", LOOP, folder, rows))
     text.append(table("Oscillator and outputs", OSCILLATOR, folder, rows))
     text.append(table("Self-test", SELFTEST, folder, rows))
+    text.append(power_table(folder))
+    text.append(flow_table(folder))
     Path(args.out).write_text("\n".join(text))
     print(f"wrote {args.out}")
 

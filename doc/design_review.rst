@@ -73,7 +73,10 @@ Findings on the plan
      - high
      - Exchanged samplers, LFSR dither of the ring divider, offset and aperture from 20
        mismatch samples.
-     - Fourth release. Pending.
+     - Two exchange controls, a quarter of the samples in each state, the ratio dithered
+       between 11 and 12 by an accumulator with an LFSR bit, and 20 samplers under
+       mismatch in the ``model`` bench, whose self-test model uses them. The phase row is
+       met; the duty row is not (see the review of the fourth release below).
    * - DR8
      - One order latch clocked by I loads I alone, and the iq bench had no self-test
        loads.
@@ -83,7 +86,9 @@ Findings on the plan
      - ``iq`` bench. The Q tank carries a replica divider, and both tanks carry the
        mirrored order latches. The ``order`` bench holds their load on each tank node
        and its spread. The drawn core is I's mirror image in Q (see the review of the
-       drawn core below). Samplers join in the fourth release.
+       drawn core below). The samplers' exchange switches and sense stages sit on all
+       four buffer outputs in the ``iq`` bench, 14.7 fF a node and the same in every
+       exchange state within 0.001 fF.
    * - DR9
      - The agreement check passed a model with Kvco 30% low, pump gain from a DC sweep
        missed a slow pump, and the lock test passed a loop slipping 0.78 ps an edge.
@@ -113,7 +118,9 @@ Findings on the plan
      - The power row counts pll_analog alone.
      - low
      - The datasheet adds the flow's estimate of the logic.
-     - Fourth release.
+     - ``flow`` bench: 7.14 mW at typical with the self-test idle, row logic_power (at
+       most 10.1 mW, the 32 mW less the 21.9 mW planned for the transistors). The
+       datasheet's power table adds it to the lock bench's figure.
 
 Later cases
 -----------
@@ -130,6 +137,9 @@ Sampler offsets under one exchange control (fourth release)
    independent controls, one that exchanges I with Q and one that exchanges p with n,
    with a quarter of the samples taken in each of the four states and the counts
    corrected for each.
+   Built in the fourth release: st_swap_iq and st_swap_pn, 16384 samples in each state.
+   The self-test model's test ``test_exchanges_cancel_sampler_offsets`` reads +20 and
+   -10 mV of offset as no duty error with the four states, and as 1.0% without them.
 
 Lock on a loop that is open or slipping (built in the second release)
    A loop left 20 MHz off with a dead pump reads 256 or 257 in every 256-cycle window,
@@ -225,7 +235,10 @@ release, and each later case has its test or run.
      - high
      - Ring ratio and dither chosen so the sample phases walk evenly, modelled with the
        real sequence.
-     - Fourth release. Pending.
+     - ``model`` bench: the self-test model runs the dither's own sequence with the ring
+       measured at the corner and its estimated jitter, four seeds, and rings at which
+       the phases would repeat every 64 and 64.5 VCO cycles without dither. Row
+       selftest_phase_reading.
    * - DR17
      - The schematic's worst I/Q error was 3.61° at slow, which left no room for layout.
      - high
@@ -283,3 +296,54 @@ What extraction showed
    - The first extraction, simulated finger by finger and with every net's diffusion on
      one device, put the top band under its row and the nominal I/Q error at 1.31°.
      Both were faults of the netlist, not of the drawing (``doc/failures.rst``).
+
+
+Review of the fourth release
+----------------------------
+
+The self-test, the logic's flow and the CI changes were read again against DR7, DR8, DR12
+and DR16, with the figures of the model bench at typical (``signoff sim signoff/qpll.toml
+model --corner typical`` on the tree of commit 5145878) and the sweeps named below.
+
+The samplers' aperture magnifies duty errors (open)
+   The exchange switches (1.9 kΩ each) and the sense stage's own window give each
+   sampler a 10-90% aperture of 72 ps at typical, 102 ps at slow and 51 ps at fast,
+   against a VCO period of 156 ps. A duty error of a CML output is a shift of its
+   crossing level. The aperture passes all of that shift but only 0.5 to 0.8 of the
+   6.4 GHz swing, so the samplers read the duty error magnified by the inverse: 3% reads
+   as 5.8% at typical. The exchanges cannot undo it, because it is in the signal, not in
+   a sampler. The phase reading over injected phase errors is not touched (0.68° worst),
+   but a duty error also moves the rising edge, and the phase then reads 5.3° off. The
+   duty row stays on the pending list. A sampler without series switches, with one input
+   pair for each exchange state chosen by its tail, would leave the sense stage's own
+   window of 20 to 25 ps; the shared regeneration stage's offset would still cancel, the
+   input pairs' (4.2 mV sigma) only in part.
+
+The ring can lock to a VCO harmonic
+   A sweep of the self-test model over ring frequencies of 0.552 to 1.252 GHz in 141
+   steps (``evaluate`` of ``model/selftest.py`` with four made-up sampler pairs of 5 mV
+   sigma offset, 1 ps sigma delay and 12 ps aperture, two seeds, 400 fs of jitter, before
+   the samplers were measured) gave a worst phase error of 0.61° at the median, 1.17° at
+   the 95th percentile and 3.3° at most. At a ring
+   period of exactly 8 or 10 VCO cycles (0.8 or 0.64 GHz) every sample falls at the same
+   phase whatever the divider does, and the reading is off by 36°. The zones are narrow
+   (0.795 and 0.805 GHz read well), and the corners' rings run at 0.835, 0.570 and
+   1.181 GHz. No dither of a divider of whole ring cycles can spread the phases there; a
+   ring that drifted onto such a ratio on silicon would read wrongly.
+
+The self-test sits beside the loop
+   ``pll_analog`` is now ``pll_loop`` and ``selftest`` side by side. The lock bench's
+   transistor runs hold ``pll_loop``: the self-test's 282 devices, idle and away from
+   the loop's path, would have added about 65% to the runs' CPU. The iq bench holds the
+   exchange switches and the sense stages, which are all that reaches I and Q. The
+   self-test's idle draw (23 nA at typical, ring bench) is left out of lock.power_mw.
+
+CI's CPU budget
+   To keep within 150 CPU minutes, the two circuit faults are judged on one corner of
+   their rows (band_overlap_typical, loop_peaking_typical), the ring divider's speed
+   check and the samplers' nominal bench run only with ``make crossings``, the iq
+   bench's band search reads four cycles from 1.4 ns instead of 2 ns (the typical
+   samples' vctrl moved from 0.686 to 0.685 V), the spur bench's last run is 60 ns
+   instead of 80 (-94.5 against -95.0 dBc at slow), and the flow runs at 22% utilisation
+   so that detailed routing takes 164 CPU s.
+

@@ -144,7 +144,8 @@ def compile_benches(work, model_dir):
     for top, sources in (("logic_tb", rtl + models + [os.path.join(ROOT, "tb", "logic_tb.sv")]),
                          ("selftest_tb", rtl + [os.path.join(ROOT, "tb", "selftest_tb.sv")]),
                          ("reset_tb", rtl + [os.path.join(ROOT, "tb", "reset_tb.sv")])):
-        run = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", os.path.join(work, top + ".vvp")] + sources,
+        run = subprocess.run(["iverilog", "-g2012", "-I", os.path.join(ROOT, "tb"), "-s", top,
+                              "-o", os.path.join(work, top + ".vvp")] + sources,
                              capture_output=True, text=True)
         if run.returncode != 0:
             raise BenchError(f"iverilog failed on {top}:\n{run.stdout}{run.stderr}")

@@ -5,11 +5,13 @@ die-to-die link on IHP SG13G2. It multiplies a 200 MHz reference by 32 and drive
 Q, with Q lagging I by 90°, into the lane drivers through CML buffers loaded by 60 fF.
 It is built on sg13_lv devices from a 1.2 V supply (1.14 to 1.26 V) over -40 to 125 °C.
 
-This is the third release. It holds the whole loop at transistor level, the control
-logic in synthesisable SystemVerilog, real-number models of the analog blocks that close
-the loop around the logic, an estimate of random jitter from device noise, and the QVCO
-core drawn in Magic, whose extracted netlist every bench that holds the core simulates.
-The self-test, the logic's physical flow and the datasheet follow in the fourth release.
+This is the fourth release, which completes the specification. It holds the whole loop
+at transistor level, the control logic in synthesisable SystemVerilog with its physical
+flow through the PDK's stock OpenROAD flow, real-number models of the analog blocks that
+close the loop around the logic, an estimate of random jitter from device noise, the
+QVCO core drawn in Magic, whose extracted netlist every bench that holds the core
+simulates, and a built-in self-test of quadrature and duty. The datasheet is
+`doc/datasheet.rst`.
 
 ## Design
 
@@ -222,6 +224,30 @@ ring and resets the sample domain. A run takes about 0.9 ms at typical. A run th
 finished after 2^18 logic cycles (2.6 ms) sets the time-out flag. The I-high-with-Q-low
 count is the spacing of Q's rising edge after I's as a share of the cycle, whatever the
 duty cycles, and st_phase gives it less 90° in units of 360/65536°.
+
+### Physical flow
+
+`make flow` (the `flow` bench of `signoff/qpll.toml`) runs `flow/run_flow.py`, which takes
+pll_ctrl through the PDK's stock OpenROAD flow (ORFS, platform ihp-sg13g2) into
+`build/flow/` from an empty folder, through detailed routing to the final report. It then
+times the routed design (`6_final.odb` with its extracted parasitics) at the slow and the
+fast library, one corner a session, with a 5% derate on cells and nets, and computes the
+power at the typical library. It prints the routing and antenna violations, the worst
+setup and hold slack at slow and fast, the power with every clock running, that of the
+clock network and that with the self-test idle, the cell count, the core area and its
+CPU time, and exits non-zero when a tool fails or a figure can't be read. The flow's own
+`make lvs` fails as installed and is left out.
+
+| clock | period | source |
+|---|---|---|
+| clk_logic | 10 ns | reference divided by 2 |
+| clk_count | 8.6 ns | feedback divided by 2 (116 MHz at most before lock) |
+| st_clk | 8.0 ns | self-test ring divider (125 MHz at most) |
+
+Both corners are repaired in one run (CORNERS = slow fast) with 0.3 ns of setup and
+0.15 ns of hold margin. The core is placed at 22% utilisation with one free site beside
+every cell, and the global router keeps 80% of Metal2 free, so that detailed routing
+takes about 164 CPU s (`doc/failures.rst`).
 
 `make synth` checks the RTL with Yosys (`read_verilog -sv` and `check -assert
 -nolatches`, because read_slang turns an undriven net into a constant) and synthesises it
@@ -458,12 +484,14 @@ run was made on a 2-core machine.
 ### Planted faults
 
 Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the
-project, and the named row must fail there.
+project, and the named row must fail there. The two circuit faults are judged on a copy
+of their row at typical alone, so that each costs one corner of its bench in CI; each
+takes its figure far past the limit at every corner (overlap 0%, peaking 5.1 to 7.0 dB).
 
 | fault | slip | check that must fail |
 |---|---|---|
-| bank_bits_swapped | the controls of band bits 2 and 3 exchanged at the bank of both tanks, in the schematic and the drawing alike | band_overlap |
-| c1_array_count | C1 drawn with 10 units instead of 100 | loop_peaking (model) |
+| bank_bits_swapped | the controls of band bits 2 and 3 exchanged at the bank of both tanks, in the schematic and the drawing alike | band_overlap_typical, band_overlap at typical |
+| c1_array_count | C1 drawn with 10 units instead of 100 | loop_peaking_typical, loop_peaking at typical (model) |
 | count_error_cleared | the lock detector's running sum cleared every window | logic_bench |
 | coupling_gates_swapped (signoff/qvco_core.toml) | in the drawing, the Q core's coupling gates taken from the wrong polarity of I | lvs |
 
@@ -471,33 +499,38 @@ project, and the named row must fail there.
 
 `make crossings` runs the shortest bench of each block once, outside CI, at slow-cold
 (ss, 1.14 V, -40 °C), fast-hot (ff, 1.14 V, 125 °C), fast transistors with MIM at wcs,
-and slow transistors with MIM at bcs. The runs so far, bench by bench; only the bands and
-iq runs were made again on the extracted core in this release, and the others are the
-second release's runs on the schematic:
+and slow transistors with MIM at bcs. In this release every block's shortest bench was
+run there once more on the tree of commit be4356f with the self-test's cells as they
+were committed in 5145878 (`signoff sim crossings/crossings.toml bands divider pfd pump
+order spur startup ring ring_divider --corner
+slow_cold,fast_hot,fast_mos_high_mim,slow_mos_low_mim -j 3`, and the same for sampler):
 
-- div16_tspc divides up to 4.2 GHz at slow-cold and 5.2 GHz or more elsewhere, with a
-  retimer margin of 80.4 ps at slow-cold and 136.2 ps at fast-hot (divider).
-- Both order latches read the right sense at all four crossings, and the window
-  thresholds stay within 0.381 to 0.404 V of their rails (order, run with an earlier cut
-  of the QVCO core than the final one).
-- On the extracted core (third release, `signoff sim crossings/crossings.toml bands iq
-  --corner slow_cold,fast_hot,fast_mos_high_mim,slow_mos_low_mim -j 8` on the tree of
-  e732f04): the bands span 5.912 to 7.515 GHz at slow-cold, 6.144 to 7.387 at fast-hot,
-  5.892 to 7.279 with fast transistors and MIM at wcs, and 6.212 to 7.551 with slow
-  transistors and MIM at bcs (28 MHz inside band_low's 6.24 GHz), with overlaps of
-  52.7, 63.7, 58.8 and 64.5%; the worst I/Q error of 20 samples is 1.63°, 1.99°, 1.69°
-  and 1.14°, and duty stays within 49.60 to 50.58% over all 80 samples (bands, iq). On
-  the schematic, in the second release, slow-cold had given 2.63°.
-- The pump's rows held at all four before the filter was re-centred (Icp·R1 1.356 to
-  1.464 V with R1 at 9.5 kΩ), and were not run there again since (pump).
-- The spur and pfd benches were run there before the filter was re-centred: the gain near
-  lock was 212 to 354 µA at the three crossings other than fast-hot.
+| bench | slow-cold | fast-hot | fast MOS, MIM wcs | slow MOS, MIM bcs |
+|---|---|---|---|---|
+| bands: range (GHz), overlap | 5.912 to 7.515, 52.8% | 6.144 to 7.387, 63.7% | 5.892 to 7.278, 58.8% | 6.212 to 7.551, 64.5% |
+| divider: retimer margin, div16_tspc's highest input | 80.4 ps, 4.2 GHz | 136.2 ps, 5.6 GHz | 121.5 ps, 5.6 GHz | 97.3 ps, 5.2 GHz |
+| pfd: reset pulse | 189.9 ps, over 150 (pending) | no DN pulse for fb 20 ps late (pending) | 101.3 ps | 130.2 ps |
+| pump: Icp·R1 at mid-supply | 0.678 V | 0.703 V | 0.700 V | 0.711 V |
+| spur: reference spur, gain near lock times R1 | -90.4 dBc, 1.105 V under 1.185 (pending) | -108.3 dBc, gain 1904 µA (pending) | -101.6 dBc, 1.205 V | -94.2 dBc, 1.682 V over 1.63 (pending) |
+| startup: every start ends with Q lagging | 1 | 1 | 1 | 1 |
+| order: both latches read the right sense | 1 | 1 | 1 | 1 |
+| ring: ring, st_clk at ratio 11, idle current | 0.715 GHz, 65.0 MHz, 12.2 nA | 0.789 GHz, 71.8 MHz, 561 nA over 100 (pending) | 0.942 GHz, 85.6 MHz, 40.5 nA | 0.741 GHz, 67.4 MHz, 16.7 nA |
+| ring_divider: every ratio 8 to 15 at 1.75 GHz | 1 | 1 | 1 | 1 |
+| sampler, nominal: aperture, clock to output | 86.1 ps, 875 ps | 66.7 ps, 462 ps | 58.0 ps, 407 ps | 80.1 ps, 667 ps |
 
-Four cases still miss and are on the pending list: the detector's reset pulse is 190 ps
-at slow-cold, the detector loses its DN pulse for a 20 ps offset at fast-hot (which puts
-its gain near lock at 1833 µA there), and the start at code 15 with Q kicked first builds
-up too slowly at slow-cold (10 mV at the buffers after 16 ns; the first release's core
-reached 1 mV).
+Pump mismatch stays within 0.85 to 3.33%, the CML reference within 186.6 to 216.9 µA, the
+window thresholds within 0.381 to 0.404 V of their rails and the order latches' tank load
+within 5.48 to 6.01 fF (spread 0.35 fF). The iq bench was
+run at the crossings on the extracted core in the third release (worst I/Q error of 20
+samples 1.63°, 1.99°, 1.69° and 1.14°, duty within 49.60 to 50.58%), before the self-test's
+loads were added, and not again.
+
+Six cases miss and are on the pending list: the detector's reset pulse at slow-cold, its
+dead zone at fast-hot (pfd and spur), the gain near lock times R1 at slow-cold (the lowest
+gain of every corner) and with slow transistors and MIM at bcs, and the stopped ring's
+leakage at fast-hot. The start at
+code 15 with Q kicked first, which built up too slowly at slow-cold on the schematic
+core, now ends with Q lagging there, and left the list.
 
 ## Using it
 
@@ -535,6 +568,8 @@ Other targets:
 | `make behavioural` | the loop on behavioural blocks, as a check of the loop's parameters |
 | `make lock-full CORNER=typical` | the whole loop on transistors for 1.5 µs against the model, about 70 CPU minutes a corner, plotted to `doc/lock_full_CORNER.png` |
 | `make crossings` | the shortest bench of each block at slow-cold, fast-hot and passives against transistors |
+| `make flow` | the logic through the stock OpenROAD flow into `build/flow/`, with its slack, violations and power |
+| `make selftest-sweep` | the self-test model's worst phase reading against the ring's frequency, with the samplers of a model bench run |
 
 One bench runs at one corner with `signoff sim signoff/qpll.toml BENCH --corner typical`.
 CI (`.ci/run`) installs what it needs, builds the netlists and the layout, runs
@@ -550,7 +585,9 @@ whenever a block changes.
 ## Logic bench
 
 `make logic` (the `logic` bench of `signoff/qpll.toml`) compiles the RTL with the models
-in Icarus and runs each case with the loop parameter files of the three corners. It prints
+in Icarus and runs each case with the loop parameter files of the three corners. The
+self-test cases run the RTL in `tb/selftest_tb.sv`, which models the ring and its divider
+from st_ratio (1.18 ns and 300 fs of period jitter) and the samplers behind the exchanges. It prints
 every case with its verdict, then `failures`, `cases` and `unknown_outputs`.
 
 | case | what must happen |
@@ -566,6 +603,11 @@ every case with its verdict, then `failures`, `cases` and `unknown_outputs`.
 | repeated_loss | four losses end in cal_fail after three restarts |
 | q_leads | the QVCO runs Q leading: never reported as lock |
 | c1_at_0v_slow, c1_at_vdd_slow | the search started with C1 at 0 V and at vdd picks the code chosen from vmid |
+| selftest_nominal | a run with no error reads within 1° and 0.3%, both pass flags set, a quarter of the samples in each exchange state, ring off after the run |
+| selftest_phase_plus_8, selftest_phase_minus_8 | Q 8° late and early reads within 1°, phase_pass clear |
+| selftest_duty_i_plus_3, selftest_duty_q_minus_3 | I's duty 3% high, Q's 3% low, read within 0.3%, duty_pass clear |
+| selftest_sampler_offsets | samplers with offsets of 2% and -1% of the cycle and 2 ps of skew read within 1° and 0.3% |
+| selftest_ring_stopped | a ring that never runs sets the time-out and no pass flag |
 
 The reset test drives every input unknown, asserts reset and fails on any unknown output
 bit. The shift of -0.41% is the largest that the bands bench showed at typical between
@@ -647,21 +689,22 @@ not its gain on a 500 ps step.
 |---|---|
 | `xschem/` | leaf schematics |
 | `layout/` | the QVCO core's Magic script, its extraction script and the two steps after them |
-| `spice/` | coil model, qvco and pll_analog |
+| `spice/` | coil model, qvco, pll_loop and pll_analog, selftest |
 | `benches/` | ngspice benches, their post scripts, the loop script and the jitter script |
 | `qpll/` | measurements, the lock rule, the loop equations and the jitter budget |
 | `rtl/` | the logic |
-| `model/` | real-number models of pump, filter, QVCO and dividers |
-| `tb/` | the logic bench, its reset test and the models' testbench |
+| `model/` | real-number models of pump, filter, QVCO and dividers, and the self-test model |
+| `tb/` | the logic bench, the self-test testbench, the reset test and the models' testbench |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | extra corners for the crossing runs |
 | `tests/` | tests, their cases (the loop parameter files) and the planted faults |
-| `doc/` | design review, design failures, plots and their generators |
+| `flow/` | the logic's OpenROAD flow script, its configuration and constraints |
+| `doc/` | datasheet, design review, design failures, plots and their generators |
 
-## Not yet built
+## Not yet met
 
-`signoff/pending` lists every row and part that is not met or not built yet, with its
-reason, and CI prints it. In short: the logic's OpenROAD flow, the self-test and the
-datasheet come in the fourth release. The detector's
-gain rows stay unmet after three attempts, with the filter re-centred so that the loop's
-own rows hold, and four crossing cases are listed.
+`signoff/pending` lists every row that is not met, with its reason, and CI prints it. The
+detector's gain rows stay unmet after three attempts, with the filter re-centred so that
+the loop's own rows hold. The self-test's duty reading is not met, because the samplers'
+aperture magnifies a duty error. Six cases at the crossings of the specification's
+ranges are listed, and the whole transistor loop settles faster than the model.
