@@ -17,13 +17,13 @@ SPLIT = "transistors, fitted oscillator"
 
 # label, limit, source, where the figure comes from, format
 LOOP = [
-    ("Locks from a preset band with a phase error", "1", "transistors (lock bench)", ("row", "lock_corners", None), "{:.0f}"),
+    ("Locks from a preset band with a phase error", "1", "transistors (lock bench)", ("log", "lock", "locked"), "{:.0f}"),
     ("Supply power in lock, self-test idle (mW)", "at most 32 at typical", "transistors (lock bench)", ("log", "lock", "power_mw"), "{:.2f}"),
-    ("Loop bandwidth (MHz)", "2.5 to 6", MODEL, ("row", "loop_bandwidth_min", None), "{:.2f}"),
-    ("Peaking (dB)", "at most 1.5", MODEL, ("row", "loop_peaking", None), "{:.2f}"),
+    ("Loop bandwidth (MHz)", "2.5 to 6", MODEL, ("log", "model", "bandwidth_mhz"), "{:.2f}"),
+    ("Peaking (dB)", "at most 1.5", MODEL, ("log", "model", "peaking_db"), "{:.2f}"),
     ("Random jitter, 10 kHz to 100 MHz (ps rms)", "at most 1.5 at slow", MODEL + ", estimate from device noise", ("log", "model", "rj_ps"), "{:.3f}"),
-    ("Model against the settling run (%)", "at most 20", SPLIT, ("row", "model_agreement", None), "{:.2f}"),
-    ("Reference spur (dBc)", "at most -45", EXTRACTED + " (spur bench)", ("row", "reference_spur", None), "{:.1f}"),
+    ("Model against the settling run (%)", "at most 20", SPLIT, ("log", "lock", "model_error_pct"), "{:.2f}"),
+    ("Reference spur (dBc)", "at most -45", EXTRACTED + " (spur bench)", ("log", "spur", "ref_spur_dbc"), "{:.1f}"),
     ("Band chosen at lock", "", MODEL, ("log", "model", "band"), "{:.0f}"),
     ("vctrl at lock (V)", "0.35 to vdd - 0.35", MODEL, ("log", "model", "vctrl_lock_v"), "{:.3f}"),
     ("Kvco at lock (MHz/V)", "", MODEL, ("log", "model", "kvco_lock_mhz_per_v"), "{:.0f}"),
@@ -39,18 +39,19 @@ OSCILLATOR = [
 ]
 
 SELFTEST = [
-    ("Phase reading error, injected -8 to +8 deg (deg)", "at most 1.5", "model on the real sample sequence", ("row", "selftest_phase_reading", None), "{:.2f}"),
-    ("Duty reading error, injected -3 to +3% (%)", "at most 0.8", "model on the real sample sequence", ("row", "selftest_duty_reading", None), "{:.3f}"),
+    ("Phase reading error, injected -8 to +8 deg (deg)", "at most 1.5", "model on the real sample sequence", ("log", "model", "selftest_phase_error_deg"), "{:.2f}"),
+    ("Duty reading error, injected -3 to +3% (%)", "at most 0.8", "model on the real sample sequence", ("log", "model", "selftest_duty_error_pct"), "{:.3f}"),
     ("Phase reading error at the corner's ring (deg)", "", "model", ("log", "model", "selftest_phase_error_ring_deg"), "{:.2f}"),
+    ("Phase reading error under an injected duty error (deg)", "", "model", ("log", "model", "selftest_phase_under_duty_ring_deg"), "{:.2f}"),
     ("Phase reading error, ring repeating at 64 VCO cycles (deg)", "", "model", ("log", "model", "selftest_phase_error_repeat_64_deg"), "{:.2f}"),
     ("Phase reading error, ring repeating at 64.5 VCO cycles (deg)", "", "model", ("log", "model", "selftest_phase_error_repeat_64_5_deg"), "{:.2f}"),
     ("Sampler offset, worst of 20 samples (mV)", "", SCHEMATIC + ", mismatch", ("log", "model", "sampler_offset_max_mv"), "{:.1f}"),
     ("Sampler aperture, worst of 20 samples (ps)", "", SCHEMATIC + ", mismatch", ("log", "model", "sampler_aperture_max_ps"), "{:.1f}"),
     ("Ring frequency (GHz)", "", SCHEMATIC, ("log", "model", "selftest_ring_ghz"), "{:.4f}"),
     ("Ring period jitter (fs rms)", "", SCHEMATIC + ", estimate from power", ("log", "model", "selftest_ring_jitter_fs"), "{:.0f}"),
-    ("Sample clock at ratio 11 (MHz)", "at most 125", SCHEMATIC, ("row", "st_clk_max", None), "{:.1f}"),
+    ("Sample clock at ratio 11 (MHz)", "at most 125", SCHEMATIC, ("log", "ring", "st_clk_mhz"), "{:.1f}"),
     ("Ring and divider running (uW)", "at most 300 at typical", SCHEMATIC, ("log", "ring", "ring_power_uw"), "{:.0f}"),
-    ("Ring and divider idle (nA)", "at most 100", SCHEMATIC, ("row", "ring_idle_current", None), "{:.1f}"),
+    ("Ring and divider idle (nA)", "at most 100", SCHEMATIC, ("log", "ring", "idle_current_na"), "{:.1f}"),
 ]
 
 

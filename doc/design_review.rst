@@ -309,15 +309,17 @@ The samplers' aperture magnifies duty errors (open)
    The exchange switches (1.9 kΩ each) and the sense stage's own window give each
    sampler a 10-90% aperture of 72 ps at typical, 102 ps at slow and 51 ps at fast,
    against a VCO period of 156 ps. A duty error of a CML output is a shift of its
-   crossing level. The aperture passes all of that shift but only 0.5 to 0.8 of the
-   6.4 GHz swing, so the samplers read the duty error magnified by the inverse: 3% reads
-   as 5.8% at typical. The exchanges cannot undo it, because it is in the signal, not in
-   a sampler. The phase reading over injected phase errors is not touched (0.68° worst),
-   but a duty error also moves the rising edge, and the phase then reads 5.3° off. The
-   duty row stays on the pending list. A sampler without series switches, with one input
-   pair for each exchange state chosen by its tail, would leave the sense stage's own
-   window of 20 to 25 ps; the shared regeneration stage's offset would still cancel, the
-   input pairs' (4.2 mV sigma) only in part.
+   crossing level. The aperture passes all of that shift but only about 0.5, 0.3 and 0.7
+   of the 6.4 GHz swing, so the samplers read the duty error magnified by the inverse.
+   In the CI run of 5fc1c9d the duty reading is off by up to 2.74, 8.11 and 1.44% over
+   injected errors of ±3%. The exchanges cannot undo it, because it is in the signal,
+   not in a sampler. The phase reading over injected phase errors is not touched (0.65,
+   0.96 and 1.39° worst), but a duty error also moves the rising edge, and the phase
+   then reads up to 5.1, 15.0 and 3.3° off. The duty row stays on the pending list. A
+   sampler without series switches, with one input pair for each exchange state chosen
+   by its tail, would leave the sense stage's own window of 20 to 25 ps; the shared
+   regeneration stage's offset would still cancel, the input pairs' (4.2 mV sigma) only
+   in part.
 
 The ring can lock to a VCO harmonic
    A sweep of the self-test model over ring frequencies of 0.552 to 1.252 GHz in 141

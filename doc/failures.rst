@@ -545,8 +545,24 @@ Divider's operating point at fast with MIM at wcs
    The current sources that fed the threshold devices of the jitter estimate needed source
    stepping at slow, so 2.2 MΩ resistors replace them.
 
+Model bench's ring probe too short at slow
+   The model bench's ring run (``benches/loop_ring.sp``) probed the period from the second
+   and third rising edges of a 6 ns run. At slow the ring, started from its operating
+   point, took 5.4 ns to reach its second edge, so the probe failed and with it the whole
+   model bench at slow (CI run of 30e3ad3). The probe now runs 14 ns and takes the third
+   and fourth edges, and the frequency is read from the fifth edge on: 0.5699, 0.8354 and
+   1.1805 GHz at slow, typical and fast, as the ring bench gives.
+
 Self-test samplers
 ------------------
+
+Duty readings magnified by the aperture (open)
+   The self-test model, fed with the 20 samplers' measured apertures of 51 to 102 ps,
+   reads an injected duty error of ±3% with up to 2.74, 8.11 and 1.44% of error at
+   typical, slow and fast (CI run of 5fc1c9d), against the 0.8% row. A duty error is a
+   shift of the crossing level, which the aperture passes whole while it passes only a
+   part of the 6.4 GHz swing. The exchanges cannot undo it. See the review of the fourth
+   release in ``doc/design_review.rst``; the fix is a sampler without series switches.
 
 SR latch loaded the decision nodes
    A NAND SR latch driven straight from the StrongARM's nodes loaded them by its held

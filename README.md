@@ -300,39 +300,42 @@ by 1/(1 + G) and the others by N·G/(1 + G), and each is integrated from 10 kHz 
 ## Results
 
 The figures below come from the CI run (`.ci/run`, which runs `signoff run` on each
-configuration) on a clean clone of commit e732f04 on 2026-12-20, at the locked corners:
+configuration) on a clean clone of commit 5fc1c9d on 2026-12-21, at the locked corners:
 typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast (ff, 1.26
 V, -40 °C, passives bcs). Every bench that holds the QVCO core simulated the core
 extracted from its drawing; every other block is its schematic. The loop rows come from
-the model fitted to those benches. signoff/qpll.toml ended SIGNOFF OPEN (every row that
-is not met is on the pending list, and the three planted faults were caught), and
-signoff/qvco_core.toml ended SIGNOFF PASS. The sign-off command marks the figures of
-signoff/qpll.toml "schematic" because each of its benches also holds blocks that are not
-drawn.
+the model fitted to those benches. signoff/qpll.toml ended SIGNOFF OPEN (74 of 77 spec
+items passed, the three misses are on the pending list, and the three planted faults
+were caught), and signoff/qvco_core.toml ended SIGNOFF PASS. The sign-off command marks
+the figures of signoff/qpll.toml "schematic" because each of its benches also holds
+blocks that are not drawn. `doc/datasheet.rst` gives every figure of this run at each
+corner.
 
 | row | limit | typical | slow | fast | bench, netlist |
 |---|---|---|---|---|---|
 | lock_typical, lock_corners | 1 | 1 | 1 | 1 | lock (split run), transistors and fitted oscillator |
-| power | at most 32 mW at typical | 20.3 mW | 15.8 mW | 25.6 mW | lock, transistors |
+| power | at most 32 mW at typical | 20.3 mW | 15.8 mW | 25.6 mW | lock, transistors (pll_loop; the logic's 7.14 mW is added in the datasheet) |
 | loop_bandwidth_min, loop_bandwidth_max | 2.5 to 6 MHz | 3.38 | 5.34 | 2.76 | model, fitted to the benches |
 | loop_peaking | at most 1.5 dB | 0.73 | 0.57 | 0.96 | model |
 | random_jitter | at most 1.5 ps at slow | 0.201 | 0.298 | 0.164 | model, an estimate from device noise |
-| model_agreement | at most 20% | 2.55 | 4.32 | 0.88 | lock, model against the settling run |
+| model_agreement | at most 20% | 2.39 | 4.32 | 0.89 | lock, model against the settling run |
 | band_low | at most 6.24 GHz | 6.051 | 5.971 | 6.095 | bands, extracted core |
 | band_high | at least 6.56 GHz | 7.426 | 7.518 | 7.289 | bands, extracted core |
-| band_overlap | at least 40% | 61.8 | 55.4 | 67.9 | bands, extracted core |
-| iq_phase_error, worst of 20 samples | at most 4° | 1.45° | 1.39° | 1.61° | iq at 6.4 GHz, extracted core with mismatch |
-| duty_min, worst of 20 samples | at least 48% | 49.68 | 49.57 | 49.77 | iq, extracted core with mismatch |
-| duty_max, worst of 20 samples | at most 52% | 50.49 | 50.63 | 50.43 | iq, extracted core with mismatch |
-| reference_spur | at most -45 dBc | -97.9 | -95.0 | -99.9 | spur, extracted core |
-| logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknown | 0, 15, 0 | | | logic, RTL and models, no corner |
-| self-test and flow rows | | not built | | | fourth release, pending |
+| band_overlap | at least 40% | 61.7 | 55.4 | 67.9 | bands, extracted core |
+| iq_phase_error, worst of 20 samples | at most 4° | 1.43° | 1.46° | 1.60° | iq at 6.4 GHz, extracted core with mismatch and the self-test's loads |
+| duty_min, worst of 20 samples | at least 48% | 49.67 | 49.55 | 49.76 | iq, as above |
+| duty_max, worst of 20 samples | at most 52% | 50.50 | 50.66 | 50.44 | iq, as above |
+| reference_spur | at most -45 dBc | -98.1 | -94.5 | -100.7 | spur, extracted core |
+| selftest_phase_reading | at most 1.5° | 0.65 | 0.96 | 1.39 | model on the real sample sequence, 20 samplers under mismatch |
+| selftest_duty_reading | at most 0.8% | 2.74 | 8.11 | 1.44 | the same, missed and pending |
+| flow_violations, flow setup and hold slack | 0, at least 0 ns | 0 violations; setup 3.51 ns and hold 0.35 ns at slow, 4.35 and 0.12 ns at fast | | | flow, routed logic, no corner |
+| logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknown | 0, 22, 0 | | | logic, RTL and models, no corner |
 
 The bandwidth and peaking figures are the worse of the two ends of the landing window of
 the band that the calibration chooses, with the detector's gain measured near lock.
 Each iq sample starts the QVCO with a kick in the wrong sense, at the band and control
-voltage that give 6.4 GHz at the corner (band 11 at 0.686 V, band 10 at 0.571 V and band
-11 at 0.683 V). The I/Q stretch row of 2° is met at every corner, and the jitter stretch row of 1.0 ps at slow, its one corner.
+voltage that give 6.4 GHz at the corner (band 11 at 0.685 V, band 10 at 0.569 V and band
+11 at 0.686 V). The I/Q stretch row of 2° is met at every corner, and the jitter stretch row of 1.0 ps at slow, its one corner.
 In the logic bench's temperature_drift case, the worst calibrated start at slow (0.657 V)
 ends 3 mV inside the window comparator's 0.74 V after the QVCO's own drift; the margin
 is thin, and `doc/failures.rst` says how it was won back from extraction.
@@ -448,38 +451,40 @@ windows' Kvco of 340 to 466 MHz/V.
 
 ### CI time
 
-`.ci/run` on a clean clone of commit 10562fb took 32 minutes on 8 cores (exit 0), with
-signoff/qpll.toml SIGNOFF OPEN and signoff/qvco_core.toml SIGNOFF PASS, and the same
-rows as the run of e732f04 in the Results section (model_agreement 2.39% at typical
-against 2.55%, band overlap 61.74% against 61.77%: Magic lists the extracted
-capacitances in another order from run to run, the values are the same). The CPU time
-of each bench, summed over corners and samples from the `cpu_s` that each run prints:
+`.ci/run` on a clean clone of commit 5fc1c9d took 33.4 minutes on 8 cores, with
+signoff/qpll.toml SIGNOFF OPEN and signoff/qvco_core.toml SIGNOFF PASS. The CPU time of
+each bench, summed over corners and samples from the `cpu_s` that each run prints, beside
+the third release's last CI run (10562fb):
 
-| bench | CPU s, 10562fb | CPU s, e732f04 |
+| bench | CPU s, 5fc1c9d | CPU s, 10562fb |
 |---|---|---|
-| lock | 2064 | 1914 |
-| iq (60 samples) | 1609 | 1379 |
-| model | 1187 | 1158 |
-| model under fault c1_array_count | 1035 | 1088 |
-| spur | 863 | 864 |
-| bands | 451 | 445 |
-| bands under fault bank_bits_swapped | 416 | 401 |
-| startup | 261 | 259 |
-| divider | 251 | 230 |
-| pfd | 188 | 145 |
-| logic, and under fault count_error_cleared | 98, 93 | 78, 81 |
-| order | 80 | 90 |
-| pump | 69 | 74 |
-| qvco_core's bands | 8 | 9 |
+| iq (60 samples) | 2059 | 1609 |
+| lock | 1992 | 2064 |
+| model | 1650 | 1187 |
+| spur | 944 | 863 |
+| bands | 509 | 451 |
+| model under fault c1_array_count (typical only now) | 485 | 1035 |
+| flow | 221 | |
+| startup | 186 | 261 |
+| divider | 190 | 251 |
+| pfd | 184 | 188 |
+| bands under fault bank_bits_swapped (typical only now) | 168 | 416 |
+| logic, and under fault count_error_cleared | 116, 137 | 98, 93 |
+| ring | 61 | |
+| order | 59 | 80 |
+| pump | 53 | 69 |
+| qvco_core's bands | 10 | 8 |
 
-The benches total 8671 CPU seconds (144.5 CPU minutes) in the run of 10562fb and 8213
-(136.9) in that of e732f04; the whole runs, layout, tests and synthesis included, took
-146.5 and 139.0 CPU minutes by the shell's own count, under the 150 that the project
-allows a CI run but with a margin of 2 to 7%. The count moves with the machine's load:
-the run of d2a899f, with the same benches before the bank trim and the coil change,
-counted 165.0 CPU minutes of benches, and in it the benches that hold no QVCO core
-(divider, pfd, pump, logic) took 1.07 to 1.49 times their CPU of the run of e732f04. No
-run was made on a 2-core machine.
+The benches total 9023 CPU seconds (150.4 CPU minutes), and the whole run, layout, tests
+and synthesis included, took 152.9 CPU minutes by the shell's own count. That is over the
+150 that the project allows a CI run, by 2%, and it is on the pending list. The self-test
+added about 8 s to each iq sample (its exchange switches and sense stages) and about 90 s
+to each model bench run (its ring, 20 samplers and model); the faults judged at one corner,
+a shorter band search in the iq bench, a shorter last run in the spur bench and the ring
+divider's and samplers' own benches moved to `make crossings` took back part of it. An
+earlier run of 30e3ad3 on the same machine counted 161.6 CPU minutes with its model
+bench failing at slow, the count moving with the machine's load as before. No run was
+made on a 2-core machine.
 
 ### Planted faults
 
