@@ -367,4 +367,5 @@ Open items
 The rows that are not met are on the pending list (``signoff/pending``), which CI
 prints. They are the detector and pump's gain near lock (two rows, out of reach after
 three attempts), the self-test's duty reading, six cases at the crossings of the
-specification's ranges, and the whole transistor loop's agreement with the model.
+specification's ranges, the whole transistor loop's agreement with the model, and CI's
+CPU time (152.9 CPU minutes in the run above, against the 150 that the project allows).

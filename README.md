@@ -5,7 +5,8 @@ die-to-die link on IHP SG13G2. It multiplies a 200 MHz reference by 32 and drive
 Q, with Q lagging I by 90°, into the lane drivers through CML buffers loaded by 60 fF.
 It is built on sg13_lv devices from a 1.2 V supply (1.14 to 1.26 V) over -40 to 125 °C.
 
-This is the fourth release, which completes the specification. It holds the whole loop
+This is the fourth release, which builds every part of the specification; the rows that
+are still missed are under Not yet met. It holds the whole loop
 at transistor level, the control logic in synthesisable SystemVerilog with its physical
 flow through the PDK's stock OpenROAD flow, real-number models of the analog blocks that
 close the loop around the logic, an estimate of random jitter from device noise, the
