@@ -139,9 +139,9 @@ Start-up and calibration
 Lock
    With the band chosen the logic releases hold and counts back-to-back 256-cycle windows,
    summing their errors without clearing. Lock is asserted once the sum has stayed within
-   ±1 for 16 windows in a row with order_iq low and order_qi high. The loop settles in
-   about 1.5 µs after release, so lock is first reported about 98.8 µs after reset with
-   the default waits.
+   ±1 for 16 windows in a row with order_iq low and order_qi high. With the default
+   waits the logic, run on the models, reports lock about 98.8 µs after reset at every
+   corner (the model bench's cold start).
 
 Loss of lock and band stepping
    The sum leaving ±2, a single window off by more than 2, or a wrong sense of rotation

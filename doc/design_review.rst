@@ -326,10 +326,11 @@ The ring can lock to a VCO harmonic
    steps (``evaluate`` of ``model/selftest.py`` with four made-up sampler pairs of 5 mV
    sigma offset, 1 ps sigma delay and 12 ps aperture, two seeds, 400 fs of jitter, before
    the samplers were measured) gave a worst phase error of 0.61° at the median, 1.17° at
-   the 95th percentile and 3.3° at most. At a ring
-   period of exactly 8 or 10 VCO cycles (0.8 or 0.64 GHz) every sample falls at the same
-   phase whatever the divider does, and the reading is off by 36°. The zones are narrow
-   (0.795 and 0.805 GHz read well), and the corners' rings run at 0.835, 0.570 and
+   the 95th percentile and 3.3° at most. An earlier
+   sweep of the same kind from 0.55 GHz in steps of 5 MHz (300 fs of jitter) hit a ring
+   period of exactly 8 and 10 VCO cycles (0.8 and 0.64 GHz): every sample then falls at
+   the same phase whatever the divider does, and the reading was off by 36°. The zones
+   are narrow (0.795 and 0.805 GHz read within 0.71°), and the corners' rings run at 0.835, 0.570 and
    1.181 GHz. No dither of a divider of whole ring cycles can spread the phases there; a
    ring that drifted onto such a ratio on silicon would read wrongly.
 
