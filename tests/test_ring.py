@@ -58,7 +58,7 @@ def pins(t, rises, words, delay=1.2e-9):
 def ring_data(counts=(11, 11, 12, 11), words=(3, 3, 4, 3, 3), period=1e-9, stop_ring=True, stop_at=None):
     """Waves of the ring bench: a 1 GHz ring from 2 ns into a divider of counts, then en low.
 
-    The first count is the lead-in before the first whole period, and words[k] is P after k edges.
+    The first count holds the cycles before the first whole period, and words[k] is P after k edges.
     """
     t = np.arange(0.0, 80e-9, STEP)
     ring_rises = 2e-9 + period * np.arange(70)
