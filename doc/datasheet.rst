@@ -151,14 +151,22 @@ Loss of lock and band stepping
    temperature.
 
 Self-test
-   Write 1 to st_control (10h) and poll st_status (11h) until busy clears; a run takes
-   about 0.9 ms at typical and 1.3 ms at slow. done then means st_i_high to st_time hold
-   the new results, and timeout means that the ring or its divider did not run. st_phase
-   (18h) is the spacing of Q's rising edge after I's, less 90°, in units of 360/65536°,
-   and st_duty_i and st_duty_q (16h, 17h) are the duty errors in units of 1/65536 of a
-   cycle. phase_pass and duty_pass compare them with st_phase_limit and st_duty_limit
-   (4.0° and 2.0% after reset). Run the self-test with the loop locked; the ring is off
-   and draws only leakage otherwise.
+   Write 1 to st_control (10h) and poll st_status (11h) until busy clears. A measurement
+   is four runs of 2^16 samples, one at each of the ring's four settings (st_ring_set),
+   each setting about 3.5% slower than the one before, and takes about 4 ms at typical.
+   done then means st_i_high to st_time hold the new results, and timeout means that the
+   ring or its divider did not run. st_phase (18h) is the median over the four runs of the
+   spacing of Q's rising edge after I's, less 90°, in units of 360/65536°, and st_duty_i
+   and st_duty_q (16h, 17h) are the median duty errors in units of 1/65536 of a cycle.
+   phase_pass and duty_pass compare them with st_phase_limit and st_duty_limit (4.0° and
+   2.0% after reset).
+
+   The runs at four settings protect the reading from a ring that the VCO pulls onto a
+   whole or simple fractional number of its cycles, where every sample falls on a few
+   phases. A pulled run reads far off, and the median of the other three stands. When no
+   three runs agree within st_phase_agree or st_duty_agree (1.5° and 0.8% after reset),
+   untrusted is set, neither pass flag is set, and you should not use the figures. Run
+   the self-test with the loop locked; the ring is off and draws only leakage otherwise.
 
 Registers
 ---------
@@ -223,17 +231,18 @@ The bus is synchronous to clk_logic, and a read appears on rdata one cycle after
      - st_control
      - 0 start
      - 0
-     - write-only. Starts the ring and one self-test run, ignored while a run is busy
+     - write-only. Starts a self-test measurement of four runs, ignored while one is busy
    * - 11h
      - st_status
-     - 0 busy, 1 done, 2 phase_pass, 3 duty_pass, 4 timeout
+     - 0 busy, 1 done, 2 phase_pass, 3 duty_pass, 4 timeout, 5 untrusted
      - 0
-     - start clears bits 1 to 4
+     - start clears bits 1 to 5. untrusted means that no three of the four runs agree
+       within st_phase_agree or st_duty_agree, and then neither pass flag is set
    * - 12h
      - st_i_high
      - 15:0
      - 0
-     - samples with I high, of 65536 (FFFFh for all of them)
+     - samples of the last run (ring setting 3) with I high, of 65536 (FFFFh for all of them)
    * - 13h
      - st_q_high
      - 15:0
@@ -253,22 +262,25 @@ The bus is synchronous to clk_logic, and a read appears on rdata one cycle after
      - st_duty_i
      - 15:0, signed
      - 0
-     - duty error of I, st_i_high - 32768, in 1/65536 of a cycle (0.0015%)
+     - duty error of I, the median over the four runs of I high - 32768, in 1/65536 of a
+       cycle (0.0015%)
    * - 17h
      - st_duty_q
      - 15:0, signed
      - 0
-     - duty error of Q, st_q_high - 32768
+     - duty error of Q, the median of Q high - 32768
    * - 18h
      - st_phase
      - 15:0, signed
      - 0
-     - spacing of Q's rising edge after I's less 90 degrees, st_i_only - 16384, in 360/65536 degrees (0.0055 degrees)
+     - spacing of Q's rising edge after I's less 90 degrees, the median of I high with Q
+       low - 16384, in 360/65536 degrees (0.0055 degrees)
    * - 19h
      - st_time
      - 15:0
      - 0
-     - length of the last run in units of 4 logic cycles (40 ns), from start to the counts' hand-over or the time-out
+     - length of the first run (ring setting 0) in units of 4 logic cycles (40 ns), from its
+       start to the counts' hand-over
    * - 1Ah
      - st_phase_limit
      - 15:0
@@ -279,6 +291,17 @@ The bus is synchronous to clk_logic, and a read appears on rdata one cycle after
      - 15:0
      - 1311
      - duty_pass is set when both duty errors are at most this (1311 is 2.0%)
+   * - 1Ch
+     - st_phase_agree
+     - 15:0
+     - 273
+     - the phase reading is trusted when three of the four runs lie within this (273 is 1.5
+       degrees)
+   * - 1Dh
+     - st_duty_agree
+     - 15:0
+     - 524
+     - each duty reading is trusted when three of the four runs lie within this (524 is 0.8%)
 
 Electrical characteristics
 --------------------------

@@ -15,10 +15,17 @@ GUARD_EDGES = 2
 STEP = 25033
 RATIO_LOW = 11
 LFSR_SEED = 1
+RUNS = 4                         # ring settings, one run of 2^16 samples each
 APERTURE_SIGMAS = 2.563          # 10-90% width of a Gaussian window in sigmas
 PHASE_ERRORS_DEG = (-8.0, -4.0, 0.0, 4.0, 8.0)
 DUTY_ERRORS_PCT = (-3.0, 3.0)
 SEEDS = (1, 2, 3, 4)
+PULLED_RATIOS = ((8, 1), (15, 2), (23, 3))
+PULL_RANGE = 0.01                # settings within this share of a held one are held too
+PHASE_AGREE_DEG = 1.5            # three of the four runs within this, or the reading is flagged
+DUTY_AGREE_PCT = 0.8
+SWEEP_POINTS = 121
+SWEEP_PAIRS = 2
 
 
 def dither_ratios(count):
@@ -49,129 +56,290 @@ def schedule():
     return np.concatenate(edges), np.concatenate(states), edge + 2
 
 
-def edge_times(ring_s, jitter_s, seed, count):
-    """Times of the sample clock's rising edges: the ring's periods, dithered ratios and jitter."""
+SAMPLE_EDGES, STATES, EDGE_COUNT = schedule()
+RATIOS = dither_ratios(EDGE_COUNT)
+
+
+def edge_times(ring_s, jitter_s, seed, count=EDGE_COUNT, accumulate=True):
+    """Times of the sample clock's rising edges: the ring's periods, dithered ratios and jitter.
+
+    A free ring's period jitter adds up over the ring cycles of each sample and over the
+    run. A ring pulled by the VCO keeps its place against it, so its jitter is drawn afresh
+    at every edge and does not add up.
+    """
     rng = np.random.default_rng(seed)
-    ratios = dither_ratios(count)
-    periods = ratios * ring_s + np.sqrt(ratios) * jitter_s * rng.standard_normal(count)
+    ratios = RATIOS[:count] if count <= EDGE_COUNT else dither_ratios(count)
+    if accumulate:
+        periods = ratios * ring_s + np.sqrt(ratios) * jitter_s * rng.standard_normal(count)
+        ideal = np.concatenate(([0.0], np.cumsum(periods[:-1])))
+    else:
+        ideal = np.concatenate(([0.0], np.cumsum(ratios[:-1] * ring_s))) + jitter_s * rng.standard_normal(count)
     start = rng.random() / VCO_HZ
-    return start + np.concatenate(([0.0], np.cumsum(periods[:-1])))
+    return start + ideal
+
+
+def per_state(sampler):
+    """A sampler as four (offset, delay, aperture) rows, one for each exchange state."""
+    rows = np.asarray(sampler, dtype=float)
+    if rows.shape == (3,):
+        rows = np.tile(rows, (4, 1))
+    if rows.shape != (4, 3):
+        raise ValueError(f"a sampler needs (offset, delay, aperture) or four of them, not shape {rows.shape}")
+    return rows
+
+
+class Sampling:
+    """Two samplers on one sample sequence, ready to read any injected error."""
+
+    def __init__(self, times, states, sampler_a, sampler_b):
+        omega = 2 * math.pi * VCO_HZ
+        self.states = states
+        self.swap_iq, self.swap_pn = states >> 1, states & 1
+        self.sign = 1.0 - 2.0 * self.swap_pn
+        self.sides = []
+        for sampler in (sampler_a, sampler_b):
+            rows = per_state(sampler)
+            offset, delay, aperture = (rows[states, column] for column in range(3))
+            moment = omega * (times + delay)
+            gain = np.exp(-0.5 * (omega * aperture / APERTURE_SIGMAS) ** 2)
+            self.sides.append((offset, gain * np.sin(moment), gain * np.cos(moment)))
+
+    def read(self, amplitude, phase_error_deg, duty_i_pct, duty_q_pct):
+        """Phase and duty errors that the logic reports, in degrees and percent.
+
+        The outputs are differential sine waves of the given amplitude, shifted by a constant
+        so that their duty cycles carry the injected errors, and Q lags I by 90 degrees plus
+        the injected phase error. The logic reads the spacing of the rising edges, which a
+        duty error moves by half its share of the cycle, so that spacing is the truth the
+        reading is held to.
+        """
+        lag = 2 * math.pi * (90.0 + phase_error_deg) / 360.0
+        shift_i, shift_q = math.sin(math.pi * duty_i_pct / 100), math.sin(math.pi * duty_q_pct / 100)
+
+        def sampled(side, reads_q):
+            offset, sine, cosine = self.sides[side]
+            i_wave = sine + shift_i
+            q_wave = sine * math.cos(lag) - cosine * math.sin(lag) + shift_q
+            wave = amplitude * np.where(reads_q, q_wave, i_wave)
+            return (self.sign * wave - offset > 0).astype(np.int64)
+
+        # Sampler A reads I unless I and Q are exchanged, and both read the complement when p and n are
+        out_a = sampled(0, self.swap_iq == 1)
+        out_b = sampled(1, self.swap_iq == 0)
+        level_i = np.where(self.swap_iq == 1, out_b, out_a) ^ self.swap_pn
+        level_q = np.where(self.swap_iq == 1, out_a, out_b) ^ self.swap_pn
+
+        total = len(self.states)
+        count_i, count_q = level_i.sum(), level_q.sum()
+        count_i_only = (level_i & (1 - level_q)).sum()
+        phase = (count_i_only - total / 4) * 360.0 / total
+        spacing = phase_error_deg + 180.0 * (duty_i_pct - duty_q_pct) / 100.0
+        return (phase - spacing,
+                (count_i - total / 2) * 100.0 / total - duty_i_pct,
+                (count_q - total / 2) * 100.0 / total - duty_q_pct)
 
 
 def readings(times, states, sampler_a, sampler_b, amplitude, phase_error_deg, duty_i_pct, duty_q_pct):
-    """Phase and duty errors that the logic reports, in degrees and percent.
+    """One run's phase and duty errors (Sampling.read on a sequence of its own)."""
+    return Sampling(times, states, sampler_a, sampler_b).read(amplitude, phase_error_deg, duty_i_pct, duty_q_pct)
 
-    Each sampler is (offset in V, delay in s, aperture in s). The outputs are differential
-    sine waves of the given amplitude, shifted by a constant so that their duty cycles carry
-    the injected errors, and Q lags I by 90 degrees plus the injected phase error. The logic
-    reads the spacing of the rising edges, which a duty error moves by half its share of the
-    cycle, so that spacing is the truth the reading is held to.
+
+def combine(runs, agree):
+    """Median of the runs' readings, and whether three of them agree within the limit.
+
+    With four runs the median is the mean of the middle two. One run far off, as a run at a
+    ring setting that the VCO pulls onto a whole ratio would be, leaves three that agree, so
+    the median stays trusted.
     """
-    omega = 2 * math.pi * VCO_HZ
-    lag = 2 * math.pi * (90.0 + phase_error_deg) / 360.0
-    shift_i, shift_q = math.sin(math.pi * duty_i_pct / 100), math.sin(math.pi * duty_q_pct / 100)
-    swap_iq, swap_pn = states >> 1, states & 1
-    sign = 1.0 - 2.0 * swap_pn
-
-    def sampled(sampler, reads_q):
-        offset, delay, aperture = sampler
-        gain = math.exp(-0.5 * (omega * aperture / APERTURE_SIGMAS) ** 2)
-        moment = omega * (times + delay)
-        i_wave = amplitude * (gain * np.sin(moment) + shift_i)
-        q_wave = amplitude * (gain * np.sin(moment - lag) + shift_q)
-        wave = np.where(reads_q, q_wave, i_wave)
-        return (sign * wave - offset > 0).astype(np.int64)
-
-    # Sampler A reads I unless I and Q are exchanged, and both read the complement when p and n are
-    out_a = sampled(sampler_a, swap_iq == 1)
-    out_b = sampled(sampler_b, swap_iq == 0)
-    level_i = np.where(swap_iq == 1, out_b, out_a) ^ swap_pn
-    level_q = np.where(swap_iq == 1, out_a, out_b) ^ swap_pn
-
-    total = len(times)
-    count_i, count_q = level_i.sum(), level_q.sum()
-    count_i_only = (level_i & (1 - level_q)).sum()
-    phase = (count_i_only - total / 4) * 360.0 / total
-    spacing = phase_error_deg + 180.0 * (duty_i_pct - duty_q_pct) / 100.0
-    return (phase - spacing,
-            (count_i - total / 2) * 100.0 / total - duty_i_pct,
-            (count_q - total / 2) * 100.0 / total - duty_q_pct)
+    ordered = np.sort(np.asarray(runs, dtype=float))
+    count = len(ordered)
+    middle = (ordered[(count - 1) // 2] + ordered[count // 2]) / 2
+    tightest = min(ordered[index + count - 2] - ordered[index] for index in range(2))
+    return middle, tightest <= agree
 
 
-def evaluate(ring_s, jitter_s, samplers, amplitude, seeds=SEEDS):
-    """Worst readings over the samplers and seeds: the phase error over the injected phase
-    errors, the duty error over the injected duty errors, and the phase error that an
-    injected duty error leaves, in that order."""
-    sample_edges, states, count = schedule()
-    worst_phase, worst_duty, worst_cross = 0.0, 0.0, 0.0
+def ring_periods(ring_hz, scale=1.0):
+    return [scale / hertz for hertz in ring_hz]
+
+
+def sequences(periods, jitter_s, seed, pulled=None):
+    """Sample times of the four runs.
+
+    PULLED is the setting that the VCO holds on its ratio. Any setting within the pulling
+    range of it is held as well, so settings that do not step the ring are all held.
+    """
+    runs = []
+    for setting, period in enumerate(periods):
+        held = pulled is not None and abs(period / periods[pulled] - 1) < PULL_RANGE
+        times = edge_times(period, jitter_s, seed * 16 + setting, accumulate=not held)
+        runs.append(times[SAMPLE_EDGES])
+    return runs
+
+
+def measure(runs, pair, amplitude, cases):
+    """Median readings and trust of the four runs for each injected case.
+
+    Returns a list of (phase, duty_i, duty_q, trusted) in the order of CASES.
+    """
+    sampled = [Sampling(times, STATES, pair[0], pair[1]) for times in runs]
+    results = []
+    for case in cases:
+        each = np.array([sampling.read(amplitude, *case) for sampling in sampled])
+        phase, phase_ok = combine(each[:, 0], PHASE_AGREE_DEG)
+        duty_i, duty_i_ok = combine(each[:, 1], DUTY_AGREE_PCT)
+        duty_q, duty_q_ok = combine(each[:, 2], DUTY_AGREE_PCT)
+        results.append((phase, duty_i, duty_q, phase_ok and duty_i_ok and duty_q_ok))
+    return results
+
+
+def cases():
+    """Injected (phase, duty of I, duty of Q): phase errors alone, then duty errors alone."""
+    phase_cases = [(error, 0.0, 0.0) for error in PHASE_ERRORS_DEG]
+    duty_cases = [(0.0, error, 0.0) for error in DUTY_ERRORS_PCT] + [(0.0, 0.0, error) for error in DUTY_ERRORS_PCT]
+    return phase_cases, duty_cases
+
+
+class Worst:
+    """Worst trusted readings, and the count of flagged ones."""
+
+    def __init__(self):
+        self.phase = self.duty = self.cross = 0.0
+        self.flagged = self.total = 0
+
+    def add(self, phase_results, duty_results):
+        for phase, duty_i, duty_q, trusted in phase_results + duty_results:
+            self.total += 1
+            self.flagged += not trusted
+        for phase, _, _, trusted in phase_results:
+            if trusted:
+                self.phase = max(self.phase, abs(phase))
+        for phase, duty_i, duty_q, trusted in duty_results:
+            if trusted:
+                self.duty = max(self.duty, abs(duty_i), abs(duty_q))
+                self.cross = max(self.cross, abs(phase))
+
+
+def evaluate(periods, jitter_s, samplers, amplitude, seeds=SEEDS, pulled=None):
+    """Worst trusted readings over the samplers and seeds at one set of ring periods."""
+    phase_cases, duty_cases = cases()
+    worst = Worst()
     for seed in seeds:
-        times = edge_times(ring_s, jitter_s, seed, count)[sample_edges]
-        for a, b in samplers:
-            for error in PHASE_ERRORS_DEG:
-                phase, duty_i, duty_q = readings(times, states, a, b, amplitude, error, 0.0, 0.0)
-                worst_phase = max(worst_phase, abs(phase))
-            for error in DUTY_ERRORS_PCT:
-                for injected in ((error, 0.0), (0.0, error)):
-                    phase, duty_i, duty_q = readings(times, states, a, b, amplitude, 0.0, *injected)
-                    worst_duty = max(worst_duty, abs(duty_i), abs(duty_q))
-                    worst_cross = max(worst_cross, abs(phase))
-    return worst_phase, worst_duty, worst_cross
+        runs = sequences(periods, jitter_s, seed, pulled)
+        for pair in samplers:
+            results = measure(runs, pair, amplitude, phase_cases + duty_cases)
+            worst.add(results[:len(phase_cases)], results[len(phase_cases):])
+    return worst
 
 
-def repeat_ring(ratio_cycles):
-    """Ring period at which the phases would repeat every sample at the lower ratio, without dither."""
-    return ratio_cycles / VCO_HZ / RATIO_LOW
+def pulled_periods(ring_hz, setting, numerator, denominator):
+    """The four settings' periods with one of them held on a ratio of VCO cycles."""
+    held = numerator / denominator / VCO_HZ
+    return [held * ring_hz[setting] / hertz for hertz in ring_hz]
 
 
-def sweep(args, samplers):
-    """Worst readings against the ring's frequency, to show how evenly the phases spread."""
-    low, high, count = args.sweep.split(",")
-    worst = []
-    for ghz in np.linspace(float(low), float(high), int(count)):
-        phase, duty, _ = evaluate(1e-9 / ghz, args.jitter_fs * 1e-15, samplers[:4], args.amplitude, seeds=SEEDS[:2])
-        worst.append(phase)
-        print(f"ring {ghz:.4f} GHz: phase {phase:.3f} deg, duty {duty:.3f} %", flush=True)
-    worst = np.array(worst)
-    for share in (50, 90, 95):
-        print(f"phase_p{share}_deg = {np.percentile(worst, share):.3f}")
-    print(f"phase_max_deg = {worst.max():.3f}")
-    print(f"share_over_1_5_deg = {np.mean(worst > 1.5):.3f}")
+def worst_pairs(ring_hz, jitter_s, samplers, amplitude, count):
+    """The sampler pairs that read worst at the nominal ring, for the sweep."""
+    scores = []
+    for index, pair in enumerate(samplers):
+        worst = evaluate(ring_periods(ring_hz), jitter_s, [pair], amplitude, seeds=SEEDS[:1])
+        scores.append((max(worst.phase, worst.cross, 2 * worst.duty), index))
+    return [samplers[index] for _, index in sorted(scores, reverse=True)[:count]]
+
+
+def sweep(ring_hz, jitter_s, samplers, amplitude, spread, points, verbose=False):
+    """Worst readings over ring frequencies within the spread around the corner's."""
+    worst = Worst()
+    each = []
+    for scale in np.linspace(1 - spread, 1 + spread, points):
+        point = evaluate(ring_periods(ring_hz, 1 / scale), jitter_s, samplers, amplitude, seeds=SEEDS[:1])
+        each.append(point.phase)
+        worst.phase, worst.duty = max(worst.phase, point.phase), max(worst.duty, point.duty)
+        worst.cross = max(worst.cross, point.cross)
+        worst.flagged += point.flagged
+        worst.total += point.total
+        if verbose:
+            print(f"ring x{scale:.4f}: phase {point.phase:.3f} deg, duty {point.duty:.3f} %, "
+                  f"under duty {point.cross:.3f} deg, flagged {point.flagged} of {point.total}", flush=True)
+    return worst, np.array(each)
+
+
+def read_samplers(path):
+    with open(path) as handle:
+        pairs = json.load(handle)
+    try:
+        samplers = [tuple(per_state(sampler) for sampler in pair) for pair in pairs]
+    except (TypeError, ValueError) as problem:
+        sys.exit(f"selftest: {path}: {problem}")
+    if not samplers or any(len(pair) != 2 for pair in samplers):
+        sys.exit("selftest: the sampler file needs pairs of samplers, each (offset, delay, aperture) or four of them")
+    return samplers
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--ring-ghz", type=float, required=True, help="ring frequency at the corner")
+    parser.add_argument("--ring-ghz", required=True,
+                        help="ring frequency at each of the four settings at the corner, comma-separated")
     parser.add_argument("--jitter-fs", type=float, required=True, help="ring period jitter, rms")
     parser.add_argument("--amplitude", type=float, required=True, help="differential output amplitude, V peak")
-    parser.add_argument("--samplers", required=True,
-                        help="JSON list of [[offset_a_v, delay_a_s, aperture_a_s], [offset_b_v, delay_b_s, aperture_b_s]]")
-    parser.add_argument("--ratio", type=float, action="append", default=[],
-                        help="also run a ring at which the phases would repeat at this many VCO cycles a sample")
-    parser.add_argument("--sweep", metavar="LOW,HIGH,COUNT",
-                        help="sweep the ring frequency in GHz instead, with the first four pairs and two seeds")
+    parser.add_argument("--samplers", required=True, help="JSON list of sampler pairs (see read_samplers)")
+    parser.add_argument("--spread", type=float, default=0.12,
+                        help="ring frequencies swept, as a share either side of the corner's")
+    parser.add_argument("--points", type=int, default=SWEEP_POINTS, help="ring frequencies in the sweep")
+    parser.add_argument("--sweep-only", action="store_true", help="print the sweep point by point and stop")
     args = parser.parse_args()
-    with open(args.samplers) as handle:
-        samplers = [tuple(tuple(float(value) for value in sampler) for sampler in pair) for pair in json.load(handle)]
-    if not samplers or any(len(pair) != 2 or any(len(sampler) != 3 for sampler in pair) for pair in samplers):
-        sys.exit("selftest: the sampler file needs pairs of (offset, delay, aperture)")
 
-    if args.sweep:
-        sweep(args, samplers)
+    ring_hz = [float(value) * 1e9 for value in args.ring_ghz.split(",")]
+    if len(ring_hz) != RUNS or any(not hertz > 0 for hertz in ring_hz):
+        sys.exit(f"selftest: --ring-ghz needs {RUNS} positive frequencies")
+    jitter = args.jitter_fs * 1e-15
+    samplers = read_samplers(args.samplers)
+    sweep_pairs = worst_pairs(ring_hz, jitter, samplers, args.amplitude, SWEEP_PAIRS)
+
+    if args.sweep_only:
+        worst, each = sweep(ring_hz, jitter, sweep_pairs, args.amplitude, args.spread, args.points, verbose=True)
+        for share in (50, 90, 100):
+            print(f"phase_p{share}_deg = {np.percentile(each, share):.3f}")
+        print(f"flagged_share = {worst.flagged / worst.total:.4f}")
         return
 
-    rings = [("ring", 1e-9 / args.ring_ghz)] + [(f"repeat_{ratio:g}", repeat_ring(ratio)) for ratio in args.ratio]
     figures = {}
-    for label, ring in rings:
-        print(f"selftest: ring of {1e12 * ring:.1f} ps ({label}), {len(samplers)} sampler pairs, "
-              f"seeds {SEEDS}", flush=True)
-        phase, duty, cross = evaluate(ring, args.jitter_fs * 1e-15, samplers, args.amplitude)
-        figures[f"phase_error_{label}_deg"] = phase
-        figures[f"duty_error_{label}_pct"] = duty
-        figures[f"phase_under_duty_{label}_deg"] = cross
-    figures["phase_error_deg"] = max(value for name, value in figures.items() if name.startswith("phase_error_"))
-    figures["duty_error_pct"] = max(value for name, value in figures.items() if name.startswith("duty_error_"))
+
+    # Nominal ring settings, every sampler pair and seed
+    print(f"selftest: rings of {', '.join(f'{hertz / 1e9:.4f}' for hertz in ring_hz)} GHz, "
+          f"{len(samplers)} sampler pairs, seeds {SEEDS}", flush=True)
+    nominal = evaluate(ring_periods(ring_hz), jitter, samplers, args.amplitude)
+    figures.update(phase_error_nominal_deg=nominal.phase, duty_error_nominal_pct=nominal.duty,
+                   phase_under_duty_nominal_deg=nominal.cross, flagged_nominal=nominal.flagged)
+
+    # Ring frequencies across the spread, the two worst pairs
+    print(f"selftest: sweep of {args.points} rings within {100 * args.spread:.0f}% with the "
+          f"{len(sweep_pairs)} worst pairs", flush=True)
+    swept, each = sweep(ring_hz, jitter, sweep_pairs, args.amplitude, args.spread, args.points)
+    figures.update(phase_error_sweep_deg=swept.phase, duty_error_sweep_pct=swept.duty,
+                   phase_under_duty_sweep_deg=swept.cross, phase_sweep_p90_deg=float(np.percentile(each, 90)),
+                   flagged_sweep_share=swept.flagged / swept.total)
+
+    # Each setting in turn held on a whole or simple fractional ratio, jitter not adding up
+    pulled = Worst()
+    for numerator, denominator in PULLED_RATIOS:
+        for setting in range(RUNS):
+            periods = pulled_periods(ring_hz, setting, numerator, denominator)
+            case = evaluate(periods, jitter, sweep_pairs, args.amplitude, seeds=SEEDS[:2], pulled=setting)
+            print(f"selftest: setting {setting} held on {numerator}/{denominator} VCO cycles: "
+                  f"phase {case.phase:.3f} deg, duty {case.duty:.3f} %, flagged {case.flagged} of {case.total}",
+                  flush=True)
+            pulled.phase, pulled.duty = max(pulled.phase, case.phase), max(pulled.duty, case.duty)
+            pulled.cross = max(pulled.cross, case.cross)
+            pulled.flagged += case.flagged
+            pulled.total += case.total
+    figures.update(phase_error_pulled_deg=pulled.phase, duty_error_pulled_pct=pulled.duty,
+                   phase_under_duty_pulled_deg=pulled.cross, flagged_pulled=pulled.flagged)
+
+    figures["phase_error_deg"] = max(nominal.phase, swept.phase, pulled.phase)
+    figures["duty_error_pct"] = max(nominal.duty, swept.duty, pulled.duty)
+    figures["phase_under_duty_deg"] = max(nominal.cross, swept.cross, pulled.cross)
     for name, value in figures.items():
-        print(f"{name.replace('.', '_')} = {value:.4g}")
+        print(f"{name} = {value:.4g}")
 
 
 if __name__ == "__main__":

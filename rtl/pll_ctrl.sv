@@ -2,7 +2,9 @@
 
 `timescale 1ns/1ps
 
-module pll_ctrl (
+module pll_ctrl #(
+    parameter int ST_STATE_BITS = 14
+) (
     input  logic        clk_logic,
     input  logic        clk_count,
     input  logic        rst_n,
@@ -25,6 +27,7 @@ module pll_ctrl (
     output logic        st_en,
     output logic        st_swap_iq,
     output logic        st_swap_pn,
+    output logic [1:0]  st_ring_set,
     output logic [2:0]  st_ratio
 );
 
@@ -238,7 +241,9 @@ module pll_ctrl (
 
     // Self-test. The sample domain runs only while st_en starts the ring, and is held in
     // reset otherwise, so its counts cross back once done has passed a synchroniser.
-    st_control selftest_control (
+    st_control #(
+        .STATE_BITS (ST_STATE_BITS)
+    ) selftest_control (
         .clk          (clk_logic),
         .rst_n        (rst_logic_n),
         .addr         (addr),
@@ -246,6 +251,7 @@ module pll_ctrl (
         .write        (write),
         .rdata        (st_rdata),
         .st_en        (st_en),
+        .ring_setting (st_ring_set),
         .done         (st_done),
         .count_i      (st_count_i),
         .count_q      (st_count_q),
@@ -265,7 +271,9 @@ module pll_ctrl (
         .ratio (st_ratio)
     );
 
-    st_counts counts (
+    st_counts #(
+        .STATE_BITS (ST_STATE_BITS)
+    ) counts (
         .clk          (st_clk),
         .rst_n        (st_rst_n),
         .sample_a     (st_i),

@@ -2,7 +2,9 @@
 
 `timescale 1ns/1ps
 
-module st_control (
+module st_control #(
+    parameter int STATE_BITS = 14
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [7:0]  addr,
@@ -10,6 +12,7 @@ module st_control (
     input  logic        write,
     output logic [15:0] rdata,
     output logic        st_en,
+    output logic [1:0]  ring_setting,
     input  logic        done,
     input  logic [16:0] count_i,
     input  logic [16:0] count_q,
@@ -29,14 +32,22 @@ module st_control (
     localparam logic [7:0] ADDR_TIME        = 8'h19;
     localparam logic [7:0] ADDR_PHASE_LIMIT = 8'h1A;
     localparam logic [7:0] ADDR_DUTY_LIMIT  = 8'h1B;
+    localparam logic [7:0] ADDR_PHASE_AGREE = 8'h1C;
+    localparam logic [7:0] ADDR_DUTY_AGREE  = 8'h1D;
 
-    // 2^16 samples: half of them for 50% duty, a quarter for 90 degrees
-    localparam logic [16:0] HALF    = 17'd32768;
-    localparam logic [16:0] QUARTER = 17'd16384;
+    // Each run takes 4 x 2^STATE_BITS samples: half of them for 50% duty, a quarter for 90
+    // degrees. Errors are kept in 1/65536 of the cycle whatever the run's length.
+    localparam int          SCALE   = 14 - STATE_BITS;
+    localparam logic [16:0] HALF    = 17'(2 ** (STATE_BITS + 1));
+    localparam logic [16:0] QUARTER = 17'(2 ** STATE_BITS);
 
-    // A run takes about 1.5 ms with the ring at its slowest, so 2^18 cycles (2.6 ms) means
-    // that the ring or its divider has stopped
+    // A run takes about 1.7 ms with the ring at its slowest setting, so 2^18 cycles (2.6 ms)
+    // means that the ring or its divider has stopped
     localparam int TIMER_BITS = 18;
+
+    // The ring stays stopped this long between runs, so that the last run's done has left
+    // the synchroniser before the next run starts
+    localparam logic [3:0] GAP_CYCLES = 4'd8;
 
     logic                  done_sync;
     logic                  done_before;
@@ -60,6 +71,22 @@ module st_control (
     logic signed [15:0]    new_phase;
     logic                  start;
     logic [15:0]           run_time;
+    logic [15:0]           first_time;
+    logic [3:0]            gap;
+    logic                  between;
+    logic                  untrusted;
+    logic [15:0]           phase_agree;
+    logic [15:0]           duty_agree;
+    logic [63:0]           phase_runs;
+    logic [63:0]           duty_i_runs;
+    logic [63:0]           duty_q_runs;
+    logic                  reducing;
+    logic [1:0]            reduce_step;
+    logic [63:0]           median_input;
+    logic [15:0]           median_limit;
+    logic signed [15:0]    median;
+    logic                  agree;
+    logic                  trusted;
 
     sync_2ff done_synchroniser (
         .clk   (clk),
@@ -71,11 +98,12 @@ module st_control (
     assign start = write && addr == ADDR_CONTROL && wdata[0];
     assign run_time = timer[TIMER_BITS-1:2];
 
-    // Signed errors, saturated to 16 bits
+    // Signed errors in 1/65536 of the cycle, saturated to 16 bits
     function automatic logic signed [15:0] offset_from(input logic [16:0] count, input logic [16:0] centre);
-        logic signed [17:0] difference;
-        difference = $signed({1'b0, count}) - $signed({1'b0, centre});
-        if (difference > 18'sd32767) offset_from = 16'sh7FFF;
+        logic signed [23:0] difference;
+        difference = ($signed({7'd0, count}) - $signed({7'd0, centre})) <<< SCALE;
+        if (difference > 24'sd32767) offset_from = 16'sh7FFF;
+        else if (difference < -24'sd32768) offset_from = 16'sh8000;
         else offset_from = difference[15:0];
     endfunction
 
@@ -95,51 +123,98 @@ module st_control (
     assign new_duty_q = offset_from(count_q, HALF);
     assign new_phase  = offset_from(count_i_only, QUARTER);
 
-    // Run the ring for one measurement and take the counts once the sample domain is done.
-    // The counts stop changing at the edge that raises done, two flops before it is seen here.
-    // Only a rising done counts, because the last run's done may still be in the synchroniser.
+    // Median of the four runs and their agreement, one reading a cycle through one sorter
+    assign median_input = reduce_step == 2'd0 ? phase_runs : reduce_step == 2'd1 ? duty_i_runs : duty_q_runs;
+    assign median_limit = reduce_step == 2'd0 ? phase_agree : duty_agree;
+
+    st_median median_of_runs (
+        .readings (median_input),
+        .limit    (median_limit),
+        .median   (median),
+        .agree    (agree)
+    );
+
+    // Run the ring once at each of its four settings and take the counts of each run once
+    // the sample domain is done. The counts stop changing at the edge that raises done, two
+    // flops before it is seen here. Only a rising done counts, because the last run's done
+    // may still be in the synchroniser.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             busy          <= 1'b0;
             st_en         <= 1'b0;
+            ring_setting  <= 2'd0;
+            between       <= 1'b0;
+            gap           <= '0;
             finished      <= 1'b0;
             timed_out     <= 1'b0;
-            phase_pass    <= 1'b0;
-            duty_pass     <= 1'b0;
             timer         <= '0;
+            first_time    <= '0;
             done_before   <= 1'b0;
             result_i      <= '0;
             result_q      <= '0;
             result_differ <= '0;
             result_i_only <= '0;
+            phase_runs    <= '0;
+            duty_i_runs   <= '0;
+            duty_q_runs   <= '0;
+            reducing      <= 1'b0;
+            reduce_step   <= 2'd0;
+            trusted       <= 1'b0;
+            phase_error   <= '0;
             duty_i_error  <= '0;
             duty_q_error  <= '0;
-            phase_error   <= '0;
         end else if (start && !busy) begin
+            done_before  <= done_sync;
+            busy         <= 1'b1;
+            st_en        <= 1'b1;
+            ring_setting <= 2'd0;
+            between      <= 1'b0;
+            finished     <= 1'b0;
+            timed_out    <= 1'b0;
+            timer        <= '0;
+        end else if (busy && reducing) begin
+            reduce_step <= reduce_step + 2'd1;
+            trusted     <= trusted && agree;
+            case (reduce_step)
+                2'd0:    phase_error  <= median;
+                2'd1:    duty_i_error <= median;
+                default: begin
+                    duty_q_error <= median;
+                    reducing     <= 1'b0;
+                    busy         <= 1'b0;
+                    finished     <= 1'b1;
+                end
+            endcase
+        end else if (busy && between) begin
             done_before <= done_sync;
-            busy       <= 1'b1;
-            st_en      <= 1'b1;
-            finished   <= 1'b0;
-            timed_out  <= 1'b0;
-            phase_pass <= 1'b0;
-            duty_pass  <= 1'b0;
-            timer      <= '0;
+            gap         <= gap + 4'd1;
+            if (gap == GAP_CYCLES - 4'd1) begin
+                between <= 1'b0;
+                st_en   <= 1'b1;
+                timer   <= '0;
+            end
         end else if (busy) begin
             timer       <= timer + 1'b1;
             done_before <= done_sync;
             if (done_sync && !done_before) begin
-                busy          <= 1'b0;
                 st_en         <= 1'b0;
-                finished      <= 1'b1;
                 result_i      <= saturated(count_i);
                 result_q      <= saturated(count_q);
                 result_differ <= saturated(count_differ);
                 result_i_only <= saturated(count_i_only);
-                duty_i_error  <= new_duty_i;
-                duty_q_error  <= new_duty_q;
-                phase_error   <= new_phase;
-                phase_pass    <= meets_limit(new_phase, phase_limit);
-                duty_pass     <= meets_limit(new_duty_i, duty_limit) && meets_limit(new_duty_q, duty_limit);
+                phase_runs    <= {phase_runs[47:0], new_phase};
+                duty_i_runs   <= {duty_i_runs[47:0], new_duty_i};
+                duty_q_runs   <= {duty_q_runs[47:0], new_duty_q};
+                if (ring_setting == 2'd0) first_time <= run_time;
+                if (ring_setting == 2'd3) begin
+                    reducing    <= 1'b1;
+                    reduce_step <= 2'd0;
+                    trusted     <= 1'b1;
+                end else begin
+                    ring_setting <= ring_setting + 2'd1;
+                    between      <= 1'b1;
+                    gap          <= '0;
+                end
             end else if (timer == '1) begin
                 busy      <= 1'b0;
                 st_en     <= 1'b0;
@@ -147,20 +222,32 @@ module st_control (
             end
         end
 
-    // Pass limits: 4 degrees is 728 counts of 360/65536 degrees, 2% of duty is 1311 counts
+    // Readings of the finished measurement. A reading whose runs disagree is flagged and
+    // passes nothing.
+    assign untrusted  = finished && !trusted;
+    assign phase_pass = finished && trusted && meets_limit(phase_error, phase_limit);
+    assign duty_pass  = finished && trusted && meets_limit(duty_i_error, duty_limit)
+                        && meets_limit(duty_q_error, duty_limit);
+
+    // Pass limits: 4 degrees is 728 counts of 360/65536 degrees, 2% of duty is 1311 counts.
+    // Agreement limits: 1.5 degrees is 273 counts, 0.8% of duty is 524.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             phase_limit <= 16'd728;
             duty_limit  <= 16'd1311;
+            phase_agree <= 16'd273;
+            duty_agree  <= 16'd524;
         end else if (write && !busy) begin
             if (addr == ADDR_PHASE_LIMIT) phase_limit <= wdata;
             if (addr == ADDR_DUTY_LIMIT) duty_limit <= wdata;
+            if (addr == ADDR_PHASE_AGREE) phase_agree <= wdata;
+            if (addr == ADDR_DUTY_AGREE) duty_agree <= wdata;
         end
 
     // Read back, registered by the register block
     always_comb
         case (addr)
-            ADDR_STATUS:      rdata = {11'd0, timed_out, duty_pass, phase_pass, finished, busy};
+            ADDR_STATUS:      rdata = {10'd0, untrusted, timed_out, duty_pass, phase_pass, finished, busy};
             ADDR_I_HIGH:      rdata = result_i;
             ADDR_Q_HIGH:      rdata = result_q;
             ADDR_DIFFER:      rdata = result_differ;
@@ -168,9 +255,11 @@ module st_control (
             ADDR_DUTY_I:      rdata = duty_i_error;
             ADDR_DUTY_Q:      rdata = duty_q_error;
             ADDR_PHASE:       rdata = phase_error;
-            ADDR_TIME:        rdata = run_time;
+            ADDR_TIME:        rdata = first_time;
             ADDR_PHASE_LIMIT: rdata = phase_limit;
             ADDR_DUTY_LIMIT:  rdata = duty_limit;
+            ADDR_PHASE_AGREE: rdata = phase_agree;
+            ADDR_DUTY_AGREE:  rdata = duty_agree;
             default:          rdata = '0;
         endcase
 

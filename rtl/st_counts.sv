@@ -2,7 +2,9 @@
 
 `timescale 1ns/1ps
 
-module st_counts (
+module st_counts #(
+    parameter int STATE_BITS = 14
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        sample_a,
@@ -24,7 +26,7 @@ module st_counts (
 
     stage_t      stage;
     logic [1:0]  exchange;
-    logic [13:0] index;
+    logic [STATE_BITS-1:0] index;
     logic [4:0]  wait_count;
     logic [1:0]  captured_a;
     logic [1:0]  captured_b;
@@ -65,7 +67,7 @@ module st_counts (
                     end
                 end
                 COUNT: begin
-                    index <= index + 14'd1;
+                    index <= index + 1'b1;
                     if (index == '1) begin
                         if (exchange == 2'd3) stage <= FLUSH;
                         else begin

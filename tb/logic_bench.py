@@ -17,6 +17,13 @@ COUNT_HZ = 6.25e6          # one count of a 1024-cycle window
 DRIFT = -0.0041
 STEP_DRIFT = -0.01
 RAMP_US = 100.0
+# Samples in each exchange state of a run: the product's 2^14, and 2^10 for the cases that
+# check the arithmetic rather than the statistics
+FULL_STATE_BITS = 14
+SHORT_STATE_BITS = 10
+# Agreement limits for the short runs, whose own spread is four times the full runs':
+# 4.4 degrees and 3% of duty in counts of 1/65536 of the cycle
+SHORT_AGREE = ["+phase_agree=800", "+duty_agree=1966"]
 VERDICT = re.compile(r"^case (\S+): (PASS|FAIL.*)$")
 
 
@@ -140,12 +147,15 @@ def compile_benches(work, model_dir):
         raise BenchError("no RTL in rtl/")
     if not models:
         raise BenchError(f"no models in {model_dir}")
-    print("compile logic_tb, selftest_tb and reset_tb", flush=True)
-    for top, sources in (("logic_tb", rtl + models + [os.path.join(ROOT, "tb", "logic_tb.sv")]),
-                         ("selftest_tb", rtl + [os.path.join(ROOT, "tb", "selftest_tb.sv")]),
-                         ("reset_tb", rtl + [os.path.join(ROOT, "tb", "reset_tb.sv")])):
-        run = subprocess.run(["iverilog", "-g2012", "-I", os.path.join(ROOT, "tb"), "-s", top,
-                              "-o", os.path.join(work, top + ".vvp")] + sources,
+    print("compile logic_tb, selftest_tb (full and short runs) and reset_tb", flush=True)
+    selftest = rtl + [os.path.join(ROOT, "tb", "selftest_tb.sv")]
+    for name, top, defines, sources in (
+            ("logic_tb", "logic_tb", [], rtl + models + [os.path.join(ROOT, "tb", "logic_tb.sv")]),
+            ("selftest_tb", "selftest_tb", [f"-Pselftest_tb.STATE_BITS={FULL_STATE_BITS}"], selftest),
+            ("selftest_short_tb", "selftest_tb", [f"-Pselftest_tb.STATE_BITS={SHORT_STATE_BITS}"], selftest),
+            ("reset_tb", "reset_tb", [], rtl + [os.path.join(ROOT, "tb", "reset_tb.sv")])):
+        run = subprocess.run(["iverilog", "-g2012", "-I", os.path.join(ROOT, "tb"), "-s", top] + defines
+                             + ["-o", os.path.join(work, name + ".vvp")] + sources,
                              capture_output=True, text=True)
         if run.returncode != 0:
             raise BenchError(f"iverilog failed on {top}:\n{run.stdout}{run.stderr}")
@@ -230,19 +240,24 @@ def all_cases(work, cases_dir, drift):
         results.append((name, verdict))
 
     # Self-test with known injected errors. The ring runs at 1.18 ns with 300 fs of period
-    # jitter. The offsets are shares of the VCO cycle by which a sampler narrows what it reads.
+    # jitter at its first setting. The offsets are shares of the VCO cycle by which a sampler
+    # narrows what it reads. Only the nominal case takes the product's full runs.
     selftest_plan = [
-        ("selftest_nominal", "measure_pass", []),
-        ("selftest_phase_plus_8", "measure_phase_fail", ["+phase=8", "+seed=2"]),
-        ("selftest_phase_minus_8", "measure_phase_fail", ["+phase=-8", "+seed=3"]),
-        ("selftest_duty_i_plus_3", "measure_duty_fail", ["+duty_i=3", "+seed=4"]),
-        ("selftest_duty_q_minus_3", "measure_duty_fail", ["+duty_q=-3", "+seed=5"]),
+        ("selftest_nominal", "measure_pass", [], "selftest_tb"),
+        ("selftest_phase_plus_8", "measure_phase_fail", ["+phase=8", "+seed=2"], "selftest_short_tb"),
+        ("selftest_phase_minus_8", "measure_phase_fail", ["+phase=-8", "+seed=3"], "selftest_short_tb"),
+        ("selftest_duty_i_plus_3", "measure_duty_fail", ["+duty_i=3", "+seed=4"], "selftest_short_tb"),
+        ("selftest_duty_q_minus_3", "measure_duty_fail", ["+duty_q=-3", "+seed=5"], "selftest_short_tb"),
         ("selftest_sampler_offsets", "measure_pass",
-         ["+offset_a=2", "+offset_b=-1", "+skew_a=2", "+phase=1.5", "+seed=7"]),
-        ("selftest_ring_stopped", "ring_stopped", []),
+         ["+offset_a=2", "+offset_b=-1", "+skew_a=2", "+phase=1.5", "+seed=7"], "selftest_short_tb"),
+        ("selftest_one_setting_pulled", "measure_pass",
+         ["+pulled=1", "+phase=-2", "+seed=8"] + SHORT_AGREE, "selftest_short_tb"),
+        ("selftest_two_settings_pulled", "measure_flagged", ["+pulled=2", "+seed=9"] + SHORT_AGREE,
+         "selftest_short_tb"),
+        ("selftest_ring_stopped", "ring_stopped", [], "selftest_short_tb"),
     ]
-    for name, scenario, extra in selftest_plan:
-        verdict, _ = run_case(work, name, scenario, None, extra, top="selftest_tb")
+    for name, scenario, extra, bench in selftest_plan:
+        verdict, _ = run_case(work, name, scenario, None, extra, top=bench)
         print(f"case {name}: {verdict}", flush=True)
         results.append((name, verdict))
 

@@ -115,6 +115,7 @@ module logic_tb;
         .st_en     (),
         .st_swap_iq(),
         .st_swap_pn(),
+        .st_ring_set(),
         .st_ratio  ()
     );
 

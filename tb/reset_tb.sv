@@ -27,9 +27,10 @@ module reset_tb;
     wire         st_en;
     wire         st_swap_iq;
     wire         st_swap_pn;
+    wire  [1:0]  st_ring_set;
     wire  [2:0]  st_ratio;
 
-    logic [30:0] ever_unknown = '0;
+    logic [32:0] ever_unknown = '0;
     logic        clocks_on = 1'b0;
 
     pll_ctrl dut (
@@ -55,17 +56,18 @@ module reset_tb;
         .st_en     (st_en),
         .st_swap_iq(st_swap_iq),
         .st_swap_pn(st_swap_pn),
+        .st_ring_set(st_ring_set),
         .st_ratio  (st_ratio)
     );
 
     // Count the output bits that are unknown now
     task automatic sample_outputs(input string phase);
-        logic [30:0] outputs;
+        logic [32:0] outputs;
         integer bit_index;
         integer unknown;
-        outputs = {rdata, band, hold, lock, cal_fail, lost, st_en, st_swap_iq, st_swap_pn, st_ratio, 1'b0};
+        outputs = {rdata, band, hold, lock, cal_fail, lost, st_en, st_swap_iq, st_swap_pn, st_ring_set, st_ratio, 1'b0};
         unknown = 0;
-        for (bit_index = 1; bit_index < 31; bit_index = bit_index + 1)
+        for (bit_index = 1; bit_index < 33; bit_index = bit_index + 1)
             if ($isunknown(outputs[bit_index])) begin
                 ever_unknown[bit_index] = 1'b1;
                 unknown = unknown + 1;

@@ -2,7 +2,9 @@
 
 `timescale 1ps/1fs
 
-module selftest_tb;
+module selftest_tb #(
+    parameter int STATE_BITS = 14
+);
 
     localparam real VCO_PS = 156.25;
     localparam real CLK_HALF_PS = 5000.0;
@@ -10,6 +12,8 @@ module selftest_tb;
     localparam real RING_START_PS = 20000.0;
     localparam real DEGREE_COUNTS = 65536.0 / 360.0;
     localparam real PERCENT_COUNTS = 655.36;
+    localparam real RING_STEP = 0.035;
+    localparam int  STATE_SAMPLES = 4 * 2 ** STATE_BITS;
 
     localparam logic [7:0] ST_CONTROL = 8'h10;
     localparam logic [7:0] ST_STATUS  = 8'h11;
@@ -21,6 +25,8 @@ module selftest_tb;
     localparam logic [7:0] ST_DUTY_Q  = 8'h17;
     localparam logic [7:0] ST_PHASE   = 8'h18;
     localparam logic [7:0] ST_TIME    = 8'h19;
+    localparam logic [7:0] ST_PHASE_AGREE = 8'h1C;
+    localparam logic [7:0] ST_DUTY_AGREE  = 8'h1D;
 
     // Stimulus
     logic        clk_logic = 1'b0;
@@ -42,6 +48,7 @@ module selftest_tb;
     wire         st_en;
     wire         st_swap_iq;
     wire         st_swap_pn;
+    wire  [1:0]  st_ring_set;
     wire  [2:0]  st_ratio;
 
     // Case settings from the runner
@@ -58,6 +65,9 @@ module selftest_tb;
     real    skew_b_ps = 0.0;
     integer seed = 1;
     bit     ring_stopped = 1'b0;
+    integer pulled_settings = 0;
+    integer phase_agree = -1;
+    integer duty_agree = -1;
 
     // Results
     integer failures = 0;
@@ -68,7 +78,9 @@ module selftest_tb;
     always #(CLK_HALF_PS) clk_logic = ~clk_logic;
     always #(CLK_HALF_PS - 50.0) clk_count = ~clk_count;
 
-    pll_ctrl dut (
+    pll_ctrl #(
+        .ST_STATE_BITS (STATE_BITS)
+    ) dut (
         .clk_logic (clk_logic),
         .clk_count (clk_count),
         .rst_n     (rst_n),
@@ -91,6 +103,7 @@ module selftest_tb;
         .st_en     (st_en),
         .st_swap_iq(st_swap_iq),
         .st_swap_pn(st_swap_pn),
+        .st_ring_set(st_ring_set),
         .st_ratio  (st_ratio)
     );
 
@@ -125,19 +138,26 @@ module selftest_tb;
     endfunction
 
     // Ring and dithered divider: one rising edge of st_clk every 8 + st_ratio ring periods,
-    // with the ring's period jitter adding up over them
+    // with the ring's period jitter adding up over them. Each ring setting lengthens the
+    // period by RING_STEP. The settings below pulled_settings are held by the VCO on exactly
+    // eight of its cycles, without jitter, so their samples fall on one phase.
     initial begin : sample_clock
         real period;
+        real ring;
         integer cycles;
         integer draw;
+        bit pulled;
         forever begin
             wait (st_en === 1'b1);
             if (!ring_stopped) begin
+                pulled = st_ring_set < pulled_settings;
+                ring = pulled ? 8.0 * VCO_PS : ring_ps * (1.0 + RING_STEP * st_ring_set);
                 #(RING_START_PS);
                 while (st_en === 1'b1) begin
                     cycles = 8 + st_ratio;
                     draw = $dist_normal(seed, 0, 1000000);
-                    period = cycles * ring_ps + $sqrt(cycles) * ring_jitter_fs * 1.0e-3 * draw / 1.0e6;
+                    period = cycles * ring;
+                    if (!pulled) period = period + $sqrt(cycles) * ring_jitter_fs * 1.0e-3 * draw / 1.0e6;
                     #(2.0 * ring_ps) st_clk = 1'b0;
                     #(period - 2.0 * ring_ps) st_clk = 1'b1;
                 end
@@ -163,30 +183,45 @@ module selftest_tb;
 
     `include "bench_tasks.svh"
 
-    // Start a measurement and wait for its end, at most 3 ms
+    // Start a measurement of four runs and wait for its end, at most 12 ms
     task automatic run_selftest(output logic [15:0] status);
         integer index;
         for (index = 0; index < 4; index = index + 1) state_samples[index] = 0;
         write_register(ST_CONTROL, 16'h0001);
         read_register(ST_STATUS, status);
         check(status[0] === 1'b1, "busy after start");
-        while (status[0] === 1'b1 && $realtime < 4.0e9) read_register(ST_STATUS, status);
+        while (status[0] === 1'b1 && $realtime < 1.2e10) read_register(ST_STATUS, status);
         $display("  status %04h after %.3f ms", status, $realtime / 1.0e9);
         check(st_en === 1'b0, "ring off after the run");
     endtask
 
     // Compare the readings with the injected errors
     task automatic measure(input real phase_tolerance_deg, input real duty_tolerance_pct,
-                           input bit expect_phase_pass, input bit expect_duty_pass);
+                           input bit expect_phase_pass, input bit expect_duty_pass,
+                           input bit expect_untrusted = 1'b0);
         logic [15:0] status;
         logic [15:0] value;
         real phase_deg;
         real duty_i_pct;
         real duty_q_pct;
         integer index;
+
+        // Widen the agreement limits where a short run's own spread would pass them
+        if (phase_agree >= 0) begin
+            write_register(ST_PHASE_AGREE, phase_agree[15:0]);
+            read_register(ST_PHASE_AGREE, value);
+            check(value === phase_agree[15:0], "phase agreement limit written");
+        end
+        if (duty_agree >= 0) begin
+            write_register(ST_DUTY_AGREE, duty_agree[15:0]);
+            read_register(ST_DUTY_AGREE, value);
+            check(value === duty_agree[15:0], "duty agreement limit written");
+        end
+
         run_selftest(status);
         check(status[1] === 1'b1, "done");
         check(status[4] === 1'b0, "no time-out");
+        check(status[5] === expect_untrusted, expect_untrusted ? "reading flagged" : "reading trusted");
         read_register(ST_PHASE, value);
         phase_deg = $signed(value) / DEGREE_COUNTS;
         read_register(ST_DUTY_I, value);
@@ -195,9 +230,11 @@ module selftest_tb;
         duty_q_pct = $signed(value) / PERCENT_COUNTS;
         $display("  phase error %+.3f deg (injected %+.3f), duty error I %+.3f%% (%+.3f), Q %+.3f%% (%+.3f)",
                  phase_deg, phase_error_deg, duty_i_pct, duty_i_error_pct, duty_q_pct, duty_q_error_pct);
-        check($abs(phase_deg - phase_error_deg) <= phase_tolerance_deg, "phase reading");
-        check($abs(duty_i_pct - duty_i_error_pct) <= duty_tolerance_pct, "duty reading of I");
-        check($abs(duty_q_pct - duty_q_error_pct) <= duty_tolerance_pct, "duty reading of Q");
+        if (!expect_untrusted) begin
+            check($abs(phase_deg - phase_error_deg) <= phase_tolerance_deg, "phase reading");
+            check($abs(duty_i_pct - duty_i_error_pct) <= duty_tolerance_pct, "duty reading of I");
+            check($abs(duty_q_pct - duty_q_error_pct) <= duty_tolerance_pct, "duty reading of Q");
+        end
         check(status[2] === expect_phase_pass, "phase pass flag");
         check(status[3] === expect_duty_pass, "duty pass flag");
 
@@ -207,8 +244,8 @@ module selftest_tb;
         read_register(ST_DIFFER, value);
         check(value >= index, "I differing from Q at least I high with Q low");
         for (index = 0; index < 4; index = index + 1)
-            check(state_samples[index] >= 16384 && state_samples[index] <= 16384 + 40,
-                  $sformatf("samples in exchange state %0d: %0d", index, state_samples[index]));
+            check(state_samples[index] >= STATE_SAMPLES && state_samples[index] <= STATE_SAMPLES + 160,
+                  $sformatf("samples in exchange state %0d over four runs: %0d", index, state_samples[index]));
         read_register(ST_TIME, value);
         check(value > 0, "run time counted");
         $display("  run time %0d x 40 ns", value);
@@ -237,6 +274,9 @@ module selftest_tb;
         void'($value$plusargs("skew_a=%g", skew_a_ps));
         void'($value$plusargs("skew_b=%g", skew_b_ps));
         void'($value$plusargs("seed=%d", seed));
+        void'($value$plusargs("pulled=%d", pulled_settings));
+        void'($value$plusargs("phase_agree=%d", phase_agree));
+        void'($value$plusargs("duty_agree=%d", duty_agree));
         draw = $dist_uniform(seed, 0, 1000000);
         phase_offset = VCO_PS * draw / 1.0e6;
 
@@ -246,6 +286,7 @@ module selftest_tb;
         if (case_name == "measure_pass") measure(1.0, 0.3, 1'b1, 1'b1);
         else if (case_name == "measure_phase_fail") measure(1.0, 0.3, 1'b0, 1'b1);
         else if (case_name == "measure_duty_fail") measure(1.0, 0.3, 1'b1, 1'b0);
+        else if (case_name == "measure_flagged") measure(1.0, 0.3, 1'b0, 1'b0, 1'b1);
         else if (case_name == "ring_stopped") begin
             ring_stopped = 1'b1;
             run_stopped;

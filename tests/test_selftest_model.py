@@ -81,14 +81,65 @@ def test_exchanges_cancel_skew_with_its_sign():
     assert fixed[0] == pytest.approx(2e-12 / PERIOD * 360, abs=0.05)
 
 
-def test_repeat_ring_repeats_at_the_lower_ratio():
-    assert selftest.repeat_ring(64) * selftest.RATIO_LOW * selftest.VCO_HZ == pytest.approx(64)
+RING_HZ = [0.85e9 / 1.035 ** setting for setting in range(4)]
 
 
 def test_evaluate_meets_the_row_at_a_plain_ring():
     pairs = [((0.004, 30e-12, 12e-12), (-0.003, 31e-12, 12e-12))]
-    phase, duty, cross = selftest.evaluate(1 / 0.85e9, 300e-15, pairs, 0.35, seeds=(1,))
-    assert 0 < phase < 1.5 and 0 < duty < 0.8 and 0 < cross < 1.5
+    worst = selftest.evaluate(selftest.ring_periods(RING_HZ), 300e-15, pairs, 0.35, seeds=(1,))
+    assert 0 < worst.phase < 1.5 and 0 < worst.duty < 0.8 and 0 < worst.cross < 1.5
+    assert worst.flagged == 0 and worst.total == 9
+
+
+def test_median_of_four_keeps_three_that_agree():
+    assert selftest.combine([0.2, 0.4, 90.0, 0.3], 1.5) == (pytest.approx(0.35), True)
+    assert selftest.combine([-90.0, 0.3, 0.2, 0.4], 1.5) == (pytest.approx(0.25), True)
+
+
+def test_median_of_four_flags_two_far_off():
+    # Two runs held on one phase read alike and far off, so no three agree
+    middle, trusted = selftest.combine([90.0, 0.3, 90.0, 0.2], 1.5)
+    assert not trusted
+    middle, trusted = selftest.combine([-5.0, 0.0, 5.0, 10.0], 1.5)
+    assert not trusted and middle == pytest.approx(2.5)
+
+
+def test_pulled_periods_hold_one_setting_on_its_ratio():
+    periods = selftest.pulled_periods(RING_HZ, 2, 23, 3)
+    assert periods[2] * selftest.VCO_HZ == pytest.approx(23 / 3)
+    assert periods[3] / periods[2] == pytest.approx(1.035)
+    assert periods[0] / periods[2] == pytest.approx(1 / 1.035 ** 2)
+
+
+def test_one_held_setting_is_outvoted():
+    pairs = [((0.0, 0.0, 0.0), (0.0, 0.0, 0.0))]
+    worst = selftest.evaluate(selftest.pulled_periods(RING_HZ, 0, 8, 1), 300e-15, pairs, 0.35, seeds=(1,), pulled=0)
+    assert worst.phase < 1.5 and worst.duty < 0.8
+
+
+def test_settings_that_do_not_step_are_all_held_and_read_wrong():
+    # Loads that never switch leave every run on the held ratio, so all four read one phase alike
+    same = [RING_HZ[0]] * 4
+    pairs = [((0.0, 0.0, 0.0), (0.0, 0.0, 0.0))]
+    worst = selftest.evaluate(selftest.pulled_periods(same, 0, 8, 1), 300e-15, pairs, 0.35, seeds=(1,), pulled=0)
+    assert worst.phase > 45
+
+
+def test_sampler_rows_per_state_are_used_in_their_state():
+    # A sampler late in one state only shifts a quarter of its samples
+    times = even_times(65536)
+    states = states_of(65536)
+    late_once = [(0.0, 0.0, 0.0), (0.0, 0.0, 0.0), (0.0, 0.0, 0.0), (0.0, 4e-12, 0.0)]
+    everywhere = (0.0, 1e-12, 0.0)
+    once = selftest.readings(times, states, late_once, IDEAL, 0.35, 0.0, 0.0, 0.0)
+    spread = selftest.readings(times, states, everywhere, IDEAL, 0.35, 0.0, 0.0, 0.0)
+    assert once[0] != pytest.approx(0.0, abs=0.5)
+    assert abs(spread[0]) < 0.02
+
+
+def test_sampler_with_wrong_shape_fails():
+    with pytest.raises(ValueError):
+        selftest.per_state([(0.0, 0.0, 0.0)] * 3)
 
 
 def test_aperture_magnifies_an_injected_duty_error():

@@ -187,18 +187,20 @@ The register bus is synchronous on clk_logic (`addr[7:0]`, `wdata[15:0]`, `write
 | 06h | hold_wait | 15:0 | 2000 | logic cycles (20 µs, five time constants of the hold path at slow) |
 | 07h | lock_timeout | 7:0 | 32 | windows of 256 cycles, 0 turns it off |
 | 08h | reach | 7:0 | 9 | largest error allowed on a 1024-cycle count |
-| 10h | st_control | 0 start | 0 | write-only. Starts the ring and one self-test run, ignored while a run is busy |
-| 11h | st_status | 0 busy, 1 done, 2 phase_pass, 3 duty_pass, 4 timeout | 0 | start clears bits 1 to 4 |
-| 12h | st_i_high | 15:0 | 0 | samples with I high, of 65536 (FFFFh for all of them) |
+| 10h | st_control | 0 start | 0 | write-only. Starts a self-test measurement of four runs, ignored while one is busy |
+| 11h | st_status | 0 busy, 1 done, 2 phase_pass, 3 duty_pass, 4 timeout, 5 untrusted | 0 | start clears bits 1 to 5. untrusted: no three of the four runs agree within st_phase_agree or st_duty_agree, and neither pass flag is set |
+| 12h | st_i_high | 15:0 | 0 | samples of the last run (ring setting 3) with I high, of 65536 (FFFFh for all of them) |
 | 13h | st_q_high | 15:0 | 0 | samples with Q high |
 | 14h | st_differ | 15:0 | 0 | samples with I differing from Q |
 | 15h | st_i_only | 15:0 | 0 | samples with I high and Q low |
-| 16h | st_duty_i | 15:0, signed | 0 | duty error of I, st_i_high - 32768, in 1/65536 of a cycle (0.0015%) |
-| 17h | st_duty_q | 15:0, signed | 0 | duty error of Q, st_q_high - 32768 |
-| 18h | st_phase | 15:0, signed | 0 | spacing of Q's rising edge after I's less 90 degrees, st_i_only - 16384, in 360/65536 degrees (0.0055 degrees) |
-| 19h | st_time | 15:0 | 0 | length of the last run in units of 4 logic cycles (40 ns), from start to the counts' hand-over or the time-out |
+| 16h | st_duty_i | 15:0, signed | 0 | duty error of I, the median over the four runs of I high - 32768, in 1/65536 of a cycle (0.0015%) |
+| 17h | st_duty_q | 15:0, signed | 0 | duty error of Q, the median of Q high - 32768 |
+| 18h | st_phase | 15:0, signed | 0 | spacing of Q's rising edge after I's less 90 degrees, the median of I high with Q low - 16384, in 360/65536 degrees (0.0055 degrees) |
+| 19h | st_time | 15:0 | 0 | length of the first run (ring setting 0) in units of 4 logic cycles (40 ns), from its start to the counts' hand-over |
 | 1Ah | st_phase_limit | 15:0 | 728 | phase_pass is set when the magnitude of st_phase is at most this (728 is 4.0 degrees) |
 | 1Bh | st_duty_limit | 15:0 | 1311 | duty_pass is set when both duty errors are at most this (1311 is 2.0%) |
+| 1Ch | st_phase_agree | 15:0 | 273 | the phase reading is trusted when three of the four runs lie within this (273 is 1.5 degrees) |
+| 1Dh | st_duty_agree | 15:0 | 524 | each duty reading is trusted when three of the four runs lie within this (524 is 0.8%) |
 
 ### Self-test
 
