@@ -93,45 +93,47 @@ class Sampling:
 
     def __init__(self, times, states, sampler_a, sampler_b):
         omega = 2 * math.pi * VCO_HZ
-        self.states = states
-        self.swap_iq, self.swap_pn = states >> 1, states & 1
+        self.total = len(states)
+        swap_iq, self.swap_pn = states >> 1, (states & 1).astype(bool)
         self.sign = 1.0 - 2.0 * self.swap_pn
-        self.sides = []
+        sine, cosine = np.sin(omega * times), np.cos(omega * times)
+        sides = []
         for sampler in (sampler_a, sampler_b):
-            rows = per_state(sampler)
-            offset, delay, aperture = (rows[states, column] for column in range(3))
-            moment = omega * (times + delay)
+            offset, delay, aperture = per_state(sampler).T
             gain = np.exp(-0.5 * (omega * aperture / APERTURE_SIGMAS) ** 2)
-            self.sides.append((offset, gain * np.sin(moment), gain * np.cos(moment)))
+            turn_sine, turn_cosine = (gain * np.sin(omega * delay))[states], (gain * np.cos(omega * delay))[states]
+            sides.append((offset[states], sine * turn_cosine + cosine * turn_sine, cosine * turn_cosine - sine * turn_sine))
+
+        # Sampler A reads I unless I and Q are exchanged; line each sample up by what it reads
+        # Single precision keeps a microvolt against the 0.45 V swing and halves the memory traffic
+        exchanged = swap_iq == 1
+        self.i_offset, self.i_sine, _ = (np.where(exchanged, b, a).astype(np.float32) for a, b in zip(*sides))
+        self.q_offset, self.q_sine, self.q_cosine = (np.where(exchanged, a, b).astype(np.float32)
+                                                     for a, b in zip(*sides))
+        self.sign = self.sign.astype(np.float32)
 
     def read(self, amplitude, phase_error_deg, duty_i_pct, duty_q_pct):
         """Phase and duty errors that the logic reports, in degrees and percent.
 
         The outputs are differential sine waves of the given amplitude, shifted by a constant
         so that their duty cycles carry the injected errors, and Q lags I by 90 degrees plus
-        the injected phase error. The logic reads the spacing of the rising edges, which a
-        duty error moves by half its share of the cycle, so that spacing is the truth the
-        reading is held to.
+        the injected phase error. Both samplers read the complement when p and n are
+        exchanged, and the logic undoes it. The logic reads the spacing of the rising edges,
+        which a duty error moves by half its share of the cycle, so that spacing is the truth
+        the reading is held to.
         """
         lag = 2 * math.pi * (90.0 + phase_error_deg) / 360.0
         shift_i, shift_q = math.sin(math.pi * duty_i_pct / 100), math.sin(math.pi * duty_q_pct / 100)
+        scale = np.float32(amplitude)
+        i_wave = scale * (self.i_sine + np.float32(shift_i))
+        q_wave = scale * (self.q_sine * np.float32(math.cos(lag)) - self.q_cosine * np.float32(math.sin(lag))
+                          + np.float32(shift_q))
+        level_i = (self.sign * i_wave > self.i_offset) ^ self.swap_pn
+        level_q = (self.sign * q_wave > self.q_offset) ^ self.swap_pn
 
-        def sampled(side, reads_q):
-            offset, sine, cosine = self.sides[side]
-            i_wave = sine + shift_i
-            q_wave = sine * math.cos(lag) - cosine * math.sin(lag) + shift_q
-            wave = amplitude * np.where(reads_q, q_wave, i_wave)
-            return (self.sign * wave - offset > 0).astype(np.int64)
-
-        # Sampler A reads I unless I and Q are exchanged, and both read the complement when p and n are
-        out_a = sampled(0, self.swap_iq == 1)
-        out_b = sampled(1, self.swap_iq == 0)
-        level_i = np.where(self.swap_iq == 1, out_b, out_a) ^ self.swap_pn
-        level_q = np.where(self.swap_iq == 1, out_a, out_b) ^ self.swap_pn
-
-        total = len(self.states)
-        count_i, count_q = level_i.sum(), level_q.sum()
-        count_i_only = (level_i & (1 - level_q)).sum()
+        total = self.total
+        count_i, count_q = np.count_nonzero(level_i), np.count_nonzero(level_q)
+        count_i_only = np.count_nonzero(level_i & ~level_q)
         phase = (count_i_only - total / 4) * 360.0 / total
         spacing = phase_error_deg + 180.0 * (duty_i_pct - duty_q_pct) / 100.0
         return (phase - spacing,
@@ -261,6 +263,21 @@ def sweep(ring_hz, jitter_s, samplers, amplitude, spread, points, verbose=False)
             print(f"ring x{scale:.4f}: phase {point.phase:.3f} deg, duty {point.duty:.3f} %, "
                   f"under duty {point.cross:.3f} deg, flagged {point.flagged} of {point.total}", flush=True)
     return worst, np.array(each)
+
+
+def pulled_with_ideal_samplers(ring_hz, jitter_s, amplitude=0.45):
+    """Worst trusted phase and duty errors, and flagged readings, with each setting in turn
+    held on each ratio, read by ideal samplers. A figure of the ring alone."""
+    ideal = ((0.0, 0.0, 0.0), (0.0, 0.0, 0.0))
+    worst = Worst()
+    for numerator, denominator in PULLED_RATIOS:
+        for setting in range(len(ring_hz)):
+            case = evaluate(pulled_periods(ring_hz, setting, numerator, denominator), jitter_s, [ideal], amplitude,
+                            seeds=SEEDS[:2], pulled=setting)
+            worst.phase, worst.duty = max(worst.phase, case.phase), max(worst.duty, case.duty)
+            worst.flagged += case.flagged
+            worst.total += case.total
+    return worst
 
 
 def read_samplers(path):
