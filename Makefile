@@ -159,14 +159,18 @@ model-check:
 logic:
 	$(PYTHON) tb/logic_bench.py
 
-# The self-test model's worst phase reading against the ring's frequency, with the samplers
-# that a model bench run measured (signoff run or signoff sim of the model bench at typical)
-SAMPLERS ?= build/signoff/qpll/spec/model/typical/selftest_samplers.json
+# The self-test model's readings over ring frequencies within 15% of a model bench run's
+# rings at one corner, point by point, with the samplers and ring settings that the run
+# measured (signoff run, or signoff sim of the model bench at that corner)
+SWEEP_CORNER ?= typical
+SWEEP_RUN ?= build/signoff/qpll/spec/model/$(SWEEP_CORNER)
 .PHONY: selftest-sweep
 selftest-sweep:
-	@test -f $(SAMPLERS) || { echo "no $(SAMPLERS): run the model bench first"; exit 1; }
-	$(PYTHON) model/selftest.py --sweep 0.552,1.252,141 --jitter-fs 417 --amplitude 0.45 \
-	    --samplers $(SAMPLERS) | tee build/selftest_sweep.log
+	@test -f $(SWEEP_RUN)/selftest_samplers.json -a -f $(SWEEP_RUN)/selftest_rings.txt || \
+	    { echo "no model bench run in $(SWEEP_RUN): run the model bench first"; exit 1; }
+	@mkdir -p build
+	$(PYTHON) model/selftest.py --sweep-only --spread 0.15 --points 301 $$(cat $(SWEEP_RUN)/selftest_rings.txt) \
+	    --samplers $(SWEEP_RUN)/selftest_samplers.json | tee build/selftest_sweep_$(SWEEP_CORNER).log
 
 # The logic through the stock OpenROAD flow into build/flow/, with slack, violations and power.
 # The flow's own make lvs fails as installed and is left out.

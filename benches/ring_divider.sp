@@ -4,11 +4,16 @@ Self-test divider at every ratio from a 1.75 GHz clock
 vdiv div_vdd 0 {vdd}
 vaux vaux 0 {vdd}
 
+* enable the divider from the start, as the logic does for a run
+ven en_src 0 {vdd}
+ren en_src en 1k
+cen en 0 5f
+
 * clock the divider at 1.75 GHz, 25% over the 1.4 GHz that it must reach
 * 60 ps edges through 200 ohm, 120 cycles, then the clock stays low.
 vclk clk_src 0 pulse(0 {vdd} 1n 60p 60p 226p 571.4p 120)
 rclk clk_src clk 200
-xdiv div_vdd 0 clk p2 p1 p0 st_clk st_div
+xdiv div_vdd 0 en clk p2 p1 p0 st_clk st_div
 cload st_clk 0 30f
 
 * model the logic on st_clk edges

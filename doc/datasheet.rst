@@ -21,7 +21,7 @@ Block diagram
                   +-> div2_tspc -> clk_logic      fb -> div2_tspc -> clk_count
 
    i_p, i_n, q_p, q_n -> st_mux (exchanges) -> st_latch A, B -> st_hold -> st_i, st_q
-   st_en -> st_ring -> st_div (8 + st_ratio) -> st_clk
+   st_en, st_ring_set -> st_ring -> st_div (8 + st_ratio) -> st_clk
 
    pll_ctrl (clk_logic): start-up sequencer, band search, lock detector, registers
             (st_clk): self-test dither, exchange states and counters
@@ -75,13 +75,16 @@ Pins
      - vctrl below 0.40 V, above vdd - 0.40 V
    * - st_en
      - in
-     - high runs the self-test ring
+     - high powers and runs the self-test ring and its divider
    * - st_swap_iq, st_swap_pn
      - in
      - exchange I with Q, and p with n, at the samplers
    * - st_ratio2 to st_ratio0
      - in
      - ring divider ratio less 8
+   * - st_ring_set1, st_ring_set0
+     - in
+     - ring setting, each step lengthens the ring's period by about 3.5%
    * - st_clk
      - out
      - sample clock, at most 125 MHz
@@ -120,7 +123,7 @@ Pins
    * - lock, cal_fail, lost
      - out
      - status, also in the status register
-   * - st_en, st_swap_iq, st_swap_pn, st_ratio[2:0]
+   * - st_en, st_swap_iq, st_swap_pn, st_ring_set[1:0], st_ratio[2:0]
      - out
      - to pll_analog's self-test pins
 

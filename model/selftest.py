@@ -168,11 +168,13 @@ def sequences(periods, jitter_s, seed, pulled=None):
     """Sample times of the four runs.
 
     PULLED is the setting that the VCO holds on its ratio. Any setting within the pulling
-    range of it is held as well, so settings that do not step the ring are all held.
+    range of it is held on the same ratio, so settings that do not step the ring are all held.
     """
     runs = []
     for setting, period in enumerate(periods):
         held = pulled is not None and abs(period / periods[pulled] - 1) < PULL_RANGE
+        if held:
+            period = periods[pulled]
         times = edge_times(period, jitter_s, seed * 16 + setting, accumulate=not held)
         runs.append(times[SAMPLE_EDGES])
     return runs

@@ -44,9 +44,9 @@ xbuf_q vdd vss vbn_cml osc_q_p osc_q_n q_p q_n cml_buf
 * pll_analog: the loop and the self-test that samples its outputs
 .subckt pll_analog vdd vss ref i_p i_n q_p q_n band3 band2 band1 band0 hold clk_logic clk_count vctrl
 + order_iq order_qi vwin_low vwin_high
-+ st_en st_swap_iq st_swap_pn st_ratio2 st_ratio1 st_ratio0 st_clk st_i st_q
++ st_en st_swap_iq st_swap_pn st_ratio2 st_ratio1 st_ratio0 st_ring_set1 st_ring_set0 st_clk st_i st_q
 xloop vdd vss ref i_p i_n q_p q_n band3 band2 band1 band0 hold clk_logic clk_count vctrl
 + order_iq order_qi vwin_low vwin_high pll_loop
 xselftest vdd vss i_p i_n q_p q_n st_en st_swap_iq st_swap_pn st_ratio2 st_ratio1 st_ratio0
-+ st_clk st_i st_q selftest
++ st_ring_set1 st_ring_set0 st_clk st_i st_q selftest
 .ends pll_analog

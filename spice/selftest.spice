@@ -1,11 +1,12 @@
 * selftest: samplers on the PLL's outputs, clocked by a divided ring
 
 .subckt selftest vdd vss i_p i_n q_p q_n st_en st_swap_iq st_swap_pn st_ratio2 st_ratio1 st_ratio0
-+ st_clk st_i st_q
++ st_ring_set1 st_ring_set0 st_clk st_i st_q
 
-* The ring runs only while st_en is high, and its divider takes 8 + st_ratio cycles a sample
-xring vdd vss st_en ring st_ring
-xdivider vdd vss ring st_ratio2 st_ratio1 st_ratio0 st_clk st_div
+* The ring and its divider are powered only while st_en is high. The ring's period grows by
+* about 3.5% for each step of st_ring_set, and the divider takes 8 + st_ratio cycles a sample.
+xring vdd vss st_en st_ring_set1 st_ring_set0 ring st_ring
+xdivider vdd vss st_en ring st_ratio2 st_ratio1 st_ratio0 st_clk st_div
 
 * Samplers A and B read the buffer outputs through the exchange switches, which load each
 * of i_p, i_n, q_p and q_n alike in every state

@@ -136,10 +136,11 @@ is committed; `make layout-png` draws `doc/layout.png` from the built GDS with K
 | order_qi | out | latch clocked by Q sampling I, 1 with Q lagging |
 | vwin_low | out | vctrl below 0.40 V |
 | vwin_high | out | vctrl above vdd - 0.40 V |
-| st_en | in | high starts the self-test ring |
+| st_en | in | high powers and starts the self-test ring and its divider |
 | st_swap_iq, st_swap_pn | in | exchange I with Q and p with n at the samplers' inputs |
 | st_ratio2 to st_ratio0 | in | P, the ring divider's ratio less 8 |
-| st_clk | out | sample clock, the ring divided by 8 + P |
+| st_ring_set1, st_ring_set0 | in | ring setting, each step lengthens the ring's period by about 3.5% |
+| st_clk | out | sample clock, the ring divided by 8 + P, low while st_en is low |
 | st_i, st_q | out | outputs of samplers A and B, which read I and Q with both exchanges low |
 
 ## Logic
