@@ -85,7 +85,7 @@ set passed = 0
 while $passed = 0
   alterparam code = $code
   reset
-  tran 3p 2.4n 1.4n 3p
+  tran 3p 2.3n 1.4n 3p
   let osc_i = v(osc_i_p) - v(osc_i_n)
   meas tran search_start when osc_i=0 rise=1
   meas tran search_stop when osc_i=0 rise=5
@@ -150,7 +150,7 @@ set guess = "$&guess"
 alterparam code = $code
 alterparam vc = $guess
 reset
-tran 3p 2.4n 1.4n 3p
+tran 3p 2.3n 1.4n 3p
 let osc_i = v(osc_i_p) - v(osc_i_n)
 meas tran search_start when osc_i=0 rise=1
 meas tran search_stop when osc_i=0 rise=5
@@ -163,7 +163,8 @@ let vctrl_found = $middle + (6.4e9 - $f)*($guess - $middle)/($f_guess - $f)
 set vctrl_found = "$&vctrl_found"
 
 * The sample itself at the found point, started in the wrong sense. At slow-cold the right
-* mode takes up to 10 ns to build up from that start, so the lag is judged after it.
+* mode takes up to 10 ns to build up from that start, so the lag is judged after it, in two
+* windows of 1.5 ns.
 alterparam sg13_lv_nmos mm_ok = 1
 alterparam sg13_lv_pmos mm_ok = 1
 alterparam cap_cmim mm_ok = 1
@@ -172,7 +173,7 @@ alterparam rsil mm_ok = 1
 alterparam sense = 0
 alterparam vc = $vctrl_found
 reset
-tran 3p 14n 9n 3p
+tran 3p 13n 9n 3p
 let i_diff = v(i_p) - v(i_n)
 let q_diff = v(q_p) - v(q_n)
 let osc_i = v(osc_i_p) - v(osc_i_n)

@@ -13,7 +13,7 @@ from qpll.measure import MeasureError, frequency, read_wrdata  # noqa: E402
 TARGET_HZ = 6.4e9
 
 # The lag is judged in two windows, so a run that has not yet settled shows as an error
-WINDOWS = [(10e-9, 12e-9), (12e-9, 14e-9)]
+WINDOWS = [(10e-9, 11.5e-9), (11.5e-9, 13e-9)]
 
 # A mismatch sample runs a little off the nominal sample's 6.4 GHz; a broken search runs a band away
 FREQUENCY_TOLERANCE = 0.005
@@ -51,7 +51,7 @@ def main():
     found = quadrature.iq_figures(t, data["i_diff"], data["q_diff"], WINDOWS)
     tank_lags = quadrature.window_lags_deg(t, data["osc_i"], data["osc_q"], WINDOWS)
     for (begin, end), lag, tank_lag in zip(WINDOWS, found["lags"], tank_lags):
-        print(f"  {begin * 1e9:.0f} to {end * 1e9:.0f} ns: Q lags I by {lag:.2f} deg at the buffers, "
+        print(f"  {begin * 1e9:g} to {end * 1e9:g} ns: Q lags I by {lag:.2f} deg at the buffers, "
               f"{tank_lag:.2f} deg at the tanks")
     print(f"  duty I {found['duty_i']:.2f} %, Q {found['duty_q']:.2f} %")
 

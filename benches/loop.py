@@ -122,27 +122,38 @@ def node_params(capacitance):
 
 # Block measurements
 
-def tuning_curve(runner, code, highest):
-    """Frequency of one band at each point of the matched window, with the time step set for highest.
+def tuning_points(runner, code, highest, points, name):
+    """Control voltage and frequency of one band at some points of the matched window, and the highest
+    frequency that the run's time step was set for.
 
     A band that runs above highest is run again with its own top frequency, so that every run keeps
     50 steps a cycle."""
+    mask = sum(1 << TUNE_POINTS.index(point) for point in points)
     for _ in range(2):
-        place, _ = runner.run("loop_tune", f"tune_band{code}", {"code": code, "highest_hz": f"{highest:.4e}"})
-        points = []
-        for point in TUNE_POINTS:
+        place, _ = runner.run("loop_tune", name, {"code": code, "highest_hz": f"{highest:.4e}", "points": mask})
+        found = {}
+        for point in points:
             wave = measure.read_wrdata(place / f"tune_{point}.txt", ("osc_i", "vctrl_level"), until=TUNE_STOP)
-            points.append((float(np.mean(wave["vctrl_level"])),
-                           measure.frequency(wave["time"], wave["osc_i"], 0.0, TUNE_START)))
-        vctrl, f = np.array(sorted(points)).T
-        if f.max() <= highest:
-            break
-        highest = 1.02 * f.max()
-    else:
-        raise MeasureError(f"band {code} runs at {f.max() / 1e9:.3f} GHz, above the step's {highest / 1e9:.3f} GHz")
+            found[point] = (float(np.mean(wave["vctrl_level"])),
+                            measure.frequency(wave["time"], wave["osc_i"], 0.0, TUNE_START))
+        top = max(f for _, f in found.values())
+        if top <= highest:
+            return found, highest
+        highest = 1.02 * top
+    raise MeasureError(f"band {code} runs at {top / 1e9:.3f} GHz, above the step's {highest / 1e9:.3f} GHz")
+
+
+def as_curve(code, found):
+    vctrl, f = np.array(sorted(found.values())).T
     print(f"loop: band {code}: {f[0] / 1e9:.4f} GHz at {vctrl[0]:.3f} V to {f[-1] / 1e9:.4f} GHz at {vctrl[-1]:.3f} V",
           flush=True)
     return vctrl, f
+
+
+def tuning_curve(runner, code, highest):
+    """Frequency of one band at each point of the matched window, with the time step set for highest."""
+    found, _ = tuning_points(runner, code, highest, TUNE_POINTS, f"tune_band{code}")
+    return as_curve(code, found)
 
 
 def all_curves(runner):
@@ -241,16 +252,27 @@ def divider_fmax(runner):
     raise MeasureError("the divider divides none of the inputs tried")
 
 
+def bracket(vdd, middle):
+    """The two neighbouring points of the matched window between which middle lies, or the end pair nearest it."""
+    volts = [0.35 + float(point) * (vdd - 0.7) for point in TUNE_POINTS]
+    low = int(np.clip(np.searchsorted(volts, middle) - 1, 0, len(TUNE_POINTS) - 2))
+    return TUNE_POINTS[low:low + 2]
+
+
 def preset_band(runner, middle):
     """Curves of the bands measured while searching for the one whose frequency at vmid is nearest 6.4 GHz.
 
     The search starts at the middle band and jumps by the design's band step, then walks one band at a time
-    from the nearest band until two neighbouring bands lie either side of 6.4 GHz."""
-    curves = {}
+    from the nearest band until two neighbouring bands lie either side of 6.4 GHz. Each band on the way is run
+    at the two points around vmid alone, which give the same frequency at vmid as its whole curve, and the
+    chosen band is then completed at the same time step."""
+    probe = bracket(runner.vdd, middle)
+    found, steps, curves = {}, {}, {}
     code = SEARCH_START
     for _ in range(len(BANDS)):
         highest = max([SEARCH_HIGHEST_HZ] + [1.04 * f.max() for _, f in curves.values()])
-        curves[code] = tuning_curve(runner, code, highest)
+        found[code], steps[code] = tuning_points(runner, code, highest, probe, f"tune_band{code}")
+        curves[code] = as_curve(code, found[code])
         errors = {band: float(np.interp(middle, *curve)) - TARGET_HZ for band, curve in curves.items()}
         if any(band + 1 in errors and (errors[band] > 0) != (errors[band + 1] > 0) for band in errors):
             break
@@ -264,6 +286,15 @@ def preset_band(runner, middle):
             break
         code = following
     chosen, _ = loop.calibrated_band(curves, middle, TARGET_HZ)
+
+    # Complete the chosen band, or run it whole again where its top needs a finer step
+    rest = [point for point in TUNE_POINTS if point not in probe]
+    more, highest = tuning_points(runner, chosen, steps[chosen], rest, f"tune_band{chosen}_rest")
+    if highest == steps[chosen]:
+        found[chosen].update(more)
+    else:
+        found[chosen], _ = tuning_points(runner, chosen, highest, TUNE_POINTS, f"tune_band{chosen}_whole")
+    curves[chosen] = as_curve(chosen, found[chosen])
     return chosen, curves
 
 
@@ -398,19 +429,13 @@ def model(runner, helpers=True):
 
 
 def selftest_ring(runner):
-    """Ring frequency at the corner and its period jitter, estimated from its power."""
+    """Ring frequency at each of its four settings, and its period jitter at the first, estimated from its power."""
     place, _ = runner.run("loop_ring", "selftest_ring")
-    data = measure.read_wrdata(place / "loop_ring.txt", ("v(vaux)", "v(ring_out)", "i(vring)", "v(vtn)", "v(vtp)"))
-    t, rail = data["time"], float(np.mean(data["v(vaux)"]))
-    rises = measure.crossings(t, data["v(ring_out)"], rail / 2, "rise")[4:]
-    if len(rises) < 20:
-        raise MeasureError(f"selftest_ring: {len(rises)} ring cycles after the fourth")
-    ring_hz = (len(rises) - 1) / (rises[-1] - rises[0])
-    power = -measure.time_average(t, data["i(vring)"], rises[0], rises[-1]) * rail
-    vt = (float(data["v(vtn)"][-1]) + rail - float(data["v(vtp)"][-1])) / 2
-    jitter = ring_post.period_jitter(power, ring_hz, rail, vt, float(os.environ["SIGNOFF_TEMP"]))
-    print(f"loop: ring {ring_hz / 1e9:.4f} GHz, {power * 1e6:.1f} uW, period jitter {jitter * 1e15:.0f} fs (estimate)",
-          flush=True)
+    data = measure.read_wrdata(place / "loop_ring.txt", ring_post.LOOP_RING_COLUMNS)
+    found = ring_post.loop_ring_figures(data, float(os.environ["SIGNOFF_TEMP"]))
+    ring_hz, jitter = found["ring_hz"], found["jitter_s"]
+    print(f"loop: ring {', '.join(f'{hertz / 1e9:.4f}' for hertz in ring_hz)} GHz at its settings, "
+          f"{found['power_w'] * 1e6:.1f} uW, period jitter {jitter * 1e15:.0f} fs (estimate)", flush=True)
     return ring_hz, jitter
 
 

@@ -58,6 +58,8 @@ rforce force vctrl 1e12
 * start the filter at mid-supply, the lock point that the band search leaves
 .ic v(pump)={vdd/2} v(xlpf.zero)={vdd/2} v(vctrl)={vdd/2} v(i_p)={vdd/2 + 0.1} v(i_n)={vdd/2 - 0.1} v(div_p)={vdd - 0.1}
 
+* keep only what the control section and the post script read
+.save v(vdd) v(vctrl) v(pump) v(i_p) v(i_n) i(vpump) i(vfout) i(vfin)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -120,14 +122,19 @@ alter rforce = 1e12
 * Each run starts at the lock point, and the charge is taken over cycles 2 to 4, between pulses.
 * The first step assumes the pump current alone, later steps use the measured slope. The slope
 * of the first step is kept as the gain of detector and pump near lock, in charge per second.
+* Every run is started as the loop run and stopped just after 23.6 ns, once the charge window
+* has passed, and the settled one is resumed to 60 ns, so that the loop run does not repeat its
+* start. The stop sits on the end of a reference fall, which is a time point already. A stop
+* anywhere else adds a time point, which moved the ripple by 0.2% against a whole loop run.
 set offsetval = "0"
 set slopeval = "150e-6"
 set havefirst = 0
 set settled = 0
+stop when time > 23.6n
 repeat 7
   let td = 1n + $offsetval
   alter @vfb[pulse] = [ 0 $railval $&td 100p 100p 2.4n 5n ]
-  tran 3p 24n 0 3p
+  tran 3p 60n 0 3p
   let q = 1
   meas tran q integ i(vpump) from=8.5n to=23.5n
   if q = 1
@@ -167,8 +174,9 @@ if $settled = 0
 end
 
 
-* run the settled loop until the ripple is steady and write the control node
-tran 3p 60n 0 3p
+* drop the stop, run the settled loop on until the ripple is steady and write the control node
+delete all
+resume
 wrdata spur_loop.txt v(vctrl) v(pump) i(vpump)
 let static_offset_ps = $offsetval*1e12
 let pfd_cp_gain_ua = $gainval*1e6

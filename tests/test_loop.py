@@ -286,14 +286,23 @@ def test_helper_figures_are_returned_and_a_failed_helper_fails(tmp_path, capsys)
 
 
 class FakeRunner:
-    """Tuning curves of 16 bands 70 MHz apart, the band at 6.4 GHz given, with the bands it was asked for."""
+    """Tuning curves of 16 bands 70 MHz apart, the band at 6.4 GHz given, with the runs it was asked for."""
+
+    vdd = 1.2
 
     def __init__(self, band_at_target, step=70e6):
         self.band_at_target, self.step, self.asked = band_at_target, step, []
 
-    def curve(self, code):
-        vctrl = np.linspace(0.35, 0.85, 5)
-        return vctrl, 6.41e9 + (self.band_at_target - code) * self.step + (vctrl - 0.6) * 400e6
+    def frequency(self, code, volts):
+        return 6.41e9 + (self.band_at_target - code) * self.step + (volts - 0.6) * 400e6
+
+    def tuning_points(self, _, code, highest, points, name):
+        self.asked.append((code, tuple(points), name))
+        found = {}
+        for point in points:
+            volts = 0.35 + float(point) * (self.vdd - 0.7)
+            found[point] = (volts, self.frequency(code, volts))
+        return found, highest
 
 
 @pytest.mark.parametrize("band_at_target", [0, 3, 7, 9, 10, 15])
@@ -301,12 +310,19 @@ class FakeRunner:
 def test_preset_search_ends_on_the_nearest_band(monkeypatch, band_at_target, step):
     bench = bench_module()
     runner = FakeRunner(band_at_target, step)
-
-    def tuning_curve(_, code, highest):
-        runner.asked.append(code)
-        return runner.curve(code)
-
-    monkeypatch.setattr(bench, "tuning_curve", tuning_curve)
+    monkeypatch.setattr(bench, "tuning_points", runner.tuning_points)
     chosen, curves = bench.preset_band(runner, 0.6)
     assert chosen == band_at_target
-    assert len(runner.asked) == len(set(runner.asked)) <= 7
+
+    # Check that each band was probed once around vmid and the chosen one completed
+    probes = [code for code, points, _ in runner.asked if points == ("0.25", "0.5")]
+    assert len(probes) == len(set(probes)) <= 7
+    assert runner.asked[-1][:2] == (chosen, ("0", "0.75", "1"))
+    assert len(curves[chosen][0]) == 5
+    assert curves[chosen][1] == pytest.approx(runner.frequency(chosen, curves[chosen][0]))
+
+
+@pytest.mark.parametrize("middle, pair", [(0.6, ("0.25", "0.5")), (0.61, ("0.5", "0.75")), (0.2, ("0", "0.25")),
+                                          (1.0, ("0.75", "1"))])
+def test_probe_points_bracket_vmid(middle, pair):
+    assert bench_module().bracket(1.2, middle) == pair

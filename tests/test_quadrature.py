@@ -71,7 +71,7 @@ SEARCH = "code vctrl frequency\n9 0.6 6.45e9\n10 0.6 6.37e9\n10 0.7 6.41e9\n"
 
 
 def iq_file(folder, frequency=F, vctrl=0.675, search=SEARCH, tank_swing=1.0, **options):
-    options.setdefault("stop", 14e-9)
+    options.setdefault("stop", 13e-9)
     t, i, q = pair(frequency=frequency, **options)
     level = np.full_like(t, vctrl)
     write_wrdata(folder / "iq.txt", {"time": t, "i_diff": i, "q_diff": q, "osc_i": tank_swing * i,
@@ -95,7 +95,7 @@ def test_post_prints_known_figures(tmp_path, run_post):
 
 def test_post_fails_on_a_missing_garbled_or_short_file(tmp_path, run_post):
     assert run_post("iq_post.py", tmp_path).returncode != 0
-    iq_file(tmp_path, stop=13.5e-9)
+    iq_file(tmp_path, stop=12.5e-9)
     assert run_post("iq_post.py", tmp_path).returncode != 0
     t, i, q = pair()
     write_wrdata(tmp_path / "iq.txt", {"time": t, "i_diff": i, "q_diff": q, "osc_i": i})
