@@ -454,7 +454,8 @@ def mismatch_header(runner, seed):
 
 
 def selftest(runner, amplitude):
-    """Offsets, instants and apertures of 20 samplers under mismatch, the ring, and the self-test model."""
+    """Offsets, instants and apertures of 20 samplers under mismatch in each exchange state, the
+    ring at its four settings, and the self-test model."""
     ring_hz, jitter = selftest_ring(runner)
 
     # Ten copies of the two samplers in one run, each drawing its own devices
@@ -464,22 +465,28 @@ def selftest(runner, amplitude):
     found = sampler_post.array_figures(place, copies=SAMPLER_COPIES)
     pairs = []
     for copy in range(1, SAMPLER_COPIES + 1):
-        pairs.append([[found[f"offset_{side}_mv_{copy}"] * 1e-3, found[f"delay_{side}_ps_{copy}"] * 1e-12,
-                       found[f"aperture_{side}_ps_{copy}"] * 1e-12] for side in ("a", "b")])
+        pairs.append([[[found[f"offset_{side}_mv_{copy}_{state}"] * 1e-3, found[f"delay_{side}_ps_{copy}_{state}"] * 1e-12,
+                        found[f"aperture_{side}_ps_{copy}_{state}"] * 1e-12] for state in range(4)]
+                      for side in ("a", "b")])
     samplers = runner.folder / "selftest_samplers.json"
     samplers.write_text(json.dumps(pairs, indent=1) + "\n")
 
-    figures = helper(["model/selftest.py", "--ring-ghz", f"{ring_hz / 1e9:.6f}", "--jitter-fs", f"{jitter * 1e15:.1f}",
-                      "--amplitude", f"{amplitude:.4f}", "--samplers", str(samplers), "--ratio", "64", "--ratio", "64.5"],
+    # Keep the model's ring arguments beside the samplers for make selftest-sweep
+    arguments = ["--ring-ghz", ",".join(f"{hertz / 1e9:.6f}" for hertz in ring_hz), "--jitter-fs", f"{jitter * 1e15:.1f}",
+                 "--amplitude", f"{amplitude:.4f}"]
+    (runner.folder / "selftest_rings.txt").write_text(" ".join(arguments) + "\n")
+    figures = helper(["model/selftest.py"] + arguments + ["--samplers", str(samplers)],
                      "selftest", lambda name: f"selftest_{name}")
+    figures.update({f"selftest_ring_ghz_{setting}": hertz / 1e9 for setting, hertz in enumerate(ring_hz)})
     figures.update({
-        "selftest_ring_ghz": ring_hz / 1e9,
         "selftest_ring_jitter_fs": jitter * 1e15,
         "selftest_amplitude_v": amplitude,
         "sampler_offset_max_mv": found["offset_max_mv"],
         "sampler_aperture_max_ps": found["aperture_max_ps"],
         "sampler_skew_max_ps": found["skew_max_ps"],
         "sampler_clk_to_out_max_ps": found["clk_to_out_max_ps"],
+        "sampler_residual_phase_max_deg": found["residual_phase_max_deg"],
+        "sampler_residual_duty_max_pct": found["residual_duty_max_pct"],
     })
     return figures
 

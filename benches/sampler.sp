@@ -50,15 +50,15 @@ set wr_singlescale
 set noaskquit
 
 * Every decision is one short transient from the operating point, read on the latch nodes
-* 380 ps after the clock's source edge. Offset, instant and aperture are bisections on both
+* 580 ps after the clock's source edge. Offset, instant and aperture are bisections on both
 * samplers at once, A on I and B on Q (swap state 00), and the post script interpolates the
 * latch difference across the last bracket. Read earlier, that difference can still change
 * sign near the flip, which moved the offset by 0.3 mV.
 set offset_span = 0.04
 set offset_runs = 8
-set window_runs = 7
-set stop = 410p
-set read = 400p
+set window_runs = 8
+set stop = 610p
+set read = 600p
 set slope = 8e9
 
 op
@@ -137,9 +137,9 @@ echo "sampler: offsets $off_a V (A) and $off_b V (B)"
 * sampling instant: a full-swing differential ramp of 8 mV/ps whose middle is bisected;
 * an early ramp reads 1. Each run measures the crossing at the mux pins against the clock.
 set lo_a = 60p
-set hi_a = 220p
+set hi_a = 380p
 set lo_b = 60p
-set hi_b = 220p
+set hi_b = 380p
 set run = 0
 while $run < $window_runs
   let mid_a = ($lo_a + $hi_a)/2
@@ -202,9 +202,9 @@ end
 * aperture: a 200 mV step from the offset less P, at P/V of 0.1 and 0.9
 foreach share 0.1 0.9
   set lo_a = 40p
-  set hi_a = 220p
+  set hi_a = 380p
   set lo_b = 40p
-  set hi_b = 220p
+  set hi_b = 380p
   let base_a = $off_a - $share*0.2
   let base_b = $off_b - $share*0.2
   let ap0 = $cm + base_a/2

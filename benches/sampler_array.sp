@@ -1,15 +1,16 @@
-Ten copies of the self-test samplers
+Ten copies of the self-test samplers in all four exchange states
 
 * corner, mismatch and cells
 .include setup.spice
 
 * One copy is the sampler bench's circuit: I and Q through the CML buffers' 166 ohm rppd
-* loads, the exchange network with both swaps low, two samplers on a CMOS clock driver and
-* counter inputs on the outputs. Under a mismatch header every copy draws its own devices.
-.subckt sampler_copy vdd
-vswap swap_src 0 0
-xrswap_iq swap_src swap_iq 0 rppd w=0.5u l=2u m=1 b=0
-xrswap_pn swap_src swap_pn 0 rppd w=0.5u l=2u m=1 b=0
+* loads, the exchange network, two samplers on a CMOS clock driver and counter inputs on the
+* outputs. Under a mismatch header every copy draws its own devices. Each copy keeps its own
+* decoder, because the select lines carry the sense stages' kickback through the pass devices.
+* The exchange controls come from one pair of sources, so every copy is in the same state.
+.subckt sampler_copy vdd swap_iq_src swap_pn_src
+xrswap_iq swap_iq_src swap_iq 0 rppd w=0.5u l=2u m=1 b=0
+xrswap_pn swap_pn_src swap_pn 0 rppd w=0.5u l=2u m=1 b=0
 vip src_ip 0 pwl(0 {vdd - 0.18} 1n {vdd - 0.18})
 vin src_in 0 pwl(0 {vdd - 0.18} 1n {vdd - 0.18})
 vqp src_qp 0 pwl(0 {vdd - 0.18} 1n {vdd - 0.18})
@@ -36,19 +37,22 @@ xcount_b_n count_b out_b 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 .ends sampler_copy
 
 vdd vdd 0 {vdd}
-xs1 vdd sampler_copy
-xs2 vdd sampler_copy
-xs3 vdd sampler_copy
-xs4 vdd sampler_copy
-xs5 vdd sampler_copy
-xs6 vdd sampler_copy
-xs7 vdd sampler_copy
-xs8 vdd sampler_copy
-xs9 vdd sampler_copy
-xs10 vdd sampler_copy
+vswap_iq swap_iq 0 0
+vswap_pn swap_pn 0 0
+xs1 vdd swap_iq swap_pn sampler_copy
+xs2 vdd swap_iq swap_pn sampler_copy
+xs3 vdd swap_iq swap_pn sampler_copy
+xs4 vdd swap_iq swap_pn sampler_copy
+xs5 vdd swap_iq swap_pn sampler_copy
+xs6 vdd swap_iq swap_pn sampler_copy
+xs7 vdd swap_iq swap_pn sampler_copy
+xs8 vdd swap_iq swap_pn sampler_copy
+xs9 vdd swap_iq swap_pn sampler_copy
+xs10 vdd swap_iq swap_pn sampler_copy
 
-* Without a hint on the clock drivers every operating point went through gmin stepping, 179
-* iterations against 50. The output latches start with A high and B low.
+* Without a hint on the clock drivers and the sense stages' clock buffers every operating
+* point went through gmin stepping, 179 iterations against 50. The output latches start with
+* A high and B low.
 .nodeset v(xs1.clk)=0 v(xs1.clk_b)={vdd}
 .nodeset v(xs2.clk)=0 v(xs2.clk_b)={vdd}
 .nodeset v(xs3.clk)=0 v(xs3.clk_b)={vdd}
@@ -59,6 +63,16 @@ xs10 vdd sampler_copy
 .nodeset v(xs8.clk)=0 v(xs8.clk_b)={vdd}
 .nodeset v(xs9.clk)=0 v(xs9.clk_b)={vdd}
 .nodeset v(xs10.clk)=0 v(xs10.clk_b)={vdd}
+.nodeset v(xs1.xla.ck)=0 v(xs1.xla.ck_b)={vdd} v(xs1.xlb.ck)=0 v(xs1.xlb.ck_b)={vdd}
+.nodeset v(xs2.xla.ck)=0 v(xs2.xla.ck_b)={vdd} v(xs2.xlb.ck)=0 v(xs2.xlb.ck_b)={vdd}
+.nodeset v(xs3.xla.ck)=0 v(xs3.xla.ck_b)={vdd} v(xs3.xlb.ck)=0 v(xs3.xlb.ck_b)={vdd}
+.nodeset v(xs4.xla.ck)=0 v(xs4.xla.ck_b)={vdd} v(xs4.xlb.ck)=0 v(xs4.xlb.ck_b)={vdd}
+.nodeset v(xs5.xla.ck)=0 v(xs5.xla.ck_b)={vdd} v(xs5.xlb.ck)=0 v(xs5.xlb.ck_b)={vdd}
+.nodeset v(xs6.xla.ck)=0 v(xs6.xla.ck_b)={vdd} v(xs6.xlb.ck)=0 v(xs6.xlb.ck_b)={vdd}
+.nodeset v(xs7.xla.ck)=0 v(xs7.xla.ck_b)={vdd} v(xs7.xlb.ck)=0 v(xs7.xlb.ck_b)={vdd}
+.nodeset v(xs8.xla.ck)=0 v(xs8.xla.ck_b)={vdd} v(xs8.xlb.ck)=0 v(xs8.xlb.ck_b)={vdd}
+.nodeset v(xs9.xla.ck)=0 v(xs9.xla.ck_b)={vdd} v(xs9.xlb.ck)=0 v(xs9.xlb.ck_b)={vdd}
+.nodeset v(xs10.xla.ck)=0 v(xs10.xla.ck_b)={vdd} v(xs10.xlb.ck)=0 v(xs10.xlb.ck_b)={vdd}
 .nodeset v(xs1.xha.q)={vdd} v(xs1.xha.qb)=0 v(xs1.xhb.q)=0 v(xs1.xhb.qb)={vdd}
 .nodeset v(xs2.xha.q)={vdd} v(xs2.xha.qb)=0 v(xs2.xhb.q)=0 v(xs2.xhb.qb)={vdd}
 .nodeset v(xs3.xha.q)={vdd} v(xs3.xha.qb)=0 v(xs3.xhb.q)=0 v(xs3.xhb.qb)={vdd}
@@ -89,22 +103,25 @@ set noaskquit
 
 * A measure that fails keeps its old value, so each is preset to one the post script rejects.
 * Every decision is one 410 ps transient from the operating point, read on the latch nodes
-* 400 ps in. All copies share every edge in time, so the runs share their steps: offset and
-* instant are searches on DC levels, and only the aperture steps move per copy. The post
-* script interpolates the latch difference across each last bracket, read at 400 ps or, where
-* that has already swung out of its linear range as at the fast corner, at 350 to 200 ps.
-* Steps are held to 7 ps, because longer ones in the integration phase moved an offset by up
-* to 2.7 mV.
+* 400 ps in and at five earlier times down to 190 ps, which the post script uses to interpolate
+* across each last bracket. All copies share every edge of the offset runs; the ramps and steps
+* move per copy. Steps are held to 7 ps, because longer ones in the integration phase moved an
+* offset by up to 2.7 mV.
+*
+* State 0 (no exchange) is searched by bisection. States 1 to 3 differ from it only through
+* their own pass devices, so each is run at the two ends of state 0's last bracket. The post
+* script then reads every state on the same two settings, so its interpolation error is common
+* to the four states and cancels with them. The aperture and the clock to output are taken in
+* state 0 alone.
 set copies = ( 1 2 3 4 5 6 7 8 9 10 )
+set reads = ( 350e-12 300e-12 250e-12 220e-12 190e-12 )
 set offset_span = 0.064
 set offset_runs = 4
-set shift_span = 0.16
-set shift_runs = 4
-set window_runs = 3
+set instant_runs = 5
+set window_runs = 4
 set stop = 410p
-set read = 400p
+set read = 400e-12
 set slope = 8e9
-set nominal_delay = 20p
 
 setplot const
 let cm = supply - 0.18
@@ -116,231 +133,272 @@ let lo_a = vector(10)
 let hi_a = vector(10)
 let lo_b = vector(10)
 let hi_b = vector(10)
-let off_a = vector(10)
-let off_b = vector(10)
-let edge = vector(10)
 let lo_value_a = vector(10)
 let hi_value_a = vector(10)
 let lo_value_b = vector(10)
 let hi_value_b = vector(10)
 let lo_read1_a = vector(10)
-let hi_read1_a = vector(10)
 let lo_read1_b = vector(10)
-let hi_read1_b = vector(10)
 let lo_read2_a = vector(10)
-let hi_read2_a = vector(10)
 let lo_read2_b = vector(10)
-let hi_read2_b = vector(10)
 let lo_read3_a = vector(10)
-let hi_read3_a = vector(10)
 let lo_read3_b = vector(10)
-let hi_read3_b = vector(10)
 let lo_read4_a = vector(10)
-let hi_read4_a = vector(10)
 let lo_read4_b = vector(10)
+let lo_read5_a = vector(10)
+let lo_read5_b = vector(10)
+let hi_read1_a = vector(10)
+let hi_read1_b = vector(10)
+let hi_read2_a = vector(10)
+let hi_read2_b = vector(10)
+let hi_read3_a = vector(10)
+let hi_read3_b = vector(10)
+let hi_read4_a = vector(10)
 let hi_read4_b = vector(10)
+let hi_read5_a = vector(10)
+let hi_read5_b = vector(10)
+let off_a = vector(10)
+let off_b = vector(10)
+let offset_lo_a = vector(10)
+let offset_lo_b = vector(10)
+let offset_hi_a = vector(10)
+let offset_hi_b = vector(10)
+let instant_lo_a = vector(10)
+let instant_lo_b = vector(10)
+let instant_hi_a = vector(10)
+let instant_hi_b = vector(10)
+let edge = vector(10)
 echo "supply $supply" > sampler_trials.txt
-echo "slope $slope" >> sampler_trials.txt
+set line = "$read"
+foreach at $reads
+  set line = "$line $at"
+end
+echo "reads $line" >> sampler_trials.txt
 echo "sampler array: supply $supply V, inputs at $cm V"
 
-* offset: a DC difference on each pair
-let lo_a = lo_a*0 - $offset_span
-let hi_a = hi_a*0 + $offset_span
-let lo_b = lo_b*0 - $offset_span
-let hi_b = hi_b*0 + $offset_span
-set run = 0
-while $run < $offset_runs
-  foreach k $copies
-    let idx = $k - 1
-    let mid_a = (lo_a[idx] + hi_a[idx])/2
-    let mid_b = (lo_b[idx] + hi_b[idx])/2
-    let ip = $cm + mid_a/2
-    let in = $cm - mid_a/2
-    let qp = $cm + mid_b/2
-    let qn = $cm - mid_b/2
-    alter @v.xs{$k}.vip[pwl] = [ 0 $&ip 1n $&ip ]
-    alter @v.xs{$k}.vin[pwl] = [ 0 $&in 1n $&in ]
-    alter @v.xs{$k}.vqp[pwl] = [ 0 $&qp 1n $&qp ]
-    alter @v.xs{$k}.vqn[pwl] = [ 0 $&qn 1n $&qn ]
-  end
-  tran 5p $stop 0 7p
-  foreach k $copies
-    let idx = $k - 1
-    let mid_a = (lo_a[idx] + hi_a[idx])/2
-    let mid_b = (lo_b[idx] + hi_b[idx])/2
-    let decide_a = v(xs{$k}.decide_a_p) - v(xs{$k}.decide_a_n)
-    let decide_b = v(xs{$k}.decide_b_p) - v(xs{$k}.decide_b_n)
-    let dec_a = 1e3
-    meas tran dec_a find decide_a at=$read
-    let dec_b = 1e3
-    meas tran dec_b find decide_b at=$read
-    let early1_a = 1e3
-    meas tran early1_a find decide_a at=350p
-    let early1_b = 1e3
-    meas tran early1_b find decide_b at=350p
-    let early2_a = 1e3
-    meas tran early2_a find decide_a at=300p
-    let early2_b = 1e3
-    meas tran early2_b find decide_b at=300p
-    let early3_a = 1e3
-    meas tran early3_a find decide_a at=250p
-    let early3_b = 1e3
-    meas tran early3_b find decide_b at=250p
-    let early4_a = 1e3
-    meas tran early4_a find decide_a at=200p
-    let early4_b = 1e3
-    meas tran early4_b find decide_b at=200p
-    let clock_edge = -1
-    meas tran clock_edge when v(xs{$k}.clk)=$half rise=1
-    let edge[idx] = clock_edge
-    let one_a = dec_a gt 0
-    let one_b = dec_b gt 0
-    echo "offset a_$k $&mid_a 0 $&one_a $&dec_a $&early1_a $&early2_a $&early3_a $&early4_a" >> sampler_trials.txt
-    echo "offset b_$k $&mid_b 0 $&one_b $&dec_b $&early1_b $&early2_b $&early3_b $&early4_b" >> sampler_trials.txt
-    if one_a
-      let hi_a[idx] = mid_a
-      let hi_value_a[idx] = dec_a
-      let hi_read1_a[idx] = early1_a
-      let hi_read2_a[idx] = early2_a
-      let hi_read3_a[idx] = early3_a
-      let hi_read4_a[idx] = early4_a
-    else
-      let lo_a[idx] = mid_a
-      let lo_value_a[idx] = dec_a
-      let lo_read1_a[idx] = early1_a
-      let lo_read2_a[idx] = early2_a
-      let lo_read3_a[idx] = early3_a
-      let lo_read4_a[idx] = early4_a
-    end
-    if one_b
-      let hi_b[idx] = mid_b
-      let hi_value_b[idx] = dec_b
-      let hi_read1_b[idx] = early1_b
-      let hi_read2_b[idx] = early2_b
-      let hi_read3_b[idx] = early3_b
-      let hi_read4_b[idx] = early4_b
-    else
-      let lo_b[idx] = mid_b
-      let lo_value_b[idx] = dec_b
-      let lo_read1_b[idx] = early1_b
-      let lo_read2_b[idx] = early2_b
-      let lo_read3_b[idx] = early3_b
-      let lo_read4_b[idx] = early4_b
-    end
-  end
-  destroy all
-  let run = $run + 1
-  set run = "$&run"
-end
+* one state after the other; the decoder settles in each run's operating point
+foreach state 0 1 2 3
+  let iq = floor($state/2)
+  let pn = $state - 2*iq
+  let sign = 1 - 2*pn
+  let level_iq = iq*supply
+  let level_pn = pn*supply
+  alter @vswap_iq[dc] = $&level_iq
+  alter @vswap_pn[dc] = $&level_pn
+  echo "sampler array: state $state"
 
-* Interpolate the offsets across the last bracket, on the latest read where both ends are
-* below 0.8 V and of opposite sign. A bracket end never run leaves a difference of zero there,
-* which puts the offset on that end and fails in the post script.
-foreach k $copies
-  let idx = $k - 1
-  foreach side a b
-    foreach stage 1 2 3 4
-      let swung = (abs(lo_value_{$side}[idx]) gt 0.8) or (abs(hi_value_{$side}[idx]) gt 0.8)
-      let low = lo_read{$stage}_{$side}[idx]
-      let high = hi_read{$stage}_{$side}[idx]
-      let usable = (low lt 0) and (high gt 0) and (low ge -0.8) and (high le 0.8)
-      let switch = swung and usable
-      if switch
-        let lo_value_{$side}[idx] = low
-        let hi_value_{$side}[idx] = high
+  * offset: a DC difference on each sampler's selected pair, in that sampler's own sense
+  if $state = 0
+    let lo_a = lo_a*0 - $offset_span
+    let hi_a = hi_a*0 + $offset_span
+    let lo_b = lo_b*0 - $offset_span
+    let hi_b = hi_b*0 + $offset_span
+    set runs = $offset_runs
+  else
+    let lo_a = offset_lo_a
+    let hi_a = offset_hi_a
+    let lo_b = offset_lo_b
+    let hi_b = offset_hi_b
+    set runs = 2
+  end
+  set run = 0
+  while $run < $runs
+    if $state = 0
+      let weight = 0.5
+    else
+      let weight = $run
+    end
+    foreach k $copies
+      let idx = $k - 1
+      let mid_a = lo_a[idx] + weight*(hi_a[idx] - lo_a[idx])
+      let mid_b = lo_b[idx] + weight*(hi_b[idx] - lo_b[idx])
+      let diff_i = mid_a*(1 - iq) + mid_b*iq
+      let diff_q = mid_b*(1 - iq) + mid_a*iq
+      let ip = $cm + sign*diff_i/2
+      let in = $cm - sign*diff_i/2
+      let qp = $cm + sign*diff_q/2
+      let qn = $cm - sign*diff_q/2
+      alter @v.xs{$k}.vip[pwl] = [ 0 $&ip 1n $&ip ]
+      alter @v.xs{$k}.vin[pwl] = [ 0 $&in 1n $&in ]
+      alter @v.xs{$k}.vqp[pwl] = [ 0 $&qp 1n $&qp ]
+      alter @v.xs{$k}.vqn[pwl] = [ 0 $&qn 1n $&qn ]
+    end
+    tran 5p $stop 0 7p
+    foreach k $copies
+      let idx = $k - 1
+      foreach side a b
+        let mid = lo_{$side}[idx] + weight*(hi_{$side}[idx] - lo_{$side}[idx])
+        let decide = v(xs{$k}.decide_{$side}_p) - v(xs{$k}.decide_{$side}_n)
+        let value = 1e3
+        meas tran value find decide at=$read
+        set line = "$&value"
+        set stage = 0
+        foreach at $reads
+          let early = 1e3
+          meas tran early find decide at=$at
+          set line = "$line $&early"
+          let stage = $stage + 1
+          set stage = "$&stage"
+          let early{$stage} = early
+        end
+        let one = value gt 0
+        echo "offset_s$state {$side}_$k $&mid 0 $&one $line" >> sampler_trials.txt
+        if $state = 0
+          if one
+            let hi_{$side}[idx] = mid
+            let hi_value_{$side}[idx] = value
+            let hi_read1_{$side}[idx] = early1
+            let hi_read2_{$side}[idx] = early2
+            let hi_read3_{$side}[idx] = early3
+            let hi_read4_{$side}[idx] = early4
+            let hi_read5_{$side}[idx] = early5
+          else
+            let lo_{$side}[idx] = mid
+            let lo_value_{$side}[idx] = value
+            let lo_read1_{$side}[idx] = early1
+            let lo_read2_{$side}[idx] = early2
+            let lo_read3_{$side}[idx] = early3
+            let lo_read4_{$side}[idx] = early4
+            let lo_read5_{$side}[idx] = early5
+          end
+        end
+      end
+      let clock_edge = -1
+      meas tran clock_edge when v(xs{$k}.clk)=$half rise=1
+      let edge[idx] = clock_edge
+    end
+    destroy all
+    let run = $run + 1
+    set run = "$&run"
+  end
+  if $state = 0
+    let offset_lo_a = lo_a
+    let offset_hi_a = hi_a
+    let offset_lo_b = lo_b
+    let offset_hi_b = hi_b
+  end
+
+  * State 0's offsets set the steps of the aperture and the clock to output, taken on the
+  * latest read in which both ends of the bracket are still linear, as the post script takes them
+  if $state = 0
+    foreach k $copies
+      let idx = $k - 1
+      foreach side a b
+        let low = lo_value_{$side}[idx]
+        let high = hi_value_{$side}[idx]
+        let done = (abs(low) le 1) and (abs(high) le 1)
+        foreach stage 1 2 3 4 5
+          let early_low = lo_read{$stage}_{$side}[idx]
+          let early_high = hi_read{$stage}_{$side}[idx]
+          let agree = (early_low lt 0) and (early_high gt 0)
+          let usable = agree and (abs(early_low) le 1) and (abs(early_high) le 1) and (done eq 0)
+          if usable
+            let low = early_low
+            let high = early_high
+            let done = 1
+          end
+        end
+        let off_{$side}[idx] = lo_{$side}[idx] + (hi_{$side}[idx] - lo_{$side}[idx])*low/(low - high + 1e-30)
       end
     end
   end
-end
-let off_a = lo_a - lo_value_a*(hi_a - lo_a)/(hi_value_a - lo_value_a + 1e-30)
-let off_b = lo_b - lo_value_b*(hi_b - lo_b)/(hi_value_b - lo_value_b + 1e-30)
 
-* sampling instant: a full-swing differential ramp of 8 mV/ps centred on the same time in
-* every copy, shifted by a DC level that is searched around each offset. The span covers
-* instants from 0 to 40 ps after the clock edge.
-let centre = edge[0] + $nominal_delay
-let ramp_start = centre - 0.35/$slope
-let ramp_stop = centre + 0.35/$slope
-set ramp_start = "$&ramp_start"
-set ramp_stop = "$&ramp_stop"
-let lo_a = off_a - $shift_span
-let hi_a = off_a + $shift_span
-let lo_b = off_b - $shift_span
-let hi_b = off_b + $shift_span
-set run = 0
-while $run < $shift_runs
-  foreach k $copies
-    let idx = $k - 1
-    let mid_a = (lo_a[idx] + hi_a[idx])/2
-    let mid_b = (lo_b[idx] + hi_b[idx])/2
-    let ap0 = $cm + (mid_a - 0.35)/2
-    let an0 = $cm - (mid_a - 0.35)/2
-    let ap1 = $cm + (mid_a + 0.35)/2
-    let an1 = $cm - (mid_a + 0.35)/2
-    let bp0 = $cm + (mid_b - 0.35)/2
-    let bn0 = $cm - (mid_b - 0.35)/2
-    let bp1 = $cm + (mid_b + 0.35)/2
-    let bn1 = $cm - (mid_b + 0.35)/2
-    alter @v.xs{$k}.vip[pwl] = [ 0 $&ap0 $ramp_start $&ap0 $ramp_stop $&ap1 1n $&ap1 ]
-    alter @v.xs{$k}.vin[pwl] = [ 0 $&an0 $ramp_start $&an0 $ramp_stop $&an1 1n $&an1 ]
-    alter @v.xs{$k}.vqp[pwl] = [ 0 $&bp0 $ramp_start $&bp0 $ramp_stop $&bp1 1n $&bp1 ]
-    alter @v.xs{$k}.vqn[pwl] = [ 0 $&bn0 $ramp_start $&bn0 $ramp_stop $&bn1 1n $&bn1 ]
+  * sampling instant: a full-swing differential ramp of 8 mV/ps on each sampler's selected pair,
+  * moved in time from 40 to 150 ps after the clock edge; an early ramp reads 1. Each run starts
+  * from the common mode and reaches the ramp's start level within 10 ps, because an operating
+  * point with the inputs 175 mV apart went through gmin stepping.
+  if $state = 0
+    let lo_a = edge + 40p
+    let hi_a = edge + 150p
+    let lo_b = lo_a
+    let hi_b = hi_a
+    set runs = $instant_runs
+  else
+    let lo_a = instant_lo_a
+    let hi_a = instant_hi_a
+    let lo_b = instant_lo_b
+    let hi_b = instant_hi_b
+    set runs = 2
   end
-  tran 5p $stop 0 7p
-  foreach k $copies
-    let idx = $k - 1
-    let mid_a = (lo_a[idx] + hi_a[idx])/2
-    let mid_b = (lo_b[idx] + hi_b[idx])/2
-    let decide_a = v(xs{$k}.decide_a_p) - v(xs{$k}.decide_a_n)
-    let decide_b = v(xs{$k}.decide_b_p) - v(xs{$k}.decide_b_n)
-    let dec_a = 1e3
-    meas tran dec_a find decide_a at=$read
-    let dec_b = 1e3
-    meas tran dec_b find decide_b at=$read
-    let early1_a = 1e3
-    meas tran early1_a find decide_a at=350p
-    let early1_b = 1e3
-    meas tran early1_b find decide_b at=350p
-    let early2_a = 1e3
-    meas tran early2_a find decide_a at=300p
-    let early2_b = 1e3
-    meas tran early2_b find decide_b at=300p
-    let early3_a = 1e3
-    meas tran early3_a find decide_a at=250p
-    let early3_b = 1e3
-    meas tran early3_b find decide_b at=250p
-    let early4_a = 1e3
-    meas tran early4_a find decide_a at=200p
-    let early4_b = 1e3
-    meas tran early4_b find decide_b at=200p
-    let clock_edge = -1
-    meas tran clock_edge when v(xs{$k}.clk)=$half rise=1
-    let one_a = dec_a gt 0
-    let one_b = dec_b gt 0
-    let lead = centre - clock_edge
-    echo "ramp a_$k $&mid_a $&lead $&one_a $&dec_a $&early1_a $&early2_a $&early3_a $&early4_a" >> sampler_trials.txt
-    echo "ramp b_$k $&mid_b $&lead $&one_b $&dec_b $&early1_b $&early2_b $&early3_b $&early4_b" >> sampler_trials.txt
-    if one_a
-      let hi_a[idx] = mid_a
+  set run = 0
+  while $run < $runs
+    if $state = 0
+      let weight = 0.5
     else
-      let lo_a[idx] = mid_a
+      let weight = $run
     end
-    if one_b
-      let hi_b[idx] = mid_b
-    else
-      let lo_b[idx] = mid_b
+    foreach k $copies
+      let idx = $k - 1
+      let mid_a = lo_a[idx] + weight*(hi_a[idx] - lo_a[idx])
+      let mid_b = lo_b[idx] + weight*(hi_b[idx] - lo_b[idx])
+      let mid_i = mid_a*(1 - iq) + mid_b*iq
+      let mid_q = mid_b*(1 - iq) + mid_a*iq
+      let i0 = mid_i - 0.35/$slope
+      let i1 = mid_i + 0.35/$slope
+      let q0 = mid_q - 0.35/$slope
+      let q1 = mid_q + 0.35/$slope
+      let low = $cm - sign*0.175
+      let high = $cm + sign*0.175
+      alter @v.xs{$k}.vip[pwl] = [ 0 $cm 10p $&low $&i0 $&low $&i1 $&high 1n $&high ]
+      alter @v.xs{$k}.vin[pwl] = [ 0 $cm 10p $&high $&i0 $&high $&i1 $&low 1n $&low ]
+      alter @v.xs{$k}.vqp[pwl] = [ 0 $cm 10p $&low $&q0 $&low $&q1 $&high 1n $&high ]
+      alter @v.xs{$k}.vqn[pwl] = [ 0 $cm 10p $&high $&q0 $&high $&q1 $&low 1n $&low ]
     end
+    tran 5p $stop 0 7p
+    foreach k $copies
+      let idx = $k - 1
+      let clock_edge = -1
+      meas tran clock_edge when v(xs{$k}.clk)=$half rise=1
+      let on_i = sign*(v(xs{$k}.i_p) - v(xs{$k}.i_n))
+      let on_q = sign*(v(xs{$k}.q_p) - v(xs{$k}.q_n))
+      let on_a = on_i*(1 - iq) + on_q*iq
+      let on_b = on_q*(1 - iq) + on_i*iq
+      foreach side a b
+        let mid = lo_{$side}[idx] + weight*(hi_{$side}[idx] - lo_{$side}[idx])
+        let cross = -1
+        meas tran cross when on_{$side}=0 rise=1
+        let tau = cross - clock_edge
+        let decide = v(xs{$k}.decide_{$side}_p) - v(xs{$k}.decide_{$side}_n)
+        let value = 1e3
+        meas tran value find decide at=$read
+        set line = "$&value"
+        foreach at $reads
+          let early = 1e3
+          meas tran early find decide at=$at
+          set line = "$line $&early"
+        end
+        let one = value gt 0
+        echo "instant_s$state {$side}_$k $&mid $&tau $&one $line" >> sampler_trials.txt
+        if $state = 0
+          if one
+            let lo_{$side}[idx] = mid
+          else
+            let hi_{$side}[idx] = mid
+          end
+        end
+      end
+    end
+    destroy all
+    let run = $run + 1
+    set run = "$&run"
   end
-  destroy all
-  let run = $run + 1
-  set run = "$&run"
+  if $state = 0
+    let instant_lo_a = lo_a
+    let instant_hi_a = hi_a
+    let instant_lo_b = lo_b
+    let instant_hi_b = hi_b
+  end
 end
 
-* aperture: a 200 mV step from the offset less P, at P/V of 0.1 and 0.9, searched from the
-* clock edge to 110 ps after it and from 80 ps before it to 10 ps after it
+* back to state 0 for the aperture and the clock to output
+alter @vswap_iq[dc] = 0
+alter @vswap_pn[dc] = 0
+
+* aperture: a 200 mV step from the offset less P, at P/V of 0.1 and 0.9, searched from 10 to
+* 190 ps after the clock edge and from 30 ps before it to 150 ps after it
 foreach share 0.1 0.9
-  let lo_a = edge - ($share - 0.1)*100p
-  let hi_a = edge + 110p - ($share - 0.1)*125p
+  let lo_a = edge + 10p - ($share - 0.1)*50p
+  let hi_a = edge + 190p - ($share - 0.1)*50p
   let lo_b = lo_a
   let hi_b = hi_a
   set run = 0
@@ -369,55 +427,33 @@ foreach share 0.1 0.9
     tran 5p $stop 0 7p
     foreach k $copies
       let idx = $k - 1
-      let mid_a = (lo_a[idx] + hi_a[idx])/2
-      let mid_b = (lo_b[idx] + hi_b[idx])/2
-      let level_a = off_a[idx] - $share*0.2 + 0.1
-      let level_b = off_b[idx] - $share*0.2 + 0.1
-      let decide_a = v(xs{$k}.decide_a_p) - v(xs{$k}.decide_a_n)
-      let decide_b = v(xs{$k}.decide_b_p) - v(xs{$k}.decide_b_n)
-      let in_a = v(xs{$k}.i_p) - v(xs{$k}.i_n) - level_a
-      let in_b = v(xs{$k}.q_p) - v(xs{$k}.q_n) - level_b
-      let dec_a = 1e3
-      meas tran dec_a find decide_a at=$read
-      let dec_b = 1e3
-      meas tran dec_b find decide_b at=$read
-      let early1_a = 1e3
-      meas tran early1_a find decide_a at=350p
-      let early1_b = 1e3
-      meas tran early1_b find decide_b at=350p
-      let early2_a = 1e3
-      meas tran early2_a find decide_a at=300p
-      let early2_b = 1e3
-      meas tran early2_b find decide_b at=300p
-      let early3_a = 1e3
-      meas tran early3_a find decide_a at=250p
-      let early3_b = 1e3
-      meas tran early3_b find decide_b at=250p
-      let early4_a = 1e3
-      meas tran early4_a find decide_a at=200p
-      let early4_b = 1e3
-      meas tran early4_b find decide_b at=200p
       let clock_edge = -1
       meas tran clock_edge when v(xs{$k}.clk)=$half rise=1
-      let cross_a = -1
-      meas tran cross_a when in_a=0 rise=1
-      let cross_b = -1
-      meas tran cross_b when in_b=0 rise=1
-      let one_a = dec_a gt 0
-      let one_b = dec_b gt 0
-      let tau_a = cross_a - clock_edge
-      let tau_b = cross_b - clock_edge
-      echo "step$share a_$k $&mid_a $&tau_a $&one_a $&dec_a $&early1_a $&early2_a $&early3_a $&early4_a" >> sampler_trials.txt
-      echo "step$share b_$k $&mid_b $&tau_b $&one_b $&dec_b $&early1_b $&early2_b $&early3_b $&early4_b" >> sampler_trials.txt
-      if one_a
-        let lo_a[idx] = mid_a
-      else
-        let hi_a[idx] = mid_a
-      end
-      if one_b
-        let lo_b[idx] = mid_b
-      else
-        let hi_b[idx] = mid_b
+      let in_a = v(xs{$k}.i_p) - v(xs{$k}.i_n)
+      let in_b = v(xs{$k}.q_p) - v(xs{$k}.q_n)
+      foreach side a b
+        let mid = (lo_{$side}[idx] + hi_{$side}[idx])/2
+        let level = off_{$side}[idx] - $share*0.2 + 0.1
+        let decide = v(xs{$k}.decide_{$side}_p) - v(xs{$k}.decide_{$side}_n)
+        let input = in_{$side} - level
+        let value = 1e3
+        meas tran value find decide at=$read
+        set line = "$&value"
+        foreach at $reads
+          let early = 1e3
+          meas tran early find decide at=$at
+          set line = "$line $&early"
+        end
+        let cross = -1
+        meas tran cross when input=0 rise=1
+        let tau = cross - clock_edge
+        let one = value gt 0
+        echo "step$share {$side}_$k $&mid $&tau $&one $line" >> sampler_trials.txt
+        if one
+          let lo_{$side}[idx] = mid
+        else
+          let hi_{$side}[idx] = mid
+        end
       end
     end
     destroy all
