@@ -3,6 +3,7 @@
 
 import argparse
 import json
+import math
 import os
 import re
 import resource
@@ -54,6 +55,7 @@ MIM_F_PER_M2 = 1.5e-3
 BANDWIDTH_MHZ = (2.5, 6.0)
 SAMPLER_COPIES = 10
 SAMPLER_SEED = 4
+APERTURE_SIGMAS = 2.563          # 10-90% width of a Gaussian window in sigmas
 SIMULATION_ERROR = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
                               r"Unable to open|no such vector|is not available|failed!$")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -483,6 +485,8 @@ def selftest(runner, amplitude):
         "selftest_amplitude_v": amplitude,
         "sampler_offset_max_mv": found["offset_max_mv"],
         "sampler_aperture_max_ps": found["aperture_max_ps"],
+        "sampler_swing_share_min": math.exp(-0.5 * (2 * math.pi * TARGET_HZ * found["aperture_max_ps"] * 1e-12
+                                                    / APERTURE_SIGMAS) ** 2),
         "sampler_skew_max_ps": found["skew_max_ps"],
         "sampler_clk_to_out_max_ps": found["clk_to_out_max_ps"],
         "sampler_residual_phase_max_deg": found["residual_phase_max_deg"],

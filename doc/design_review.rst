@@ -350,3 +350,83 @@ CI's CPU budget
    instead of 80 (-94.5 against -95.0 dBc at slow), and the flow runs at 22% utilisation
    so that detailed routing takes 164 CPU s.
 
+
+Repairs of the self-test
+------------------------
+
+The review of the fourth release found that the self-test could not read duty, and that
+its phase reading held only near each corner's one simulated ring frequency. The repairs
+below were made, and the self-test rows are now judged over a sweep of ring frequencies
+and with the ring pulled onto ratios of VCO cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - DR19
+     - The samplers' 10-90% windows of 72, 102 and 51 ps passed g = 0.5, 0.3 and 0.7 of
+       the 6.4 GHz swing but all of a duty error's level shift, so a duty error read
+       magnified by 1/g: 2.74, 8.11 and 1.44% off against 0.8%, and a 3% duty error moved
+       the phase reading by 5.1, 15.0 and 3.3°.
+     - high
+     - Exchange devices of 4 µm and a sense stage with its own clock buffer: 35.8, 49.9 and
+       27.9 ps on the sampler bench (g 0.85, 0.74, 0.91). Four other input networks were
+       tried (``doc/failures.rst``); every series pMOS switch at a 1 V input leaves about
+       13 ps of RC at slow, so 20 ps at slow was not reached.
+     - ``sampler_aperture_budget`` (binding, 20 ps) and ``selftest_duty_reading`` and
+       ``selftest_phase_under_duty`` in the model bench at every corner. Open, on the
+       pending list with the attempts.
+   * - DR20
+     - A divider of whole ring cycles cannot spread the sample phases when the ring runs
+       at a whole or simple fractional number of VCO cycles, which a ring pulled by the
+       VCO may do: 90° or more off at 23/3, 7.5 and 8 cycles. Over ±1% of each corner's
+       ring the worst reading was 1.9 to 4.4°.
+     - high
+     - Four runs of 2^16 samples at four ring settings 3 to 4.3% apart, the median of the
+       four reported, and the reading flagged untrusted when no three runs agree within
+       1.5° or 0.8% (registers 1Ch, 1Dh; status bit 5).
+     - ``ring_step_min``, ``ring_step_max`` and ``ring_pulled_reading`` in the ring bench,
+       ``selftest_pulled_reading`` and the two specification rows in the model bench,
+       each over a ±12% sweep of the ring and each setting held on 8, 7.5 and 23/3
+       cycles. Logic bench cases with one and two settings pulled. Planted fault
+       ring_loads_stuck.
+   * - DR23
+     - Input pairs selected by their tails reach g = 0.85 but each has its own 4.2 mV
+       sigma of offset, which no exchange cancels: 0.44° sigma of phase and 0.175% of
+       duty.
+     - high
+     - The exchanges act on the same sense stage in every state, whose offset (35 to 45 mV
+       worst) and instant cancel. The pass devices differ between states, and their
+       resistances leave 0.61, 0.55 and 0.86° of instant and 0.057, 0.070 and 0.077% of
+       duty after the exchange (array bench, 20 samplers).
+     - ``sampler_residual_phase`` (0.1°, open, on the pending list) and
+       ``sampler_residual_duty`` (0.1%, met) in the model bench; the self-test model
+       reads with each state's measured offset, instant and aperture.
+
+Why four runs at four ring settings
+   Two ways were modelled with ideal samplers on the dither's own sample sequence (scratch
+   runs of ``model/selftest.py``'s functions, 400 fs of ring jitter). Stepping the ring's
+   period by switched loads every sample, under golden-ratio accumulators, by 1% and 1.618%
+   of the period, read within 1.48° worst over ±5% of the typical ring in 21 steps, and
+   within 1.1° at rings held on 8, 7.5 and 23/3 cycles. The phases then walk at random,
+   not evenly, and a single load step leaves a grid of phases when its size is a simple
+   share of the VCO period (8.3° off at 8 cycles with 1% steps). Four runs at settings
+   3.5% apart, with the median of the four, read within 0.60° over ±5% in 201 steps, and
+   within 0.11 to 0.26° with one setting held on each ratio, because a held run reads far
+   off and the other three outvote it. The runs were chosen. A setting that the VCO held
+   in every run, as stuck loads would leave, reads 98° off with all four runs agreeing,
+   so the steps must be far beyond any pulling range; the model holds every setting within
+   1% of a held one on the same ratio.
+
+The ring's spread that the sweep must cover
+   The ring at typical ran at 0.7670, 0.8354 and 0.9020 GHz at 1.14, 1.2 and 1.26 V
+   (``benches/loop_ring.sp`` with the supply changed, before the load settings were
+   added), so the supply's ±5% moves it by -8.2 and +8.0%. Twenty copies of the rebuilt
+   ring under mismatch at typical (scratch deck, seed 7, 10 fF on each output) spread
+   from -1.04 to +1.01% about their mean, 0.58% sigma. The self-test model therefore
+   sweeps each corner's four settings together over ±12% in 121 steps.

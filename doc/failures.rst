@@ -531,7 +531,8 @@ First divide-by-2/3 cell missed the modulus at 1.75 GHz
    edge in a 571 ps cycle, so P = 1 gave 8 and P = 2 gave 11. The first cell now takes the
    modulus from the second cell's flop input at the edge where its own output is about to
    rise and delays it through two flops of its own, which gives that path two input
-   cycles. Every P from 0 to 7 then divides right at 1.75 GHz at every corner and crossing.
+   cycles. Every P from 0 to 7 then divided right at 1.75 GHz at every corner and crossing,
+   until the header (below).
 
 Ring bench too slow
    The first deck held a second divider at 1.75 GHz, the two samplers and 5 ps steps, and
@@ -553,16 +554,113 @@ Model bench's ring probe too short at slow
    and fourth edges, and the frequency is read from the fifth edge on: 0.5699, 0.8354 and
    1.1805 GHz at slow, typical and fast, as the ring bench gives.
 
+Switched loads slowed the ring's first setting
+   Load capacitors of the minimum 0.13 µm length, switched off, still slowed setting 0 by
+   9% for only 1.3% a step. At 0.24 µm each step is about 3.5%, and the ring's devices went
+   from 0.26 to 0.22 µm to win back the speed (0.854 GHz at typical, scratch runs of the
+   ring bench).
+
+Stopped ring and divider leaked 561 nA at fast-hot
+   The divider's 166 devices leaked 561 nA at ff, 1.14 V, 125 °C (``make crossings``)
+   against the 100 nA of ring_idle_current. Each cell now has a pMOS header of 15 µm in
+   three fingers, switched off with en, with every pMOS bulk on the switched rail and an
+   nMOS clamp on each output. Leakage times on-resistance stayed near 8000 nA·Ω for any
+   length from 0.26 to 0.35 µm, and two stacked devices gained only 6%. The fast-hot
+   crossing now reads 69.8 nA. The kit's model gave a 40 µm pMOS of one finger 2.2 nA of
+   leakage at fast-hot against 83 nA as eight 5 µm fingers, so the headers are drawn in
+   5 µm fingers.
+
+Idle current read after the stop
+   After en falls the switched rails sink for microseconds, so a window after the stop
+   read too low. The ring bench now takes the idle current from the operating point with
+   en low (0.286 nA at typical, against 22.7 nA in the old window, where the operating
+   point gives 3.3 nA).
+
+Sample clock's rise slowed by the header
+   The header slowed st_clk's rising edge to 101 ps at typical with 0.16 pF on the
+   switched rail, which dipped 140 mV during the edge, and to 72 ps with 1 pF. 2 pF (forty
+   5 x 1 µm gates) and an output stage 1.5 times larger give 56.1 ps.
+
+Divider's 1.75 GHz check lost its supply margin (open at slow)
+   At slow the divider failed every odd P with 11 mV less supply, because early_b0 fell
+   183 ps before ck0 rose and the early flop's master stalled at 0.45 V. With the header's
+   47 mV of drop at 1.75 GHz at slow-cold, odd P gave 8 + P - 1; a 2 µm NAND alone gave
+   extra counts for even P, so the window is two-sided. The early-modulus NAND's third input
+   now comes from the third cell's slave node with 1.5 µm nMOS, which passes at the four
+   crossings, typical and fast (scratch runs of ``benches/ring_divider.sp``). At slow
+   (125 °C, 63 mV of drop) the divider now reaches 1.4 GHz but not 1.75 GHz. The check is
+   run only at the crossings, and the ring runs at 0.59 GHz at slow.
+
 Self-test samplers
 ------------------
 
 Duty readings magnified by the aperture (open)
    The self-test model, fed with the 20 samplers' measured apertures of 51 to 102 ps,
-   reads an injected duty error of ±3% with up to 2.74, 8.11 and 1.44% of error at
+   read an injected duty error of ±3% with up to 2.74, 8.11 and 1.44% of error at
    typical, slow and fast (CI run of 5fc1c9d), against the 0.8% row. A duty error is a
    shift of the crossing level, which the aperture passes whole while it passes only a
-   part of the 6.4 GHz swing. The exchanges cannot undo it. See the review of the fourth
-   release in ``doc/design_review.rst``; the fix is a sampler without series switches.
+   part g of the 6.4 GHz swing, so the reading is magnified by 1/g. The exchanges cannot
+   undo it. Four ways to a window of 20 ps at slow (g of 0.95) were tried, each on the
+   sampler bench or a track-and-hold deck of its own at typical and slow (scratch runs):
+
+   1. Exchange devices, then one shared pMOS track-and-hold per sampler input (2 µm with a
+      half-size dummy): 49.2 and 62.3 ps (6 µm: 53.6 and 64.9 ps). The exchange node
+      carries four junctions and the switch's own.
+   2. The exchange devices as the sampling switches, only the selected one clocked: 33.9,
+      44.0 and 26.4 ps at typical, slow and fast, but each state's switch has its own
+      threshold, charge and driver, about 1.25 mV sigma of injection offset and 40 fs of
+      instant that no exchange cancels.
+   3. A track-and-hold on each buffer output (8 µm): 33.4, 42.5 and 26.3 ps, and still
+      28.1 and 33.6 ps with an ideal 5 ps gate edge, because the switch's channel charge
+      and junctions on the 320 Ω source set about 13 ps. Its errors, 2.8 mV and 57 fs
+      sigma, are fixed to each node and never cancelled.
+   4. One input pair per state selected by its tail: 68.0 and 98.5 ps, because the shared
+      tail carries eight sources and each fall node four switches, and the pairs' offsets
+      would need a trim.
+
+   A pMOS switch at a 1 V input has about 2.6 kΩ·µm at typical and 3.6 kΩ·µm at slow
+   against about 0.8 fF/µm of junction, so every series switch leaves at least about
+   13 ps of RC at slow; the sense stage alone, clocked by its own buffer, reaches 17.5 ps.
+   The design kept has exchange devices of 4 µm in four fingers and a faster sense stage
+   (below): 35.8, 49.9 and 27.9 ps on the sampler bench, g of 0.85, 0.74 and 0.91, and
+   39.9, 52.7 and 30.6 ps worst of the 20 mismatch samplers. The duty reading improved to
+   0.86, 1.48 and 0.46% at typical, slow and fast (self-test model on those samplers'
+   array runs and the ring's four settings, scratch run) and stays on the pending list.
+
+Instants of the exchange states not cancelled (open)
+   Each exchange state reaches a sampler through its own pass devices, whose resistances
+   differ, so the sampling instant differs by state and the four states leave 0.61, 0.55
+   and 0.86° of I-to-Q spacing at typical, slow and fast against the 0.1° aimed at (array
+   bench, 20 samplers, seed 4); the offsets leave 0.15° or less, and the duty left is
+   0.057, 0.070 and 0.077%. A reference run that bisected every state to about 0.4 ps gave
+   0.53° at typical. Pass devices of 8 µm in eight fingers left 0.553° at slow, no better,
+   and the array bench's searches for the later states lost their bracket at typical and
+   fast. The model bench measures each state and the self-test model reads with them.
+   Before this the bench measured one state only, so the model did not see this error.
+
+Phase reading at fast over the ring sweep (open)
+   With each exchange state measured and the rings swept over 12% either side of each
+   corner's, the phase reading is off by up to 1.326, 1.275 and 1.619° at typical, slow and
+   fast (signoff sim of the model bench at each corner on the tree of 3ebb78a with its
+   rows), against 1.5°. At fast the worst pair's exchange states leave 0.86° of instant,
+   and at some ring frequencies the walk of the sample phases adds about 0.7°. Three
+   changes were tried on the same 20 samplers (scratch runs of the self-test model): the
+   mean of the three closest runs in place of the median read 1.43° at fast but worse
+   elsewhere (90th percentile 1.18 against 1.11°); a ratio dither over 11 to 14 from two
+   golden-ratio sequences read 1.58° at fast; pass devices of 8 µm left the same instants
+   (above). The median of four was kept.
+
+Array bench searches lost their bracket
+   Ramps that started 175 mV apart sent every operating point through gmin stepping; they
+   now start from the common mode. A later state searched only 1 to 3 mV or 1.5 ps beside
+   state 0's flip often had no bracket, the aperture search at slow missed its 90% point,
+   and at fast no read was linear at both ends of a bracket. The reads now follow the
+   latch's own regeneration and the searches are wider.
+
+Track-and-hold lifted its hold node above the supply
+   A 2 µm pMOS switch without a dummy left the hold node at 1.34 to 1.35 V at typical when
+   it turned off. A half-size dummy on the inverted clock brought it to 0.96 to 0.98 V
+   (track-and-hold deck of attempt 1, not kept).
 
 SR latch loaded the decision nodes
    A NAND SR latch driven straight from the StrongARM's nodes loaded them by its held
@@ -589,11 +687,16 @@ Clock-to-output failed just past the offset
    decision by more than 1 mV. A pMOS now holds the tail at vdd while the clock is low.
 
 Exchange network sets the aperture and the load
-   About 1.9 kΩ of pass device against about 10 fF smears an input step by 44 ps on its
-   own; the latch alone has 20 to 25 ps of aperture. Pass devices of 2 µm with two fingers
+   About 1.9 kΩ of pass device against about 10 fF smeared an input step by 44 ps on its
+   own; the latch alone had 20 to 25 ps of aperture. Pass devices of 2 µm with two fingers
    gave 67 ps at 17.8 fF of load a node, 1 µm gave 11.2 fF with 30% of the 6.4 GHz swing
-   lost. 1.5 µm was kept: 14.7 fF a node, 23% lost at typical, aperture 48 to 103 ps. The
-   20 ps aimed at is not met; the self-test model takes the measured aperture.
+   lost. 1.5 µm was kept in the fourth release: 14.7 fF a node, aperture 48 to 103 ps.
+   The rebuilt samplers use 4 µm in four fingers with the shared inner drains on the
+   sampler's side, and the sense stage has its own two-inverter clock buffer, an 8 µm tail,
+   a 2 x 0.13 µm input pair and 1 µm cross nMOS. Its offset (35 to 45 mV worst) and
+   instant need not be small, because they are shared by all four states and cancel. Each
+   of i_p, i_n, q_p and q_n now carries 25.0 to 26.1 fF. Pass devices of 8 µm, a 12 µm
+   tail or 2 µm cross nMOS all left about 50 ps at slow.
 
 Logic flow
 ----------

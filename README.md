@@ -67,12 +67,17 @@ The loop is an integer-N charge-pump PLL after the 3.96 GHz UWB synthesizer of
 
 - The self-test samples the output clocks on silicon. Two StrongARM samplers (st_latch,
   each followed by an SR hold latch, st_hold) read the buffer outputs through an exchange
-  network of 16 pMOS pass devices (st_mux, decoded by st_decode), so that each sampler
-  reads I or Q in either polarity. A seven-stage ring (st_ring) runs only while st_en is
-  high, and three divide-by-2/3 cells (st_div) divide it by 8 + P, with P set by the
-  logic every sample. The ring runs at 0.84, 0.57 and 1.18 GHz at typical, slow and fast
-  (ring bench), so the sample clock stays under 108 MHz. `spice/selftest.spice` joins
-  these cells, and `pll_analog` is the loop (`pll_loop`) with the self-test beside it.
+  network of 16 pMOS pass devices of 4 µm (st_mux, decoded by st_decode), so that each
+  sampler reads I or Q in either polarity and the sense stage's own offset and instant
+  cancel over the four exchange states. Each sense stage has its own clock buffer. A
+  seven-stage ring (st_ring) and three divide-by-2/3 cells (st_div) are powered through
+  pMOS headers only while st_en is high, and divide the ring by 8 + P, with P set by the
+  logic every sample. Switched loads on every ring stage lengthen its period by 3 to 4.3%
+  a step of st_ring_set, so that a measurement of four runs at four settings cannot be
+  held by the VCO on one ratio of its cycles. At setting 0 the ring runs at 0.854, 0.588
+  and 1.208 GHz at typical, slow and fast (ring bench), so the sample clock stays under
+  110 MHz. `spice/selftest.spice` joins these cells, and `pll_analog` is the loop
+  (`pll_loop`) with the self-test beside it.
 
 Leaf cells are xschem schematics in `xschem/`, with the reason for each size beside the
 device. The levels above them (`spice/qvco.spice`, `spice/pll_analog.spice`) and the coil
@@ -596,8 +601,11 @@ whenever a block changes.
 `make logic` (the `logic` bench of `signoff/qpll.toml`) compiles the RTL with the models
 in Icarus and runs each case with the loop parameter files of the three corners. The
 self-test cases run the RTL in `tb/selftest_tb.sv`, which models the ring and its divider
-from st_ratio (1.18 ns and 300 fs of period jitter) and the samplers behind the exchanges. It prints
-every case with its verdict, then `failures`, `cases` and `unknown_outputs`.
+from st_ratio and st_ring_set (1.18 ns at setting 0, 3.5% more a step, 300 fs of period
+jitter) and the samplers behind the exchanges. The nominal case takes the product's runs of
+2^16 samples; the others take runs of 2^12 samples (`ST_STATE_BITS` = 10), which check the
+arithmetic in a quarter of the time. It prints every case with its verdict, then
+`failures`, `cases` and `unknown_outputs`.
 
 | case | what must happen |
 |---|---|
@@ -612,10 +620,12 @@ every case with its verdict, then `failures`, `cases` and `unknown_outputs`.
 | repeated_loss | four losses end in cal_fail after three restarts |
 | q_leads | the QVCO runs Q leading: never reported as lock |
 | c1_at_0v_slow, c1_at_vdd_slow | the search started with C1 at 0 V and at vdd picks the code chosen from vmid |
-| selftest_nominal | a run with no error reads within 1° and 0.3%, both pass flags set, a quarter of the samples in each exchange state, ring off after the run |
+| selftest_nominal | four runs with no error read within 1° and 0.3%, trusted, both pass flags set, a quarter of the samples in each exchange state, ring off after the runs |
 | selftest_phase_plus_8, selftest_phase_minus_8 | Q 8° late and early reads within 1°, phase_pass clear |
 | selftest_duty_i_plus_3, selftest_duty_q_minus_3 | I's duty 3% high, Q's 3% low, read within 0.3%, duty_pass clear |
 | selftest_sampler_offsets | samplers with offsets of 2% and -1% of the cycle and 2 ps of skew read within 1° and 0.3% |
+| selftest_one_setting_pulled | the ring held on 8 VCO cycles without jitter at setting 0: the other three runs outvote it, the reading of -2° is trusted and within 1° |
+| selftest_two_settings_pulled | settings 0 and 1 held: no three runs agree, untrusted is set and neither pass flag |
 | selftest_ring_stopped | a ring that never runs sets the time-out and no pass flag |
 
 The reset test drives every input unknown, asserts reset and fails on any unknown output
@@ -714,6 +724,7 @@ not its gain on a 500 ps step.
 
 `signoff/pending` lists every row that is not met, with its reason, and CI prints it. The
 detector's gain rows stay unmet after three attempts, with the filter re-centred so that
-the loop's own rows hold. The self-test's duty reading is not met, because the samplers'
-aperture magnifies a duty error. Six cases at the crossings of the specification's
+the loop's own rows hold. The self-test's duty reading and the phase read under a duty
+error are not met, because the samplers' aperture magnifies a duty error, and the
+exchange states leave more of the samplers' instants than the 0.1° budgeted. Six cases at the crossings of the specification's
 ranges are listed, and the whole transistor loop settles faster than the model.
