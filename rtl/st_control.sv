@@ -81,11 +81,11 @@ module st_control #(
     logic [63:0]           duty_i_runs;
     logic [63:0]           duty_q_runs;
     logic                  reducing;
-    logic [1:0]            reduce_step;
-    logic [63:0]           median_input;
-    logic [15:0]           median_limit;
+    logic [2:0]            reduce_step;
+    logic [1:0]            quantity;
+    logic [15:0]           limit_now;
     logic signed [15:0]    median;
-    logic                  agree;
+    logic                  agrees;
     logic                  trusted;
 
     sync_2ff done_synchroniser (
@@ -123,15 +123,39 @@ module st_control #(
     assign new_duty_q = offset_from(count_q, HALF);
     assign new_phase  = offset_from(count_i_only, QUARTER);
 
-    // Median of the four runs and their agreement, one reading a cycle through one sorter
-    assign median_input = reduce_step == 2'd0 ? phase_runs : reduce_step == 2'd1 ? duty_i_runs : duty_q_runs;
-    assign median_limit = reduce_step == 2'd0 ? phase_agree : duty_agree;
+    // Sort four readings in place, one compare-exchange a cycle, least in the lowest word
+    function automatic logic [63:0] exchange(input logic [63:0] words, input logic [2:0] step);
+        logic [1:0]         low;
+        logic [1:0]         high;
+        logic signed [15:0] word [4];
+        logic signed [15:0] first;
+        logic signed [15:0] other;
+        logic               swap;
+        case (step)
+            3'd0:    {low, high} = {2'd0, 2'd1};
+            3'd1:    {low, high} = {2'd2, 2'd3};
+            3'd2:    {low, high} = {2'd0, 2'd2};
+            3'd3:    {low, high} = {2'd1, 2'd3};
+            default: {low, high} = {2'd1, 2'd2};
+        endcase
+        {word[3], word[2], word[1], word[0]} = words;
+        first = word[low];
+        other = word[high];
+        swap  = first > other;
+        for (int index = 0; index < 4; index++)
+            if (swap && index == low) word[index] = other;
+            else if (swap && index == high) word[index] = first;
+        exchange = {word[3], word[2], word[1], word[0]};
+    endfunction
+
+    // Median and agreement of the readings in the first history, once sorted
+    assign limit_now = quantity == 2'd0 ? phase_agree : duty_agree;
 
     st_median median_of_runs (
-        .readings (median_input),
-        .limit    (median_limit),
-        .median   (median),
-        .agree    (agree)
+        .sorted (phase_runs),
+        .limit  (limit_now),
+        .median (median),
+        .agree  (agrees)
     );
 
     // Run the ring once at each of its four settings and take the counts of each run once
@@ -158,7 +182,8 @@ module st_control #(
             duty_i_runs   <= '0;
             duty_q_runs   <= '0;
             reducing      <= 1'b0;
-            reduce_step   <= 2'd0;
+            reduce_step   <= 3'd0;
+            quantity      <= 2'd0;
             trusted       <= 1'b0;
             phase_error   <= '0;
             duty_i_error  <= '0;
@@ -173,18 +198,28 @@ module st_control #(
             timed_out    <= 1'b0;
             timer        <= '0;
         end else if (busy && reducing) begin
-            reduce_step <= reduce_step + 2'd1;
-            trusted     <= trusted && agree;
-            case (reduce_step)
-                2'd0:    phase_error  <= median;
-                2'd1:    duty_i_error <= median;
-                default: begin
-                    duty_q_error <= median;
-                    reducing     <= 1'b0;
-                    busy         <= 1'b0;
-                    finished     <= 1'b1;
+            // Sort the phase, then the duty of I, then of Q, turning each to the front in turn
+            if (reduce_step != 3'd5) begin
+                phase_runs  <= exchange(phase_runs, reduce_step);
+                reduce_step <= reduce_step + 3'd1;
+            end else begin
+                case (quantity)
+                    2'd0:    phase_error  <= median;
+                    2'd1:    duty_i_error <= median;
+                    default: duty_q_error <= median;
+                endcase
+                trusted     <= trusted && agrees;
+                phase_runs  <= duty_i_runs;
+                duty_i_runs <= duty_q_runs;
+                duty_q_runs <= phase_runs;
+                reduce_step <= 3'd0;
+                quantity    <= quantity + 2'd1;
+                if (quantity == 2'd2) begin
+                    reducing <= 1'b0;
+                    busy     <= 1'b0;
+                    finished <= 1'b1;
                 end
-            endcase
+            end
         end else if (busy && between) begin
             done_before <= done_sync;
             gap         <= gap + 4'd1;
@@ -208,7 +243,8 @@ module st_control #(
                 if (ring_setting == 2'd0) first_time <= run_time;
                 if (ring_setting == 2'd3) begin
                     reducing    <= 1'b1;
-                    reduce_step <= 2'd0;
+                    reduce_step <= 3'd0;
+                    quantity    <= 2'd0;
                     trusted     <= 1'b1;
                 end else begin
                     ring_setting <= ring_setting + 2'd1;

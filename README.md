@@ -210,8 +210,10 @@ The register bus is synchronous on clk_logic (`addr[7:0]`, `wdata[15:0]`, `write
 
 ### Self-test
 
-Writing 1 to st_control starts a run. The logic raises st_en, which starts the ring, and
-the sample domain (clocked by st_clk) comes out of reset two edges later. It waits 16
+Writing 1 to st_control starts a measurement of four runs, one at each ring setting
+(st_ring_set 0 to 3). For each run the logic sets the ring setting, raises st_en, which
+powers and starts the ring, and the sample domain (clocked by st_clk) comes out of reset
+two edges later. It waits 16
 samples, then takes 16384 samples in each of the four exchange states (st_swap_iq,
 st_swap_pn = 00, 01, 10, 11), with two samples skipped after each change. It undoes the
 exchanges for each sample, so that the counts are always those of I and Q, and counts I
@@ -229,10 +231,19 @@ than samples at random phases would (DR16 in `doc/design_review.rst`).
 When the sample domain is done it raises done, and the logic domain takes the counts once
 done has passed a two-flop synchroniser. The counts stop changing at the edge that raises
 done, so they are stable when they are taken. The logic then drops st_en, which stops the
-ring and resets the sample domain. A run takes about 0.9 ms at typical. A run that has not
-finished after 2^18 logic cycles (2.6 ms) sets the time-out flag. The I-high-with-Q-low
-count is the spacing of Q's rising edge after I's as a share of the cycle, whatever the
-duty cycles, and st_phase gives it less 90° in units of 360/65536°.
+ring and resets the sample domain, keeps the run's phase and duty errors, and starts the
+next run eight logic cycles later. A run takes about 0.9 ms at typical at setting 0. A run
+that has not finished after 2^18 logic cycles (2.6 ms) sets the time-out flag and ends the
+measurement. The I-high-with-Q-low count is the spacing of Q's rising edge after I's as a
+share of the cycle, whatever the duty cycles.
+
+After the fourth run the logic sorts each reading's four values in place, one
+compare-exchange a cycle, and reports the mean of the middle two (st_phase, st_duty_i,
+st_duty_q). A run at a setting that the VCO holds on a whole or simple fractional number
+of its cycles samples a few phases only and reads far off, and the other three outvote it.
+When no three of the four lie within st_phase_agree (phase) or st_duty_agree (each duty),
+the logic sets untrusted and neither pass flag. The sample counts of `ST_STATE_BITS`
+(14, for 2^16 samples a run) can be made smaller for simulation.
 
 ### Physical flow
 
