@@ -710,3 +710,14 @@ Detailed routing took minutes on a lightly filled block
    violations, which the router cleared; the flow then took 672 CPU s, 537 of them in
    detailed routing. Keeping the Metal1-to-Metal2 vias on Metal1 failed (DRT-0073, no
    access point).
+
+Median of the self-test runs missed setup at slow
+   The first median of the four runs sorted all three readings in one cycle through a
+   network of five compare-exchanges, selected the reading by a step counter and formed
+   the mean and the agreement in the same cycle. The routed logic missed setup at slow by
+   0.095 ns (reduce_step to phase_error), and with the self-test clock removed the power
+   estimate put 22.6 mW in combinational logic, 33.8 mW in all against 10.1 (flow bench,
+   ``signoff sim signoff/qpll.toml flow``, 7683 cells). The readings are now sorted in
+   place, one compare-exchange a cycle, with each reading turned to the front of the three
+   histories in turn and one median stage behind it: 3.349 ns of setup slack at slow and
+   9.25 mW idle, 7005 cells (same bench).
