@@ -351,6 +351,18 @@ corner.
 | flow_violations, flow setup and hold slack | 0, at least 0 ns | 0 violations; setup 3.51 ns and hold 0.35 ns at slow, 4.35 and 0.12 ns at fast | | | flow, routed logic, no corner |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknown | 0, 22, 0 | | | logic, RTL and models, no corner |
 
+The self-test rows are the worst over three sets of rings, each read as four runs at the
+ring's four settings: the corner's own rings, a sweep of 121 rings within 12% either side
+of them (wider than the ring's -8.2 to +8.0% over the supply's ±5% and its ±1.0% over 20
+mismatch samples at typical), and each setting in turn held on 8, 7.5 and 23/3 VCO
+cycles with jitter that does not add up. `make selftest-sweep` sweeps 301 rings within
+15% with the two worst sampler pairs; on the samplers and rings of `signoff sim` runs of
+the model bench at each corner (tree of 3ebb78a) it read a median phase error of 0.73,
+0.65 and 0.96°, a 90th percentile of 0.90, 0.85 and 1.09°, and a worst of 1.522, 1.313
+and 1.619° at typical, slow and fast, with 0.4, 0.2 and 0.06% of the readings flagged.
+The worst at typical lies at 1.127 times the corner's rings, between two points of the
+model bench's own sweep.
+
 The bandwidth and peaking figures are the worse of the two ends of the landing window of
 the band that the calibration chooses, with the detector's gain measured near lock.
 Each iq sample starts the QVCO with a kick in the wrong sense, at the band and control
@@ -524,11 +536,14 @@ takes its figure far past the limit at every corner (overlap 0%, peaking 5.1 to 
 
 `make crossings` runs the shortest bench of each block once, outside CI, at slow-cold
 (ss, 1.14 V, -40 °C), fast-hot (ff, 1.14 V, 125 °C), fast transistors with MIM at wcs,
-and slow transistors with MIM at bcs. In this release every block's shortest bench was
-run there once more on the tree of commit be4356f with the self-test's cells as they
+and slow transistors with MIM at bcs. In the fourth release every block's shortest bench
+was run there once more on the tree of commit be4356f with the self-test's cells as they
 were committed in 5145878 (`signoff sim crossings/crossings.toml bands divider pfd pump
 order spur startup ring ring_divider --corner
-slow_cold,fast_hot,fast_mos_high_mim,slow_mos_low_mim -j 3`, and the same for sampler):
+slow_cold,fast_hot,fast_mos_high_mim,slow_mos_low_mim -j 3`, and the same for sampler).
+The ring, ring_divider and sampler rows below come from the rebuilt self-test cells
+(`signoff sim crossings/crossings.toml sampler ring ring_divider --corner ... -j 4` on the
+tree of 3ebb78a):
 
 | bench | slow-cold | fast-hot | fast MOS, MIM wcs | slow MOS, MIM bcs |
 |---|---|---|---|---|
@@ -539,9 +554,10 @@ slow_cold,fast_hot,fast_mos_high_mim,slow_mos_low_mim -j 3`, and the same for sa
 | spur: reference spur, gain near lock times R1 | -90.4 dBc, 1.105 V under 1.185 (pending) | -108.3 dBc, gain 1904 µA (pending) | -101.6 dBc, 1.205 V | -94.2 dBc, 1.682 V over 1.63 (pending) |
 | startup: every start ends with Q lagging | 1 | 1 | 1 | 1 |
 | order: both latches read the right sense | 1 | 1 | 1 | 1 |
-| ring: ring, st_clk at ratio 11, idle current | 0.715 GHz, 65.0 MHz, 12.2 nA | 0.789 GHz, 71.8 MHz, 561 nA over 100 (pending) | 0.942 GHz, 85.6 MHz, 40.5 nA | 0.741 GHz, 67.4 MHz, 16.7 nA |
+| ring: setting 0, st_clk at ratio 11, idle current | 0.7034 GHz, 63.9 MHz, 0.018 nA | 0.8370 GHz, 76.1 MHz, 69.8 nA | 0.9786 GHz, 89.0 MHz, 1.39 nA | 0.7469 GHz, 67.9 MHz, 0.063 nA |
+| ring: period steps between settings, pulled reading with ideal samplers | 2.96 to 3.14%, 0.49° | 3.95 to 4.30%, 1.501° over 1.5 (pending) | 3.79 to 4.11%, 0.47° | 3.25 to 3.46%, 0.56° |
 | ring_divider: every ratio 8 to 15 at 1.75 GHz | 1 | 1 | 1 | 1 |
-| sampler, nominal: aperture, clock to output | 86.1 ps, 875 ps | 66.7 ps, 462 ps | 58.0 ps, 407 ps | 80.1 ps, 667 ps |
+| sampler, nominal: aperture, clock to output | 46.3 ps, 863 ps | 33.2 ps, 440 ps | 31.9 ps, 400 ps | 41.5 ps, 657 ps |
 
 Pump mismatch stays within 0.85 to 3.33%, the CML reference within 186.6 to 216.9 µA, the
 window thresholds within 0.381 to 0.404 V of their rails and the order latches' tank load
@@ -552,8 +568,9 @@ loads were added, and not again.
 
 Six cases miss and are on the pending list: the detector's reset pulse at slow-cold, its
 dead zone at fast-hot (pfd and spur), the gain near lock times R1 at slow-cold (the lowest
-gain of every corner) and with slow transistors and MIM at bcs, and the stopped ring's
-leakage at fast-hot. The start at
+gain of every corner) and with slow transistors and MIM at bcs, and the pulled-ring reading
+at fast-hot. The stopped ring's leakage at fast-hot (561 nA before the headers) left the
+list. The start at
 code 15 with Q kicked first, which built up too slowly at slow-cold on the schematic
 core, now ends with Q lagging there, and left the list.
 
@@ -594,7 +611,7 @@ Other targets:
 | `make lock-full CORNER=typical` | the whole loop on transistors for 1.5 µs against the model, about 70 CPU minutes a corner, plotted to `doc/lock_full_CORNER.png` |
 | `make crossings` | the shortest bench of each block at slow-cold, fast-hot and passives against transistors |
 | `make flow` | the logic through the stock OpenROAD flow into `build/flow/`, with its slack, violations and power |
-| `make selftest-sweep` | the self-test model's worst phase reading against the ring's frequency, with the samplers of a model bench run |
+| `make selftest-sweep` | the self-test model's readings over 301 rings within 15% of a model bench run's, with its samplers (SWEEP_CORNER, SWEEP_RUN) |
 
 One bench runs at one corner with `signoff sim signoff/qpll.toml BENCH --corner typical`.
 CI (`.ci/run`) installs what it needs, builds the netlists and the layout, runs
@@ -737,5 +754,6 @@ not its gain on a 500 ps step.
 detector's gain rows stay unmet after three attempts, with the filter re-centred so that
 the loop's own rows hold. The self-test's duty reading and the phase read under a duty
 error are not met, because the samplers' aperture magnifies a duty error, and the
-exchange states leave more of the samplers' instants than the 0.1° budgeted. Six cases at the crossings of the specification's
+exchange states leave more of the samplers' instants than the 0.1° budgeted, which puts
+the phase reading over its row at fast. Six cases at the crossings of the specification's
 ranges are listed, and the whole transistor loop settles faster than the model.
