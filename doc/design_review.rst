@@ -379,8 +379,10 @@ and with the ring pulled onto ratios of VCO cycles.
        tried (``doc/failures.rst``); every series pMOS switch at a 1 V input leaves about
        13 ps of RC at slow, so 20 ps at slow was not reached.
      - ``sampler_aperture_budget`` (binding, 20 ps) and ``selftest_duty_reading`` and
-       ``selftest_phase_under_duty`` in the model bench at every corner. Open, on the
-       pending list with the attempts.
+       ``selftest_phase_under_duty`` in the model bench at every corner. In the CI run of
+       2f65a13: windows of 39.9, 52.7 and 30.6 ps worst of 20 (g 0.82, 0.71, 0.89), duty
+       read within 0.87, 1.61 and 0.52%, phase under a duty error within 2.24, 3.25 and
+       2.01°. Open, on the pending list with the attempts.
    * - DR20
      - A divider of whole ring cycles cannot spread the sample phases when the ring runs
        at a whole or simple fractional number of VCO cycles, which a ring pulled by the
@@ -394,7 +396,10 @@ and with the ring pulled onto ratios of VCO cycles.
        ``selftest_pulled_reading`` and the two specification rows in the model bench,
        each over a ±12% sweep of the ring and each setting held on 8, 7.5 and 23/3
        cycles. Logic bench cases with one and two settings pulled. Planted fault
-       ring_loads_stuck.
+       ring_loads_stuck, caught (98° read). In the CI run of 2f65a13 the pulled rings read
+       within 1.32, 1.28 and 1.22° with the measured samplers and 0.69, 0.74 and 0.67°
+       with ideal ones; 1.501° at fast-hot with ideal samplers (``make crossings``) is on
+       the pending list. The phase reading misses at fast (1.62°, mostly DR23's residual).
    * - DR23
      - Input pairs selected by their tails reach g = 0.85 but each has its own 4.2 mV
        sigma of offset, which no exchange cancels: 0.44° sigma of phase and 0.175% of
@@ -406,7 +411,8 @@ and with the ring pulled onto ratios of VCO cycles.
        duty after the exchange (array bench, 20 samplers).
      - ``sampler_residual_phase`` (0.1°, open, on the pending list) and
        ``sampler_residual_duty`` (0.1%, met) in the model bench; the self-test model
-       reads with each state's measured offset, instant and aperture.
+       reads with each state's measured offset, instant and aperture. Same figures in
+       the CI run of 2f65a13.
 
 Why four runs at four ring settings
    Two ways were modelled with ideal samplers on the dither's own sample sequence (scratch

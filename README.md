@@ -320,12 +320,12 @@ by 1/(1 + G) and the others by N·G/(1 + G), and each is integrated from 10 kHz 
 ## Results
 
 The figures below come from the CI run (`.ci/run`, which runs `signoff run` on each
-configuration) on a clean clone of commit 5fc1c9d on 2026-12-21, at the locked corners:
+configuration) on a clean clone of commit 2f65a13 on 2026-12-21, at the locked corners:
 typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast (ff, 1.26
 V, -40 °C, passives bcs). Every bench that holds the QVCO core simulated the core
 extracted from its drawing; every other block is its schematic. The loop rows come from
-the model fitted to those benches. signoff/qpll.toml ended SIGNOFF OPEN (74 of 77 spec
-items passed, the three misses are on the pending list, and the three planted faults
+the model fitted to those benches. signoff/qpll.toml ended SIGNOFF OPEN (78 of 85 spec
+items passed, the seven misses are on the pending list, and the four planted faults
 were caught), and signoff/qvco_core.toml ended SIGNOFF PASS. The sign-off command marks
 the figures of signoff/qpll.toml "schematic" because each of its benches also holds
 blocks that are not drawn. `doc/datasheet.rst` gives every figure of this run at each
@@ -334,22 +334,27 @@ corner.
 | row | limit | typical | slow | fast | bench, netlist |
 |---|---|---|---|---|---|
 | lock_typical, lock_corners | 1 | 1 | 1 | 1 | lock (split run), transistors and fitted oscillator |
-| power | at most 32 mW at typical | 20.3 mW | 15.8 mW | 25.6 mW | lock, transistors (pll_loop; the logic's 7.14 mW is added in the datasheet) |
+| power | at most 32 mW at typical | 20.3 mW | 15.8 mW | 25.6 mW | lock, transistors (pll_loop; the logic's 9.25 mW is added in the datasheet) |
 | loop_bandwidth_min, loop_bandwidth_max | 2.5 to 6 MHz | 3.38 | 5.34 | 2.76 | model, fitted to the benches |
 | loop_peaking | at most 1.5 dB | 0.73 | 0.57 | 0.96 | model |
 | random_jitter | at most 1.5 ps at slow | 0.201 | 0.298 | 0.164 | model, an estimate from device noise |
-| model_agreement | at most 20% | 2.39 | 4.32 | 0.89 | lock, model against the settling run |
+| model_agreement | at most 20% | 2.41 | 4.31 | 0.89 | lock, model against the settling run |
 | band_low | at most 6.24 GHz | 6.051 | 5.971 | 6.095 | bands, extracted core |
 | band_high | at least 6.56 GHz | 7.426 | 7.518 | 7.289 | bands, extracted core |
 | band_overlap | at least 40% | 61.7 | 55.4 | 67.9 | bands, extracted core |
-| iq_phase_error, worst of 20 samples | at most 4° | 1.43° | 1.46° | 1.60° | iq at 6.4 GHz, extracted core with mismatch and the self-test's loads |
-| duty_min, worst of 20 samples | at least 48% | 49.67 | 49.55 | 49.76 | iq, as above |
-| duty_max, worst of 20 samples | at most 52% | 50.50 | 50.66 | 50.44 | iq, as above |
+| iq_phase_error, worst of 20 samples | at most 4° | 1.49° | 1.50° | 1.64° | iq at 6.4 GHz, extracted core with mismatch and the self-test's loads |
+| duty_min, worst of 20 samples | at least 48% | 49.66 | 49.53 | 49.76 | iq, as above |
+| duty_max, worst of 20 samples | at most 52% | 50.50 | 50.67 | 50.44 | iq, as above |
 | reference_spur | at most -45 dBc | -98.1 | -94.5 | -100.7 | spur, extracted core |
-| selftest_phase_reading | at most 1.5° | 0.65 | 0.96 | 1.39 | model on the real sample sequence, 20 samplers under mismatch |
-| selftest_duty_reading | at most 0.8% | 2.74 | 8.11 | 1.44 | the same, missed and pending |
-| flow_violations, flow setup and hold slack | 0, at least 0 ns | 0 violations; setup 3.51 ns and hold 0.35 ns at slow, 4.35 and 0.12 ns at fast | | | flow, routed logic, no corner |
-| logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknown | 0, 22, 0 | | | logic, RTL and models, no corner |
+| selftest_phase_reading | at most 1.5° | 1.32 | 1.28 | 1.62 | model on the real sample sequence over the ring sweep and pulled rings, 20 samplers under mismatch in each exchange state; missed at fast and pending |
+| selftest_duty_reading | at most 0.8% | 0.87 | 1.61 | 0.52 | the same, missed at typical and slow and pending |
+| selftest_phase_under_duty (project) | at most 1.5° | 2.24 | 3.25 | 2.01 | the same with ±3% of duty error, pending |
+| selftest_pulled_reading (project) | at most 1.5° | 1.32 | 1.28 | 1.22 | the same, each ring setting held on 8, 7.5 and 23/3 VCO cycles |
+| sampler_aperture_budget (project) | at most 20 ps | 39.9 | 52.7 | 30.6 | model bench's sampler array, schematic; g = 0.82, 0.71, 0.89; pending |
+| sampler_residual_phase, sampler_residual_duty (project) | at most 0.1°, 0.1% | 0.61, 0.057 | 0.55, 0.070 | 0.86, 0.077 | the same, what the four exchange states leave; the phase is pending |
+| ring_pulled_reading (project) | at most 1.5° | 0.69 | 0.74 | 0.67 | ring bench's four settings, ideal samplers |
+| flow_violations, flow setup and hold slack | 0, at least 0 ns | 0 violations; setup 3.35 ns and hold 0.28 ns at slow, 4.28 and 0.11 ns at fast | | | flow, routed logic, no corner |
+| logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknown | 0, 24, 0 | | | logic, RTL and models, no corner |
 
 The self-test rows are the worst over three sets of rings, each read as four runs at the
 ring's four settings: the corner's own rings, a sweep of 121 rings within 12% either side
@@ -483,40 +488,41 @@ windows' Kvco of 340 to 466 MHz/V.
 
 ### CI time
 
-`.ci/run` on a clean clone of commit 5fc1c9d took 33.4 minutes on 8 cores, with
+`.ci/run` on a clean clone of commit 2f65a13 took 70 minutes on 8 cores, with
 signoff/qpll.toml SIGNOFF OPEN and signoff/qvco_core.toml SIGNOFF PASS. The CPU time of
 each bench, summed over corners and samples from the `cpu_s` that each run prints, beside
-the third release's last CI run (10562fb):
+the fourth release's CI run (5fc1c9d):
 
-| bench | CPU s, 5fc1c9d | CPU s, 10562fb |
+| bench | CPU s, 2f65a13 | CPU s, 5fc1c9d |
 |---|---|---|
-| iq (60 samples) | 2059 | 1609 |
-| lock | 1992 | 2064 |
-| model | 1650 | 1187 |
-| spur | 944 | 863 |
-| bands | 509 | 451 |
-| model under fault c1_array_count (typical only now) | 485 | 1035 |
-| flow | 221 | |
-| startup | 186 | 261 |
-| divider | 190 | 251 |
-| pfd | 184 | 188 |
-| bands under fault bank_bits_swapped (typical only now) | 168 | 416 |
-| logic, and under fault count_error_cleared | 116, 137 | 98, 93 |
-| ring | 61 | |
-| order | 59 | 80 |
-| pump | 53 | 69 |
-| qvco_core's bands | 10 | 8 |
+| lock | 4274 | 1992 |
+| iq (60 samples) | 4224 | 2059 |
+| model | 3720 | 1650 |
+| spur | 1592 | 944 |
+| model under fault c1_array_count (typical only) | 1138 | 485 |
+| bands | 1019 | 509 |
+| flow | 817 | 221 |
+| divider | 613 | 190 |
+| startup | 608 | 186 |
+| pfd | 363 | 184 |
+| bands under fault bank_bits_swapped (typical only) | 334 | 168 |
+| logic, and under fault count_error_cleared | 280, 294 | 116, 137 |
+| order | 193 | 59 |
+| ring, and under fault ring_loads_stuck | 180, 175 | 61 |
+| pump | 137 | 53 |
+| qvco_core's bands | 19 | 10 |
 
-The benches total 9023 CPU seconds (150.4 CPU minutes), and the whole run, layout, tests
-and synthesis included, took 152.9 CPU minutes by the shell's own count. That is over the
-150 that the project allows a CI run, by 2%, and it is on the pending list. The self-test
-added about 8 s to each iq sample (its exchange switches and sense stages) and about 90 s
-to each model bench run (its ring, 20 samplers and model); the faults judged at one corner,
-a shorter band search in the iq bench, a shorter last run in the spur bench and the ring
-divider's and samplers' own benches moved to `make crossings` took back part of it. An
-earlier run of 30e3ad3 on the same machine counted 161.6 CPU minutes with its model
-bench failing at slow, the count moving with the machine's load as before. No run was
-made on a 2-core machine.
+The benches total 19980 CPU seconds (333.0 CPU minutes), and the whole run, layout, tests
+and synthesis included, took 338.3 CPU minutes by the shell's own count, against the 150
+that the project allows; it is on the pending list. The benches that no change touched
+(bands, divider, startup, order, pfd and pump) took 2932 CPU s against 1349 s in the run of
+5fc1c9d, 2.17 times as much for the same work, so this machine gave about half the work
+per CPU second that the earlier runs had; the whole run scaled by that ratio is about 156
+CPU minutes. Against that scale the work added is the samplers' array of four exchange
+states (about 290 CPU s a model bench run, 95 s before), the self-test model's sweep and
+pulled rings (about 50 s a run), the flow's larger logic (7005 cells against 4553) and the
+ring fault, while the lock bench's band search, the spur bench's settling runs and the iq
+bench's tails were cut by about 470 CPU s. No run was made on a 2-core machine.
 
 ### Planted faults
 
