@@ -156,7 +156,8 @@ Loss of lock and band stepping
 Self-test
    Write 1 to st_control (10h) and poll st_status (11h) until busy clears. A measurement
    is four runs of 2^16 samples, one at each of the ring's four settings (st_ring_set),
-   each setting about 3.5% slower than the one before, and takes about 4 ms at typical.
+   each setting 3 to 4.3% slower than the one before, and takes about 3.7 ms at typical
+   (four runs of 2^16 samples at the ring bench's four frequencies, 0.854 to 0.768 GHz).
    done then means st_i_high to st_time hold the new results, and timeout means that the
    ring or its divider did not run. st_phase (18h) is the median over the four runs of the
    spacing of Q's rising edge after I's, less 90°, in units of 360/65536°, and st_duty_i

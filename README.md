@@ -14,14 +14,189 @@ QVCO core drawn in Magic, whose extracted netlist every bench that holds the cor
 simulates, and a built-in self-test of quadrature and duty. The datasheet is
 `doc/datasheet.rst`.
 
-## Design
+## Block diagram
 
 ```
 ref -> refbuf -+-> pfd -> cp -> lpf -> vctrl -> qvco (I, Q) -+-> cml_buf I -> i_p, i_n (60 fF each)
                |    ^                          ^ band[3:0]    +-> cml_buf Q -> q_p, q_n (60 fF each)
                |    +- div16_tspc (retimed) <- div2_cml <- I  +-> div2_cml replica <- Q
                +-> div2_tspc -> clk_logic      fb -> div2_tspc -> clk_count
+
+i_p, i_n, q_p, q_n -> st_mux (exchanges) -> st_latch A, B -> st_hold -> st_i, st_q
+st_en, st_ring_set -> st_ring -> st_div (8 + st_ratio) -> st_clk
+pll_ctrl: sequencer, band search, lock detector, registers, self-test counters and median
 ```
+
+## Results
+
+The figures below come from the CI run (`.ci/run`, which runs `signoff run` on each
+configuration) on a clean clone of commit 2f65a13 on 2026-12-21, at the locked corners:
+typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast (ff, 1.26
+V, -40 °C, passives bcs). Every bench that holds the QVCO core simulated the core
+extracted from its drawing; every other block is its schematic. The loop rows come from
+the model fitted to those benches. signoff/qpll.toml ended SIGNOFF OPEN (78 of 85 spec
+items passed, the seven misses are on the pending list, and the four planted faults
+were caught), and signoff/qvco_core.toml ended SIGNOFF PASS. The sign-off command marks
+the figures of signoff/qpll.toml "schematic" because each of its benches also holds
+blocks that are not drawn. `doc/datasheet.rst` gives every figure of this run at each
+corner.
+
+| row | limit | typical | slow | fast | bench, netlist |
+|---|---|---|---|---|---|
+| lock_typical, lock_corners | 1 | 1 | 1 | 1 | lock (split run), transistors and fitted oscillator |
+| power | at most 32 mW at typical | 20.3 mW | 15.8 mW | 25.6 mW | lock, transistors (pll_loop; the logic's 9.25 mW is added in the datasheet) |
+| loop_bandwidth_min, loop_bandwidth_max | 2.5 to 6 MHz | 3.38 | 5.34 | 2.76 | model, fitted to the benches |
+| loop_peaking | at most 1.5 dB | 0.73 | 0.57 | 0.96 | model |
+| random_jitter | at most 1.5 ps at slow | 0.201 | 0.298 | 0.164 | model, an estimate from device noise |
+| model_agreement | at most 20% | 2.41 | 4.31 | 0.89 | lock, model against the settling run |
+| band_low | at most 6.24 GHz | 6.051 | 5.971 | 6.095 | bands, extracted core |
+| band_high | at least 6.56 GHz | 7.426 | 7.518 | 7.289 | bands, extracted core |
+| band_overlap | at least 40% | 61.7 | 55.4 | 67.9 | bands, extracted core |
+| iq_phase_error, worst of 20 samples | at most 4° | 1.49° | 1.50° | 1.64° | iq at 6.4 GHz, extracted core with mismatch and the self-test's loads |
+| duty_min, worst of 20 samples | at least 48% | 49.66 | 49.53 | 49.76 | iq, as above |
+| duty_max, worst of 20 samples | at most 52% | 50.50 | 50.67 | 50.44 | iq, as above |
+| reference_spur | at most -45 dBc | -98.1 | -94.5 | -100.7 | spur, extracted core |
+| selftest_phase_reading | at most 1.5° | 1.32 | 1.28 | 1.62 | model on the real sample sequence over the ring sweep and pulled rings, 20 samplers under mismatch in each exchange state; missed at fast and pending |
+| selftest_duty_reading | at most 0.8% | 0.87 | 1.61 | 0.52 | the same, missed at typical and slow and pending |
+| selftest_phase_under_duty (project) | at most 1.5° | 2.24 | 3.25 | 2.01 | the same with ±3% of duty error, pending |
+| selftest_pulled_reading (project) | at most 1.5° | 1.32 | 1.28 | 1.22 | the same, each ring setting held on 8, 7.5 and 23/3 VCO cycles |
+| sampler_aperture_budget (project) | at most 20 ps | 39.9 | 52.7 | 30.6 | model bench's sampler array, schematic; g = 0.82, 0.71, 0.89; pending |
+| sampler_residual_phase, sampler_residual_duty (project) | at most 0.1°, 0.1% | 0.61, 0.057 | 0.55, 0.070 | 0.86, 0.077 | the same, what the four exchange states leave; the phase is pending |
+| ring_pulled_reading (project) | at most 1.5° | 0.69 | 0.74 | 0.67 | ring bench's four settings, ideal samplers |
+| flow_violations, flow setup and hold slack | 0, at least 0 ns | 0 violations; setup 3.35 ns and hold 0.28 ns at slow, 4.28 and 0.11 ns at fast | | | flow, routed logic, no corner |
+| logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknown | 0, 24, 0 | | | logic, RTL and models, no corner |
+
+The self-test rows are the worst over three sets of rings, each read as four runs at the
+ring's four settings: the corner's own rings, a sweep of 121 rings within 12% either side
+of them (wider than the ring's -8.2 to +8.0% over the supply's ±5% and its ±1.0% over 20
+mismatch samples at typical), and each setting in turn held on 8, 7.5 and 23/3 VCO
+cycles with jitter that does not add up. `make selftest-sweep` sweeps 301 rings within
+15% with the two worst sampler pairs; on the samplers and rings of `signoff sim` runs of
+the model bench at each corner (tree of 3ebb78a) it read a median phase error of 0.73,
+0.65 and 0.96°, a 90th percentile of 0.90, 0.85 and 1.09°, and a worst of 1.522, 1.313
+and 1.619° at typical, slow and fast, with 0.4, 0.2 and 0.06% of the readings flagged.
+The worst at typical lies at 1.127 times the corner's rings, between two points of the
+model bench's own sweep.
+
+The bandwidth and peaking figures are the worse of the two ends of the landing window of
+the band that the calibration chooses, with the detector's gain measured near lock.
+Each iq sample starts the QVCO with a kick in the wrong sense, at the band and control
+voltage that give 6.4 GHz at the corner (band 11 at 0.685 V, band 10 at 0.569 V and band
+11 at 0.686 V). The I/Q stretch row of 2° is met at every corner, and the jitter stretch row of 1.0 ps at slow, its one corner.
+In the logic bench's temperature_drift case, the worst calibrated start at slow (0.657 V)
+ends 3 mV inside the window comparator's 0.74 V after the QVCO's own drift; the margin
+is thin, and `doc/failures.rst` says how it was won back from extraction.
+
+signoff/qvco_core.toml, on the drawn core alone, ended SIGNOFF PASS in the same CI run:
+zero errors in the kit's KLayout rules, the layout matches the schematic, the given
+netlist matches the schematic, band_high is 7.4105, 7.5068 and 7.2689 GHz at typical,
+slow and fast on the extracted core (at least 6.56; with the dividers' and buffers' input
+capacitance on each tank node), and the planted layout fault was caught by lvs. The cell
+is 25900 µm².
+
+What extraction moved, schematic (the second release's CI run, 6465d60) beside
+extracted (this run). Between the two, the tank was re-centred for the extraction: the
+19 fF fixed MIM of each tank was removed, bit 3's unit was trimmed from 3.347 to 3.30
+µm, and the coil went from 2 to 1.98 nH (see `doc/failures.rst`).
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| frequency range, schematic | 5.988 to 7.373 GHz | 5.920 to 7.476 | 6.016 to 7.217 |
+| frequency range, extracted | 6.051 to 7.426 GHz | 5.971 to 7.518 | 6.095 to 7.289 |
+| band overlap, schematic and extracted | 63.6%, 61.8% | 57.5%, 55.4% | 69.5%, 67.9% |
+| Kvco at the lock point (model bench), schematic and extracted | 363, 375 MHz/V | 453, 401 | 362, 315 |
+| band and vctrl at lock (model bench), schematic | 10, 0.677 V | 9, 0.522 V | 9, 0.585 V |
+| band and vctrl at lock (model bench), extracted | 10, 0.520 V | 10, 0.588 V | 11, 0.708 V |
+| worst I/Q error of 20 samples, schematic and extracted | 1.70°, 1.45° | 2.29°, 1.39° | 1.39°, 1.61° |
+| duty, worst of 20 samples, schematic | 49.63 to 50.39% | 49.46 to 50.54 | 49.71 to 50.35 |
+| duty, worst of 20 samples, extracted | 49.68 to 50.49% | 49.57 to 50.63 | 49.77 to 50.43 |
+| lag error of the nominal core at start-up, schematic and extracted | 0.01°, 0.22° | 0.01°, 0.23° | 0.01°, 0.21° |
+| loop bandwidth, schematic and extracted | 3.33, 3.38 MHz | 5.66, 5.34 | 3.12, 2.76 |
+
+qvco_core.wiring_fF, the extracted wiring capacitance of the whole core, is 855.2 fF
+(signoff/qvco_core.toml's pex figure in the same CI run; 818.8 fF on the first drawing,
+before the shields were added); the schematic had carried 100 fF of estimated wire loads
+in all (8 fF on each tank node,
+2 fF on each coupling gate, 1 to 8 fF on each bank switch node). `make layout` prints the
+extracted wiring on the nodes that set the quadrature: 100.50, 99.06, 100.50 and 99.06 fF
+on i_p, i_n, q_p and q_n, and 26.05 to 26.96 fF on the four coupling gates.
+
+The model bench's own figures:
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| band chosen, vctrl at 6.4 GHz | 10, 0.520 V | 10, 0.588 V | 11, 0.708 V |
+| landing window | 0.410 to 0.633 V | 0.478 to 0.714 V | 0.597 to 0.825 V |
+| Kvco at lock, at the landing ends | 375, 379 and 358 MHz/V | 401, 425 and 345 | 315, 329 and 302 |
+| detector and pump gain near lock, times R1 | 283 µA, 1.34 V | 333 µA, 1.77 V | 319 µA, 1.35 V |
+| bandwidth at the landing ends | 3.60, 3.38 MHz | 5.34, 4.38 | 3.02, 2.76 |
+| hold path: vmid, Thevenin resistance | 0.600 V, 15.3 kΩ | 0.570 V, 18.5 kΩ | 0.630 V, 12.6 kΩ |
+| cold start of the RTL on the models | code 10, 0.520 V, lock at 98.8 µs | code 10, 0.588 V, 98.8 µs | code 11, 0.708 V, 98.8 µs |
+| jitter: QVCO, pump, detector, dividers, filter, bias, refbuf (ps) | 0.111, 0.042, 0.125, 0.071, 0.072, 0.005, 0.018 | 0.114, 0.045, 0.214, 0.146, 0.077, 0.006, 0.033 | 0.120, 0.031, 0.079, 0.046, 0.054, 0.005, 0.012 |
+
+![Tuning curves](doc/tuning_curves.png)
+
+![Phase noise by source](doc/phase_noise.png)
+
+The lock bench's split run, from the same run:
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| settling run: step, spread, slope of the last 40 edges | -500.0 ps, 1.25 ps, -0.048 ps an edge | -500.6 ps, 0.94 ps, -0.030 ps | -500.0 ps, 1.56 ps, -0.062 ps |
+| settling run: static phase error, vctrl | 12.2 ps, 0.521 V | 2.7 ps, 0.589 V | 10.1 ps, 0.708 V |
+| fitted natural frequency and damping, transistors and model | 0.563 and 0.569 MHz, 1.43 and 1.39 | 0.349 and 0.360 MHz, 2.67 and 2.56 | 0.665 and 0.659 MHz, 1.034 and 1.034 |
+| linear s-domain model against the transistors | 24.2% of the step | 36.2% | 21.4% |
+| transistor runs: error over 10 cycles, fb 50 ps early | -51.0 to -35.2 ps | -50.7 to -30.9 ps | -51.0 to -28.9 ps |
+| transistor runs: error over 10 cycles, fb 50 ps late | 49.1 to 30.4 ps | 49.3 to 23.0 ps | 49.0 to 38.5 ps |
+| VCO cycles in every feedback period | 32 | 32 | 32 |
+
+![Lock transient](doc/lock_transient.png)
+
+The whole loop on transistors was also run once at typical for 1.5 µs, outside CI, with
+`signoff sim signoff/qpll.toml lock_full --corner typical` (the run behind `make
+lock-full`) in the second release, on the tree of commit b5a1026 with the schematic core.
+It was not run again on the extracted core. It locked by the same rule, but it settled
+faster than the model and the split run:
+
+| figure | whole transistor loop, typical |
+|---|---|
+| locked | 1 |
+| phase step, static phase error | -501.1 ps, 16.6 ps |
+| spread and slope of the last 40 edges | 1.99 ps, -0.070 ps an edge |
+| VCO cycles in every reference period | 32 |
+| power | 20.33 mW |
+| fitted natural frequency and damping, transistors and model | 0.806 and 0.561 MHz, 1.02 and 1.44 |
+| model against the whole loop | 40.4% (curve 8.8% of the step) |
+| CPU of the run | 4011 s |
+
+The whole loop crosses zero about 40 ns before the model and overshoots to +70 ps against
+the model's +48 ps, while the split run, whose oscillator and divider are fitted models,
+agrees with the model within 2.9%. The cause is not found yet and is on the pending list.
+
+![Whole transistor loop](doc/lock_full_typical.png)
+
+The project's own rows for the blocks' budgets are in `signoff/qpll.toml`. Their
+figures from the same kind of runs:
+
+| figure | limit | least | greatest |
+|---|---|---|---|
+| reset pulse of the detector | 80 to 150 ps | 86.2 (fast) | 143.3 (slow) |
+| detector and pump gain near lock | 120 to 200 µA | 292.6 (typical) | 322.3 (slow), missed and pending |
+| gain near lock times R1 | 1.185 to 1.63 V | 1.345 (fast) | 1.718 (slow), missed and pending |
+| pump up/down mismatch over the window | at most 5% | 0.60 | 3.78 (slow) |
+| Icp·R1 over 1.14 to 1.26 V | 0.656 to 0.769 V | 0.670 (slow) | 0.755 (fast) |
+| retimer margin | at least 60 ps | 73.7 (slow) | 131.4 |
+| highest input that div16_tspc divides | at least 3.89 GHz | 4.2 (slow) | 5.6 |
+| worst I/Q error of 20 samples on the schematic | at most 3.2° | 1.39° (fast) | 2.29° (slow) |
+| order latches read Q lagging, and the reverse with I and Q exchanged | 1 | 1 | 1 |
+| order latches' load on a tank node, spread between nodes | at most 8 fF, 0.5 fF | 5.60 fF, 0.35 fF | 5.91 fF, 0.35 fF |
+| vwin_low threshold, vdd less the vwin_high threshold | 0.37 to 0.43 V | 0.385, 0.382 (slow) | 0.423, 0.421 (fast) |
+
+The band of gain times R1 comes from the loop equations (`doc/detector_gain_band.py`):
+it keeps bandwidth and peaking inside their limits with 10% margin for the landing
+windows' Kvco of 340 to 466 MHz/V.
+
+## Design
 
 The loop is an integer-N charge-pump PLL after the 3.96 GHz UWB synthesizer of
 *A 3.96 GHz phase-locked loop for mode-1 MB-OFDM UWB hopping carrier generation*
@@ -317,174 +492,7 @@ current. R1 and R3 reach vctrl through the filter. The QVCO and filter terms are
 by 1/(1 + G) and the others by N·G/(1 + G), and each is integrated from 10 kHz to
 100 MHz.
 
-## Results
-
-The figures below come from the CI run (`.ci/run`, which runs `signoff run` on each
-configuration) on a clean clone of commit 2f65a13 on 2026-12-21, at the locked corners:
-typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast (ff, 1.26
-V, -40 °C, passives bcs). Every bench that holds the QVCO core simulated the core
-extracted from its drawing; every other block is its schematic. The loop rows come from
-the model fitted to those benches. signoff/qpll.toml ended SIGNOFF OPEN (78 of 85 spec
-items passed, the seven misses are on the pending list, and the four planted faults
-were caught), and signoff/qvco_core.toml ended SIGNOFF PASS. The sign-off command marks
-the figures of signoff/qpll.toml "schematic" because each of its benches also holds
-blocks that are not drawn. `doc/datasheet.rst` gives every figure of this run at each
-corner.
-
-| row | limit | typical | slow | fast | bench, netlist |
-|---|---|---|---|---|---|
-| lock_typical, lock_corners | 1 | 1 | 1 | 1 | lock (split run), transistors and fitted oscillator |
-| power | at most 32 mW at typical | 20.3 mW | 15.8 mW | 25.6 mW | lock, transistors (pll_loop; the logic's 9.25 mW is added in the datasheet) |
-| loop_bandwidth_min, loop_bandwidth_max | 2.5 to 6 MHz | 3.38 | 5.34 | 2.76 | model, fitted to the benches |
-| loop_peaking | at most 1.5 dB | 0.73 | 0.57 | 0.96 | model |
-| random_jitter | at most 1.5 ps at slow | 0.201 | 0.298 | 0.164 | model, an estimate from device noise |
-| model_agreement | at most 20% | 2.41 | 4.31 | 0.89 | lock, model against the settling run |
-| band_low | at most 6.24 GHz | 6.051 | 5.971 | 6.095 | bands, extracted core |
-| band_high | at least 6.56 GHz | 7.426 | 7.518 | 7.289 | bands, extracted core |
-| band_overlap | at least 40% | 61.7 | 55.4 | 67.9 | bands, extracted core |
-| iq_phase_error, worst of 20 samples | at most 4° | 1.49° | 1.50° | 1.64° | iq at 6.4 GHz, extracted core with mismatch and the self-test's loads |
-| duty_min, worst of 20 samples | at least 48% | 49.66 | 49.53 | 49.76 | iq, as above |
-| duty_max, worst of 20 samples | at most 52% | 50.50 | 50.67 | 50.44 | iq, as above |
-| reference_spur | at most -45 dBc | -98.1 | -94.5 | -100.7 | spur, extracted core |
-| selftest_phase_reading | at most 1.5° | 1.32 | 1.28 | 1.62 | model on the real sample sequence over the ring sweep and pulled rings, 20 samplers under mismatch in each exchange state; missed at fast and pending |
-| selftest_duty_reading | at most 0.8% | 0.87 | 1.61 | 0.52 | the same, missed at typical and slow and pending |
-| selftest_phase_under_duty (project) | at most 1.5° | 2.24 | 3.25 | 2.01 | the same with ±3% of duty error, pending |
-| selftest_pulled_reading (project) | at most 1.5° | 1.32 | 1.28 | 1.22 | the same, each ring setting held on 8, 7.5 and 23/3 VCO cycles |
-| sampler_aperture_budget (project) | at most 20 ps | 39.9 | 52.7 | 30.6 | model bench's sampler array, schematic; g = 0.82, 0.71, 0.89; pending |
-| sampler_residual_phase, sampler_residual_duty (project) | at most 0.1°, 0.1% | 0.61, 0.057 | 0.55, 0.070 | 0.86, 0.077 | the same, what the four exchange states leave; the phase is pending |
-| ring_pulled_reading (project) | at most 1.5° | 0.69 | 0.74 | 0.67 | ring bench's four settings, ideal samplers |
-| flow_violations, flow setup and hold slack | 0, at least 0 ns | 0 violations; setup 3.35 ns and hold 0.28 ns at slow, 4.28 and 0.11 ns at fast | | | flow, routed logic, no corner |
-| logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknown | 0, 24, 0 | | | logic, RTL and models, no corner |
-
-The self-test rows are the worst over three sets of rings, each read as four runs at the
-ring's four settings: the corner's own rings, a sweep of 121 rings within 12% either side
-of them (wider than the ring's -8.2 to +8.0% over the supply's ±5% and its ±1.0% over 20
-mismatch samples at typical), and each setting in turn held on 8, 7.5 and 23/3 VCO
-cycles with jitter that does not add up. `make selftest-sweep` sweeps 301 rings within
-15% with the two worst sampler pairs; on the samplers and rings of `signoff sim` runs of
-the model bench at each corner (tree of 3ebb78a) it read a median phase error of 0.73,
-0.65 and 0.96°, a 90th percentile of 0.90, 0.85 and 1.09°, and a worst of 1.522, 1.313
-and 1.619° at typical, slow and fast, with 0.4, 0.2 and 0.06% of the readings flagged.
-The worst at typical lies at 1.127 times the corner's rings, between two points of the
-model bench's own sweep.
-
-The bandwidth and peaking figures are the worse of the two ends of the landing window of
-the band that the calibration chooses, with the detector's gain measured near lock.
-Each iq sample starts the QVCO with a kick in the wrong sense, at the band and control
-voltage that give 6.4 GHz at the corner (band 11 at 0.685 V, band 10 at 0.569 V and band
-11 at 0.686 V). The I/Q stretch row of 2° is met at every corner, and the jitter stretch row of 1.0 ps at slow, its one corner.
-In the logic bench's temperature_drift case, the worst calibrated start at slow (0.657 V)
-ends 3 mV inside the window comparator's 0.74 V after the QVCO's own drift; the margin
-is thin, and `doc/failures.rst` says how it was won back from extraction.
-
-signoff/qvco_core.toml, on the drawn core alone, ended SIGNOFF PASS in the same CI run:
-zero errors in the kit's KLayout rules, the layout matches the schematic, the given
-netlist matches the schematic, band_high is 7.4105, 7.5068 and 7.2689 GHz at typical,
-slow and fast on the extracted core (at least 6.56; with the dividers' and buffers' input
-capacitance on each tank node), and the planted layout fault was caught by lvs. The cell
-is 25900 µm².
-
-What extraction moved, schematic (the second release's CI run, 6465d60) beside
-extracted (this run). Between the two, the tank was re-centred for the extraction: the
-19 fF fixed MIM of each tank was removed, bit 3's unit was trimmed from 3.347 to 3.30
-µm, and the coil went from 2 to 1.98 nH (see `doc/failures.rst`).
-
-| figure | typical | slow | fast |
-|---|---|---|---|
-| frequency range, schematic | 5.988 to 7.373 GHz | 5.920 to 7.476 | 6.016 to 7.217 |
-| frequency range, extracted | 6.051 to 7.426 GHz | 5.971 to 7.518 | 6.095 to 7.289 |
-| band overlap, schematic and extracted | 63.6%, 61.8% | 57.5%, 55.4% | 69.5%, 67.9% |
-| Kvco at the lock point (model bench), schematic and extracted | 363, 375 MHz/V | 453, 401 | 362, 315 |
-| band and vctrl at lock (model bench), schematic | 10, 0.677 V | 9, 0.522 V | 9, 0.585 V |
-| band and vctrl at lock (model bench), extracted | 10, 0.520 V | 10, 0.588 V | 11, 0.708 V |
-| worst I/Q error of 20 samples, schematic and extracted | 1.70°, 1.45° | 2.29°, 1.39° | 1.39°, 1.61° |
-| duty, worst of 20 samples, schematic | 49.63 to 50.39% | 49.46 to 50.54 | 49.71 to 50.35 |
-| duty, worst of 20 samples, extracted | 49.68 to 50.49% | 49.57 to 50.63 | 49.77 to 50.43 |
-| lag error of the nominal core at start-up, schematic and extracted | 0.01°, 0.22° | 0.01°, 0.23° | 0.01°, 0.21° |
-| loop bandwidth, schematic and extracted | 3.33, 3.38 MHz | 5.66, 5.34 | 3.12, 2.76 |
-
-qvco_core.wiring_fF, the extracted wiring capacitance of the whole core, is 855.2 fF
-(signoff/qvco_core.toml's pex figure in the same CI run; 818.8 fF on the first drawing,
-before the shields were added); the schematic had carried 100 fF of estimated wire loads
-in all (8 fF on each tank node,
-2 fF on each coupling gate, 1 to 8 fF on each bank switch node). `make layout` prints the
-extracted wiring on the nodes that set the quadrature: 100.50, 99.06, 100.50 and 99.06 fF
-on i_p, i_n, q_p and q_n, and 26.05 to 26.96 fF on the four coupling gates.
-
-The model bench's own figures:
-
-| figure | typical | slow | fast |
-|---|---|---|---|
-| band chosen, vctrl at 6.4 GHz | 10, 0.520 V | 10, 0.588 V | 11, 0.708 V |
-| landing window | 0.410 to 0.633 V | 0.478 to 0.714 V | 0.597 to 0.825 V |
-| Kvco at lock, at the landing ends | 375, 379 and 358 MHz/V | 401, 425 and 345 | 315, 329 and 302 |
-| detector and pump gain near lock, times R1 | 283 µA, 1.34 V | 333 µA, 1.77 V | 319 µA, 1.35 V |
-| bandwidth at the landing ends | 3.60, 3.38 MHz | 5.34, 4.38 | 3.02, 2.76 |
-| hold path: vmid, Thevenin resistance | 0.600 V, 15.3 kΩ | 0.570 V, 18.5 kΩ | 0.630 V, 12.6 kΩ |
-| cold start of the RTL on the models | code 10, 0.520 V, lock at 98.8 µs | code 10, 0.588 V, 98.8 µs | code 11, 0.708 V, 98.8 µs |
-| jitter: QVCO, pump, detector, dividers, filter, bias, refbuf (ps) | 0.111, 0.042, 0.125, 0.071, 0.072, 0.005, 0.018 | 0.114, 0.045, 0.214, 0.146, 0.077, 0.006, 0.033 | 0.120, 0.031, 0.079, 0.046, 0.054, 0.005, 0.012 |
-
-![Tuning curves](doc/tuning_curves.png)
-
-![Phase noise by source](doc/phase_noise.png)
-
-The lock bench's split run, from the same run:
-
-| figure | typical | slow | fast |
-|---|---|---|---|
-| settling run: step, spread, slope of the last 40 edges | -500.0 ps, 1.25 ps, -0.048 ps an edge | -500.6 ps, 0.94 ps, -0.030 ps | -500.0 ps, 1.56 ps, -0.062 ps |
-| settling run: static phase error, vctrl | 12.2 ps, 0.521 V | 2.7 ps, 0.589 V | 10.1 ps, 0.708 V |
-| fitted natural frequency and damping, transistors and model | 0.563 and 0.569 MHz, 1.43 and 1.39 | 0.349 and 0.360 MHz, 2.67 and 2.56 | 0.665 and 0.659 MHz, 1.034 and 1.034 |
-| linear s-domain model against the transistors | 24.2% of the step | 36.2% | 21.4% |
-| transistor runs: error over 10 cycles, fb 50 ps early | -51.0 to -35.2 ps | -50.7 to -30.9 ps | -51.0 to -28.9 ps |
-| transistor runs: error over 10 cycles, fb 50 ps late | 49.1 to 30.4 ps | 49.3 to 23.0 ps | 49.0 to 38.5 ps |
-| VCO cycles in every feedback period | 32 | 32 | 32 |
-
-![Lock transient](doc/lock_transient.png)
-
-The whole loop on transistors was also run once at typical for 1.5 µs, outside CI, with
-`signoff sim signoff/qpll.toml lock_full --corner typical` (the run behind `make
-lock-full`) in the second release, on the tree of commit b5a1026 with the schematic core.
-It was not run again on the extracted core. It locked by the same rule, but it settled
-faster than the model and the split run:
-
-| figure | whole transistor loop, typical |
-|---|---|
-| locked | 1 |
-| phase step, static phase error | -501.1 ps, 16.6 ps |
-| spread and slope of the last 40 edges | 1.99 ps, -0.070 ps an edge |
-| VCO cycles in every reference period | 32 |
-| power | 20.33 mW |
-| fitted natural frequency and damping, transistors and model | 0.806 and 0.561 MHz, 1.02 and 1.44 |
-| model against the whole loop | 40.4% (curve 8.8% of the step) |
-| CPU of the run | 4011 s |
-
-The whole loop crosses zero about 40 ns before the model and overshoots to +70 ps against
-the model's +48 ps, while the split run, whose oscillator and divider are fitted models,
-agrees with the model within 2.9%. The cause is not found yet and is on the pending list.
-
-![Whole transistor loop](doc/lock_full_typical.png)
-
-The project's own rows for the blocks' budgets are in `signoff/qpll.toml`. Their
-figures from the same kind of runs:
-
-| figure | limit | least | greatest |
-|---|---|---|---|
-| reset pulse of the detector | 80 to 150 ps | 86.2 (fast) | 143.3 (slow) |
-| detector and pump gain near lock | 120 to 200 µA | 292.6 (typical) | 322.3 (slow), missed and pending |
-| gain near lock times R1 | 1.185 to 1.63 V | 1.345 (fast) | 1.718 (slow), missed and pending |
-| pump up/down mismatch over the window | at most 5% | 0.60 | 3.78 (slow) |
-| Icp·R1 over 1.14 to 1.26 V | 0.656 to 0.769 V | 0.670 (slow) | 0.755 (fast) |
-| retimer margin | at least 60 ps | 73.7 (slow) | 131.4 |
-| highest input that div16_tspc divides | at least 3.89 GHz | 4.2 (slow) | 5.6 |
-| worst I/Q error of 20 samples on the schematic | at most 3.2° | 1.39° (fast) | 2.29° (slow) |
-| order latches read Q lagging, and the reverse with I and Q exchanged | 1 | 1 | 1 |
-| order latches' load on a tank node, spread between nodes | at most 8 fF, 0.5 fF | 5.60 fF, 0.35 fF | 5.91 fF, 0.35 fF |
-| vwin_low threshold, vdd less the vwin_high threshold | 0.37 to 0.43 V | 0.385, 0.382 (slow) | 0.423, 0.421 (fast) |
-
-The band of gain times R1 comes from the loop equations (`doc/detector_gain_band.py`):
-it keeps bandwidth and peaking inside their limits with 10% margin for the landing
-windows' Kvco of 340 to 466 MHz/V.
+## Verification
 
 ### CI time
 
