@@ -5,6 +5,7 @@ import re
 from pathlib import Path
 
 import numpy as np
+from scipy import linalg, optimize, signal
 
 from .measure import MeasureError
 
@@ -12,21 +13,6 @@ SCALARS = (
     "vdd_v", "ref_hz", "ratio", "r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f", "cnode_f", "r_hold_ohm",
     "vmid_v", "icp_a", "div_delay_s", "div_fmax_hz", "vwin_low_v", "vwin_high_v",
 )
-
-
-def _expm(matrix):
-    """Matrix exponential by scaling and squaring of a Taylor series."""
-    norm = float(np.max(np.sum(np.abs(matrix), axis=1)))
-    squarings = max(0, int(math.ceil(math.log2(norm / 0.25)))) if norm > 0.25 else 0
-    scaled = matrix / 2.0 ** squarings
-    result = np.eye(len(matrix))
-    term = np.eye(len(matrix))
-    for order in range(1, 20):
-        term = term @ scaled / order
-        result = result + term
-    for _ in range(squarings):
-        result = result @ result
-    return result
 
 
 class Loop:
@@ -81,7 +67,12 @@ class Loop:
         return 1 / (1 + self.open_loop(s))
 
     def _magnitude_db(self, f):
-        return 20 * np.log10(np.abs(self.closed_loop(2j * np.pi * np.asarray(f, dtype=float)) / self.ratio))
+        """Closed-loop magnitude over the ratio, 1 - 1 / (1 + G) from the error transfer's polynomials."""
+        below, total = self._error_polynomials()
+        numerator = np.polysub(total, below)
+        _, response = signal.freqs(numerator, total, worN=2 * np.pi * np.atleast_1d(np.asarray(f, dtype=float)))
+        magnitude = 20 * np.log10(np.abs(response))
+        return magnitude if np.ndim(f) else float(magnitude[0])
 
     def _sweep(self):
         f = np.logspace(2, math.log10(self.ref_hz * 50), 4000)
@@ -93,17 +84,17 @@ class Loop:
         if len(below) == 0:
             raise MeasureError("the closed loop never falls 3 dB")
         low, high = f[below[-1]], f[below[-1] + 1]
-        for _ in range(60):
-            middle = math.sqrt(low * high)
-            low, high = (middle, high) if self._magnitude_db(middle) >= -3.0103 else (low, middle)
-        return math.sqrt(low * high)
+        return float(math.exp(optimize.brentq(lambda log_f: self._magnitude_db(math.exp(log_f)) + 3.0103,
+                                              math.log(low), math.log(high), xtol=1e-12, rtol=1e-14)))
 
     def peaking_db(self):
         f, db = self._sweep()
         top = int(np.argmax(db))
         low, high = f[max(top - 1, 0)], f[min(top + 1, len(f) - 1)]
-        fine = np.geomspace(low, high, 400)
-        return max(0.0, float(np.max(self._magnitude_db(fine))))
+        found = optimize.minimize_scalar(lambda log_f: -self._magnitude_db(math.exp(log_f)),
+                                         bounds=(math.log(low), math.log(high)), method="bounded",
+                                         options={"xatol": 1e-9})
+        return max(0.0, float(db[top]), -float(found.fun))
 
     def step_response(self, t):
         """Share of a reference phase step that is still an error at each time t (1 at t = 0)."""
@@ -111,19 +102,20 @@ class Loop:
         if np.any(~np.isfinite(t)) or np.any(t < 0):
             raise MeasureError("times must be finite and not negative")
 
-        # Work in microseconds to keep the companion matrix well scaled
+        # State space of the filter's three nodes and the divided phase, in microseconds to keep it
+        # scaled; the reference steps by one at t = 0 and the error is one less the divided phase
         scale = 1e-6
-        _, below = self._filter_polynomials()
-        _, total = self._error_polynomials()
-        order = len(total) - 1
-        above = np.array([c / scale ** (len(below) - k) for k, c in enumerate(below)])
-        total = np.array([c / scale ** (order - k) for k, c in enumerate(total)])
-        above, total = above / total[0], total / total[0]
-        above = np.concatenate([np.zeros(order - len(above)), above])
-        companion = np.zeros((order, order))
-        companion[0, :] = -total[1:]
-        companion[1:, :-1] = np.eye(order - 1)
-        return np.array([(above @ _expm(companion * (moment / scale)))[0] for moment in t])
+        r1, c1, c2, r3, c3 = self.r1, self.c1, self.c2, self.r3, self.c3
+        detector, oscillator = self.icp / (2 * np.pi), 2 * np.pi * self.kvco / self.ratio
+        network = scale * np.array([
+            [-1 / (r1 * c2) - 1 / (r3 * c2), 1 / (r1 * c2), 1 / (r3 * c2), -detector / c2, detector / c2],
+            [1 / (r1 * c1), -1 / (r1 * c1), 0.0, 0.0, 0.0],
+            [1 / (r3 * c3), 0.0, -1 / (r3 * c3), 0.0, 0.0],
+            [0.0, 0.0, oscillator, 0.0, 0.0],
+            [0.0, 0.0, 0.0, 0.0, 0.0],
+        ])
+        start = np.array([0.0, 0.0, 0.0, 0.0, 1.0])
+        return np.array([1.0 - (linalg.expm(network * (moment / scale)) @ start)[3] for moment in t])
 
 
 def second_order_step(t, omega, zeta):
@@ -136,7 +128,7 @@ def second_order_step(t, omega, zeta):
     return np.real((first * np.exp(first * t) - second * np.exp(second * t)) / (first - second))
 
 
-def fit_second_order(t, error, rounds=40, tail=40):
+def fit_second_order(t, error, tail=40):
     """Natural frequency (rad/s), damping and final value of the second-order step response nearest to error.
 
     The response starts at error's first value and ends at the mean of its last tail points, the static
@@ -151,19 +143,25 @@ def fit_second_order(t, error, rounds=40, tail=40):
     if abs(start - final) <= 0:
         raise MeasureError("the response has no step")
 
-    def cost(omega, zeta):
-        return float(np.mean((final + (start - final) * second_order_step(t, omega, zeta) - error) ** 2))
+    # Residuals as shares of the step, so the solver's tolerances mean the same at any scale
+    def residuals(logs):
+        omega, zeta = np.exp(logs)
+        return second_order_step(t, omega, zeta) - (error - final) / (start - final)
 
-    # Search log omega and log zeta on a shrinking grid
-    log_omega, log_zeta = math.log(10 / t[-1]), 0.0
-    span_omega, span_zeta = math.log(1000.0), math.log(30.0)
-    for _ in range(rounds):
-        grid = [(cost(math.exp(log_omega + a), math.exp(log_zeta + b)), a, b)
-                for a in np.linspace(-span_omega, span_omega, 9) for b in np.linspace(-span_zeta, span_zeta, 9)]
-        _, a, b = min(grid)
-        log_omega, log_zeta = log_omega + a, log_zeta + b
-        span_omega, span_zeta = span_omega * 0.6, span_zeta * 0.6
-    return math.exp(log_omega), math.exp(log_zeta), final
+    def cost(logs):
+        return float(np.mean(residuals(logs) ** 2))
+
+    # Start from the best point of a coarse grid in log omega and log zeta, which keeps the
+    # least-squares search out of the flat valleys of an overdamped fit
+    centre = math.log(10 / t[-1])
+    starts = [np.array([centre + a, b]) for a in np.linspace(-math.log(1000.0), math.log(1000.0), 13)
+              for b in np.linspace(-math.log(30.0), math.log(30.0), 9)]
+    first = min(starts, key=cost)
+    found = optimize.least_squares(residuals, first, xtol=1e-12, ftol=1e-14, gtol=1e-14, max_nfev=2000)
+    if not found.success:
+        raise MeasureError(f"the second-order fit did not converge: {found.message}")
+    omega, zeta = np.exp(found.x)
+    return float(omega), float(zeta), final
 
 
 def kvco_at(vctrl, f, volts):
@@ -227,7 +225,7 @@ class CycleModel:
         augmented = np.zeros((4, 4))
         augmented[:3, :3] = network
         augmented[0, 3] = 1 / c2
-        moved = _expm(augmented * self.step)
+        moved = linalg.expm(augmented * self.step)
         self.hold, self.inject = moved[:3, :3], moved[:3, 3]
 
     def charge(self, offset):
