@@ -162,9 +162,10 @@ echo "iq search: code $code at $guess V gives $f_guess Hz"
 let vctrl_found = $middle + (6.4e9 - $f)*($guess - $middle)/($f_guess - $f)
 set vctrl_found = "$&vctrl_found"
 
-* The sample itself at the found point, started in the wrong sense. At slow-cold the right
-* mode takes up to 10 ns to build up from that start, so the lag is judged after it, in two
-* windows of 1.5 ns.
+* The sample itself at the found point, started in the wrong sense. The lag is judged after
+* the right mode has built up, in two windows of 1.5 ns. At the three corners that takes under
+* 5 ns and the windows end at 9 ns. At slow-cold it takes up to 10 ns, so a run whose lag
+* still moves by 0.1 deg between 6 and 7.5 ns goes on to 13 ns and is judged there.
 alterparam sg13_lv_nmos mm_ok = 1
 alterparam sg13_lv_pmos mm_ok = 1
 alterparam cap_cmim mm_ok = 1
@@ -173,7 +174,45 @@ alterparam rsil mm_ok = 1
 alterparam sense = 0
 alterparam vc = $vctrl_found
 reset
-tran 3p 13n 9n 3p
+stop when time > 9n
+tran 3p 13n 4.5n 3p
+
+* lag at the first I crossing after 6 ns and after 7.5 ns, -1 where a measure fails
+let lag_early = -1
+let lag_late = -1
+let i_rise_early = -1
+let i_next_early = -1
+let q_rise_early = -1
+let i_rise_late = -1
+let i_next_late = -1
+let q_rise_late = -1
+meas tran i_rise_early when v(i_p)=v(i_n) rise=1 td=6n
+meas tran i_next_early when v(i_p)=v(i_n) rise=2 td=6n
+meas tran q_rise_early when v(q_p)=v(q_n) rise=1 td=$&i_rise_early
+meas tran i_rise_late when v(i_p)=v(i_n) rise=1 td=7.5n
+meas tran i_next_late when v(i_p)=v(i_n) rise=2 td=7.5n
+meas tran q_rise_late when v(q_p)=v(q_n) rise=1 td=$&i_rise_late
+if i_rise_early > 0 and i_next_early > i_rise_early and q_rise_early > i_rise_early
+  let lag_early = 360*(q_rise_early - i_rise_early)/(i_next_early - i_rise_early)
+end
+if i_rise_late > 0 and i_next_late > i_rise_late and q_rise_late > i_rise_late
+  let lag_late = 360*(q_rise_late - i_rise_late)/(i_next_late - i_rise_late)
+end
+set lag_early = "$&lag_early"
+set lag_late = "$&lag_late"
+echo "iq run: Q lags I by $lag_early deg after 6 ns, $lag_late deg after 7.5 ns"
+set longer = 0
+if lag_early < 0 | lag_late < 0
+  set longer = 1
+end
+if abs(lag_late - lag_early) > 0.1
+  set longer = 1
+end
+if $longer = 1
+  echo "iq run: the lag still moves, run on to 13 ns"
+  delete all
+  resume
+end
 let i_diff = v(i_p) - v(i_n)
 let q_diff = v(q_p) - v(q_n)
 let osc_i = v(osc_i_p) - v(osc_i_n)

@@ -12,8 +12,12 @@ from qpll.measure import MeasureError, frequency, read_wrdata  # noqa: E402
 
 TARGET_HZ = 6.4e9
 
-# The lag is judged in two windows, so a run that has not yet settled shows as an error
-WINDOWS = [(10e-9, 11.5e-9), (11.5e-9, 13e-9)]
+# The lag is judged in two windows, so a run that has not yet settled shows as an error.
+# The deck stops at 9 ns, or runs on to 13 ns where the lag still moves.
+WINDOWS = {
+    9e-9: [(6e-9, 7.5e-9), (7.5e-9, 9e-9)],
+    13e-9: [(10e-9, 11.5e-9), (11.5e-9, 13e-9)],
+}
 
 # A mismatch sample runs a little off the nominal sample's 6.4 GHz; a broken search runs a band away
 FREQUENCY_TOLERANCE = 0.005
@@ -35,22 +39,26 @@ def main():
     # Check the run against the search
     data = read_wrdata(run / "iq.txt", ("time", "i_diff", "q_diff", "osc_i", "osc_q", "vctrl_level"))
     t = data["time"]
+    stop = min(WINDOWS, key=lambda end: abs(end - t[-1]))
+    if abs(stop - t[-1]) > 0.1e-9:
+        raise MeasureError(f"the run ends at {t[-1] * 1e9:.3f} ns, neither at 9 nor at 13 ns")
+    windows = WINDOWS[stop]
     applied = float(np.mean(data["vctrl_level"]))
     if abs(applied - vctrl) > VCTRL_TOLERANCE:
         raise MeasureError(f"the run has vctrl {applied:.4f} V, the search found {vctrl:.4f} V")
     for name in ("osc_i", "osc_q"):
-        swings = quadrature.window_swings(t, data[name], WINDOWS)
+        swings = quadrature.window_swings(t, data[name], windows)
         if min(swings) < LEAST_TANK_SWING:
             raise MeasureError(f"{name} swings only {min(swings) * 1e3:.0f} mV, the oscillator has not built up")
-    running = frequency(t, data["i_diff"], 0.0, WINDOWS[-1][0])
+    running = frequency(t, data["i_diff"], 0.0, windows[-1][0])
     if abs(running / TARGET_HZ - 1) > FREQUENCY_TOLERANCE:
         raise MeasureError(f"the run is at {running / 1e9:.4f} GHz, not {TARGET_HZ / 1e9:g} GHz")
     print(f"  code {code} at {vctrl:.4f} V, Kvco {kvco / 1e6:.0f} MHz/V, running at {running / 1e9:.4f} GHz")
 
     # Judge the lag in each window
-    found = quadrature.iq_figures(t, data["i_diff"], data["q_diff"], WINDOWS)
-    tank_lags = quadrature.window_lags_deg(t, data["osc_i"], data["osc_q"], WINDOWS)
-    for (begin, end), lag, tank_lag in zip(WINDOWS, found["lags"], tank_lags):
+    found = quadrature.iq_figures(t, data["i_diff"], data["q_diff"], windows)
+    tank_lags = quadrature.window_lags_deg(t, data["osc_i"], data["osc_q"], windows)
+    for (begin, end), lag, tank_lag in zip(windows, found["lags"], tank_lags):
         print(f"  {begin * 1e9:g} to {end * 1e9:g} ns: Q lags I by {lag:.2f} deg at the buffers, "
               f"{tank_lag:.2f} deg at the tanks")
     print(f"  duty I {found['duty_i']:.2f} %, Q {found['duty_q']:.2f} %")

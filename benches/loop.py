@@ -360,18 +360,34 @@ def helper(command, prefix, rename=None):
     return {(rename(name) if rename else name): value for name, value in figures.items()}
 
 
-def model(runner, helpers=True):
-    blocks = measure_blocks(runner, all_bands=True)
-    fmax = divider_fmax(runner)
-    found = parameter_file(runner, blocks, fmax)
-    path = runner.folder / "loop_params.txt"
-    loop.write_params(path, found, [
-        f"Loop parameters measured by the model bench at {runner.corner}",
-        "vwin_low_v and vwin_high_v are the design values, not measured",
-        "div_delay_s is read modulo one VCO period, from the VCO edge just before the feedback edge",
-        f"curves are runs of 1.7 ns moved by {blocks['curve_offset'] / 1e6:.1f} MHz onto a run of 8 ns at the lock point",
-    ])
-    print(f"loop: wrote {path}", flush=True)
+def model(runner, helpers=True, all_bands=True):
+    """Loop model figures. With all_bands false, only the bands that the search around vmid meets and the
+    chosen band's neighbours are run, and the loop is taken without a parameter file or the divider's speed."""
+    blocks = measure_blocks(runner, all_bands=all_bands)
+    if all_bands:
+        fmax = divider_fmax(runner)
+        found = parameter_file(runner, blocks, fmax)
+        path = runner.folder / "loop_params.txt"
+        loop.write_params(path, found, [
+            f"Loop parameters measured by the model bench at {runner.corner}",
+            "vwin_low_v and vwin_high_v are the design values, not measured",
+            "div_delay_s is read modulo one VCO period, from the VCO edge just before the feedback edge",
+            f"curves are runs of 1.7 ns moved by {blocks['curve_offset'] / 1e6:.1f} MHz onto a run of 8 ns at the lock point",
+        ])
+        print(f"loop: wrote {path}", flush=True)
+    else:
+        fmax = math.nan
+        found = parameter_file(runner, blocks, fmax)
+
+        # Run the chosen band's neighbours around vmid where the search left them out, because
+        # the landing window is half the larger step to either of them
+        probe = bracket(runner.vdd, blocks["vmid"])
+        for code in (blocks["band"] - 1, blocks["band"] + 1):
+            if code in BANDS and code not in blocks["curves"]:
+                highest = max([SEARCH_HIGHEST_HZ] + [1.04 * f.max() for _, f in blocks["curves"].values()])
+                points, _ = tuning_points(runner, code, highest, probe, f"tune_band{code}")
+                vctrl, hertz = as_curve(code, points)
+                blocks["curves"][code] = (vctrl, hertz + blocks["curve_offset"])
     write_curves(runner.folder / "tuning_curves.csv", blocks["curves"])
 
     # Bandwidth and peaking at both ends of the landing window
@@ -380,7 +396,11 @@ def model(runner, helpers=True):
     gains = {name: loop.kvco_at(*curve, volts) for name, volts in (("lock", blocks["vlock"]), ("low", low), ("high", high))}
     results = {}
     for end in ("low", "high"):
-        model_loop = loop.Loop.from_file(path, gains[end])
+        if all_bands:
+            model_loop = loop.Loop.from_file(path, gains[end])
+        else:
+            model_loop = loop.Loop(found["icp_a"], gains[end], found["r1_ohm"], found["c1_f"], found["c2_f"],
+                                   found["r3_ohm"], found["c3_f"] + found["cnode_f"], RATIO, REF_HZ)
         results[end] = (model_loop.bandwidth_hz() / 1e6, model_loop.peaking_db())
     margins = {end: min(results[end][0] - BANDWIDTH_MHZ[0], BANDWIDTH_MHZ[1] - results[end][0]) for end in results}
     worst = min(margins, key=margins.get)
@@ -410,7 +430,7 @@ def model(runner, helpers=True):
         "vmid_v": blocks["vmid"],
         "r_hold_kohm": blocks["r_hold"] / 1e3,
         "divider_delay_ps": blocks["delay"] * 1e12,
-        "divider_fmax_ghz": fmax / 1e9,
+        **({"divider_fmax_ghz": fmax / 1e9} if all_bands else {}),
         "curve_offset_mhz": blocks["curve_offset"] / 1e6,
         "blocks_cpu_s": sum(runner.cpu.values()),
     }
@@ -736,8 +756,9 @@ def full(runner, stop):
 
 def main():
     parser = argparse.ArgumentParser(description="Measure the loop's blocks at the corner, then run the model or lock the loop")
-    parser.add_argument("bench", choices=("model", "lock", "full"), help="model: loop model figures; lock: split run "
-                        "against the model; full: the whole transistor loop against the model")
+    parser.add_argument("bench", choices=("model", "loop", "lock", "full"), help="model: loop model figures; loop: the "
+                        "loop's rows alone, from the bands searched around vmid; lock: split run against the model; "
+                        "full: the whole transistor loop against the model")
     parser.add_argument("--stop", type=float, default=FULL_STOP, help="length of the full transistor run")
     parser.add_argument("--no-helpers", action="store_true", help="leave out the jitter and cold-start scripts")
     args = parser.parse_args()
@@ -749,6 +770,8 @@ def main():
     try:
         if args.bench == "model":
             results = model(runner, helpers=not args.no_helpers)
+        elif args.bench == "loop":
+            results = model(runner, helpers=False, all_bands=False)
         elif args.bench == "lock":
             results = split(runner)
         else:

@@ -93,6 +93,16 @@ def test_post_prints_known_figures(tmp_path, run_post):
     assert measure.value(done.stdout, "frequency_ghz") == pytest.approx(6.4, abs=1e-3)
 
 
+def test_post_reads_a_run_stopped_at_9_ns(tmp_path, run_post):
+    iq_file(tmp_path, lag_deg=93.0, stop=9e-9)
+    done = run_post("iq_post.py", tmp_path)
+    assert done.returncode == 0
+    assert "6 to 7.5 ns" in done.stdout
+    assert measure.value(done.stdout, "phase_error_deg") == pytest.approx(3.0, abs=0.02)
+    iq_file(tmp_path, stop=11e-9)
+    assert run_post("iq_post.py", tmp_path).returncode != 0
+
+
 def test_post_fails_on_a_missing_garbled_or_short_file(tmp_path, run_post):
     assert run_post("iq_post.py", tmp_path).returncode != 0
     iq_file(tmp_path, stop=12.5e-9)

@@ -86,6 +86,19 @@ def test_post_prints_the_verdict(tmp_path, run_post):
     assert measure.value(done.stdout, "q_lags_all") == 0
 
 
+def test_post_reads_runs_stopped_at_10_ns(tmp_path, run_post):
+    t = np.arange(6e-9, 10e-9 + 0.5e-12, 1e-12)
+    for case in CASES:
+        lag = 96.0 if case == (7, 1) else 90.0
+        write_wrdata(tmp_path / f"startup_{case[0]}_{case[1]}.txt",
+                     {"time": t, "i_diff": clock(t, F, 0.0, amplitude=0.4), "q_diff": clock(t, F, lag / 360 / F, amplitude=0.4)})
+    done = run_post("startup_post.py", tmp_path)
+    assert done.returncode == 0
+    assert "from 6.5 ns" in done.stdout
+    assert measure.value(done.stdout, "q_lags_all") == 1
+    assert measure.value(done.stdout, "worst_lag_error_deg") == pytest.approx(6.0, abs=0.02)
+
+
 def test_post_fails_on_a_missing_or_short_file(tmp_path, run_post):
     start_files(tmp_path, skip=(15, 0))
     done = run_post("startup_post.py", tmp_path)
