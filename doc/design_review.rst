@@ -348,7 +348,11 @@ CI's CPU budget
    bench's band search reads four cycles from 1.4 ns instead of 2 ns (the typical
    samples' vctrl moved from 0.686 to 0.685 V), the spur bench's last run is 60 ns
    instead of 80 (-94.5 against -95.0 dBc at slow), and the flow runs at 22% utilisation
-   so that detailed routing takes 164 CPU s.
+   so that detailed routing takes 164 CPU s. Later, the C1 fault moved to a loop bench
+   that runs only the bands around vmid (137 CPU s at typical against the model bench's
+   1138), the ring fault to the pulled reading at typical alone, and the iq and startup
+   runs stop at 9 and 10 ns once the lag between two windows agrees within 0.1°, going
+   on to the old 13 and 16 ns otherwise (DR22 below).
 
 
 Repairs of the self-test

@@ -535,15 +535,19 @@ bench's tails were cut by about 470 CPU s. No run was made on a 2-core machine.
 ### Planted faults
 
 Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the
-project, and the named row must fail there. The two circuit faults are judged on a copy
-of their row at typical alone, so that each costs one corner of its bench in CI; each
-takes its figure far past the limit at every corner (overlap 0%, peaking 5.1 to 7.0 dB).
+project, and the named row must fail there. The circuit faults are judged on a copy of
+their row at typical alone, so that each costs one corner of its bench in CI; each takes
+its figure far past the limit at every corner (overlap 0%, peaking 5.1 to 7.0 dB, pulled
+reading 98°). The C1 fault runs on the loop bench, which measures only the bands that the
+search around vmid meets and the chosen band's neighbours, so its run costs about 140 CPU s
+against the whole model bench's 1138.
 
 | fault | slip | check that must fail |
 |---|---|---|
 | bank_bits_swapped | the controls of band bits 2 and 3 exchanged at the bank of both tanks, in the schematic and the drawing alike | band_overlap_typical, band_overlap at typical |
-| c1_array_count | C1 drawn with 10 units instead of 100 | loop_peaking_typical, loop_peaking at typical (model) |
+| c1_array_count | C1 drawn with 10 units instead of 100 | loop_peaking_typical, loop_peaking at typical on the loop bench (model) |
 | count_error_cleared | the lock detector's running sum cleared every window | logic_bench |
+| ring_loads_stuck | the plate drivers of the ring's switched loads tied to vss, so the four runs share one ring period | ring_pulled_reading_typical, ring_pulled_reading at typical |
 | coupling_gates_swapped (signoff/qvco_core.toml) | in the drawing, the Q core's coupling gates taken from the wrong polarity of I | lvs |
 
 ### Crossings
@@ -600,7 +604,7 @@ targets.
 | Icarus Verilog 13, Yosys with read_slang | the logic bench, the models' testbench and synthesis |
 | IHP SG13G2 PDK under `$PDK_ROOT` | device models, xschem symbols, Magic's technology and device generators |
 | Magic 8.3, KLayout's Python module | the QVCO core's layout and extraction, the layout plot |
-| Python 3 with pip | measurements and plots (numpy, matplotlib, pytest from `requirements.txt`) |
+| Python 3 with pip | measurements, loop numerics and plots (numpy, scipy, matplotlib, pytest from `requirements.txt`) |
 
 Two commands do all the set-up and the main work on a fresh machine:
 
