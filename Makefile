@@ -117,13 +117,15 @@ signoff: netlist layout
 
 # Check and synthesise the logic, failing on a latch, a loop or an undriven signal
 # read_slang leaves an undriven net as a constant, so the check runs on read_verilog first.
+# The clock gates are the kit's cells, read from its Liberty as black boxes.
+STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 synth:
 	@mkdir -p build/synth
 	@echo "check rtl"
-	@yosys -p "read_verilog -sv rtl/*.sv; hierarchy -check -top pll_ctrl; proc; flatten; check -assert -nolatches" \
+	@yosys -p "read_liberty -lib $(STDCELL_LIB); read_verilog -sv -D SYNTHESIS rtl/*.sv; hierarchy -check -top pll_ctrl; proc; flatten; check -assert -nolatches" \
 	    >build/synth/check.log 2>&1 || { grep -i -E "warning|error" build/synth/check.log; exit 1; }
 	@echo "synthesise pll_ctrl"
-	@yosys -p "read_slang rtl/*.sv --top pll_ctrl; synth -top pll_ctrl; check -assert -nolatches; tee -o build/synth/stat.txt stat" \
+	@yosys -p "read_liberty -lib $(STDCELL_LIB); read_slang -D SYNTHESIS rtl/*.sv --top pll_ctrl; synth -top pll_ctrl; check -assert -nolatches; tee -o build/synth/stat.txt stat" \
 	    >build/synth/synth.log 2>&1 || { grep -i -E "warning|error" build/synth/synth.log; exit 1; }
 	@grep -q "Build succeeded: 0 errors, 0 warnings" build/synth/synth.log || { grep -i "warning" build/synth/synth.log; exit 1; }
 	@if grep -h -i "warning" build/synth/check.log build/synth/synth.log | grep -i -E "latch|driver|undriven|unknown|undefined"; then exit 1; fi

@@ -71,9 +71,13 @@ FLOW = [
     ("Worst hold slack at fast (ns)", "at least 0", ("log", "flow", "hold_slack_fast_ns"), "{:.3f}"),
     ("Cells, fill and taps left out", "", ("log", "flow", "cell_count"), "{:.0f}"),
     ("Core area (um2)", "", ("log", "flow", "core_area_um2"), "{:.0f}"),
+    ("Cell area (um2)", "", ("log", "flow", "cell_area_um2"), "{:.0f}"),
     ("Power at typical, every clock running (mW)", "", ("log", "flow", "power_mw"), "{:.2f}"),
     ("Power at typical, self-test idle (mW)", "at most 10.1", ("log", "flow", "power_idle_mw"), "{:.2f}"),
     ("Clock network's power, every clock running (mW)", "", ("log", "flow", "power_clock_mw"), "{:.2f}"),
+    ("Power in lock from the gate-level run's activity, self-test idle (mW)", "", ("log", "flow", "power_locked_mw"), "{:.2f}"),
+    ("Clock network's share of it (mW)", "", ("log", "flow", "power_locked_clock_mw"), "{:.2f}"),
+    ("Pins left unannotated by the gate-level run (%)", "at most 2", ("log", "flow", "vcd_unannotated_pct"), "{:.2f}"),
 ]
 
 
@@ -85,7 +89,8 @@ def power_table(folder):
     ring = [read_log(folder, "ring", corner, "ring_power_uw") for corner in CORNERS]
     logic_idle = read_log(folder, "flow", "typical", "power_idle_mw")
     logic_running = read_log(folder, "flow", "typical", "power_mw")
-    if None in loop or None in idle_na or None in ring or logic_idle is None or logic_running is None:
+    logic_locked = read_log(folder, "flow", "typical", "power_locked_mw")
+    if None in loop or None in idle_na or None in ring or None in (logic_idle, logic_running, logic_locked):
         raise SystemExit("datasheet_tables: a power figure is missing")
 
     def row(label, cells, source):
@@ -97,9 +102,12 @@ def power_table(folder):
                  "transistors (lock bench)")
     lines += row("Self-test idle: ring and divider stopped (uW)",
                  [f"{value * vdd[corner] * 1e-3:.3f}" for value, corner in zip(idle_na, CORNERS)], SCHEMATIC + " (ring bench)")
-    lines += row("Logic, self-test idle (mW)", [f"{logic_idle:.2f}", "n/a", "n/a"], "routed logic, OpenSTA (flow bench)")
+    lines += row("Logic, self-test idle, 0.1 activity at every input (mW)", [f"{logic_idle:.2f}", "n/a", "n/a"],
+                 "routed logic, OpenSTA (flow bench)")
     lines += row("Sum with the self-test idle (mW), at most 32 at typical",
                  [f"{loop[0] + logic_idle:.2f}", "n/a", "n/a"], "the three above")
+    lines += row("Logic in lock, its own activity from the gate-level run (mW)", [f"{logic_locked:.2f}", "n/a", "n/a"],
+                 "routed logic, OpenSTA with the run's VCD (flow bench)")
     lines += row("Self-test running: ring and divider (uW)", [f"{value:.0f}" for value in ring], SCHEMATIC + " (ring bench)")
     lines += row("Logic, every clock running (mW)", [f"{logic_running:.2f}", "n/a", "n/a"], "routed logic, OpenSTA (flow bench)")
     return "\n".join(lines) + "\n"

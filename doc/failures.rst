@@ -721,3 +721,15 @@ Median of the self-test runs missed setup at slow
    place, one compare-exchange a cycle, with each reading turned to the front of the three
    histories in turn and one median stage behind it: 3.349 ns of setup slack at slow and
    9.25 mW idle, 7005 cells (same bench).
+
+Clock gates raised the idle estimate over the power row
+   The first build with clock gates (the self-test control, the band search, the settings,
+   the count snapshot, the sampled count and the last count) left the tree builder free to
+   choose its buffers. It drew each gated net its own tree of sg13g2_buf_16, 337 clock
+   buffers against 206 before, and OpenSTA's estimate at 0.1 activity counts a gated clock
+   as running. The idle figure rose from 9.25 to 11.40 mW against the row's 10.1 mW, while
+   the gate-level run put the locked logic at 2.86 mW (flow bench, its judging steps run
+   again on the routed design after the bench stopped on a missing folder for the delay
+   file). The trees are now built of sg13g2_buf_4 alone (``CTS_BUF_LIST``), which gives
+   8.52 mW idle, 1.70 mW in lock and 3.016 ns of setup slack at slow (flow bench, 7093
+   cells).

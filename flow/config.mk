@@ -50,6 +50,17 @@ export TNS_END_PERCENT = 100
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
+# Build the tree of sg13g2_buf_4 alone
+# Left to choose, the tree builder took sg13g2_buf_16 throughout, whose input and internal
+# power are four times those of sg13g2_buf_4, and the running clock trees then carried 44%
+# of the logic's power in lock.
+export CTS_BUF_LIST = sg13g2_buf_4
+
+# Leave out the final report's IR drop analysis
+# No row reads it, and the grid is the platform's own; it cost about a minute a run.
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
+
 # Fill without decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 

@@ -27,6 +27,12 @@ if {$::env(JUDGE_MODE) eq "timing"} {
 
     # Count nets that break the antenna rule on the routed wires
     puts "antenna_violations = [check_antennas]"
+
+    # Write this corner's delays for the gate-level run
+    if {[info exists ::env(JUDGE_SDF)]} {
+        write_sdf -no_timestamp $::env(JUDGE_SDF)
+        puts "delays written to $::env(JUDGE_SDF)"
+    }
 } else {
     # Run every clock, self-test included
     # Inputs toggle at a tenth of their clock, the tool's default, written out here.
@@ -58,4 +64,42 @@ if {$::env(JUDGE_MODE) eq "timing"} {
 
     set power [sta::design_power [sta::cmd_scene]]
     puts "power_idle_w = [format %.6e [lindex $power 3]]"
+
+    # Lock with the self-test idle, from the gate-level run's own switching
+    # The activities set above are removed first, so every pin takes its VCD figure or,
+    # where the VCD has none, what OpenSTA propagates to it.
+    if {![file readable $::env(JUDGE_VCD)]} {
+        error "no VCD $::env(JUDGE_VCD)"
+    }
+    unset_power_activity -input
+    unset_power_activity -input_ports [get_ports {st_clk st_i st_q}]
+    unset_power_activity -pins $test_outputs
+    read_vcd -scope $::env(JUDGE_VCD_SCOPE) $::env(JUDGE_VCD)
+
+    # Remove the clocks once the VCD is read
+    # OpenSTA gives every pin of a clock network the clock's own rate and passes over its
+    # VCD figure, so a stopped clock would still be counted as running.
+    foreach clock [all_clocks] {
+        delete_clock $clock
+    }
+
+    # Count the signal pins that the VCD annotated
+    set annotated 0
+    set unannotated {}
+    foreach pin [get_pins -hierarchical *] {
+        if {[get_property $pin direction] ni {input output bidirect}} continue
+        if {[lindex [get_property $pin activity] 2] eq "vcd"} {
+            incr annotated
+        } else {
+            lappend unannotated [get_full_name $pin]
+        }
+    }
+    puts "unannotated pins, first 20: [lrange $unannotated 0 19]"
+    puts "vcd_pins_annotated = $annotated"
+    puts "vcd_pins_unannotated = [llength $unannotated]"
+
+    report_power -digits 6
+    set power [sta::design_power [sta::cmd_scene]]
+    puts "power_locked_w = [format %.6e [lindex $power 3]]"
+    puts "power_locked_clock_w = [format %.6e [lindex $power 15]]"
 }

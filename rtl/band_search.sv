@@ -54,6 +54,8 @@ module band_search #(
     logic [16:0]        chosen_size;
     logic               too_fast;
     logic [3:0]         kept_next;
+    logic               clock_enable;
+    logic               gated_clk;
 
     assign window_cycles = phase == SAR ? 11'(COARSE_CYCLES) : 11'(COMPARE_CYCLES);
     assign error         = $signed({1'b0, count}) - $signed(17'(COMPARE_CYCLES));
@@ -62,7 +64,18 @@ module band_search #(
     assign too_fast      = count > 16'(COARSE_CYCLES);
     assign kept_next     = too_fast ? kept | (4'd1 << bit_index) : kept;
 
-    always_ff @(posedge clk or negedge rst_n)
+    // Stop the clock between searches
+    // Idle, with done cleared and the MSB preset in place, every register holds, and an
+    // abort has nothing to stop.
+    assign clock_enable = state != IDLE || start || done || code != 4'b1000;
+
+    clock_gate idle_gate (
+        .clk       (clk),
+        .enable    (clock_enable),
+        .gated_clk (gated_clk)
+    );
+
+    always_ff @(posedge gated_clk or negedge rst_n)
         if (!rst_n) begin
             state        <= IDLE;
             phase        <= SAR;

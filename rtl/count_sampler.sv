@@ -20,6 +20,7 @@ module count_sampler #(
     logic        acknowledge_level;
     logic        acknowledge_pulse;
     logic [10:0] wait_cycles;
+    logic        value_clk;
 
     toggle_sync acknowledge_sync (
         .clk       (clk),
@@ -38,13 +39,18 @@ module count_sampler #(
 
     // Take the snapshot a cycle after the acknowledge
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
-            valid <= 1'b0;
-            value <= '0;
-        end else begin
-            valid <= acknowledge_pulse;
-            if (acknowledge_pulse) value <= snapshot;
-        end
+        if (!rst_n) valid <= 1'b0;
+        else valid <= acknowledge_pulse;
+
+    clock_gate value_gate (
+        .clk       (clk),
+        .enable    (acknowledge_pulse),
+        .gated_clk (value_clk)
+    );
+
+    always_ff @(posedge value_clk or negedge rst_n)
+        if (!rst_n) value <= '0;
+        else value <= snapshot;
 
     // Time out a request that never returns
     always_ff @(posedge clk or negedge rst_n)

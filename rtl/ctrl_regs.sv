@@ -47,14 +47,22 @@ module ctrl_regs (
     logic        order_fault;
     logic        stepped;
     logic [15:0] status;
+    logic        settings_clk;
 
     assign status = {1'b0, state_code, 1'b0, fail_cause, restarts, hold, stepped,
                      order_fault, lost, cal_fail, lock};
 
+    // Clock the settings on a write, and once more to end the start pulse
+    clock_gate settings_gate (
+        .clk       (clk),
+        .enable    (write || start),
+        .gated_clk (settings_clk)
+    );
+
     // Control and settings
     // The hold wait of 2000 cycles is five time constants of the hold path at slow (C1
     // through R1 and the vmid source, 3.7 us), so that the first count starts with vctrl at vmid.
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge settings_clk or negedge rst_n)
         if (!rst_n) begin
             enable         <= 1'b1;
             restart_enable <= 1'b1;

@@ -82,6 +82,7 @@ module pll_ctrl #(
     logic        lost_set;
     logic        stepped_set;
     logic [15:0] last_count;
+    logic        last_count_clk;
 
     logic        st_rst_n;
     logic        st_done;
@@ -288,9 +289,15 @@ module pll_ctrl #(
     );
 
     // Last window count, from either engine
-    always_ff @(posedge clk_logic or negedge rst_logic_n)
+    clock_gate last_count_gate (
+        .clk       (clk_logic),
+        .enable    (search_count_valid || track_count_valid),
+        .gated_clk (last_count_clk)
+    );
+
+    always_ff @(posedge last_count_clk or negedge rst_logic_n)
         if (!rst_logic_n) last_count <= '0;
         else if (search_count_valid) last_count <= search_count;
-        else if (track_count_valid) last_count <= track_count;
+        else last_count <= track_count;
 
 endmodule

@@ -87,6 +87,8 @@ module st_control #(
     logic signed [15:0]    median;
     logic                  agrees;
     logic                  trusted;
+    logic                  clock_enable;
+    logic                  gated_clk;
 
     sync_2ff done_synchroniser (
         .clk   (clk),
@@ -96,6 +98,17 @@ module st_control #(
     );
 
     assign start = write && addr == ADDR_CONTROL && wdata[0];
+
+    // Stop the clock of every register below while the self-test is idle. They change only
+    // during a measurement or on a write to 10h to 1Fh. The done synchroniser stays on clk,
+    // so that a start reads its settled output.
+    assign clock_enable = busy || (write && addr[7:4] == 4'h1);
+
+    clock_gate idle_gate (
+        .clk       (clk),
+        .enable    (clock_enable),
+        .gated_clk (gated_clk)
+    );
     assign run_time = timer[TIMER_BITS-1:2];
 
     // Signed errors in 1/65536 of the cycle, saturated to 16 bits
@@ -162,7 +175,7 @@ module st_control #(
     // the sample domain is done. The counts stop changing at the edge that raises done, two
     // flops before it is seen here. Only a rising done counts, because the last run's done
     // may still be in the synchroniser.
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge gated_clk or negedge rst_n)
         if (!rst_n) begin
             busy          <= 1'b0;
             st_en         <= 1'b0;
@@ -267,7 +280,7 @@ module st_control #(
 
     // Pass limits: 4 degrees is 728 counts of 360/65536 degrees, 2% of duty is 1311 counts.
     // Agreement limits: 1.5 degrees is 273 counts, 0.8% of duty is 524.
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge gated_clk or negedge rst_n)
         if (!rst_n) begin
             phase_limit <= 16'd728;
             duty_limit  <= 16'd1311;

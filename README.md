@@ -429,9 +429,32 @@ times the routed design (`6_final.odb` with its extracted parasitics) at the slo
 fast library, one corner a session, with a 5% derate on cells and nets, and computes the
 power at the typical library. It prints the routing and antenna violations, the worst
 setup and hold slack at slow and fast, the power with every clock running, that of the
-clock network and that with the self-test idle, the cell count, the core area and its
-CPU time, and exits non-zero when a tool fails or a figure can't be read. The flow's own
-`make lvs` fails as installed and is left out.
+clock network and that with the self-test idle, the cell count, the core and cell area and
+its CPU time, and exits non-zero when a tool fails or a figure can't be read. The flow's own
+`make lvs` fails as installed and is left out, and so is the final report's IR drop
+analysis, which no row reads.
+
+Those power figures take 0.1 activity at every input, which overstates the logic in lock.
+The flow bench therefore also runs the routed netlist in Icarus (`tb/locked_tb.sv`, the
+kit's cell models with the routed delays at slow) from reset through band search to lock,
+dumps two count windows after lock, and reads that VCD in OpenSTA for the power in lock
+with the self-test idle (`power_locked_mw`). It fails when the VCD is missing or leaves
+more than 2% of the pins unannotated.
+
+After lock, six of the kit's clock gates (sg13g2_lgcp_1, through `rtl/clock_gate.sv`)
+stop the clocks of the registers that have nothing to do:
+
+| gated registers | clock runs only |
+|---|---|
+| self-test control (clk_logic) | while the self-test is busy, or on a bus write to 10h to 1Fh |
+| band search (clk_logic) | from the start of a search until it is done |
+| settings registers (clk_logic) | on a bus write, and one cycle after it |
+| count sampler's value and the last count (clk_logic) | one cycle in each count window |
+| snapshot and acknowledge (clk_count) | on the request, once in each count window |
+
+The lock detector, sequencer, flags and synchronisers keep their clocks, and so does the
+counter on clk_count, because loss of lock is judged in every count window. st_clk stops at
+its source while the self-test is idle. The tree is built of sg13g2_buf_4 alone.
 
 | clock | period | source |
 |---|---|---|
