@@ -90,12 +90,17 @@ lock: setup netlist layout
 	$(PYTHON) doc/plot_lock.py build/signoff/qpll.sim.lock/spec/lock/typical doc/lock_transient.png \
 	    "Settling run of the lock bench against the model, typical (signoff sim lock)"
 
-# The whole loop on transistors for 1.5 us at one corner against the model, about 75 CPU minutes
-CORNER ?= typical
+# The whole loop on transistors from its own preset, in antisymmetric pairs of steps past the static
+# phase error (+-20 ps and +-0.5 ns) at typical, against the model: four runs of about 2 CPU hours each
+PAIRS := lock_full_plus20 lock_full_minus20 lock_full_plus500 lock_full_minus500
+PAIRS_RUN := build/lock_full/spec
 lock-full: setup netlist layout
-	$(call loop_bench,lock_full,$(CORNER))
-	$(PYTHON) doc/plot_lock.py build/signoff/qpll.sim.lock_full/spec/lock_full/$(CORNER) doc/lock_full_$(CORNER).png \
-	    "Whole transistor loop against the model, $(CORNER) (signoff sim lock_full)"
+	@mkdir -p build
+	@echo "signoff sim $(PAIRS) at typical, progress in $(PAIRS_RUN)/*/typical/command.log"
+	-signoff sim loop_pairs/loop_pairs.toml $(PAIRS) --corner typical -j 4 --out build/lock_full >build/lock_full.log 2>&1
+	$(PYTHON) benches/loop_pairs.py $(PAIRS_RUN) | tee build/lock_full_pairs.txt
+	$(PYTHON) doc/plot_lock.py $(PAIRS_RUN)/lock_full_minus500/typical doc/lock_full_typical.png \
+	    "Whole transistor loop against the model, typical, -0.5 ns past the static phase error (make lock-full)"
 
 # Close the loop on behavioural blocks
 behavioural:

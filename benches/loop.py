@@ -17,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from qpll import bands, lock, loop, measure  # noqa: E402
+from qpll import bands, lock, loop, measure, openloop, pairs  # noqa: E402
 from qpll.measure import MeasureError  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
@@ -29,10 +29,17 @@ REF_HZ = 200e6
 RATIO = 32
 COUNT_HZ = 6.25e6
 PHASE_STEP = 0.5e-9
-CHECK_STEP = 50e-12
-CHECK_CYCLES = 10
+OPEN_FIRST = 1.5e-9
+OPEN_STEP = 1e-9
+OPEN_CYCLES = 2
+OPEN_STOP = 55e-9
 SETTLE_STOP = 1.5e-6
-FULL_STOP = 1.5e-6
+FULL_STOP = 1.2e-6
+PRESET_HOLD = 100e-9
+PRESET_WINDOW = 10e-9
+PRESET_TOLERANCE_HZ = 0.2e6
+PRESET_ROUNDS = 4
+EARLY_WINDOW = 10e-9
 FIRST_EDGE_WINDOW = 11e-9
 FLUSH_AFTER = 1e-9
 BANDS = range(16)
@@ -627,23 +634,6 @@ def transistor_params(code, vlock, stop, ref_delay, release, flush):
             "release": f"{release:.5e}", "flush": f"{flush:.5e}"}
 
 
-def transistor_first_edges(runner, code, vlock):
-    """The feedback's first two rising edges under hold, and the time of a flush edge where DN is left high."""
-    never = 1.0
-    place, _ = runner.run("loop_transistor", "loop_first_edge",
-                          transistor_params(code, vlock, FIRST_EDGE_WINDOW, never, never, never))
-    wave = measure.read_wrdata(place / "loop_transistor.txt", ("v(xpll.fb)", "v(xpll.up)", "v(xpll.dn)"))
-    t = wave["time"]
-    edges = measure.crossings(t, wave["v(xpll.fb)"], runner.vdd / 2)
-    if len(edges) < 2:
-        raise MeasureError(f"the feedback rose {len(edges)} times in the first {FIRST_EDGE_WINDOW * 1e9:g} ns")
-    flush = edges[0] + FLUSH_AFTER
-    up, dn = (float(np.interp(flush, t, wave[f"v(xpll.{node})"])) > runner.vdd / 2 for node in ("up", "dn"))
-    if up:
-        raise MeasureError("UP is high after the feedback's first edge with no reference edge")
-    return float(edges[0]), float(edges[1]), flush if dn else never
-
-
 def loop_edges(place, vdd, release):
     wave = measure.read_wrdata(place / "loop_transistor.txt", ("v(xpll.ref_buf)", "v(xpll.fb)", "osc_i", "v(vctrl)"))
     t = wave["time"]
@@ -658,28 +648,97 @@ def supply_power(wave, vdd, periods):
     return -measure.time_average(t, wave["i(vsupply)"], t[-1] - periods / REF_HZ, t[-1]) * vdd
 
 
-def transistor_check(runner, code, vlock, first_edges, delay, step, label):
-    """Ten reference cycles on transistors from the locked control voltage, with the feedback late by step."""
-    first, second, flush = first_edges
-    ref_delay = second - step - delay
-    stop = ref_delay + delay + (CHECK_CYCLES + 0.2) / REF_HZ
-    release = (first + second) / 2
-    place, _ = runner.run("loop_transistor", f"loop_{label}", transistor_params(code, vlock, stop, ref_delay, release, flush))
-    wave, ref_edges, fb_edges, vco_edges = loop_edges(place, runner.vdd, release)
-    if len(fb_edges) < CHECK_CYCLES + 1:
-        raise MeasureError(f"loop_{label}: only {len(fb_edges)} feedback edges")
-    counts = lock.cycles_per_period(fb_edges[:CHECK_CYCLES + 1], vco_edges)
+def open_sources(vdd, first, fb_edge, offsets):
+    """The detector's feedback source: one edge with the divider's measured rise at each reference edge
+    plus its offset."""
+    points = [(0.0, 0.0)]
+    for cycle, offset in enumerate(offsets):
+        rise = first + cycle / REF_HZ + offset - fb_edge / 2
+        fall = rise + 0.5 / REF_HZ
+        points += [(rise, 0.0), (rise + fb_edge, vdd), (fall, vdd), (fall + fb_edge, 0.0)]
+    lines = [" ".join(f"{moment:.6e} {level:g}" for moment, level in points[index:index + 4])
+             for index in range(0, len(points), 4)]
+    return "vfb fb_source 0 pwl(\n" + "".join(f"+ {line}\n" for line in lines) + "+ )\n"
 
-    # C1's voltage integrates the net pump charge
-    found = lock.correction(ref_edges, fb_edges, wave["time"], wave["v(xpll.xlpf.zero)"], CHECK_CYCLES)
+
+def open_run(runner, blocks, label, sign, delay):
+    """One open-loop run: edges, C1's move from the first step pulse and the supply power at its end."""
+    release = OPEN_FIRST + 0.5 / REF_HZ
+    stop = release + OPEN_STOP
+    count = int((stop - OPEN_FIRST) * REF_HZ) + 1
+    offsets = [0.0] + [sign * OPEN_STEP] * OPEN_CYCLES + [0.0] * (count - 1 - OPEN_CYCLES)
+    params = {"code": blocks["band"], "vlock": f"{blocks['vlock']:.5f}", "stop_time": f"{stop:.5e}",
+              "ref_delay": f"{OPEN_FIRST - delay:.5e}", "release": f"{release:.5e}"}
+    sources = open_sources(runner.vdd, OPEN_FIRST, blocks["fb_rise"] / 0.8, offsets)
+    place, _ = runner.run("loop_open", f"loop_open_{label}", params, {"loop_open_sources.spice": sources})
+    wave = measure.read_wrdata(place / "loop_open.txt", ("v(ref_buf)", "v(fb_drive)", "v(fb)", "osc_i",
+                                                         "v(xlpf.zero)", "i(vsupply)"))
+    t = wave["time"]
+    ref_edges = measure.crossings(t, wave["v(ref_buf)"], runner.vdd / 2, start=release)
+    drive_edges = measure.crossings(t, wave["v(fb_drive)"], runner.vdd / 2, start=release - 1.5e-9)
+    steps = [float(drive_edges[np.argmin(np.abs(drive_edges - edge))] - edge) for edge in ref_edges[:OPEN_CYCLES + 1]]
+    for index, found in enumerate(steps):
+        wanted = sign * OPEN_STEP if index < OPEN_CYCLES else 0.0
+        if abs(found - wanted) > 10e-12:
+            raise MeasureError(f"loop_open_{label}: offset {found * 1e12:.1f} ps at the detector, {wanted * 1e12:.0f} wanted")
+    fb_edges = measure.crossings(t, wave["v(fb)"], runner.vdd / 2, start=release)
+    vco_edges = measure.crossings(t, wave["osc_i"], 0.0)
+    if len(fb_edges) < OPEN_STOP * REF_HZ - 1:
+        raise MeasureError(f"loop_open_{label}: only {len(fb_edges)} feedback edges")
+    counts = lock.cycles_per_period(fb_edges, vco_edges)
+    pulse = ref_edges[0] + min(0.0, sign * OPEN_STEP)
+    moved = float(wave["v(xlpf.zero)"][-1] - np.interp(pulse - 0.1e-9, t, wave["v(xlpf.zero)"]))
+    return {"ref_edges": ref_edges, "fb_edges": fb_edges, "counts": counts, "c1_move": moved,
+            "power": supply_power(wave, runner.vdd, 4), "release": release, "stop": stop,
+            "offsets": offsets[1:len(ref_edges) + 1]}
+
+
+def open_loop(runner, blocks):
+    """Divided phase of the transistor pump, filter, QVCO and divider after known detector charges of both
+    signs, against the model's from its own charge table, filter, tuning curve and divider delay.
+
+    The detector sees the reference and a feedback source of its own, so the loop stays open. The odd part
+    of the two runs is the response to the charge alone, because the QVCO's own start-up drift is common to both."""
+    delay = buffer_delay(runner, blocks)
+    runs = {label: open_run(runner, blocks, label, sign, delay) for label, sign in (("late", 1), ("early", -1))}
+    late, early = runs["late"], runs["early"]
+
+    # The model from the same preset, the phase of its divided edges anchored between the two runs' first edges
+    found = blocks["filter"]
+    model = openloop.OpenLoop(blocks["table"][:, 0], blocks["table"][:, 1], *blocks["curves"][blocks["band"]],
+                              found["r1_ohm"], found["c1_f"], found["c2_f"], found["r3_ohm"],
+                              found["c3_f"] + blocks["cnode"], RATIO)
+    count = min(len(late["fb_edges"]), len(early["fb_edges"]))
+    anchor = (late["fb_edges"][0] + early["fb_edges"][0]) / 2
+    predicted = {}
+    for label, run in runs.items():
+        times, _, phase = model.run(blocks["vlock"], late["release"], late["stop"] + 5e-9, run["ref_edges"], run["offsets"])
+        predicted[label] = (times, phase)
+    base = np.mean([np.interp(anchor - blocks["delay"], times, phase) for times, phase in predicted.values()])
+    model_edges = {label: model.divided_edges(times, phase, base, blocks["delay"], count)
+                   for label, (times, phase) in predicted.items()}
+    measured = openloop.odd_shift(late["fb_edges"][:count], early["fb_edges"][:count])
+    expected = openloop.odd_shift(model_edges["late"], model_edges["early"])
+    moved = float(np.max(np.abs(expected)))
+    counts = np.concatenate([late["counts"], early["counts"]])
+
+    # An UP pulse raises C1 and speeds the QVCO, so the late run's divided edges come earlier
+    right = late["c1_move"] > 0 > early["c1_move"] and measured[-1] < 0 and expected[-1] < 0
+    np.savetxt(runner.folder / "open_loop.csv", np.column_stack([late["fb_edges"][:count], measured, expected]),
+               delimiter=",", header="fb_edge_s,odd_shift_s,model_odd_shift_s", comments="")
     return {
-        f"{label}_count_min": int(counts.min()),
-        f"{label}_count_max": int(counts.max()),
-        f"{label}_error_first_ps": found["error_first"] * 1e12,
-        f"{label}_error_last_ps": found["error_last"] * 1e12,
-        f"{label}_c1_move_mv": found["moved"] * 1e3,
-        f"{label}_correction": found["right"],
-        f"{label}_power_mw": supply_power(wave, runner.vdd, 4) * 1e3,
+        "open_phase_error_pct": 100 * float(np.max(np.abs(measured - expected))) / moved,
+        "open_final_error_pct": 100 * abs(float(measured[-1] - expected[-1])) / moved,
+        "open_moved_ps": -measured[-1] * 1e12,
+        "open_model_moved_ps": -expected[-1] * 1e12,
+        "open_absolute_ps": float(np.max(np.abs((late["fb_edges"][:count] + early["fb_edges"][:count]) / 2
+                                                - (model_edges["late"] + model_edges["early"]) / 2))) * 1e12,
+        "open_count_min": int(counts.min()),
+        "open_count_max": int(counts.max()),
+        "open_correction": int(right),
+        "open_c1_late_mv": late["c1_move"] * 1e3,
+        "open_c1_early_mv": early["c1_move"] * 1e3,
+        "open_power_mw": (late["power"] + early["power"]) / 2 * 1e3,
     }
 
 
@@ -691,15 +750,11 @@ def split(runner):
     linear = linear_response(blocks, times - times[0], errors[0])
     compared = agreement(runner.folder, times - times[0], errors, predicted, linear)
 
-    first_edges = transistor_first_edges(runner, blocks["band"], locked_vctrl)
-    delay = buffer_delay(runner, blocks)
-    late = transistor_check(runner, blocks["band"], locked_vctrl, first_edges, delay, CHECK_STEP, "late")
-    early = transistor_check(runner, blocks["band"], locked_vctrl, first_edges, delay, -CHECK_STEP, "early")
-    counts_right = all(check[f"{label}_count_{end}"] == RATIO for check, label in ((early, "early"), (late, "late"))
-                       for end in ("min", "max"))
+    opened = open_loop(runner, blocks)
+    counts_right = opened["open_count_min"] == opened["open_count_max"] == RATIO
     return {
-        "locked": int(settling["locked"] and counts_right and early["early_correction"] and late["late_correction"]),
-        "power_mw": early["early_power_mw"],
+        "locked": int(settling["locked"] and counts_right and opened["open_correction"]),
+        "power_mw": opened["open_power_mw"],
         **compared,
         "settle_locked": settling["locked"],
         "settle_spread_ps": settling["spread_ps"],
@@ -707,7 +762,7 @@ def split(runner):
         "settle_phase_error_ps": settling["phase_error_ps"],
         "settle_phase_step_ps": errors[0] * 1e12,
         "settle_vctrl_v": locked_vctrl,
-        **early, **late,
+        **opened,
         "preset_band": blocks["band"],
         "preset_vctrl_v": blocks["vlock"],
         "kvco_mhz_per_v": loop.kvco_at(*blocks["curves"][blocks["band"]], blocks["vlock"]) / 1e6,
@@ -717,25 +772,102 @@ def split(runner):
         "divider_delay_ps": blocks["delay"] * 1e12,
         "blocks_cpu_s": sum(cpu for name, cpu in runner.cpu.items() if not name.startswith(("settle", "loop_"))),
         "settle_cpu_s": runner.cpu["settle"] + runner.cpu["settle_first_edge"] + runner.cpu["settle_buffer"],
-        "transistor_cpu_s": runner.cpu["loop_early"] + runner.cpu["loop_late"] + runner.cpu["loop_first_edge"],
+        "open_cpu_s": runner.cpu["loop_open_late"] + runner.cpu["loop_open_early"],
     }
 
 
-def full(runner, stop):
-    """The whole transistor loop from the preset band with a 0.5 ns phase error, judged by the lock rule."""
+def static_error(blocks):
+    """Offset at which the charge table crosses zero, the loop's static phase error."""
+    offsets, charges = blocks["table"][:, 0], blocks["table"][:, 1]
+    return float(np.interp(0.0, charges, offsets))
+
+
+def preset_run(runner, code, vctrl, name):
+    """VCO frequency and control voltage over the last PRESET_WINDOW of a hold of PRESET_HOLD with vctrl preset,
+    the feedback's first two edges after it, and the flush edge time where DN is left high."""
+    never = 1.0
+    place, _ = runner.run("loop_transistor", name,
+                          transistor_params(code, vctrl, PRESET_HOLD + FIRST_EDGE_WINDOW, never, never, never))
+    wave = measure.read_wrdata(place / "loop_transistor.txt", ("v(xpll.fb)", "v(xpll.up)", "v(xpll.dn)", "osc_i", "v(vctrl)"))
+    t = wave["time"]
+    begin = PRESET_HOLD - PRESET_WINDOW
+    vco_edges = measure.crossings(t, wave["osc_i"], 0.0, start=begin)
+    inside = vco_edges[vco_edges <= PRESET_HOLD]
+    frequency = (len(inside) - 1) / (inside[-1] - inside[0])
+    level = measure.time_average(t, wave["v(vctrl)"], inside[0], inside[-1])
+    edges = measure.crossings(t, wave["v(xpll.fb)"], runner.vdd / 2, start=PRESET_HOLD)
+    if len(edges) < 2:
+        raise MeasureError(f"{name}: the feedback rose {len(edges)} times after the hold")
+    flush = edges[0] + FLUSH_AFTER
+    up, dn = (float(np.interp(flush, t, wave[f"v(xpll.{node})"])) > runner.vdd / 2 for node in ("up", "dn"))
+    if up:
+        raise MeasureError(f"{name}: UP is high after the feedback's first edge with no reference edge")
+    print(f"loop: {name}: preset {vctrl:.5f} V, vctrl {level:.5f} V and {frequency / 1e9:.6f} GHz over the hold's"
+          f" last {PRESET_WINDOW * 1e9:g} ns", flush=True)
+    return {"frequency": frequency, "vctrl": level, "edges": (float(edges[0]), float(edges[1]), flush if dn else never)}
+
+
+def preset_state(runner, blocks):
+    """The control voltage at which the transistor QVCO runs at 6.4 GHz in the whole loop under hold.
+
+    The fitted curve reads its own short runs, and the loop settled 5 mV away from it, so the preset is
+    stepped by the curve's Kvco until the loop's own oscillator is within PRESET_TOLERANCE_HZ."""
+    code, vctrl = blocks["band"], blocks["vlock"]
+    kvco = loop.kvco_at(*blocks["curves"][code], vctrl)
+    for attempt in range(PRESET_ROUNDS):
+        found = preset_run(runner, code, vctrl, f"loop_preset{attempt}")
+        error = found["frequency"] - TARGET_HZ
+        if abs(error) <= PRESET_TOLERANCE_HZ:
+            return vctrl, found
+        vctrl -= error / kvco
+    raise MeasureError(f"the preset is {error / 1e6:.2f} MHz off after {PRESET_ROUNDS} runs")
+
+
+def full_model(blocks, vstart, first_error, cycles, scale=1.0):
+    """The cycle model started from the loop's preset, its band's curve moved to 6.4 GHz there."""
+    volts, hertz = blocks["curves"][blocks["band"]]
+    hertz = hertz + TARGET_HZ - float(np.interp(vstart, volts, hertz))
+    found = blocks["filter"]
+    cycle_model = loop.CycleModel(blocks["table"][:, 0], scale * blocks["table"][:, 1], volts, hertz,
+                                  found["r1_ohm"], found["c1_f"], found["c2_f"], found["r3_ohm"],
+                                  found["c3_f"] + blocks["cnode"], RATIO, REF_HZ)
+    return cycle_model.run(vstart, first_error, cycles)
+
+
+def full(runner, stop, step):
+    """The whole transistor loop, held at its own 6.4 GHz preset, released with a phase error step past the
+    static phase error, and judged by the lock rule and against the model."""
     blocks = measure_blocks(runner, all_bands=False)
-    first, second, flush = transistor_first_edges(runner, blocks["band"], blocks["vlock"])
+    vstart, preset = preset_state(runner, blocks)
+    first, second, flush = preset["edges"]
     release = (first + second) / 2
-    params = transistor_params(blocks["band"], blocks["vlock"], stop, second + PHASE_STEP - buffer_delay(runner, blocks),
+    static = static_error(blocks)
+    params = transistor_params(blocks["band"], vstart, release + stop, second - static - step - buffer_delay(runner, blocks),
                                release, flush)
     place, _ = runner.run("loop_transistor", "loop_full", params)
     wave, ref_edges, fb_edges, vco_edges = loop_edges(place, runner.vdd, release)
     figures = lock.verdict(ref_edges, fb_edges, vco_edges)
     times, errors = lock.phase_errors(ref_edges, fb_edges)
     save_transient(runner.folder, times, errors, (wave["time"], wave["v(vctrl)"]))
-    predicted = model_response(blocks, errors[0], len(errors))
+
+    # State at release and the VCO over the first 10 ns after it
+    t = wave["time"]
+    before = vco_edges[(vco_edges >= release - PRESET_WINDOW) & (vco_edges <= release)]
+    early = vco_edges[(vco_edges >= release) & (vco_edges <= release + EARLY_WINDOW)]
+    release_vctrl = measure.time_average(t, wave["v(vctrl)"], before[0], before[-1])
+    early_hz = (len(early) - 1) / (early[-1] - early[0])
+
+    # The model from the same preset and first error, and the model with its gain scaled
+    predicted = full_model(blocks, vstart, errors[0], len(errors))
     linear = linear_response(blocks, times - times[0], errors[0])
     compared = agreement(runner.folder, times - times[0], errors, predicted, linear)
+    single = pairs.compare(times, errors, predicted, errors[0],
+                           lambda scale: full_model(blocks, vstart, errors[0], len(errors), scale))
+    (runner.folder / "lock_model.json").write_text(json.dumps({
+        "band": blocks["band"], "vstart": vstart, "static_error": static, "first_error": float(errors[0]),
+        "curve": [list(map(float, item)) for item in blocks["curves"][blocks["band"]]],
+        "table": blocks["table"].tolist(), "filter": blocks["filter"], "cnode": blocks["cnode"],
+    }, indent=1) + "\n")
     return {
         "locked": figures["locked"],
         "power_mw": supply_power(wave, runner.vdd, 40) * 1e3,
@@ -743,13 +875,29 @@ def full(runner, stop):
         "lock_spread_ps": figures["spread_ps"],
         "lock_slope_ps": figures["slope_ps_per_edge"],
         "static_phase_error_ps": figures["phase_error_ps"],
+        "model_static_error_ps": static * 1e12,
         "vco_count_min": figures["count_min"],
         "vco_count_max": figures["count_max"],
         "phase_step_ps": errors[0] * 1e12,
+        "step_past_static_ps": step * 1e12,
+        "single_curve_pct": single["curve_pct"],
+        "single_gain_scale": single["gain_scale"],
+        "single_gain_residual_pct": single["gain_residual_pct"],
+        "single_looseness_pct": single["looseness_pct"],
+        "single_ill_conditioned": single["ill_conditioned"],
         "preset_band": blocks["band"],
-        "preset_vctrl_v": blocks["vlock"],
-        "kvco_mhz_per_v": loop.kvco_at(*blocks["curves"][blocks["band"]], blocks["vlock"]) / 1e6,
+        "curve_vctrl_v": blocks["vlock"],
+        "preset_vctrl_v": vstart,
+        "preset_rounds": int(sum(name.startswith("loop_preset") for name in runner.cpu)),
+        "preset_hold_vctrl_v": preset["vctrl"],
+        "preset_frequency_error_mhz": (preset["frequency"] - TARGET_HZ) / 1e6,
+        "release_vctrl_v": release_vctrl,
+        "release_offset_mv": (release_vctrl - vstart) * 1e3,
+        "early_frequency_error_mhz": (early_hz - TARGET_HZ) / 1e6,
+        "release_s": release,
+        "kvco_mhz_per_v": loop.kvco_at(*blocks["curves"][blocks["band"]], vstart) / 1e6,
         "gain_ua": loop.charge_gain(blocks["table"][:, 0], blocks["table"][:, 1]) * 1e6,
+        "preset_cpu_s": sum(cpu for name, cpu in runner.cpu.items() if name.startswith("loop_preset")),
         "loop_cpu_s": runner.cpu["loop_full"],
     }
 
@@ -759,7 +907,9 @@ def main():
     parser.add_argument("bench", choices=("model", "loop", "lock", "full"), help="model: loop model figures; loop: the "
                         "loop's rows alone, from the bands searched around vmid; lock: split run against the model; "
                         "full: the whole transistor loop against the model")
-    parser.add_argument("--stop", type=float, default=FULL_STOP, help="length of the full transistor run")
+    parser.add_argument("--stop", type=float, default=FULL_STOP, help="length of the full transistor run after release")
+    parser.add_argument("--step", type=float, default=PHASE_STEP * 1e12,
+                        help="full: phase step past the static phase error, in ps (feedback late is positive)")
     parser.add_argument("--no-helpers", action="store_true", help="leave out the jitter and cold-start scripts")
     args = parser.parse_args()
     environment = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("DIR", "HEADER", "NETLIST", "VDD", "CORNER")}
@@ -775,7 +925,7 @@ def main():
         elif args.bench == "lock":
             results = split(runner)
         else:
-            results = full(runner, args.stop)
+            results = full(runner, args.stop, args.step * 1e-12)
     except (MeasureError, OSError) as error:
         sys.exit(f"loop: {error}")
     for name, value in results.items():

@@ -15,6 +15,12 @@ vb0 band0 0 {vdd*(code - 2*floor(code/2))}
 * pump for a whole feedback period. A single flush edge on the reference clears DN where the
 * feedback's first edge left it high. A time past stop_time leaves that step out.
 vhold hold 0 pwl(0 {vdd} {release} {vdd} {release + 100p} 0)
+
+* Hold the pump node at the preset while hold is high. The hold switch ties it to vmid through
+* about 15 kohm, which would pull vctrl off the preset before release.
+vpreset preset 0 {vlock}
+spreset xpll.pump preset hold 0 preset_clamp
+.model preset_clamp sw vt={vdd/2} vh=0 ron=1 roff=1e12
 vflush ref_flush 0 pulse(0 {vdd} {flush} 100p 100p 500p 1)
 
 * 200 MHz reference with 100 ps edges through 100 ohm, first rising through vdd/2 at ref_delay

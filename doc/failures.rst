@@ -39,14 +39,52 @@ Feedback edge of the charge table
    10.2% at slow. Driving it with the divider's measured edge, centred with the measured
    buffer delay, gave 1.3%.
 
-Model slower than the whole transistor loop (open)
+Model slower than the whole transistor loop
    The whole loop on transistors at typical (``signoff sim ... lock_full``, 1.5 µs, 4011
    CPU s) locked, but crossed zero about 40 ns before the model and overshot to +70 ps
    against +48 ps. Its fitted natural frequency was 0.806 MHz against the model's 0.561,
    and its damping 1.02 against 1.44. The split run of the same commit, with the
    oscillator and divider replaced by their fitted models, agrees with the model within
    2.9%, so the difference comes from the transistor oscillator or divider while vctrl
-   swings 70 mV during the slew. The cause is not found yet.
+   swings 70 mV during the slew. Two later runs from +59 and -61 ps showed that their odd
+   part, (r(+59) - r(-61))/2, follows the model within 1.9% of the step, so most of the
+   difference is a start-up transient that both runs share. Its causes are in the next entry.
+
+Whole-loop run started off its equilibrium
+   Scratch runs of ``benches/loop_transistor.sp`` at typical (band 10, preset 0.5204 V,
+   hold never released) found two offsets at the start of every whole-loop run.
+
+   The hold switch of the pump ties the pump node to vmid through about 15 kΩ. Within 2 ns
+   of the start vctrl stood at 0.534 V, and by 16 ns at 0.537 V, so the QVCO ran 4.7 to
+   5.3 MHz fast when hold was released. The deck now holds the pump node at the preset
+   through a 1 Ω switch for as long as hold is high. vctrl then stays within 0.03 mV of the
+   preset.
+
+   The varactor gates are AC-coupled to the tanks and biased from vbv through about 20 kΩ.
+   The tank's initial kick leaves their coupling capacitors off their running charge, which
+   recovers with a time constant of about 25 ns. With vctrl held at 0.5204 V the VCO ran at
+   6401.4 MHz over 1 to 6 ns, 6398.3 MHz at 60 ns and 6398.2 MHz at 95 ns. The oscillator
+   run behind the tuning curves reads 3 to 8 ns, so the curve puts 6.4 GHz about 5 mV below
+   the point where the loop settles. Kicking the tank with a current pulse instead of an
+   initial condition made it worse (6409 MHz at the start, still 6401 MHz at 35 ns),
+   because the tank's mean level moves once it oscillates. ``benches/loop.py full`` now
+   holds the loop for 100 ns and steps the preset by the curve's Kvco until the VCO runs
+   within 0.2 MHz of 6.4 GHz over the last 10 ns of the hold. The model starts from the
+   same preset, with its curve moved to 6.4 GHz there.
+
+QVCO gain lags the model in the open-loop check (open)
+   The lock bench's open-loop check (``signoff sim signoff/qpll.toml lock``) missed its
+   7.5% row at slow with 8.0%, against 4.7% at typical. At both corners the divided edges
+   move 3 to 6 ps less than the model's from 5 to 20 ns after the detector's pulses, while
+   vctrl follows the model within about 2 mV in 50. The ratio of the VCO's frequency change to vctrl's, read in
+   5 ns windows of the same runs, rose from 353 to 418 MHz/V at typical and from 410 to
+   457 MHz/V at slow over 8 to 63 ns, against the curves' 375 and 401 MHz/V. Each
+   varactor's own capacitance couples a step of vctrl onto its AC-coupled gate, which then
+   returns to vbv through about 20 kΩ, so the QVCO's gain starts low and recovers over
+   tens of nanoseconds. The model has a static tuning curve and no such lag. At slow the
+   transistors also end 4.3 ps (5%) ahead of the model at 55 ns, so the curve's slope
+   reads low there. The model's tuning gain needs the lag, or the gate's bias network a
+   shorter time constant. Neither is done yet.
 
 Detector powered up set
    At fast the first check runs drifted away from lock, with C1 falling even when the

@@ -1,0 +1,77 @@
+"""Open-loop response of the filter, oscillator and divider to known detector charges"""
+
+import numpy as np
+from scipy import linalg
+
+from qpll.measure import MeasureError
+
+
+class OpenLoop:
+    """The filter driven by the charge table's pulses, the tuning curve turning vctrl into VCO phase, and
+    the divider's edges at every ratio cycles of that phase."""
+
+    def __init__(self, offsets, charges, vctrl, f, r1, c1, c2, r3, c3, ratio=32, step=10e-12, pulse_extra=100e-12):
+        self.offsets, self.charges = np.asarray(offsets, dtype=float), np.asarray(charges, dtype=float)
+        if len(self.offsets) < 3 or np.any(np.diff(self.offsets) <= 0):
+            raise MeasureError("the charge table needs three or more rising offsets")
+        self.vctrl, self.f = np.asarray(vctrl, dtype=float), np.asarray(f, dtype=float)
+        self.ratio, self.step, self.extra = ratio, step, pulse_extra
+
+        # Pump node, zero and vctrl over one step with the pump current held
+        network = np.array([
+            [-1 / (r1 * c2) - 1 / (r3 * c2), 1 / (r1 * c2), 1 / (r3 * c2)],
+            [1 / (r1 * c1), -1 / (r1 * c1), 0.0],
+            [1 / (r3 * c3), 0.0, -1 / (r3 * c3)],
+        ])
+        augmented = np.zeros((4, 4))
+        augmented[:3, :3] = network
+        augmented[0, 3] = 1 / c2
+        moved = linalg.expm(augmented * step)
+        self.hold, self.inject = moved[:3, :3], moved[:3, 3]
+
+    def charge(self, offset):
+        """Net charge of one detector pulse, linear between table points and extended along the end segments."""
+        x, q = self.offsets, self.charges
+        if offset < x[0]:
+            return float(q[0] + (offset - x[0]) * (q[1] - q[0]) / (x[1] - x[0]))
+        if offset > x[-1]:
+            return float(q[-1] + (offset - x[-1]) * (q[-1] - q[-2]) / (x[-1] - x[-2]))
+        return float(np.interp(offset, x, q))
+
+    def currents(self, times, edges, offsets):
+        """Pump current at each step, each pulse's charge spread from its first edge over the offset and the
+        reset's overlap."""
+        current = np.zeros(len(times) - 1)
+        for edge, offset in zip(edges, offsets):
+            begin, width = edge + min(0.0, offset), abs(offset) + self.extra
+            overlap = np.clip(np.minimum(times[1:], begin + width) - np.maximum(times[:-1], begin), 0.0, None)
+            current += self.charge(offset) * overlap / width / self.step
+        return current
+
+    def run(self, vstart, start, stop, edges, offsets):
+        """Times, vctrl and VCO phase in cycles from start (phase 0) to stop, with the filter at vstart."""
+        times = start + self.step * np.arange(int(np.ceil((stop - start) / self.step)) + 1)
+        current = self.currents(times, edges, offsets)
+        state = np.full(3, float(vstart))
+        control = np.empty(len(times))
+        control[0] = vstart
+        for index, amps in enumerate(current):
+            state = self.hold @ state + self.inject * amps
+            control[index + 1] = state[2]
+        hertz = np.interp(control, self.vctrl, self.f)
+        phase = np.concatenate([[0.0], np.cumsum(0.5 * (hertz[1:] + hertz[:-1]) * self.step)])
+        return times, control, phase
+
+    def divided_edges(self, times, phase, base, delay, count):
+        """The divider's first count edges, one each ratio VCO cycles from the phase base, each delay after
+        the VCO edge that clocks it."""
+        targets = base + self.ratio * np.arange(count)
+        if targets[-1] >= phase[-1]:
+            raise MeasureError("the model's run ends before its last divided edge")
+        return np.interp(targets, phase, times) + delay
+
+
+def odd_shift(plus, minus):
+    """Half the difference of two edge lists over their common length."""
+    count = min(len(plus), len(minus))
+    return (np.asarray(plus[:count], dtype=float) - np.asarray(minus[:count], dtype=float)) / 2
