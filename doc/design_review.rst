@@ -440,3 +440,75 @@ The ring's spread that the sweep must cover
    ring under mismatch at typical (scratch deck, seed 7, 10 fF on each output) spread
    from -1.04 to +1.01% about their mean, 0.58% sigma. The self-test model therefore
    sweeps each corner's four settings together over ±12% in 121 steps.
+
+
+Repairs of the loop's checks and of CI
+--------------------------------------
+
+The same review found that the loop's model was checked against the transistors only
+where it is its own, that the detector's reset follows the rhigh resistor's temperature
+swing, and that CI ran over its CPU budget. The figures below name the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - DR18
+     - The split run's oscillator and divider are the model's own fitted curves, so it
+       tests the pump and filter alone. The one whole-loop run at typical differed from the
+       model by 40% by the three-figure measure; two later runs from +59 and -61 ps showed
+       a start-up transient common to both (odd part within 1.9% of the model, each run
+       alone 33 to 35% off).
+     - high
+     - The whole loop now starts at its own equilibrium: the pump node is held at the
+       preset through a 1 Ω switch (hold had pulled vctrl 13 mV above it), and the loop is
+       held for 100 ns while the preset is stepped until the VCO runs within 0.2 MHz of
+       6.4 GHz, because the varactor gates' AC coupling moves the VCO by about 2 MHz over
+       tens of ns (``doc/failures.rst``). ``make lock-full`` runs pairs of ±20 ps and
+       ±0.5 ns at typical and reports each run and each pair's odd part with the fitted
+       figures, the fit's looseness and a one-parameter gain fit (``doc/lock_full.rst``).
+       The lock bench's two ten-cycle whole-loop checks became an open-loop check of pump,
+       filter, extracted QVCO core and divider after two 1 ns detector pulses, against the
+       model, at every corner in CI.
+     - ``open_loop_phase`` (project row, 7.5%) in the lock bench at every corner: 4.72,
+       8.02 and 4.94% at typical, slow and fast (``signoff sim`` lock at each corner on the
+       tree before commit 78abf7a), open at slow, on the pending list, because the QVCO's
+       gain lags a step of vctrl while the model's tuning curve is static.
+       ``make lock-full`` at typical: the pairs' odd parts within 10.7% (±20 ps) and 4.58%
+       (±0.5 ns) by the three-figure measure, the single ±0.5 ns runs within 3.40 and
+       5.71%, the single ±20 ps runs 42.2 and 26.4% off through a 2.8 ps gap in the static
+       phase error (``doc/lock_full.rst``). ``model_full_loop`` stays pending for that gap.
+   * - DR21
+     - The detector's reset delay runs through an rhigh resistor, whose temperature swing
+       gives a 190 ps pulse at slow-cold and, at fast-hot, no DN pulse for fb 20 ps late.
+     - high
+     - A delay of rppd and MIM ahead of an inverter, within 80 to 150 ps at the three
+       corners and the four crossings. Candidates were simulated at every corner and
+       crossing in scratch decks; none was built into ``xschem/pfd.sch`` at commit 78abf7a.
+     - ``pfd_reset_pulse_min`` and ``_max`` at every corner, and the pfd and spur benches at
+       the crossings (``make crossings``). Open: the crossing rows of the detector stay on
+       the pending list.
+   * - DR22
+     - CI counted 152.9 CPU minutes on the run of 5fc1c9d and 338.3 on that of 2f65a13, on
+       a machine that gave about half the work per CPU second.
+     - medium
+     - The C1 fault is judged on a loop bench of the bands around vmid (about 140 CPU s
+       against 1138 for the whole model bench), the ring fault on its row at typical
+       alone, the iq samples stop at 9 ns and the start-up cases at 10 ns once two windows'
+       lags agree within 0.1° (the old lengths otherwise), the lock bench's open-loop runs
+       replace its three whole-loop runs at no more CPU (1427 against 1494 CPU s at
+       typical), and the flow leaves out the final report's IR drop analysis.
+     - The CPU table of each CI run in the README, from every bench's ``cpu_s``.
+
+The logic's power was estimated with 0.1 activity at every input (7.14 mW with the
+self-test idle, against the plan's 1.5 mW). The flow bench now also reads the activity of
+a gate-level run from reset to lock, and six clock gates stop the clocks of the registers
+that have nothing to do after lock: 1.70 mW in lock against 7.81 mW for the same method on
+the logic before the gates (``signoff sim signoff/qpll.toml flow`` on the working trees
+before commit c5cff57). The flow's CPU rose from about 790 to 1046 CPU s, most of it in
+detailed routing.

@@ -70,7 +70,11 @@ Whole-loop run started off its equilibrium
    because the tank's mean level moves once it oscillates. ``benches/loop.py full`` now
    holds the loop for 100 ns and steps the preset by the curve's Kvco until the VCO runs
    within 0.2 MHz of 6.4 GHz over the last 10 ns of the hold. The model starts from the
-   same preset, with its curve moved to 6.4 GHz there.
+   same preset, with its curve moved to 6.4 GHz there. In ``make lock-full`` at typical
+   vctrl was then 0.02 mV from the preset at release and the VCO 0.06 MHz from 6.4 GHz,
+   and the single ±0.5 ns runs differed from the model by 1.9 and 2.0% of the step. The
+   static phase error is still 2.8 ps higher on the transistors than the charge table
+   gives, which is 14% of a 20 ps step.
 
 QVCO gain lags the model in the open-loop check (open)
    The lock bench's open-loop check (``signoff sim signoff/qpll.toml lock``) missed its

@@ -67,7 +67,117 @@ The fits are in ``qpll/pairs.py``.
 Results
 -------
 
-Pending the runs of ``make lock-full``.
+The figures below come from one ``make lock-full`` at typical on the working tree of this
+change (on commit 91c8aab, with the loop benches that commit 78abf7a carries), the four
+runs sharing the machine with other work. Every
+run locked, with 32 VCO cycles in every reference period and 20.34 mW.
+
+The start of the runs, against the deck before the change (a scratch run of the old
+``benches/loop_transistor.sp`` with hold kept high, preset 0.5204 V):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - before
+     - after
+   * - vctrl at release against the preset
+     - +13.9 mV (0.5343 V at 6 to 7 ns)
+     - -0.02 mV (0.52525 V against 0.52527 V)
+   * - VCO against 6.4 GHz before release
+     - +4.7 to +5.0 MHz over 1 to 10 ns
+     - +0.06 MHz over the hold's last 10 ns
+   * - VCO against 6.4 GHz over the first 10 ns after release
+     - not run
+     - +0.002 MHz in the ±20 ps pair's common part (±0.31 MHz in each run, the step's own
+       response)
+   * - preset from the curve and from the loop's own QVCO
+     - 0.5204 V, curve only
+     - 0.52038 V and 0.52527 V (two hold runs)
+
+Each run and the odd part of each pair against the model (wn is the fitted natural
+frequency, transistors and model; every second-order fit was ill-conditioned, with a
+looseness of 20 to 30%):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 9 14 14 11 14 14
+
+   * - Run
+     - Step
+     - Curve
+     - wn (MHz)
+     - Damping
+     - Three figures
+     - Gain scale, residual
+     - CPU
+   * - +20 ps
+     - 24.4 ps
+     - 16.4%
+     - 0.577, 0.821
+     - 2.15, 1.45
+     - 42.2%
+     - 1.052, 12.4%
+     - 9278 s
+   * - -20 ps
+     - -15.6 ps
+     - 26.4%
+     - 0.847, 0.923
+     - 1.45, 1.36
+     - 26.4%
+     - 0.949, 21.0%
+     - 9522 s
+   * - ±20 ps, odd part
+     - 20.0 ps
+     - 1.88%
+     - 0.791, 0.876
+     - 1.56, 1.39
+     - 10.7%
+     - 1.002, 0.91%
+     -
+   * - +0.5 ns
+     - 504.4 ps
+     - 1.89%
+     - 0.424, 0.410
+     - 1.95, 1.96
+     - 3.40%
+     - 1.033, 0.67%
+     - 9582 s
+   * - -0.5 ns
+     - -495.6 ps
+     - 2.03%
+     - 0.460, 0.434
+     - 1.75, 1.84
+     - 5.71%
+     - 1.012, 0.86%
+     - 9595 s
+   * - ±0.5 ns, odd part
+     - 500.0 ps
+     - 1.80%
+     - 0.442, 0.422
+     - 1.85, 1.90
+     - 4.58%
+     - 1.023, 0.44%
+     -
+
+Each run's CPU holds 1372 s of the two hold runs. The step of a single run is its first
+phase error, the static phase error of the charge table (5.9 ps) plus the step less about
+1.5 ps of edge placement.
+
+The start-up transient is gone. The even part of each pair, which held -7 ps at 30 ns and
++27 ps at 205 ns in the older runs, now rises from 4.4 ps to about 8.8 ps within 200 ns
+and stays there, against the model's 6.0 ps. What is left between a single run and the
+model is that static phase error, 2.8 ps higher on the transistors than the charge table
+gives. It is 14% of a 20 ps step and under 1% of a 0.5 ns step, so the single ±20 ps
+runs read 16 and 26% on the curve while the ±0.5 ns runs read 1.9 and 2.0%. With the
+model's gain scaled by one factor, the odd parts fit within 0.9% of the step at a scale
+of 1.00 and 1.02.
+
+.. figure:: lock_full_typical.png
+
+   The -0.5 ns run of ``make lock-full`` at typical against the model, with vctrl over
+   the whole run, hold included.
 
 Open-loop check in the lock bench
 ---------------------------------
@@ -89,7 +199,8 @@ replace the first-edge run and the two ten-cycle runs of the whole loop that the
 ran before.
 
 The figures below come from ``signoff sim signoff/qpll.toml lock --corner CORNER`` on the
-working tree of this change (base commit 91c8aab), run one corner after another.
+working tree of this change (on commit 91c8aab, with the loop benches that commit 78abf7a
+carries), run one corner after another.
 
 .. list-table::
    :header-rows: 1
