@@ -555,6 +555,14 @@ pulled rings (about 50 s a run), the flow's larger logic (7005 cells against 455
 ring fault, while the lock bench's band search, the spur bench's settling runs and the iq
 bench's tails were cut by about 470 CPU s. No run was made on a 2-core machine.
 
+A later clean-clone run of commit 78abf7a shared the machine with the four whole-loop runs
+of `make lock-full`, and its model bench reached the 30-minute time-out at every corner,
+so that run ended in SIGNOFF FAIL with every other row met or on the pending list. The
+benches that finished took lock 3569, iq 2866, spur 1377, bands 913, flow 910, divider 492,
+startup 315, pfd 307, logic 245, order 161, loop 157, ring 154 and pump 132 CPU s, the C1
+fault 142 and the ring fault 50, all inflated by that load. The model bench's time-out is
+now an hour.
+
 ### Planted faults
 
 Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the
