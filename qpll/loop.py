@@ -202,6 +202,30 @@ def charge_gain(offsets, charges, span=20.5e-12):
     return float(np.polyfit(offsets[near], charges[near], 1)[0])
 
 
+def filter_step(r1, c1, c2, r3, c3, step):
+    """How the pump node, C1's node and vctrl move over one step with the pump current held: the states'
+    own transition and the move per ampere of pump current."""
+    network = np.array([
+        [-1 / (r1 * c2) - 1 / (r3 * c2), 1 / (r1 * c2), 1 / (r3 * c2)],
+        [1 / (r1 * c1), -1 / (r1 * c1), 0.0],
+        [1 / (r3 * c3), 0.0, -1 / (r3 * c3)],
+    ])
+    augmented = np.zeros((4, 4))
+    augmented[:3, :3] = network
+    augmented[0, 3] = 1 / c2
+    moved = linalg.expm(augmented * step)
+    return moved[:3, :3], moved[:3, 3]
+
+
+def table_charge(offsets, charges, offset):
+    """Net charge of one detector pulse, linear between table points and extended along the end segments."""
+    if offset < offsets[0]:
+        return float(charges[0] + (offset - offsets[0]) * (charges[1] - charges[0]) / (offsets[1] - offsets[0]))
+    if offset > offsets[-1]:
+        return float(charges[-1] + (offset - offsets[-1]) * (charges[-1] - charges[-2]) / (offsets[-1] - offsets[-2]))
+    return float(np.interp(offset, offsets, charges))
+
+
 class CycleModel:
     """The loop stepped one reference cycle at a time: the charge table into the filter, the filter's own
     RC network, and the tuning curve turning vctrl into VCO phase, with the feedback edge at every ratio cycles."""
@@ -215,27 +239,11 @@ class CycleModel:
         self.vctrl, self.f = np.asarray(vctrl, dtype=float), np.asarray(f, dtype=float)
         self.ratio, self.period, self.extra = ratio, 1.0 / ref_hz, pulse_extra
 
-        # Propagate pump, zero and vctrl nodes over one substep with the current held
-        network = np.array([
-            [-1 / (r1 * c2) - 1 / (r3 * c2), 1 / (r1 * c2), 1 / (r3 * c2)],
-            [1 / (r1 * c1), -1 / (r1 * c1), 0.0],
-            [1 / (r3 * c3), 0.0, -1 / (r3 * c3)],
-        ])
         self.step = self.period / self.SUBSTEPS
-        augmented = np.zeros((4, 4))
-        augmented[:3, :3] = network
-        augmented[0, 3] = 1 / c2
-        moved = linalg.expm(augmented * self.step)
-        self.hold, self.inject = moved[:3, :3], moved[:3, 3]
+        self.hold, self.inject = filter_step(r1, c1, c2, r3, c3, self.step)
 
     def charge(self, offset):
-        """Net charge of one cycle, linear between table points and extended along the end segments."""
-        table_x, table_q = self.offsets, self.charges
-        if offset < table_x[0]:
-            return float(table_q[0] + (offset - table_x[0]) * (table_q[1] - table_q[0]) / (table_x[1] - table_x[0]))
-        if offset > table_x[-1]:
-            return float(table_q[-1] + (offset - table_x[-1]) * (table_q[-1] - table_q[-2]) / (table_x[-1] - table_x[-2]))
-        return float(np.interp(offset, table_x, table_q))
+        return table_charge(self.offsets, self.charges, offset)
 
     def frequency(self, volts):
         return float(np.interp(volts, self.vctrl, self.f))

@@ -1,8 +1,8 @@
 """Open-loop response of the filter, oscillator and divider to known detector charges"""
 
 import numpy as np
-from scipy import linalg
 
+from qpll import loop
 from qpll.measure import MeasureError
 
 
@@ -17,26 +17,10 @@ class OpenLoop:
         self.vctrl, self.f = np.asarray(vctrl, dtype=float), np.asarray(f, dtype=float)
         self.ratio, self.step, self.extra = ratio, step, pulse_extra
 
-        # Pump node, zero and vctrl over one step with the pump current held
-        network = np.array([
-            [-1 / (r1 * c2) - 1 / (r3 * c2), 1 / (r1 * c2), 1 / (r3 * c2)],
-            [1 / (r1 * c1), -1 / (r1 * c1), 0.0],
-            [1 / (r3 * c3), 0.0, -1 / (r3 * c3)],
-        ])
-        augmented = np.zeros((4, 4))
-        augmented[:3, :3] = network
-        augmented[0, 3] = 1 / c2
-        moved = linalg.expm(augmented * step)
-        self.hold, self.inject = moved[:3, :3], moved[:3, 3]
+        self.hold, self.inject = loop.filter_step(r1, c1, c2, r3, c3, step)
 
     def charge(self, offset):
-        """Net charge of one detector pulse, linear between table points and extended along the end segments."""
-        x, q = self.offsets, self.charges
-        if offset < x[0]:
-            return float(q[0] + (offset - x[0]) * (q[1] - q[0]) / (x[1] - x[0]))
-        if offset > x[-1]:
-            return float(q[-1] + (offset - x[-1]) * (q[-1] - q[-2]) / (x[-1] - x[-2]))
-        return float(np.interp(offset, x, q))
+        return loop.table_charge(self.offsets, self.charges, offset)
 
     def currents(self, times, edges, offsets):
         """Pump current at each step, each pulse's charge spread from its first edge over the offset and the

@@ -146,32 +146,30 @@ The lock bench's split run, from the same run:
 | settling run: static phase error, vctrl | 12.2 ps, 0.521 V | 2.7 ps, 0.589 V | 10.1 ps, 0.708 V |
 | fitted natural frequency and damping, transistors and model | 0.563 and 0.569 MHz, 1.43 and 1.39 | 0.349 and 0.360 MHz, 2.67 and 2.56 | 0.665 and 0.659 MHz, 1.034 and 1.034 |
 | linear s-domain model against the transistors | 24.2% of the step | 36.2% | 21.4% |
-| transistor runs: error over 10 cycles, fb 50 ps early | -51.0 to -35.2 ps | -50.7 to -30.9 ps | -51.0 to -28.9 ps |
-| transistor runs: error over 10 cycles, fb 50 ps late | 49.1 to 30.4 ps | 49.3 to 23.0 ps | 49.0 to 38.5 ps |
+
+The lock bench's open-loop check (pump, filter, extracted QVCO core and divider after two
+detector pulses of 1 ns, late in one run and early in the other), from the clean-clone
+CI run of 78abf7a:
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| divided phase, largest difference from the model as a share of the phase moved (at most 7.5%) | 4.72% | 8.02% (pending) | 4.94% |
+| phase moved at 55 ns, transistors and model | 77.0 and 78.9 ps | 84.2 and 79.9 ps | 75.6 and 75.6 ps |
 | VCO cycles in every feedback period | 32 | 32 | 32 |
+| correction of the right sign | 1 | 1 | 1 |
+| supply power | 20.38 mW | 15.87 mW | 25.64 mW |
 
 ![Lock transient](doc/lock_transient.png)
 
-The whole loop on transistors was also run once at typical for 1.5 µs, outside CI, with
-`signoff sim signoff/qpll.toml lock_full --corner typical` (the run behind `make
-lock-full`) in the second release, on the tree of commit b5a1026 with the schematic core.
-It was not run again on the extracted core. It locked by the same rule, but it settled
-faster than the model and the split run:
-
-| figure | whole transistor loop, typical |
-|---|---|
-| locked | 1 |
-| phase step, static phase error | -501.1 ps, 16.6 ps |
-| spread and slope of the last 40 edges | 1.99 ps, -0.070 ps an edge |
-| VCO cycles in every reference period | 32 |
-| power | 20.33 mW |
-| fitted natural frequency and damping, transistors and model | 0.806 and 0.561 MHz, 1.02 and 1.44 |
-| model against the whole loop | 40.4% (curve 8.8% of the step) |
-| CPU of the run | 4011 s |
-
-The whole loop crosses zero about 40 ns before the model and overshoots to +70 ps against
-the model's +48 ps, while the split run, whose oscillator and divider are fitted models,
-agrees with the model within 2.9%. The cause is not found yet and is on the pending list.
+The whole loop on transistors runs outside CI with `make lock-full`: antisymmetric pairs of
+steps past the static phase error (±20 ps and ±0.5 ns) at typical on the extracted core,
+each run started at the loop's own equilibrium. `doc/lock_full.rst` gives the method and
+every figure. In the runs recorded there (the working tree of this change, four runs of
+about 9300 to 9600 CPU s), every run locked, the odd part of each pair agreed with the
+model within 10.7% (±20 ps) and 4.58% (±0.5 ns) by the three-figure measure, and the
+single ±0.5 ns runs within 3.40 and 5.71%. The single ±20 ps runs read 42.2 and 26.4%,
+because the transistors' static phase error is 2.8 ps above the charge table's, and that
+stays on the pending list.
 
 ![Whole transistor loop](doc/lock_full_typical.png)
 
@@ -657,7 +655,7 @@ Other targets:
 | `make model-check` | the models' own testbench on `tests/cases/loop_typical.txt` |
 | `make synth` | checks and synthesises the logic with Yosys |
 | `make behavioural` | the loop on behavioural blocks, as a check of the loop's parameters |
-| `make lock-full CORNER=typical` | the whole loop on transistors for 1.5 µs against the model, about 70 CPU minutes a corner, plotted to `doc/lock_full_CORNER.png` |
+| `make lock-full` | the whole loop on transistors in pairs of ±20 ps and ±0.5 ns steps at typical against the model, four runs of about 2.6 CPU hours here, recorded in `doc/lock_full.rst` and plotted to `doc/lock_full_typical.png` |
 | `make crossings` | the shortest bench of each block at slow-cold, fast-hot and passives against transistors |
 | `make flow` | the logic through the stock OpenROAD flow into `build/flow/`, with its slack, violations and power |
 | `make selftest-sweep` | the self-test model's readings over 301 rings within 15% of a model bench run's, with its samplers (SWEEP_CORNER, SWEEP_RUN) |
@@ -730,7 +728,8 @@ run any deck again there with `ngspice -b DECK.sp`.
 | `loop_pump.sp` | net charge of one reference cycle through refbuf, pfd, cp, bias and lpf, -1 to +1 ns |
 | `loop_divider.sp` | whether the divider divides 7.5 and 9 GHz by 32 |
 | `loop_settle.sp` | the settling run |
-| `loop_transistor.sp` | the whole loop on transistors from a preset band and control voltage |
+| `loop_open.sp` | pump, filter, QVCO and divider on transistors after known detector pulses, loop open |
+| `loop_transistor.sp` | the whole loop on transistors from a preset band and control voltage (`make lock-full`) |
 
 The tuning runs are short and read 10 to 20 MHz high, nearly the same at every point, so
 every curve is moved by the difference between one 8 ns run of the whole oscillator at the
@@ -753,20 +752,23 @@ measures the blocks again and runs the split run that the specification allows:
    divider as transistors, with a MIM of the measured control-node capacitance. The
    oscillator and divider are XSPICE models of the measured tuning curve and divider
    delay. The reference starts 0.5 ns after the feedback, and the run lasts 1.5 µs.
-2. Two runs of ten reference cycles on the whole loop on transistors, from the settled
-   control voltage with the feedback 50 ps late and 50 ps early, must show 32 VCO cycles
-   in every feedback period and a correction of the right sign: C1's voltage, which
-   integrates the net pump charge, moves the way that cuts the error, and the error
-   shrinks.
+2. The open-loop check runs pump, filter, extracted QVCO core and divider on transistors
+   from the settled control voltage. The detector compares the reference with a feedback
+   source of its own, 1 ns late for two reference cycles in one run and 1 ns early in the
+   other, and then on time, so the loop stays open. The odd part of the two runs' divided
+   edges, 55 ns after release, is compared with the model's (`qpll/openloop.py`). The runs
+   must show 32 VCO cycles in every feedback period and a correction of the right sign:
+   C1's voltage moves with the detector's offset and the divided edges move the other way.
 
 The detector's flops can power up set, which would pump for the whole first feedback
-period. Every transistor run therefore starts with hold high, clears a DN left high by one
-reference edge, and releases hold between two feedback edges.
+period. Every whole-loop run therefore starts with hold high, with the pump node held at
+the preset through a 1 Ω switch, clears a DN left high by one reference edge, and
+releases hold between two feedback edges.
 
-`locked` is 1 when the settling run meets the lock rule and both transistor runs are
+`locked` is 1 when the settling run meets the lock rule and both open-loop runs are
 right. The lock rule holds over the last 40 reference edges: each within 15 ps of their
 mean, a slope under 0.1 ps an edge, and 32 VCO cycles in every reference period (counted
-in the transistor runs). Power is taken from the transistor run with the feedback early.
+in the open-loop runs). Power is the mean of the two open-loop runs at their end.
 
 The model's response is a per-cycle simulation of the loop (`qpll.loop.CycleModel`).
 Each reference cycle the measured charge table gives the charge for the cycle's offset,
@@ -805,4 +807,8 @@ the loop's own rows hold. The self-test's duty reading and the phase read under 
 error are not met, because the samplers' aperture magnifies a duty error, and the
 exchange states leave more of the samplers' instants than the 0.1° budgeted, which puts
 the phase reading over its row at fast. Six cases at the crossings of the specification's
-ranges are listed, and the whole transistor loop settles faster than the model.
+ranges are listed, among them the detector's reset, which still runs through an rhigh
+resistor. The lock bench's open-loop check misses its 7.5% row at slow (8.02%), because
+the QVCO's gain lags a step of vctrl while the model's tuning curve is static, and single
+whole-loop runs of ±20 ps still differ from the model through a 2.8 ps gap in the static
+phase error. CI's CPU time is over its 150 minutes.
