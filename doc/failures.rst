@@ -773,5 +773,5 @@ Clock gates raised the idle estimate over the power row
    the gate-level run put the locked logic at 2.86 mW (flow bench, its judging steps run
    again on the routed design after the bench stopped on a missing folder for the delay
    file). The trees are now built of sg13g2_buf_4 alone (``CTS_BUF_LIST``), which gives
-   8.52 mW idle, 1.70 mW in lock and 3.016 ns of setup slack at slow (flow bench, 7093
-   cells).
+   8.52 mW idle, 1.70 mW in lock and 3.016 ns of setup slack at slow (``signoff sim
+   signoff/qpll.toml flow`` on the working tree of commit c5cff57, 7093 cells).
