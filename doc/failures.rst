@@ -130,6 +130,48 @@ Offset copy of the detector bench 6 ps short
    The late copy of the feedback had no divider load, so its edge came early. Both
    copies now carry the same loads, and the bench prints the offset it applied.
 
+Reset delay that followed rhigh's temperature swing
+   The rhigh resistor after the NOR held the reset pulse at 86 to 143 ps over the three
+   corners only because its -2300 ppm/K offset the hot gates, and every locked corner
+   pairs slow devices with heat. At ss, 1.14 V, -40 °C the pulse was 190 ps. At ff,
+   1.14 V, 125 °C it was 56 ps, the offset copy gave no DN pulse, and the spur bench read
+   1833 µA near lock (``make crossings``).
+
+   Each flop output now reaches the NOR through an rsil of 0.5 × 70 µm (1 kΩ) and an
+   rppd of 0.5 × 8.25 µm (4.4 kΩ), and the NOR drives rst itself. The NOR's gates are
+   the capacitance, and the NOR trips as its nMOS turn off on the delayed ramp. Its
+   pull-ups are 3 µm, the flops' restore pMOS 6 µm and their disarm nMOS 2.5 µm. At ss
+   the gates run slower cold than hot, and the rsil's +3100 ppm/K takes that back. The
+   pulse is 108.7, 142.5 and 84.3 ps at typical, slow and fast (``signoff sim
+   signoff/qpll.toml pfd``), and 146.1, 87.8, 101.0 and 119.8 ps at slow-cold, fast-hot,
+   fast-MOS-high-MIM and slow-MOS-low-MIM (``signoff sim crossings/crossings.toml pfd``).
+   The offset copy gives a DN pulse at every one.
+
+   The usable window is much narrower than 80 to 150 ps. Under about 139 ps at slow the
+   gain near lock climbs steeply (spur bench on two trial netlists, 431 µA at 131 ps
+   against 322 µA at 139 ps), and the loop equations put 431 µA past 6 MHz at slow's
+   Kvco. Over about 88 ps at fast the gain times R1 falls under the 1.185 V of
+   detector_gain_r1_min (277 µA at 88.6 ps). Under about 116 ps at slow-MOS-low-MIM, UP
+   grows by more than 24 ps for fb 20 ps late. The margins left are about 4 ps on each
+   of these and on the 150 ps at slow-cold.
+
+   These were tried first, in scratch runs of the pfd bench. An rppd in place of the
+   rhigh gave 91 to 177 ps, because the ramp on rst reaches the disarm nMOS's threshold
+   later when cold. An rppd and MIM ahead of one or two inverters spread the pulse 1.85
+   to 2.1 times from fast to slow, because the inverters alone took the whole delay (87,
+   125 and 182 ps at fast, typical and slow with no RC). A MIM of 1.14 µm on each delayed
+   node, with a shorter rppd, cut the pulse at slow-MOS-low-MIM to 105 ps and UP grew by
+   27.5 ps there, because the cap corner runs against the MOS corner at that crossing.
+   The rppd alone, 0.5 × 11.5 µm, held 83 to 147 ps at every corner and crossing, but
+   left the slow pulse at 131 ps.
+
+   With the new delay the spur bench gives 294.8, 306.8 and 304.0 µA near lock at
+   typical, slow and fast, against 293, 322 and 317 µA before, so detector_gain_r1_max
+   at slow reads 1.636 V against 1.72 V. At the crossings it gives 307.5 µA at slow-cold
+   (1.592 V, inside the band), 460.8 µA at fast-hot (2.011 V), 236.5 µA at
+   fast-MOS-high-MIM (1.124 V, against 1.205 V before) and 461.7 µA at slow-MOS-low-MIM
+   (2.194 V, against 1.682 V before).
+
 Dividers
 --------
 

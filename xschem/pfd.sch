@@ -16,14 +16,14 @@ C {lab_pin.sym} 380 0 0 0 {name=l5 lab=rst}
 C {lab_pin.sym} 420 30 0 1 {name=l6 lab=xu}
 C {lab_pin.sym} 420 -30 0 1 {name=l7 lab=su}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vdd}
-T {1.5 um: fast disarm on reset, part of the reset loop} 840 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MN1U l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2.5 um: fast disarm on reset, part of the reset loop} 840 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MN1U l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 0 0 0 {name=l9 lab=rst}
 C {lab_pin.sym} 820 -30 0 1 {name=l10 lab=xu}
 C {lab_pin.sym} 820 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=vss}
-T {3 um: fast restore of the output node, part of the reset loop} 1240 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP3U l=0.13u w=3.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {6 um: fast restore of the output node on reset. The width keeps the pulse at slow-mos-low-mim long enough for UP to grow linearly while slow-cold stays under 150 ps} 1240 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP3U l=0.13u w=6.0u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=l13 lab=xu}
 C {lab_pin.sym} 1220 30 0 1 {name=l14 lab=yu}
 C {lab_pin.sym} 1220 -30 0 1 {name=l15 lab=vdd}
@@ -128,14 +128,14 @@ C {lab_pin.sym} 1180 900 0 0 {name=l77 lab=rst}
 C {lab_pin.sym} 1220 930 0 1 {name=l78 lab=xd}
 C {lab_pin.sym} 1220 870 0 1 {name=l79 lab=sd}
 C {lab_pin.sym} 1220 900 0 1 {name=l80 lab=vdd}
-T {1.5 um: fast disarm on reset, part of the reset loop} 1640 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 900 0 0 {name=MN1D l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2.5 um: fast disarm on reset, part of the reset loop} 1640 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 900 0 0 {name=MN1D l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 900 0 0 {name=l81 lab=rst}
 C {lab_pin.sym} 1620 870 0 1 {name=l82 lab=xd}
 C {lab_pin.sym} 1620 930 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 1620 900 0 1 {name=l84 lab=vss}
-T {3 um: fast restore of the output node, part of the reset loop} 2040 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 900 0 0 {name=MP3D l=0.13u w=3.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {6 um: fast restore of the output node on reset. The width keeps the pulse at slow-mos-low-mim long enough for UP to grow linearly while slow-cold stays under 150 ps} 2040 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 900 0 0 {name=MP3D l=0.13u w=6.0u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 900 0 0 {name=l85 lab=xd}
 C {lab_pin.sym} 2020 930 0 1 {name=l86 lab=yd}
 C {lab_pin.sym} 2020 870 0 1 {name=l87 lab=vdd}
@@ -228,38 +228,50 @@ T {2 fF, route to the pump} 1230 1730 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 1800 0 0 {name=CBD model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1200 1770 0 0 {name=l143 lab=dnb}
 C {lab_pin.sym} 1200 1830 0 0 {name=l144 lab=vss}
-T {2 um: series pull-up, kept small to load the dynamic nodes lightly} 1640 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1800 0 0 {name=MPR1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 1800 0 0 {name=l145 lab=yu}
+T {3 um: series pull-up that drives rst directly. Its gate sits behind RYU, so it does not load the dynamic node. The width sets the NOR's trip point on the delayed ramps} 1640 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1800 0 0 {name=MPR1 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 1800 0 0 {name=l145 lab=yu_delay}
 C {lab_pin.sym} 1620 1830 0 1 {name=l146 lab=nr}
 C {lab_pin.sym} 1620 1770 0 1 {name=l147 lab=vdd}
 C {lab_pin.sym} 1620 1800 0 1 {name=l148 lab=vdd}
-T {2 um: same as MPR1} 2040 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1800 0 0 {name=MPR2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1980 1800 0 0 {name=l149 lab=yd}
-C {lab_pin.sym} 2020 1830 0 1 {name=l150 lab=rn}
+T {3 um: same as MPR1} 2040 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1800 0 0 {name=MPR2 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1980 1800 0 0 {name=l149 lab=yd_delay}
+C {lab_pin.sym} 2020 1830 0 1 {name=l150 lab=rst}
 C {lab_pin.sym} 2020 1770 0 1 {name=l151 lab=nr}
 C {lab_pin.sym} 2020 1800 0 1 {name=l152 lab=vdd}
 T {0.5 um: releases reset, not timed} 40 2030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=MNR1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 2100 0 0 {name=l153 lab=yu}
-C {lab_pin.sym} 20 2070 0 1 {name=l154 lab=rn}
+C {lab_pin.sym} -20 2100 0 0 {name=l153 lab=yu_delay}
+C {lab_pin.sym} 20 2070 0 1 {name=l154 lab=rst}
 C {lab_pin.sym} 20 2130 0 1 {name=l155 lab=vss}
 C {lab_pin.sym} 20 2100 0 1 {name=l156 lab=vss}
 T {0.5 um: same as MNR1} 440 2030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 2100 0 0 {name=MNR2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 2100 0 0 {name=l157 lab=yd}
-C {lab_pin.sym} 420 2070 0 1 {name=l158 lab=rn}
+C {lab_pin.sym} 380 2100 0 0 {name=l157 lab=yd_delay}
+C {lab_pin.sym} 420 2070 0 1 {name=l158 lab=rst}
 C {lab_pin.sym} 420 2130 0 1 {name=l159 lab=vss}
 C {lab_pin.sym} 420 2100 0 1 {name=l160 lab=vss}
-T {rhigh 0.5 x 1.2 um, 4.2 kohm into the reset gates: about 50 ps that barely moves with corner, because its negative temperature coefficient offsets the hot gates} 830 2030 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 800 2100 0 0 {name=RD w=0.5e-6 l=1.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 2070 0 0 {name=l161 lab=rn}
-C {lab_pin.sym} 800 2130 0 0 {name=l162 lab=rst}
+T {rppd 0.5 x 8.25 um, 4.4 kohm: sets the reset delay into the NOR, whose gates are the capacitance. A MIM here would follow the cap corner, which slow-mos-low-mim sets against the MOS corner} 830 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 2100 0 0 {name=RYU w=0.5e-6 l=8.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 2070 0 0 {name=l161 lab=yu_mid}
+C {lab_pin.sym} 800 2130 0 0 {name=l162 lab=yu_delay}
 T {3 fF, reset runs to both flops} 1230 2030 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 2100 0 0 {name=CR model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1200 2070 0 0 {name=l163 lab=rst}
 C {lab_pin.sym} 1200 2130 0 0 {name=l164 lab=vss}
+T {same as RYU} 1630 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 2100 0 0 {name=RYD w=0.5e-6 l=8.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 2070 0 0 {name=l165 lab=yd_mid}
+C {lab_pin.sym} 1600 2130 0 0 {name=l166 lab=yd_delay}
+T {rsil 0.5 x 70 um, 1 kohm from the flop output to RYU. At ss the gates run slower when cold, and its +3100 ppm/K takes that back, so slow-cold stays within 3% of slow and the slow pulse stays long enough for the gain near lock} 2030 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 2000 2100 0 0 {name=RSU w=0.5e-6 l=70e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 2070 0 0 {name=l167 lab=yu}
+C {lab_pin.sym} 2000 2130 0 0 {name=l168 lab=yu_mid}
+T {same as RSU} 30 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 0 2400 0 0 {name=RSD w=0.5e-6 l=70e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2370 0 0 {name=l169 lab=yd}
+C {lab_pin.sym} 0 2430 0 0 {name=l170 lab=yd_mid}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=ref}
