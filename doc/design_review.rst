@@ -487,12 +487,17 @@ swing, and that CI ran over its CPU budget. The figures below name the run that 
      - The detector's reset delay runs through an rhigh resistor, whose temperature swing
        gives a 190 ps pulse at slow-cold and, at fast-hot, no DN pulse for fb 20 ps late.
      - high
-     - A delay of rppd and MIM ahead of an inverter, within 80 to 150 ps at the three
-       corners and the four crossings. Candidates were simulated at every corner and
-       crossing in scratch decks; none was built into ``xschem/pfd.sch`` at commit 78abf7a.
-     - ``pfd_reset_pulse_min`` and ``_max`` at every corner, and the pfd and spur benches at
-       the crossings (``make crossings``). Open: the crossing rows of the detector stay on
-       the pending list.
+     - Each flop's output reaches the NOR through 1 kΩ of rsil and 4.4 kΩ of rppd, with
+       the NOR's gates as the capacitance and no MIM (a MIM would follow the capacitor
+       corner against the transistors'); rsil's +3100 ppm/K takes back the gates' slowing
+       when cold (commit e44d3f1).
+     - ``pfd_reset_pulse_min`` and ``_max`` at every corner (108.7, 142.5 and 84.3 ps at
+       typical, slow and fast) and at the four crossings (146.1 ps at slow-cold, 87.8 ps
+       at fast-hot with its DN pulse present, 101.0 and 119.8 ps), by ``signoff sim`` of
+       the pfd bench and of the crossings' pfd, pump and spur benches on the tree of
+       e44d3f1. The reset and dead-zone rows left the pending list; the gain near lock
+       times R1 stays over or under its band at three crossings, from the detector's
+       output chain (``detector_gain_max``).
    * - DR22
      - CI counted 152.9 CPU minutes on the run of 5fc1c9d and 338.3 on that of 2f65a13, on
        a machine that gave about half the work per CPU second.

@@ -88,7 +88,23 @@ QVCO gain lags the model in the open-loop check (open)
    tens of nanoseconds. The model has a static tuning curve and no such lag. At slow the
    transistors also end 4.3 ps (5%) ahead of the model at 55 ns, so the curve's slope
    reads low there. The model's tuning gain needs the lag, or the gate's bias network a
-   shorter time constant. Neither is done yet.
+   shorter time constant.
+
+   Attempt 1, the lag in the model alone, computed and not committed: the saved runs of
+   the lock bench of that session (folders of the open-loop runs and of every block that
+   the model reads, at the three corners) were read again with the model's control
+   voltage replaced by vctrl - a·hp(vctrl), hp a first-order high-pass of time constant τ,
+   for a of 0.1 and 0.15 and τ of 5, 15 and 25 ns. With a = 0.15 and τ = 15 ns, near the
+   gate's coupling share (varactor against its 600 fF coupling capacitor) and its 20 kΩ
+   bias, the largest difference fell from 4.72 to 1.78% at typical and from 4.94 to
+   2.25% at fast, but rose from 8.02 to 8.57% at slow: the lag takes phase from the
+   model at every time, and at slow the transistors already end 4.3 ps ahead of it. The
+   only setting under 7.5% at slow was τ = 5 ns (6.56%), shorter than the bias network
+   gives. So the lag is real but the miss at slow is the tuning curve's slope: the
+   curves are read 1.0 to 1.7 ns after the tank's kick, while the gates are still off
+   their running charge, and only their offset is moved onto the longer oscillator run.
+   The row stays open; the next attempt is a gate bias network with a time constant of a
+   few ns (it loads the tank more), or a settled slope read at the lock point.
 
 Detector powered up set
    At fast the first check runs drifted away from lock, with C1 falling even when the

@@ -221,9 +221,12 @@ The loop is an integer-N charge-pump PLL after the 3.96 GHz UWB synthesizer of
   140 pF, C2 1.6 pF, then R3 750 Ω and C3 2.2 pF. Its impedances are half those of the
   plan, because the detector and pump deliver about twice Icp near lock (see the
   detector's entry in `doc/failures.rst`).
-- The detector is a TSPC phase-frequency detector of two flops and a NOR, whose reset
-  runs through an rhigh resistor so that the reset pulse stays within 80 to 150 ps at
-  every corner.
+- The detector is a TSPC phase-frequency detector of two flops and a NOR. Each flop's
+  output reaches the NOR through 1 kΩ of rsil and 4.4 kΩ of rppd, with the NOR's gates as
+  the capacitance. rsil's positive temperature coefficient takes back the gates' slowing
+  when cold, so the reset pulse stays within 80 to 150 ps at the three corners and the
+  four crossings, where the rhigh delay it replaced gave 190 ps at slow-cold and a dead
+  zone at fast-hot.
 - The feedback divider is a CML divide-by-2 on the I tank, a CML-to-CMOS converter, four
   TSPC divide-by-2 stages and a retimer in two steps clocked from the converted 3.2 GHz
   (section 3.5). A replica of the CML divider, with the converter's load, sits on the Q
@@ -590,15 +593,17 @@ order spur startup ring ring_divider --corner
 slow_cold,fast_hot,fast_mos_high_mim,slow_mos_low_mim -j 3`, and the same for sampler).
 The ring, ring_divider and sampler rows below come from the rebuilt self-test cells
 (`signoff sim crossings/crossings.toml sampler ring ring_divider --corner ... -j 4` on the
-tree of 3ebb78a):
+tree of 3ebb78a). The pfd, pump and spur rows come from the detector with its rsil and
+rppd reset (`signoff sim crossings/crossings.toml pfd pump spur --corner ... -j 3` on the
+tree of e44d3f1):
 
 | bench | slow-cold | fast-hot | fast MOS, MIM wcs | slow MOS, MIM bcs |
 |---|---|---|---|---|
 | bands: range (GHz), overlap | 5.912 to 7.515, 52.8% | 6.144 to 7.387, 63.7% | 5.892 to 7.278, 58.8% | 6.212 to 7.551, 64.5% |
 | divider: retimer margin, div16_tspc's highest input | 80.4 ps, 4.2 GHz | 136.2 ps, 5.6 GHz | 121.5 ps, 5.6 GHz | 97.3 ps, 5.2 GHz |
-| pfd: reset pulse | 189.9 ps, over 150 (pending) | no DN pulse for fb 20 ps late (pending) | 101.3 ps | 130.2 ps |
+| pfd: reset pulse (rsil and rppd reset) | 146.1 ps | 87.8 ps | 101.0 ps | 119.8 ps |
 | pump: Icp·R1 at mid-supply | 0.678 V | 0.703 V | 0.700 V | 0.711 V |
-| spur: reference spur, gain near lock times R1 | -90.4 dBc, 1.105 V under 1.185 (pending) | -108.3 dBc, gain 1904 µA (pending) | -101.6 dBc, 1.205 V | -94.2 dBc, 1.682 V over 1.63 (pending) |
+| spur: reference spur, gain near lock times R1 (rsil and rppd reset) | -94.7 dBc, 1.592 V | -96.6 dBc, 2.011 V over 1.63 (pending) | -102.9 dBc, 1.124 V under 1.185 (pending) | -92.8 dBc, 2.194 V over 1.63 (pending) |
 | startup: every start ends with Q lagging | 1 | 1 | 1 | 1 |
 | order: both latches read the right sense | 1 | 1 | 1 | 1 |
 | ring: setting 0, st_clk at ratio 11, idle current | 0.7034 GHz, 63.9 MHz, 0.018 nA | 0.8370 GHz, 76.1 MHz, 69.8 nA | 0.9786 GHz, 89.0 MHz, 1.39 nA | 0.7469 GHz, 67.9 MHz, 0.063 nA |
@@ -613,10 +618,12 @@ run at the crossings on the extracted core in the third release (worst I/Q error
 samples 1.63°, 1.99°, 1.69° and 1.14°, duty within 49.60 to 50.58%), before the self-test's
 loads were added, and not again.
 
-Six cases miss and are on the pending list: the detector's reset pulse at slow-cold, its
-dead zone at fast-hot (pfd and spur), the gain near lock times R1 at slow-cold (the lowest
-gain of every corner) and with slow transistors and MIM at bcs, and the pulled-ring reading
-at fast-hot. The stopped ring's leakage at fast-hot (561 nA before the headers) left the
+Four cases miss and are on the pending list: the gain near lock times R1 at fast-hot and
+with slow transistors and MIM at bcs (over the band), and with fast transistors and MIM at
+wcs (under it, the lowest gain of every corner and crossing), all three from the detector's
+output chain of detector_gain_max, and the pulled-ring reading at fast-hot. The reset
+through rsil and rppd took the reset pulse at slow-cold, the dead zone at fast-hot and the
+low gain at slow-cold off the list, and moved the other gains near lock. The stopped ring's leakage at fast-hot (561 nA before the headers) left the
 list. The start at
 code 15 with Q kicked first, which built up too slowly at slow-cold on the schematic
 core, now ends with Q lagging there, and left the list.
@@ -806,9 +813,9 @@ detector's gain rows stay unmet after three attempts, with the filter re-centred
 the loop's own rows hold. The self-test's duty reading and the phase read under a duty
 error are not met, because the samplers' aperture magnifies a duty error, and the
 exchange states leave more of the samplers' instants than the 0.1° budgeted, which puts
-the phase reading over its row at fast. Six cases at the crossings of the specification's
-ranges are listed, among them the detector's reset, which still runs through an rhigh
-resistor. The lock bench's open-loop check misses its 7.5% row at slow (8.02%), because
+the phase reading over its row at fast. Four cases at the crossings of the specification's
+ranges are listed: three gains near lock from the detector's output chain, and the
+pulled-ring reading at fast-hot. The lock bench's open-loop check misses its 7.5% row at slow (8.02%), because
 the QVCO's gain lags a step of vctrl while the model's tuning curve is static, and single
 whole-loop runs of ±20 ps still differ from the model through a 2.8 ps gap in the static
 phase error. CI's CPU time is over its 150 minutes.
