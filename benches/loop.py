@@ -13,6 +13,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -57,6 +58,11 @@ PUMP_STOP = 8e-9
 OSCILLATOR_START = 3e-9
 OSCILLATOR_STOP = 8e-9
 DIVIDER_INPUTS = ("7.5g", "9g")
+VARACTOR_FIT_TOP_HZ = 300e6
+PULSE_EXTRA = 100e-12            # the models' reset overlap added to each pulse
+PUMP_DELAY_OFFSET = 50e-12
+PUMP_DELAY_SPREAD = 100e-12
+VARACTOR_FIT_LIMIT = 0.1
 DIVIDER_STOP = 14.5e-9
 MIM_F_PER_M2 = 1.5e-3
 BANDWIDTH_MHZ = (2.5, 6.0)
@@ -200,10 +206,13 @@ def control_node(runner, code, vlock):
 
 
 def charge_table(runner, vlock, capacitance, fb_rise, delay):
-    """Net pump charge of one reference cycle against the feedback's offset, read at the detector's inputs."""
+    """Net pump charge of one reference cycle against the feedback's offset, read at the detector's inputs,
+    and the pump's delay: how much later the middle of the charge comes than the middle of the pulse that
+    the models spread it over (from the earlier edge for the offset plus the reset's overlap), the mean of
+    the rows whose offset is PUMP_DELAY_OFFSET or more."""
     place, _ = runner.run("loop_pump", "pump", {"vlock": f"{vlock:.4f}", "fb_edge": f"{fb_rise / 0.8:.4e}",
                                                 "buffer_delay": f"{delay:.4e}", **node_params(capacitance)})
-    rows = []
+    rows, delays = [], []
     for label in PUMP_OFFSETS:
         wave = measure.read_wrdata(place / f"pump_{label}.txt", ("v(ref_buf)", "v(fb)", "pump_current"), until=PUMP_STOP)
         t = wave["time"]
@@ -215,11 +224,20 @@ def charge_table(runner, vlock, capacitance, fb_rise, delay):
         if abs(offset - number(label)) > 10e-12:
             raise MeasureError(f"pump {label}: offset at the detector is {offset * 1e12:.1f} ps")
         inside = (t >= PUMP_WINDOW[0]) & (t <= PUMP_WINDOW[1])
-        rows.append((offset, float(np.trapezoid(wave["pump_current"][inside], t[inside]))))
+        charge = float(np.trapezoid(wave["pump_current"][inside], t[inside]))
+        rows.append((offset, charge))
+        if abs(offset) >= PUMP_DELAY_OFFSET:
+            middle = float(np.trapezoid(wave["pump_current"][inside] * t[inside], t[inside])) / charge
+            delays.append(middle - (ref_edges[0] + min(0.0, offset) + (abs(offset) + PULSE_EXTRA) / 2))
     rows.sort()
     for offset, charge in rows:
         print(f"loop: offset {offset * 1e12:8.1f} ps, charge {charge * 1e15:8.2f} fC", flush=True)
-    return np.array(rows)
+    if not delays or np.ptp(delays) > PUMP_DELAY_SPREAD:
+        raise MeasureError(f"pump delays {np.round(np.array(delays) * 1e12)} ps do not agree within "
+                           f"{PUMP_DELAY_SPREAD * 1e12:g} ps")
+    pump_delay = float(np.mean(delays))
+    print(f"loop: pump charge {pump_delay * 1e12:.0f} ps later than the ideal pulse", flush=True)
+    return np.array(rows), pump_delay
 
 
 def divider_run(runner, label, stop):
@@ -251,6 +269,60 @@ def oscillator(runner, code, vctrl):
     rise = measure.edge_time(t, fb, 0.1 * runner.vdd, 0.9 * runner.vdd, start=fb_edges[0] - 200e-12)
     amplitude = float(np.ptp(wave["out_i"][t >= OSCILLATOR_START])) / 2
     return measure.frequency(t, vco, start=OSCILLATOR_START), delay, rise, amplitude
+
+
+def varactor_gates(netlist):
+    """Hierarchical names of the varactor gates in the core's netlist: the gates of the transistors marked
+    rfmode=1 in subcircuit qvco_core, which the qvco wrapper holds as xcore."""
+    gates, inside = [], False
+    for line in Path(netlist).read_text(errors="replace").splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "qvco_core"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX" and "rfmode=1" in words and len(words) > 4:
+            gates.append(f"xqvco.xcore.{words[2].lower()}")
+    if len(gates) != 4:
+        raise MeasureError(f"found {len(gates)} varactors marked rfmode=1 in qvco_core, not 4")
+    return gates
+
+
+def varactor_lag(runner, code, vlock):
+    """Share a of a small step of vctrl that the AC-coupled varactor gates follow, and the time constant
+    tau in which their bias takes it back, fitted to the gates' mean response a s tau / (1 + s tau) from
+    an AC run at the lock point (small signal, with the tanks at their DC point)."""
+    gates = varactor_gates(runner.netlist)
+    control = "\n".join([
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
+        f"let gates = ({' + '.join(f'v({gate})' for gate in gates)}) / {len(gates)}",
+        "let gate_re = real(gates)", "let gate_im = imag(gates)",
+        "wrdata varactor.txt gate_re gate_im", 'echo "varactor run done"', ".endc",
+    ]) + "\n"
+    place, _ = runner.run("loop_varactor", "varactor", {"code": code, "vlock": f"{vlock:.5f}"},
+                          {"loop_varactor_control.spice": control})
+    wave = measure.read_wrdata(place / "varactor.txt", ("frequency", "gate_re", "gate_im"))
+    hertz, response = wave["frequency"], wave["gate_re"] + 1j * wave["gate_im"]
+    inside = hertz <= VARACTOR_FIT_TOP_HZ
+    hertz, response = hertz[inside], response[inside]
+    start = (abs(response[-1]), 1 / (2 * np.pi * hertz[np.argmin(np.abs(np.abs(response) - abs(response[-1]) / np.sqrt(2)))]))
+
+    def misfit(values):
+        share, log_tau = values
+        s = 2j * np.pi * hertz * np.exp(log_tau)
+        miss = response - share * s / (1 + s)
+        return np.concatenate([miss.real, miss.imag])
+
+    fitted = optimize.least_squares(misfit, [start[0], np.log(start[1])])
+    share, tau = float(fitted.x[0]), float(np.exp(fitted.x[1]))
+    worst = float(np.max(np.abs(misfit(fitted.x)[:len(hertz)] + 1j * misfit(fitted.x)[len(hertz):])))
+    print(f"loop: varactor gates follow {share:.3f} of vctrl, taken back in {tau * 1e9:.2f} ns"
+          f" (worst misfit {worst:.4f})", flush=True)
+    if not (0 < share < 1 and 0 < tau < 1e-6) or worst > VARACTOR_FIT_LIMIT * share:
+        raise MeasureError(f"varactor gates: a {share:.3g}, tau {tau:.3g} s, misfit {worst:.3g} is not one lag")
+    return share, tau
 
 
 def divider_fmax(runner):
@@ -336,7 +408,8 @@ def measure_blocks(runner, all_bands):
         "vmid": vmid, "r_hold": r_hold, "delay": delay, "fb_rise": rise, "curve_offset": offset,
         "amplitude": amplitude,
     }
-    blocks["table"] = charge_table(runner, vlock, capacitance, rise, buffer_delay(runner, blocks))
+    blocks["table"], blocks["pump_delay"] = charge_table(runner, vlock, capacitance, rise, buffer_delay(runner, blocks))
+    blocks["lag"] = varactor_lag(runner, band, vlock)
     return blocks
 
 
@@ -404,10 +477,10 @@ def model(runner, helpers=True, all_bands=True):
     results = {}
     for end in ("low", "high"):
         if all_bands:
-            model_loop = loop.Loop.from_file(path, gains[end])
+            model_loop = loop.Loop.from_file(path, gains[end], blocks["lag"])
         else:
             model_loop = loop.Loop(found["icp_a"], gains[end], found["r1_ohm"], found["c1_f"], found["c2_f"],
-                                   found["r3_ohm"], found["c3_f"] + found["cnode_f"], RATIO, REF_HZ)
+                                   found["r3_ohm"], found["c3_f"] + found["cnode_f"], RATIO, REF_HZ, blocks["lag"])
         results[end] = (model_loop.bandwidth_hz() / 1e6, model_loop.peaking_db())
     margins = {end: min(results[end][0] - BANDWIDTH_MHZ[0], BANDWIDTH_MHZ[1] - results[end][0]) for end in results}
     worst = min(margins, key=margins.get)
@@ -429,6 +502,9 @@ def model(runner, helpers=True, all_bands=True):
         "landing_high_v": high,
         "landing_residual_mhz": residual / 1e6,
         "control_node_ff": blocks["cnode"] * 1e15,
+        "varactor_share": blocks["lag"][0],
+        "varactor_tau_ns": blocks["lag"][1] * 1e9,
+        "pump_delay_ps": blocks["pump_delay"] * 1e12,
         "r1_kohm": found["r1_ohm"] / 1e3,
         "c1_pf": found["c1_f"] * 1e12,
         "c2_pf": found["c2_f"] * 1e12,
@@ -583,21 +659,25 @@ def buffer_delay(runner, blocks):
 
 
 def model_response(blocks, first_error, cycles):
-    """The per-cycle loop model's phase error at each reference edge, from the same step and control voltage."""
+    """The per-cycle loop model's phase error at each reference edge, from the same step and control voltage.
+
+    The settling run's oscillator is the fitted curve itself, so the model takes the pump's delay but not
+    the varactors' lag."""
     found = blocks["filter"]
     cycle_model = loop.CycleModel(blocks["table"][:, 0], blocks["table"][:, 1], *blocks["curves"][blocks["band"]],
                                   found["r1_ohm"], found["c1_f"], found["c2_f"], found["r3_ohm"],
-                                  found["c3_f"] + blocks["cnode"], RATIO, REF_HZ)
+                                  found["c3_f"] + blocks["cnode"], RATIO, REF_HZ, PULSE_EXTRA,
+                                  pump_delay=blocks["pump_delay"])
     return cycle_model.run(blocks["vlock"], first_error, cycles)
 
 
-def linear_response(blocks, times, first_error):
+def linear_response(blocks, times, first_error, lag=(0.0, 0.0)):
     """The s-domain loop at the small-signal gain and the Kvco at the lock point, for comparison only."""
     found = blocks["filter"]
     gain = loop.charge_gain(blocks["table"][:, 0], blocks["table"][:, 1])
     kvco = loop.kvco_at(*blocks["curves"][blocks["band"]], blocks["vlock"])
     linear = loop.Loop(gain, kvco, found["r1_ohm"], found["c1_f"], found["c2_f"], found["r3_ohm"],
-                       found["c3_f"] + blocks["cnode"], RATIO, REF_HZ)
+                       found["c3_f"] + blocks["cnode"], RATIO, REF_HZ, lag)
     return first_error * linear.step_response(times)
 
 
@@ -707,7 +787,8 @@ def open_loop(runner, blocks):
     found = blocks["filter"]
     model = openloop.OpenLoop(blocks["table"][:, 0], blocks["table"][:, 1], *blocks["curves"][blocks["band"]],
                               found["r1_ohm"], found["c1_f"], found["c2_f"], found["r3_ohm"],
-                              found["c3_f"] + blocks["cnode"], RATIO)
+                              found["c3_f"] + blocks["cnode"], RATIO, pulse_extra=PULSE_EXTRA, lag=blocks["lag"],
+                              pump_delay=blocks["pump_delay"])
     count = min(len(late["fb_edges"]), len(early["fb_edges"]))
     anchor = (late["fb_edges"][0] + early["fb_edges"][0]) / 2
     predicted = {}
@@ -769,6 +850,9 @@ def split(runner):
         "curve_offset_mhz": blocks["curve_offset"] / 1e6,
         "gain_ua": loop.charge_gain(blocks["table"][:, 0], blocks["table"][:, 1]) * 1e6,
         "control_node_ff": blocks["cnode"] * 1e15,
+        "varactor_share": blocks["lag"][0],
+        "varactor_tau_ns": blocks["lag"][1] * 1e9,
+        "pump_delay_ps": blocks["pump_delay"] * 1e12,
         "divider_delay_ps": blocks["delay"] * 1e12,
         "blocks_cpu_s": sum(cpu for name, cpu in runner.cpu.items() if not name.startswith(("settle", "loop_"))),
         "settle_cpu_s": runner.cpu["settle"] + runner.cpu["settle_first_edge"] + runner.cpu["settle_buffer"],
@@ -830,7 +914,8 @@ def full_model(blocks, vstart, first_error, cycles, scale=1.0):
     found = blocks["filter"]
     cycle_model = loop.CycleModel(blocks["table"][:, 0], scale * blocks["table"][:, 1], volts, hertz,
                                   found["r1_ohm"], found["c1_f"], found["c2_f"], found["r3_ohm"],
-                                  found["c3_f"] + blocks["cnode"], RATIO, REF_HZ)
+                                  found["c3_f"] + blocks["cnode"], RATIO, REF_HZ, PULSE_EXTRA, blocks["lag"],
+                                  blocks["pump_delay"])
     return cycle_model.run(vstart, first_error, cycles)
 
 
@@ -859,7 +944,7 @@ def full(runner, stop, step):
 
     # The model from the same preset and first error, and the model with its gain scaled
     predicted = full_model(blocks, vstart, errors[0], len(errors))
-    linear = linear_response(blocks, times - times[0], errors[0])
+    linear = linear_response(blocks, times - times[0], errors[0], blocks["lag"])
     compared = agreement(runner.folder, times - times[0], errors, predicted, linear)
     single = pairs.compare(times, errors, predicted, errors[0],
                            lambda scale: full_model(blocks, vstart, errors[0], len(errors), scale))
@@ -867,6 +952,7 @@ def full(runner, stop, step):
         "band": blocks["band"], "vstart": vstart, "static_error": static, "first_error": float(errors[0]),
         "curve": [list(map(float, item)) for item in blocks["curves"][blocks["band"]]],
         "table": blocks["table"].tolist(), "filter": blocks["filter"], "cnode": blocks["cnode"],
+        "lag": list(blocks["lag"]), "pump_delay": blocks["pump_delay"],
     }, indent=1) + "\n")
     return {
         "locked": figures["locked"],

@@ -55,7 +55,8 @@ class Run:
         vstart = self.inputs["vstart"]
         hertz = hertz + TARGET_HZ - float(np.interp(vstart, volts, hertz))
         cycle_model = loop.CycleModel(table[:, 0], scale * table[:, 1], volts, hertz, found["r1_ohm"], found["c1_f"],
-                                      found["c2_f"], found["r3_ohm"], found["c3_f"] + self.inputs["cnode"], RATIO, REF_HZ)
+                                      found["c2_f"], found["r3_ohm"], found["c3_f"] + self.inputs["cnode"], RATIO, REF_HZ,
+                                      lag=self.inputs["lag"], pump_delay=self.inputs["pump_delay"])
         return cycle_model.run(vstart, self.inputs["first_error"], cycles)
 
 

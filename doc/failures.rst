@@ -76,7 +76,7 @@ Whole-loop run started off its equilibrium
    static phase error is still 2.8 ps higher on the transistors than the charge table
    gives, which is 14% of a 20 ps step.
 
-QVCO gain lags the model in the open-loop check (open)
+QVCO gain lags the model in the open-loop check
    The lock bench's open-loop check (``signoff sim signoff/qpll.toml lock``) missed its
    7.5% row at slow with 8.0%, against 4.7% at typical. At both corners the divided edges
    move 3 to 6 ps less than the model's from 5 to 20 ns after the detector's pulses, while
@@ -105,6 +105,26 @@ QVCO gain lags the model in the open-loop check (open)
    their running charge, and only their offset is moved onto the longer oscillator run.
    The row stays open; the next attempt is a gate bias network with a time constant of a
    few ns (it loads the tank more), or a settled slope read at the lock point.
+
+   Attempt 2, the fix. An AC run of the core at the lock point (``benches/loop_varactor.sp``)
+   put the gates' share at 0.113 and their time constant at 25.3 ns at typical: each gate
+   sees 20 kΩ, and the four share vbv, whose divider is 4.1 kΩ seen from it. The gates now
+   take 5 kΩ each and the divider 1.3 kΩ over 4.8 kΩ (200 µA), which puts the time
+   constant near 7 ns, adds about 5% to the tank's loss and lowers the gate resistors'
+   noise. The curves' 1.0 to 1.7 ns windows then read the slope that the loop sees: at
+   slow the transistors' divided edges ended 0.3 ps from the model's in place of 4.3 ps
+   (the lock bench at slow on the hand-edited netlists, ``signoff sim`` with the old
+   model, which gave 8.59%, the early difference now dominating). Two causes were left
+   in the first 10 ns, both now in the model. The pump's charge comes 0.2 to 0.5 ns
+   later than the pulse that the model spread it over (detector and pump delay, read
+   from the centre of charge of the charge table's runs of 50 ps and more: C1's node
+   moved 0.5 ns behind the model's in the same runs), and the gates' lag (share and time
+   constant fitted to the AC run) is a fourth state of the filter in ``qpll.loop`` and
+   ``qpll.openloop``. With both, the saved open-loop runs on the new network differ from
+   the model by 2.32, 6.04 and 3.06% at typical, slow and fast (the runs of ``signoff
+   sim signoff/qpll.toml lock`` at each corner on the hand-edited netlists, read again
+   with the new model); on the old network the same model leaves 8.0% at slow, from the
+   curves' slope.
 
 Detector powered up set
    At fast the first check runs drifted away from lock, with C1 falling even when the

@@ -4,7 +4,10 @@ Whole transistor loop against the model
 The whole loop on transistors is too slow for CI, so the lock bench checks the model in
 two parts at every corner, and the whole loop is compared with the model outside CI in
 antisymmetric pairs of phase steps. This page says how those runs start, what they
-measure and what they gave.
+measure and what they gave. The runs below were made on the tree of commit 78abf7a.
+Since then the varactor gates' bias network, the detector's reset and the model (which
+now takes the pump's delay and the gates' lag) have changed, and the pairs have not been
+run again.
 
 Starting the whole loop at its own equilibrium
 ----------------------------------------------

@@ -18,7 +18,8 @@ SCALARS = (
 class Loop:
     """Charge-pump loop with R1-C1 in series, C2 in shunt, then R3 into C3 at the QVCO's control node."""
 
-    def __init__(self, icp_a, kvco_hz_per_v, r1_ohm, c1_f, c2_f, r3_ohm, c3_f, ratio=32, ref_hz=200e6):
+    def __init__(self, icp_a, kvco_hz_per_v, r1_ohm, c1_f, c2_f, r3_ohm, c3_f, ratio=32, ref_hz=200e6,
+                 lag=(0.0, 0.0)):
         values = dict(icp_a=icp_a, kvco_hz_per_v=kvco_hz_per_v, r1_ohm=r1_ohm, c1_f=c1_f, c2_f=c2_f,
                       r3_ohm=r3_ohm, c3_f=c3_f, ratio=ratio, ref_hz=ref_hz)
         for name, number in values.items():
@@ -28,13 +29,18 @@ class Loop:
         self.r1, self.c1, self.c2 = float(r1_ohm), float(c1_f), float(c2_f)
         self.r3, self.c3 = float(r3_ohm), float(c3_f)
         self.ratio, self.ref_hz = float(ratio), float(ref_hz)
+        self.share, self.tau = check_lag(lag)
 
     @classmethod
-    def from_file(cls, path, kvco_hz_per_v):
+    def from_file(cls, path, kvco_hz_per_v, lag=(0.0, 0.0)):
         """The loop of a loop parameter file at one Kvco, with the control node added to C3."""
         found = read_params(path)
         return cls(found["icp_a"], kvco_hz_per_v, found["r1_ohm"], found["c1_f"], found["c2_f"], found["r3_ohm"],
-                   found["c3_f"] + found["cnode_f"], found["ratio"], found["ref_hz"])
+                   found["c3_f"] + found["cnode_f"], found["ratio"], found["ref_hz"], lag)
+
+    def _lag_polynomials(self):
+        """Numerator and denominator of the varactors' response to vctrl, (1 + s tau (1 - a)) / (1 + s tau)."""
+        return np.array([self.tau * (1 - self.share), 1.0]), np.array([self.tau, 1.0])
 
     # Polynomials in s, highest power first
     def _filter_polynomials(self):
@@ -46,9 +52,10 @@ class Loop:
     def _error_polynomials(self):
         """Numerator and denominator of 1 / (1 + G)."""
         zero, below = self._filter_polynomials()
+        lead, lag = self._lag_polynomials()
         gain = self.icp * self.kvco / self.ratio
-        denominator = np.polymul(below, [1.0, 0.0])
-        return denominator, np.polyadd(denominator, gain * zero)
+        denominator = np.polymul(np.polymul(below, lag), [1.0, 0.0])
+        return denominator, np.polyadd(denominator, gain * np.polymul(zero, lead))
 
     def filter_impedance(self, s):
         zero, below = self._filter_polynomials()
@@ -56,7 +63,8 @@ class Loop:
 
     def open_loop(self, s):
         detector = self.icp / (2 * np.pi)
-        oscillator = 2 * np.pi * self.kvco
+        lead, lag = self._lag_polynomials()
+        oscillator = 2 * np.pi * self.kvco * np.polyval(lead, s) / np.polyval(lag, s)
         return detector * self.filter_impedance(s) * oscillator / (s * self.ratio)
 
     def closed_loop(self, s):
@@ -102,20 +110,23 @@ class Loop:
         if np.any(~np.isfinite(t)) or np.any(t < 0):
             raise MeasureError("times must be finite and not negative")
 
-        # State space of the filter's three nodes and the divided phase, in microseconds to keep it
-        # scaled; the reference steps by one at t = 0 and the error is one less the divided phase
+        # State space of the filter's three nodes, the varactor gates' slow part, the divided phase and
+        # the reference, in microseconds to keep it scaled; the reference steps by one at t = 0 and the
+        # error is one less the divided phase
         scale = 1e-6
         r1, c1, c2, r3, c3 = self.r1, self.c1, self.c2, self.r3, self.c3
         detector, oscillator = self.icp / (2 * np.pi), 2 * np.pi * self.kvco / self.ratio
+        follow = 1 / self.tau if self.tau > 0 else 0.0
         network = scale * np.array([
-            [-1 / (r1 * c2) - 1 / (r3 * c2), 1 / (r1 * c2), 1 / (r3 * c2), -detector / c2, detector / c2],
-            [1 / (r1 * c1), -1 / (r1 * c1), 0.0, 0.0, 0.0],
-            [1 / (r3 * c3), 0.0, -1 / (r3 * c3), 0.0, 0.0],
-            [0.0, 0.0, oscillator, 0.0, 0.0],
-            [0.0, 0.0, 0.0, 0.0, 0.0],
+            [-1 / (r1 * c2) - 1 / (r3 * c2), 1 / (r1 * c2), 1 / (r3 * c2), 0.0, -detector / c2, detector / c2],
+            [1 / (r1 * c1), -1 / (r1 * c1), 0.0, 0.0, 0.0, 0.0],
+            [1 / (r3 * c3), 0.0, -1 / (r3 * c3), 0.0, 0.0, 0.0],
+            [0.0, 0.0, follow, -follow, 0.0, 0.0],
+            [0.0, 0.0, oscillator * (1 - self.share), oscillator * self.share, 0.0, 0.0],
+            [0.0, 0.0, 0.0, 0.0, 0.0, 0.0],
         ])
-        start = np.array([0.0, 0.0, 0.0, 0.0, 1.0])
-        return np.array([1.0 - (linalg.expm(network * (moment / scale)) @ start)[3] for moment in t])
+        start = np.array([0.0, 0.0, 0.0, 0.0, 0.0, 1.0])
+        return np.array([1.0 - (linalg.expm(network * (moment / scale)) @ start)[4] for moment in t])
 
 
 def second_order_step(t, omega, zeta):
@@ -202,19 +213,54 @@ def charge_gain(offsets, charges, span=20.5e-12):
     return float(np.polyfit(offsets[near], charges[near], 1)[0])
 
 
-def filter_step(r1, c1, c2, r3, c3, step):
-    """How the pump node, C1's node and vctrl move over one step with the pump current held: the states'
-    own transition and the move per ampere of pump current."""
+def check_lag(lag):
+    """The varactors' lag (a, tau): a share of a step of vctrl that the AC-coupled gates first follow, and
+    the time constant in which their bias takes it back; (0, 0) for none."""
+    try:
+        share, tau = (float(value) for value in lag)
+    except (TypeError, ValueError):
+        raise MeasureError(f"the varactor lag must be a pair of numbers, not {lag!r}") from None
+    if not (math.isfinite(share) and math.isfinite(tau) and 0 <= share < 1 and tau >= 0 and (tau > 0 or share == 0)):
+        raise MeasureError(f"the varactor lag needs 0 <= a < 1 and tau > 0 (or both 0), not a {share!r}, tau {tau!r}")
+    return share, tau
+
+
+def check_delay(delay):
+    """The time from the detector's earlier input edge to the middle of the pump's charge, less the middle
+    of the ideal pulse: zero or more, and under a nanosecond."""
+    try:
+        delay = float(delay)
+    except (TypeError, ValueError):
+        raise MeasureError(f"the pump delay must be a number, not {delay!r}") from None
+    if not (math.isfinite(delay) and 0 <= delay < 1e-9):
+        raise MeasureError(f"the pump delay must be 0 to 1 ns, not {delay!r}")
+    return delay
+
+
+def filter_step(r1, c1, c2, r3, c3, step, lag_tau=0.0):
+    """How the pump node, C1's node, vctrl and the varactor gates' slow part move over one step with the
+    pump current held: the states' own transition and the move per ampere of pump current.
+
+    The fourth state follows vctrl with the gates' time constant lag_tau (it stays put for none); the
+    varactors see (1 - a) vctrl + a times that state."""
+    follow = 1 / lag_tau if lag_tau > 0 else 0.0
     network = np.array([
-        [-1 / (r1 * c2) - 1 / (r3 * c2), 1 / (r1 * c2), 1 / (r3 * c2)],
-        [1 / (r1 * c1), -1 / (r1 * c1), 0.0],
-        [1 / (r3 * c3), 0.0, -1 / (r3 * c3)],
+        [-1 / (r1 * c2) - 1 / (r3 * c2), 1 / (r1 * c2), 1 / (r3 * c2), 0.0],
+        [1 / (r1 * c1), -1 / (r1 * c1), 0.0, 0.0],
+        [1 / (r3 * c3), 0.0, -1 / (r3 * c3), 0.0],
+        [0.0, 0.0, follow, -follow],
     ])
-    augmented = np.zeros((4, 4))
-    augmented[:3, :3] = network
-    augmented[0, 3] = 1 / c2
+    augmented = np.zeros((5, 5))
+    augmented[:4, :4] = network
+    augmented[0, 4] = 1 / c2
     moved = linalg.expm(augmented * step)
-    return moved[:3, :3], moved[:3, 3]
+    return moved[:4, :4], moved[:4, 4]
+
+
+def seen_by_varactors(states, share):
+    """The control voltage that the varactors act on, from filter states of filter_step."""
+    states = np.asarray(states, dtype=float)
+    return (1 - share) * states[..., 2] + share * states[..., 3]
 
 
 def table_charge(offsets, charges, offset):
@@ -232,15 +278,18 @@ class CycleModel:
 
     SUBSTEPS = 100
 
-    def __init__(self, offsets, charges, vctrl, f, r1, c1, c2, r3, c3, ratio=32, ref_hz=200e6, pulse_extra=100e-12):
+    def __init__(self, offsets, charges, vctrl, f, r1, c1, c2, r3, c3, ratio=32, ref_hz=200e6, pulse_extra=100e-12,
+                 lag=(0.0, 0.0), pump_delay=0.0):
         self.offsets, self.charges = np.asarray(offsets, dtype=float), np.asarray(charges, dtype=float)
         if len(self.offsets) < 3 or np.any(np.diff(self.offsets) <= 0):
             raise MeasureError("the charge table needs three or more rising offsets")
         self.vctrl, self.f = np.asarray(vctrl, dtype=float), np.asarray(f, dtype=float)
         self.ratio, self.period, self.extra = ratio, 1.0 / ref_hz, pulse_extra
+        self.share, tau = check_lag(lag)
+        self.delay = check_delay(pump_delay)
 
         self.step = self.period / self.SUBSTEPS
-        self.hold, self.inject = filter_step(r1, c1, c2, r3, c3, self.step)
+        self.hold, self.inject = filter_step(r1, c1, c2, r3, c3, self.step, tau)
 
     def charge(self, offset):
         return table_charge(self.offsets, self.charges, offset)
@@ -253,7 +302,8 @@ class CycleModel:
         states, phases = [state], [phase]
         for current in currents:
             following = self.hold @ state + self.inject * current
-            phase += 0.5 * (self.frequency(state[2]) + self.frequency(following[2])) * self.step
+            phase += 0.5 * (self.frequency(seen_by_varactors(state, self.share))
+                            + self.frequency(seen_by_varactors(following, self.share))) * self.step
             state = following
             states.append(state)
             phases.append(phase)
@@ -262,7 +312,7 @@ class CycleModel:
     def run(self, vstart, first_error, cycles):
         """Phase error (feedback minus reference edge) at each of cycles reference edges, from a filter at vstart
         and a first feedback edge first_error from the first reference edge."""
-        state = np.full(3, float(vstart))
+        state = np.full(4, float(vstart))
         edge = 0
         phase = -(first_error + self.period / 2) * self.frequency(vstart)
         errors = []
@@ -277,9 +327,12 @@ class CycleModel:
             offset = feedback - reference
             charge = self.charge(offset)
 
-            # Spread the charge over the pulse, which lasts the offset plus the reset's overlap
-            begin = min(reference, feedback)
+            # Spread the charge over the pulse, which lasts the offset plus the reset's overlap and reaches
+            # the filter the detector and pump's delay after the earlier edge
+            begin = min(reference, feedback) + self.delay
             width = abs(offset) + self.extra
+            if begin + width > times[-1]:
+                raise MeasureError("the model's pump pulse runs past its reference cycle")
             overlap = np.clip(np.minimum(times[1:], begin + width) - np.maximum(times[:-1], begin), 0.0, None)
             currents = charge * overlap / width / self.step
             states, phases = self._advance(state, phase - target, currents)

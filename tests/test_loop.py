@@ -326,3 +326,90 @@ def test_preset_search_ends_on_the_nearest_band(monkeypatch, band_at_target, ste
                                           (1.0, ("0.75", "1"))])
 def test_probe_points_bracket_vmid(middle, pair):
     assert bench_module().bracket(1.2, middle) == pair
+
+
+# The varactors' lag: the AC-coupled gates first follow a share a of a step of vctrl, then their bias
+# takes it back with the time constant tau, so the oscillator's gain is (1 + s tau (1 - a)) / (1 + s tau)
+
+LAG = (0.11, 6e-9)
+
+
+def test_lag_leaves_the_low_frequencies_and_takes_a_share_of_the_high():
+    plain, lagged = Loop(**NOMINAL), Loop(**NOMINAL, lag=LAG)
+    low, high = 2j * math.pi * 1e3, 2j * math.pi * 5e9
+    assert lagged.open_loop(low) == pytest.approx(plain.open_loop(low), rel=1e-4)
+    assert abs(lagged.open_loop(high) / plain.open_loop(high)) == pytest.approx(1 - LAG[0], rel=1e-3)
+
+
+def test_lag_costs_phase_margin():
+    plain, lagged = Loop(**NOMINAL), Loop(**NOMINAL, lag=LAG)
+    assert lagged.peaking_db() > plain.peaking_db()
+    assert lagged.bandwidth_hz() == pytest.approx(plain.bandwidth_hz(), rel=0.05)
+    assert Loop(**NOMINAL, lag=(LAG[0], 1e-14)).bandwidth_hz() == pytest.approx(plain.bandwidth_hz(), rel=1e-4)
+
+
+def test_lagged_step_response_agrees_with_its_transfer():
+    # The final value theorem on the error's polynomials against the state space, at a time where the
+    # lagged and plain responses differ
+    plain, lagged = Loop(**NOMINAL), Loop(**NOMINAL, lag=(0.5, 200e-9))
+    t = np.linspace(0, 4e-6, 41)
+    assert np.max(np.abs(lagged.step_response(t) - plain.step_response(t))) > 0.01
+    assert lagged.step_response([20e-6])[0] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_cycle_model_with_lag_settles_where_the_plain_one_does():
+    charges = OFFSETS * 150e-6
+    plain = cycle_model(charges).run(0.6, -500e-12, 400)
+    lagged = loop.CycleModel(OFFSETS, charges, *CURVE, 9500, 70e-12, 0.8e-12, 1500, 1.5e-12, lag=LAG).run(0.6, -500e-12, 400)
+    assert lagged[0] == pytest.approx(plain[0], abs=1e-15)
+    assert 0 < np.max(np.abs(lagged - plain)) < 0.05 * 500e-12
+    assert abs(lagged[-1]) < 5e-12
+
+
+@pytest.mark.parametrize("bad", [(1.0, 6e-9), (-0.1, 6e-9), (0.1, 0.0), (0.1, -1e-9), (0.1, math.nan), (0.1,), "no"])
+def test_lag_refuses_what_it_cannot_mean(bad):
+    with pytest.raises(MeasureError):
+        Loop(**NOMINAL, lag=bad)
+
+
+def test_cycle_model_pump_delay_costs_a_little_phase_and_keeps_the_end():
+    charges = OFFSETS * 150e-6
+    plain = cycle_model(charges).run(0.6, -500e-12, 400)
+    delayed = loop.CycleModel(OFFSETS, charges, *CURVE, 9500, 70e-12, 0.8e-12, 1500, 1.5e-12,
+                              pump_delay=0.5e-9).run(0.6, -500e-12, 400)
+    assert 0 < np.max(np.abs(delayed - plain)) < 0.05 * 500e-12
+    assert abs(delayed[-1]) < 5e-12
+
+
+def test_cycle_model_refuses_a_pulse_past_its_cycle():
+    charges = OFFSETS * 150e-6
+    late = loop.CycleModel(OFFSETS, charges, *CURVE, 9500, 70e-12, 0.8e-12, 1500, 1.5e-12, pump_delay=0.9e-9)
+    with pytest.raises(MeasureError):
+        late.run(0.6, 2.0e-9, 5)
+
+
+CORE = """* a core with its varactors marked, as the extracted netlist has them
+.subckt other a b
+X1 a G1 a b sg13_lv_nmos w=1u l=0.5u rfmode=1
+.ends
+.subckt qvco_core vdd vss vctrl band3 band2 band1 band0 i_p i_n q_p q_n
+X3 vctrl Gate_A vctrl vss sg13_lv_nmos w=14.4u l=0.5u ng=12 rfmode=1
+X4 vctrl gate_b vctrl vss sg13_lv_nmos w=14.4u l=0.5u ng=12 rfmode=1
+X5 i_n i_p vss vss sg13_lv_nmos w=32u l=0.13u ng=16
+X6 vctrl gate_c vctrl vss sg13_lv_nmos w=14.4u l=0.5u ng=12 rfmode=1
+X7 vctrl gate_d vctrl vss sg13_lv_nmos w=14.4u l=0.5u ng=12 rfmode=1
+.ends qvco_core
+"""
+
+
+def test_varactor_gates_are_found_in_the_core_alone(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(CORE)
+    assert bench_module().varactor_gates(path) == [f"xqvco.xcore.{name}" for name in ("gate_a", "gate_b", "gate_c", "gate_d")]
+
+
+def test_a_core_without_its_four_varactors_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(CORE.replace("X7 vctrl gate_d vctrl vss sg13_lv_nmos w=14.4u l=0.5u ng=12 rfmode=1\n", ""))
+    with pytest.raises(MeasureError):
+        bench_module().varactor_gates(path)

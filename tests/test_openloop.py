@@ -42,3 +42,27 @@ def test_odd_shift_of_opposite_charges():
     inside = times <= shifts[0][-1]
     extra = np.trapezoid((control[inside] - 0.6) * 400e6, times[inside])
     assert odd[-1] == pytest.approx(-extra / 6.4e9, rel=0.02)
+
+
+def test_lag_takes_its_share_times_tau_of_the_phase():
+    # The gates' slow part z follows vctrl with tau, so the varactors miss a (v - z) at every moment,
+    # whose integral is a tau times vctrl's whole move
+    share, tau = 0.11, 6e-9
+    lagged = openloop.OpenLoop(*TABLE, *CURVE, R1, C1, C2, R3, C3, lag=(share, tau))
+    plain = model()
+    _, control, phase = plain.run(0.6, 0.0, 2e-6, [10e-9], [1e-9])
+    _, lagged_control, lagged_phase = lagged.run(0.6, 0.0, 2e-6, [10e-9], [1e-9])
+    assert lagged_control == pytest.approx(control, abs=1e-12)
+    assert phase[-1] - lagged_phase[-1] == pytest.approx(400e6 * share * tau * (control[-1] - 0.6), rel=1e-2)
+
+
+def test_pump_delay_moves_the_charge_later():
+    delayed = openloop.OpenLoop(*TABLE, *CURVE, R1, C1, C2, R3, C3, pump_delay=0.4e-9)
+    times = np.arange(0, 40e-9, 10e-12)
+    assert delayed.currents(times, [10e-9], [1e-9]) == pytest.approx(model().currents(times, [10.4e-9], [1e-9]))
+
+
+@pytest.mark.parametrize("bad", [-1e-12, 1e-9, np.nan, "no"])
+def test_pump_delay_refuses_what_it_cannot_mean(bad):
+    with pytest.raises(openloop.MeasureError):
+        openloop.OpenLoop(*TABLE, *CURVE, R1, C1, C2, R3, C3, pump_delay=bad)

@@ -164,8 +164,9 @@ CI run of 78abf7a:
 The whole loop on transistors runs outside CI with `make lock-full`: antisymmetric pairs of
 steps past the static phase error (±20 ps and ±0.5 ns) at typical on the extracted core,
 each run started at the loop's own equilibrium. `doc/lock_full.rst` gives the method and
-every figure. In the runs recorded there (the working tree of this change, four runs of
-about 9300 to 9600 CPU s), every run locked, the odd part of each pair agreed with the
+every figure. In the runs recorded there (the working tree of commit 78abf7a, four runs of
+about 9300 to 9600 CPU s, before the varactors' bias network, the detector's reset and
+the model's pump delay and lag changed, and not run since), every run locked, the odd part of each pair agreed with the
 model within 10.7% (±20 ps) and 4.58% (±0.5 ns) by the three-figure measure, and the
 single ±0.5 ns runs within 3.40 and 5.71%. The single ±20 ps runs read 42.2 and 26.4%,
 because the transistors' static phase error is 2.8 ps above the charge table's, and that
@@ -209,7 +210,8 @@ The loop is an integer-N charge-pump PLL after the 3.96 GHz UWB synthesizer of
   starts.
 - Each tank carries a 4-bit binary bank of switched MIM cells with floating-switch
   bottom plates and an sg13_lv_nmos varactor (rfmode=1) coupled through a MIM and biased
-  by its own rppd divider. Band code 0 is the highest frequency. The coil is a pi model
+  through 5 kΩ from an rppd divider of 1.3 and 4.8 kΩ, so that the gates' bias takes back
+  a step of vctrl in about 7 ns, well above the loop's bandwidth. Band code 0 is the highest frequency. The coil is a pi model
   of 1.98 nH with Q = 10 at 6.4 GHz and 27 °C, whose series resistance follows TopMetal2's
   3800 ppm/K.
 - The charge pump switches on the source side of its current sources, with its turn-off
@@ -732,7 +734,8 @@ run any deck again there with `ngspice -b DECK.sp`.
 | `loop_cnode.sp` | capacitance of the control node (QVCO and window comparator) at 4 MHz |
 | `loop_filter.sp` | R1, C1, C2, R3 and C3, each device of lpf copied from the netlist and simulated alone |
 | `loop_hold.sp` | vmid and the Thevenin resistance of the pump node with hold high |
-| `loop_pump.sp` | net charge of one reference cycle through refbuf, pfd, cp, bias and lpf, -1 to +1 ns |
+| `loop_pump.sp` | net charge of one reference cycle through refbuf, pfd, cp, bias and lpf, -1 to +1 ns, and the charge's delay |
+| `loop_varactor.sp` | AC run of the QVCO at the lock point: the share of vctrl that the varactor gates follow, and their time constant |
 | `loop_divider.sp` | whether the divider divides 7.5 and 9 GHz by 32 |
 | `loop_settle.sp` | the settling run |
 | `loop_open.sp` | pump, filter, QVCO and divider on transistors after known detector pulses, loop open |
@@ -741,6 +744,18 @@ run any deck again there with `ngspice -b DECK.sp`.
 The tuning runs are short and read 10 to 20 MHz high, nearly the same at every point, so
 every curve is moved by the difference between one 8 ns run of the whole oscillator at the
 lock point and the short run.
+
+Two dynamics of the transistors enter the models beside the curves and the charge table.
+The pump's charge reaches the filter later than the ideal pulse from the earlier detector
+edge (0.2 to 0.5 ns over the corners), read as the centre of charge of the charge table's
+runs of 50 ps and more. The varactor gates are AC-coupled to the tanks, so they first
+follow a share a of a step of vctrl (0.03 to 0.06) and their bias takes it back with a
+time constant tau (about 7 ns); the varactors see (1 - a) vctrl plus a times vctrl
+followed with tau, a fourth state of the filter's network in `qpll.loop`, and the loop's
+transfer gains (1 + s tau (1 - a)) / (1 + s tau). Each bench prints `pump_delay_ps`,
+`varactor_share` and `varactor_tau_ns`. The loop parameter file, and with it the jitter
+budget and the logic's real-number model, leaves both out; at about 7 ns the lag moves the
+loop gain by under 1% at 6 MHz, and 0.5 ns of delay costs about 1° of phase there.
 
 The model bench (`model`) measures all 16 bands, picks the band whose frequency at vmid
 is nearest 6.4 GHz as the band search does, and writes `loop_params.txt` and
@@ -766,6 +781,7 @@ measures the blocks again and runs the split run that the specification allows:
    edges, 55 ns after release, is compared with the model's (`qpll/openloop.py`). The runs
    must show 32 VCO cycles in every feedback period and a correction of the right sign:
    C1's voltage moves with the detector's offset and the divided edges move the other way.
+   The model takes the pump's delay and the varactors' lag.
 
 The detector's flops can power up set, which would pump for the whole first feedback
 period. Every whole-loop run therefore starts with hold high, with the pump node held at
@@ -779,8 +795,9 @@ in the open-loop runs). Power is the mean of the two open-loop runs at their end
 
 The model's response is a per-cycle simulation of the loop (`qpll.loop.CycleModel`).
 Each reference cycle the measured charge table gives the charge for the cycle's offset,
-which is spread over the pulse into the filter's network, and the tuning curve turns
-vctrl into VCO phase. It starts from the same step and control voltage as the settling
+which is spread over the pulse into the filter's network from the pump's delay after the
+earlier edge, and the tuning curve turns vctrl into VCO phase. The settling run's
+oscillator is the curve itself, so there the model leaves out the varactors' lag. It starts from the same step and control voltage as the settling
 run. `model_error_pct` is the largest of the curve difference as a share of the step and
 the errors of the natural frequency and damping of a second-order step response fitted to
 each curve, whose final value is held at the lock rule's static error. The bench also
@@ -815,7 +832,6 @@ error are not met, because the samplers' aperture magnifies a duty error, and th
 exchange states leave more of the samplers' instants than the 0.1° budgeted, which puts
 the phase reading over its row at fast. Four cases at the crossings of the specification's
 ranges are listed: three gains near lock from the detector's output chain, and the
-pulled-ring reading at fast-hot. The lock bench's open-loop check misses its 7.5% row at slow (8.02%), because
-the QVCO's gain lags a step of vctrl while the model's tuning curve is static, and single
-whole-loop runs of ±20 ps still differ from the model through a 2.8 ps gap in the static
-phase error. CI's CPU time is over its 150 minutes.
+pulled-ring reading at fast-hot. Single whole-loop runs of ±20 ps differed from the model
+through a 2.8 ps gap in the static phase error (`make lock-full`, recorded before the
+varactors' bias network and the model's pump delay and lag changed, and not run again). CI's CPU time is over its 150 minutes.
