@@ -145,12 +145,17 @@ def tuning_points(runner, code, highest, points, name):
     50 steps a cycle."""
     mask = sum(1 << TUNE_POINTS.index(point) for point in points)
     for _ in range(2):
-        place, _ = runner.run("loop_tune", name, {"code": code, "highest_hz": f"{highest:.4e}", "points": mask})
-        found = {}
+        place, log = runner.run("loop_tune", name, {"code": code, "highest_hz": f"{highest:.4e}", "points": mask},
+                                {"loop_gates.spice": gate_probes(runner)})
+        found, offsets = {}, []
         for point in points:
-            wave = measure.read_wrdata(place / f"tune_{point}.txt", ("osc_i", "vctrl_level"), until=TUNE_STOP)
-            found[point] = (float(np.mean(wave["vctrl_level"])),
+            wave = measure.read_wrdata(place / f"tune_{point}.txt", ("osc_i", "vctrl_level", "gate_level"),
+                                       until=TUNE_STOP)
+            offsets.append(gate_offset(place, log, wave, TUNE_START))
+            found[point] = (float(np.mean(wave["vctrl_level"])) - offsets[-1],
                             measure.frequency(wave["time"], wave["osc_i"], 0.0, TUNE_START))
+        print(f"loop: {name}: varactor gates {min(offsets) * 1e3:+.1f} to {max(offsets) * 1e3:+.1f} mV off their bias,"
+              " each point moved to the control that a settled run would need", flush=True)
         top = max(f for _, f in found.values())
         if top <= highest:
             return found, highest
@@ -261,33 +266,74 @@ def oscillator(runner, code, vctrl):
 
     The delay is taken from the last VCO edge before the feedback's first edge after 3 ns, so it is the
     divider's delay modulo one VCO period."""
-    place, _ = runner.run("loop_oscillator", "oscillator", {"code": code, "vctrl": f"{vctrl:.5f}"})
-    wave = measure.read_wrdata(place / "oscillator.txt", ("osc_i", "v(fb)", "out_i"), until=OSCILLATOR_STOP)
+    place, log = runner.run("loop_oscillator", "oscillator", {"code": code, "vctrl": f"{vctrl:.5f}"},
+                            {"loop_gates.spice": gate_probes(runner)})
+    wave = measure.read_wrdata(place / "oscillator.txt", ("osc_i", "v(fb)", "out_i", "gate_level"), until=OSCILLATOR_STOP)
     t, vco, fb = wave["time"], wave["osc_i"], wave["v(fb)"]
     fb_edges = measure.crossings(t, fb, runner.vdd / 2, start=OSCILLATOR_START)
     delay = lock.delay_to_edge(fb_edges, measure.crossings(t, vco, 0.0))
     rise = measure.edge_time(t, fb, 0.1 * runner.vdd, 0.9 * runner.vdd, start=fb_edges[0] - 200e-12)
     amplitude = float(np.ptp(wave["out_i"][t >= OSCILLATOR_START])) / 2
-    return measure.frequency(t, vco, start=OSCILLATOR_START), delay, rise, amplitude
+    offset = gate_offset(place, log, wave, OSCILLATOR_START)
+    return measure.frequency(t, vco, start=OSCILLATOR_START), delay, rise, amplitude, offset
+
+
+def core_lines(netlist):
+    """The device lines of subcircuit qvco_core, split into lower-case words."""
+    lines, inside = [], False
+    for line in Path(netlist).read_text(errors="replace").splitlines():
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == "qvco_core"
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0][0] == "x":
+            lines.append(words)
+    return lines
 
 
 def varactor_gates(netlist):
     """Hierarchical names of the varactor gates in the core's netlist: the gates of the transistors marked
     rfmode=1 in subcircuit qvco_core, which the qvco wrapper holds as xcore."""
-    gates, inside = [], False
-    for line in Path(netlist).read_text(errors="replace").splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == "qvco_core"
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0][0] in "xX" and "rfmode=1" in words and len(words) > 4:
-            gates.append(f"xqvco.xcore.{words[2].lower()}")
+    gates = [f"xqvco.xcore.{words[2]}" for words in core_lines(netlist) if "rfmode=1" in words and len(words) > 4]
     if len(gates) != 4:
         raise MeasureError(f"found {len(gates)} varactors marked rfmode=1 in qvco_core, not 4")
     return gates
+
+
+def varactor_bias(netlist):
+    """The varactor gates and the node that biases them: the one far end of the rppd resistors from the gates."""
+    gates = varactor_gates(netlist)
+    local = {gate.rsplit(".", 1)[1] for gate in gates}
+    ends = set()
+    for words in core_lines(netlist):
+        if len(words) > 4 and words[4] == "rppd" and (words[1] in local) != (words[2] in local):
+            ends.add(words[2] if words[1] in local else words[1])
+    if len(ends) != 1:
+        raise MeasureError(f"the varactor gates' resistors end on {len(ends)} nodes, not one bias node")
+    return gates, f"xqvco.xcore.{ends.pop()}"
+
+
+def gate_probes(runner):
+    """A netlist fragment that saves the varactor gates and their bias node, and names their mean and the bias
+    for the decks' control blocks."""
+    gates, bias = varactor_bias(runner.netlist)
+    return "\n".join([
+        "* varactor gates and their bias node, found by benches/loop.py in the core's netlist",
+        ".save " + " ".join(f"v({node})" for node in [*gates, bias]),
+        ".control",
+        f'set gate_mean = "({" + ".join(f"v({gate})" for gate in gates)}) / {len(gates)}"',
+        f'set gate_bias = "v({bias})"',
+        ".endc",
+    ]) + "\n"
+
+
+def gate_offset(place, log, wave, start):
+    """How far the gates' mean sits from their bias's DC level over the window from start: the varactors
+    then see vctrl less this, against a run whose gates have settled."""
+    return float(np.mean(wave["gate_level"][wave["time"] >= start])) - measure.value(log, "bias_level")
 
 
 def varactor_lag(runner, code, vlock):
@@ -394,8 +440,8 @@ def measure_blocks(runner, all_bands):
 
     # Move every curve onto a longer run of the whole oscillator at the lock point, because the short
     # tuning runs can read high and the settling and transistor runs start from that point
-    frequency, delay, rise, amplitude = oscillator(runner, band, vlock)
-    offset = frequency - TARGET_HZ
+    frequency, delay, rise, amplitude, gates = oscillator(runner, band, vlock)
+    offset = frequency - float(np.interp(vlock - gates, *curves[band]))
     curves = {code: (vctrl, f + offset) for code, (vctrl, f) in curves.items()}
     band, _ = loop.calibrated_band(curves, vmid, TARGET_HZ) if all_bands else (band, None)
     vlock, _ = bands.solve(*curves[band], TARGET_HZ)
@@ -452,7 +498,8 @@ def model(runner, helpers=True, all_bands=True):
             f"Loop parameters measured by the model bench at {runner.corner}",
             "vwin_low_v and vwin_high_v are the design values, not measured",
             "div_delay_s is read modulo one VCO period, from the VCO edge just before the feedback edge",
-            f"curves are runs of 1.7 ns moved by {blocks['curve_offset'] / 1e6:.1f} MHz onto a run of 8 ns at the lock point",
+            f"curves are runs of 1.7 ns moved by {blocks['curve_offset'] / 1e6:.1f} MHz onto a run of 8 ns at the lock point,"
+            " each point at the control that a run with settled varactor gates would need",
         ])
         print(f"loop: wrote {path}", flush=True)
     else:

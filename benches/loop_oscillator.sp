@@ -40,14 +40,22 @@ xload_count clk_count 0 cap_cmim w=2.5u l=2.5u m=1
 
 .tran 1p 8n 0 3p
 .save v(osc_i_p) v(osc_i_n) v(fb) v(i_p) v(i_n)
+.include loop_gates.spice
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* The varactor gates' bias at the operating point, which their mean returns to once settled
+op
+let bias_level = $gate_bias
+print bias_level
+destroy all
 run
 let osc_i = v(osc_i_p) - v(osc_i_n)
 let out_i = v(i_p) - v(i_n)
-wrdata oscillator.txt osc_i v(fb) out_i
+let gate_level = $gate_mean
+wrdata oscillator.txt osc_i v(fb) out_i gate_level
 echo "oscillator run done"
 .endc
 .end

@@ -49,10 +49,17 @@ xreplica_load_n 0 replica_n 0 0 sg13_lv_nmos w=7u l=0.13u ng=7 m=1
 .csparam points={points}
 .csparam supply={vdd}
 .save v(osc_i_p) v(osc_i_n) v(vctrl)
+.include loop_gates.spice
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* The varactor gates' bias at the operating point, which their mean returns to once settled
+op
+let bias_level = $gate_bias
+print bias_level
+destroy all
 
 * Sweep the points of the window that bit k of points asks for (vsel = k/4), with at least 50
 * steps a cycle at the band's highest frequency. Each run starts again from the initial
@@ -69,7 +76,8 @@ foreach point 0 1 2 3 4
     tran 1p 1.7n 0.9n $&max_step
     let osc_i = v(osc_i_p) - v(osc_i_n)
     let vctrl_level = v(vctrl)
-    wrdata tune_{$vsel}.txt osc_i vctrl_level
+    let gate_level = $gate_mean
+    wrdata tune_{$vsel}.txt osc_i vctrl_level gate_level
     echo "tune point $vsel done"
     destroy all
   end

@@ -76,7 +76,7 @@ Whole-loop run started off its equilibrium
    static phase error is still 2.8 ps higher on the transistors than the charge table
    gives, which is 14% of a 20 ps step.
 
-QVCO gain lags the model in the open-loop check
+QVCO gain lags the model in the open-loop check (open)
    The lock bench's open-loop check (``signoff sim signoff/qpll.toml lock``) missed its
    7.5% row at slow with 8.0%, against 4.7% at typical. At both corners the divided edges
    move 3 to 6 ps less than the model's from 5 to 20 ns after the detector's pulses, while
@@ -106,25 +106,39 @@ QVCO gain lags the model in the open-loop check
    The row stays open; the next attempt is a gate bias network with a time constant of a
    few ns (it loads the tank more), or a settled slope read at the lock point.
 
-   Attempt 2, the fix. An AC run of the core at the lock point (``benches/loop_varactor.sp``)
-   put the gates' share at 0.113 and their time constant at 25.3 ns at typical: each gate
-   sees 20 kΩ, and the four share vbv, whose divider is 4.1 kΩ seen from it. The gates now
-   take 5 kΩ each and the divider 1.3 kΩ over 4.8 kΩ (200 µA), which puts the time
-   constant near 7 ns, adds about 5% to the tank's loss and lowers the gate resistors'
-   noise. The curves' 1.0 to 1.7 ns windows then read the slope that the loop sees: at
-   slow the transistors' divided edges ended 0.3 ps from the model's in place of 4.3 ps
-   (the lock bench at slow on the hand-edited netlists, ``signoff sim`` with the old
-   model, which gave 8.59%, the early difference now dominating). Two causes were left
-   in the first 10 ns, both now in the model. The pump's charge comes 0.2 to 0.5 ns
-   later than the pulse that the model spread it over (detector and pump delay, read
-   from the centre of charge of the charge table's runs of 50 ps and more: C1's node
-   moved 0.5 ns behind the model's in the same runs), and the gates' lag (share and time
-   constant fitted to the AC run) is a fourth state of the filter in ``qpll.loop`` and
-   ``qpll.openloop``. With both, the saved open-loop runs on the new network differ from
-   the model by 2.32, 6.04 and 3.06% at typical, slow and fast (the runs of ``signoff
-   sim signoff/qpll.toml lock`` at each corner on the hand-edited netlists, read again
-   with the new model); on the old network the same model leaves 8.0% at slow, from the
-   curves' slope.
+   Attempt 2, a faster gate bias network, tried and taken back. An AC run of the core at
+   the lock point (``benches/loop_varactor.sp``) put the gates' share at 0.113 and their
+   time constant at 25.3 ns at typical: each gate sees 20 kΩ, and the four share vbv,
+   whose divider is 4.1 kΩ seen from it. With 5 kΩ gates and a 1.3 kΩ over 4.8 kΩ divider
+   (7 ns) the curves' 1.0 to 1.7 ns windows read the slope that the loop sees: at slow the
+   divided edges ended 0.3 ps from the model's in place of 4.3 ps. Two causes were then
+   left in the first 10 ns, and both are now in the model. The pump's charge comes 0.2 to
+   0.5 ns later than the pulse that the model spread it over (the detector and pump's
+   delay, read from the centre of charge of the charge table's runs of 50 ps and more;
+   C1's node moved 0.5 ns behind the model's in the same runs), and the gates' lag (share
+   and time constant fitted to the AC run) is a fourth state of the filter in
+   ``qpll.loop`` and ``qpll.openloop``. With both, the lock bench's runs on that network
+   (``signoff sim signoff/qpll.toml lock`` at each corner on hand-edited netlists, read
+   again with the new model) differed from the model by 2.32, 6.04 and 3.06% at typical,
+   slow and fast. But the network costs the tank about 4% more loss: at slow-cold
+   (``signoff sim crossings/crossings.toml startup``) band code 15 no longer built up to a
+   steady quadrature from either kick, and the worst I/Q error of 20 samples at fast rose
+   from 1.63 to 2.12°. The gates went back to 20 kΩ; the model keeps the pump's delay and
+   the gates' lag. On the 20 kΩ network the saved lock-bench runs that gave 4.72, 8.02 and
+   4.94% above, read again with that model, differ by 1.45, 7.95 and 3.03% at typical,
+   slow and fast: the miss at slow is the curves' slope.
+
+   Attempt 3, the curves read against the gates' own bias. The tuning and oscillator
+   decks now save the four gates and their bias node, and each point is placed at vctrl
+   less the gates' mean offset from the bias's DC level over the point's window, the
+   control that a run with settled gates would need for the same varactor bias. At slow
+   the gates sat 4.8 mV below their bias at the 0.57 V point and 2.3 mV below at 0.68 V,
+   and 3.1 mV below in the 8 ns run. With that and the pump's delay and the gates' lag,
+   the saved lock-bench runs (the slow run of ``signoff sim signoff/qpll.toml lock`` on
+   the tree of ee81fb0, and the typical and fast runs that gave 4.72 and 4.94%), with
+   their tuning and oscillator decks run again, differ from the model by 2.78, 5.85 and
+   5.23% at typical, slow and fast. The phase moved at 55 ns differs by 2.7, 5.7 and
+   3.3% the other way at fast, so what is left is of either sign.
 
 Detector powered up set
    At fast the first check runs drifted away from lock, with C1 falling even when the

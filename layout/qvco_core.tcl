@@ -88,10 +88,8 @@ dev VAR  sg13_lv_nmos  {w 1.2 l 0.5 nf 12 conn_gates 1 guard 1 viadrn 75 viasrc 
 dev PINV sg13_lv_pmos  {w 1 l 0.13 nf 1 guard 1}     ;# band inverter
 dev NINV sg13_lv_nmos  {w 1 l 0.13 nf 1 guard 1}     ;# band inverter, 1 um so its gate via clears its stripes
 dev RG   rppd {w 2 l 3 bar 0 guard 0}                ;# coupling-gate resistor, 422 ohm
-dev RB   rppd {w 0.5 l 38 bar 0 guard 0}             ;# bank bias, 20 kohm
-dev RV   rppd {w 0.5 l 9.5 bar 0 guard 0}            ;# varactor gate bias, 5 kohm
-dev RDT  rppd {w 0.5 l 2.4 bar 0 guard 0}            ;# top of the varactor bias divider
-dev RDB  rppd {w 0.5 l 9.2 bar 0 guard 0}            ;# bottom of the varactor bias divider
+dev RB   rppd {w 0.5 l 38 bar 0 guard 0}             ;# bank and varactor bias, 20 kohm
+dev RDT  rppd {w 0.5 l 9.8 bar 0 guard 0}            ;# top of the varactor bias divider
 dev CV   cap_cmim {w 20 l 20}                        ;# varactor coupling MIM
 dev CDV  cap_cmim {w 10 l 10}                        ;# varactor bias decoupling
 # bank bit k: 2^k units a side (unit sizes from the schematic), switch 2^k x 4 um
@@ -278,8 +276,8 @@ proc half {side p n} {
     set yr1 [expr {$yvm - 1.37 - 0.5 - 0.45}]
     set yr2 [expr {$yr1 - 1.5}]
     set yvb [expr {$yr2 - 1.3}]
-    put RV [X [expr {$uP+4.99}]] $yr1 90
-    put RV [X [expr {$uN-4.99}]] $yr2 90
+    put RB [X [expr {$uP+19.24}]] $yr1 90
+    put RB [X [expr {$uN-19.24}]] $yr2 90
     foreach {u yr} [list $uP $yr1 $uN $yr2] {
         ustack 3 5 $u [expr {$yv-11.0}] 0.6 0.6
         ustack 2 4 $u [expr {$yvm+0.82}]
@@ -287,12 +285,12 @@ proc half {side p n} {
         ustack 2 4 $u $yr 0.2 0.2
         upad metal2 $u $yr
     }
-    foreach {u yr} [list [expr {$uP+9.98}] $yr1 [expr {$uN-9.98}] $yr2] {
+    foreach {u yr} [list [expr {$uP+38.48}] $yr1 [expr {$uN-38.48}] $yr2] {
         uvia 2 $u $yr 0.2 0.2
         upad metal2 $u $yr
         urect metal3 [expr {$u-0.2}] $yvb [expr {$u+0.2}] [expr {$yr+0.15}]
     }
-    urect metal3 [expr {-$::C}] [expr {$yvb-0.2}] [expr {$uN-9.78}] [expr {$yvb+0.2}]
+    urect metal3 [expr {-$::C}] [expr {$yvb-0.2}] [expr {$uP+38.68}] [expr {$yvb+0.2}]
     reach vbv $yvb
     set ::yhalf_bot [expr {$yvb - 1.5}]
     # spines, from the top straps down to the varactor taps
@@ -383,20 +381,21 @@ foreach k {0 1 2 3} {
 # divider: RDT vdd -> vbv east of the channel, RDB vbv -> vss to the west,
 # CDV vbv to vss
 set yd [expr {$y - 1.0}]
-put RDT [expr {$line(vbv) + 1.44}] $yd 90
+put RDT [expr {$line(vbv) + 5.14}] $yd 90
 stack 2 4 $line(vbv) $yd 0.2 0.2
-via 2 [expr {$line(vbv) + 2.88}] $yd 0.2 0.2
+via 2 [expr {$line(vbv) + 10.28}] $yd 0.2 0.2
 pad metal2 $line(vbv) $yd
-pad metal2 [expr {$line(vbv) + 2.88}] $yd
-rect metal3 [expr {$line(vbv)+2.73}] [expr {$yd-0.15}] $line(vdd) [expr {$yd+0.15}]
+pad metal2 [expr {$line(vbv) + 10.28}] $yd
+rect metal3 $line(vdd) [expr {$yd-0.15}] [expr {$line(vbv)+10.43}] [expr {$yd+0.15}]
 via 3 $line(vdd) $yd
+rect metal3 [expr {$line(vbv)+10.13}] [expr {$yd-0.15}] [expr {$line(vbv)+10.43}] [expr {$yd+0.15}]
 set yb [expr {$yd - 2.0}]
-put RDB [expr {$line(vss) - 4.84}] $yb 90
+put RB [expr {$line(vss) - 19.24}] $yb 90
 stack 2 4 $line(vss) $yb 0.2 0.2
-via 2 [expr {$line(vss) - 9.68}] $yb 0.2 0.2
+via 2 [expr {$line(vss) - 38.48}] $yb 0.2 0.2
 pad metal2 $line(vss) $yb
-pad metal2 [expr {$line(vss) - 9.68}] $yb
-rect metal3 [expr {$line(vss) - 9.83}] [expr {$yb-0.15}] $line(vbv) [expr {$yb+0.15}]
+pad metal2 [expr {$line(vss) - 38.48}] $yb
+rect metal3 [expr {$line(vss) - 38.63}] [expr {$yb-0.15}] $line(vbv) [expr {$yb+0.15}]
 via 3 $line(vbv) $yb
 set ycd [expr {$yb - 8.0}]
 put CDV -12.0 $ycd

@@ -398,6 +398,11 @@ X4 vctrl gate_b vctrl vss sg13_lv_nmos w=14.4u l=0.5u ng=12 rfmode=1
 X5 i_n i_p vss vss sg13_lv_nmos w=32u l=0.13u ng=16
 X6 vctrl gate_c vctrl vss sg13_lv_nmos w=14.4u l=0.5u ng=12 rfmode=1
 X7 vctrl gate_d vctrl vss sg13_lv_nmos w=14.4u l=0.5u ng=12 rfmode=1
+X8 gate_a VBV vss rppd l=38u w=0.5u
+X9 vbv gate_b vss rppd l=38u w=0.5u
+X10 gate_c vbv vss rppd l=38u w=0.5u
+X11 gate_d vbv vss rppd l=38u w=0.5u
+X12 vdd vbv vss rppd l=9.8u w=0.5u
 .ends qvco_core
 """
 
@@ -413,3 +418,17 @@ def test_a_core_without_its_four_varactors_fails(tmp_path):
     path.write_text(CORE.replace("X7 vctrl gate_d vctrl vss sg13_lv_nmos w=14.4u l=0.5u ng=12 rfmode=1\n", ""))
     with pytest.raises(MeasureError):
         bench_module().varactor_gates(path)
+
+
+def test_the_gates_bias_node_is_their_resistors_far_end(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(CORE)
+    gates, bias = bench_module().varactor_bias(path)
+    assert len(gates) == 4 and bias == "xqvco.xcore.vbv"
+
+
+def test_gates_on_two_bias_nodes_fail(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(CORE.replace("X11 gate_d vbv vss", "X11 gate_d vbv2 vss"))
+    with pytest.raises(MeasureError):
+        bench_module().varactor_bias(path)

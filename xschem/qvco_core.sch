@@ -158,10 +158,10 @@ C {lab_pin.sym} 20 1470 0 1 {name=l96 lab=vctrl}
 C {lab_pin.sym} 20 1530 0 1 {name=l97 lab=vctrl}
 C {lab_pin.sym} 20 1500 0 1 {name=l98 lab=vss}
 T {Kvco 410 MHz/V near 6.4 GHz, 1.2 um fingers} 60 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1700 0 0 {name=RVI1 w=0.5u l=9.5u b=0 m=1 body=vss model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 1700 0 0 {name=RVI1 w=0.5u l=38u b=0 m=1 body=vss model=rppd spiceprefix=X}
 C {lab_pin.sym} 0 1670 0 0 {name=l99 lab=vi_p}
 C {lab_pin.sym} 0 1730 0 0 {name=l100 lab=vbv}
-T {5k, gate bias: with the gate near 720 fF its time constant is about 6 ns, so the tuning gain follows vctrl far above the loop bandwidth; seen through the 600 fF it adds about 5% to the tank loss} 40 1680 0 0 0.2 0.2 {}
+T {20k, gate bias, light tank load} 40 1680 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 1300 0 0 {name=CVI2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1270 0 0 {name=l101 lab=i_n}
 C {lab_pin.sym} 800 1330 0 0 {name=l102 lab=vi_n}
@@ -172,10 +172,10 @@ C {lab_pin.sym} 820 1470 0 1 {name=l104 lab=vctrl}
 C {lab_pin.sym} 820 1530 0 1 {name=l105 lab=vctrl}
 C {lab_pin.sym} 820 1500 0 1 {name=l106 lab=vss}
 T {Kvco 410 MHz/V near 6.4 GHz, 1.2 um fingers} 860 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 1700 0 0 {name=RVI2 w=0.5u l=9.5u b=0 m=1 body=vss model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 800 1700 0 0 {name=RVI2 w=0.5u l=38u b=0 m=1 body=vss model=rppd spiceprefix=X}
 C {lab_pin.sym} 800 1670 0 0 {name=l107 lab=vi_n}
 C {lab_pin.sym} 800 1730 0 0 {name=l108 lab=vbv}
-T {5k, gate bias: with the gate near 720 fF its time constant is about 6 ns, so the tuning gain follows vctrl far above the loop bandwidth; seen through the 600 fF it adds about 5% to the tank loss} 840 1680 0 0 0.2 0.2 {}
+T {20k, gate bias, light tank load} 840 1680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -400 0 0 {name=MPQ1 l=0.13u w=48u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -400 0 0 {name=l119 lab=q_n}
 C {lab_pin.sym} 2260 -370 0 1 {name=l120 lab=q_p}
@@ -318,10 +318,10 @@ C {lab_pin.sym} 2260 1470 0 1 {name=l214 lab=vctrl}
 C {lab_pin.sym} 2260 1530 0 1 {name=l215 lab=vctrl}
 C {lab_pin.sym} 2260 1500 0 1 {name=l216 lab=vss}
 T {Kvco 410 MHz/V near 6.4 GHz, 1.2 um fingers} 2300 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2240 1700 0 0 {name=RVQ1 w=0.5u l=9.5u b=0 m=1 body=vss model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2240 1700 0 0 {name=RVQ1 w=0.5u l=38u b=0 m=1 body=vss model=rppd spiceprefix=X}
 C {lab_pin.sym} 2240 1670 0 0 {name=l217 lab=vq_p}
 C {lab_pin.sym} 2240 1730 0 0 {name=l218 lab=vbv}
-T {5k, gate bias: with the gate near 720 fF its time constant is about 6 ns, so the tuning gain follows vctrl far above the loop bandwidth; seen through the 600 fF it adds about 5% to the tank loss} 2280 1680 0 0 0.2 0.2 {}
+T {20k, gate bias, light tank load} 2280 1680 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3040 1300 0 0 {name=CVQ2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 3040 1270 0 0 {name=l219 lab=q_n}
 C {lab_pin.sym} 3040 1330 0 0 {name=l220 lab=vq_n}
@@ -332,18 +332,18 @@ C {lab_pin.sym} 3060 1470 0 1 {name=l222 lab=vctrl}
 C {lab_pin.sym} 3060 1530 0 1 {name=l223 lab=vctrl}
 C {lab_pin.sym} 3060 1500 0 1 {name=l224 lab=vss}
 T {Kvco 410 MHz/V near 6.4 GHz, 1.2 um fingers} 3100 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3040 1700 0 0 {name=RVQ2 w=0.5u l=9.5u b=0 m=1 body=vss model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3040 1700 0 0 {name=RVQ2 w=0.5u l=38u b=0 m=1 body=vss model=rppd spiceprefix=X}
 C {lab_pin.sym} 3040 1670 0 0 {name=l225 lab=vq_n}
 C {lab_pin.sym} 3040 1730 0 0 {name=l226 lab=vbv}
-T {5k, gate bias: with the gate near 720 fF its time constant is about 6 ns, so the tuning gain follows vctrl far above the loop bandwidth; seen through the 600 fF it adds about 5% to the tank loss} 3080 1680 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4800 900 0 0 {name=RDT w=0.5u l=2.4u b=0 m=1 body=vss model=rppd spiceprefix=X}
+T {20k, gate bias, light tank load} 3080 1680 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4800 900 0 0 {name=RDT w=0.5u l=9.8u b=0 m=1 body=vss model=rppd spiceprefix=X}
 C {lab_pin.sym} 4800 870 0 0 {name=l237 lab=vdd}
 C {lab_pin.sym} 4800 930 0 0 {name=l238 lab=vbv}
-T {1.3k, varactor gates at 0.79 vdd; about 1k seen from vbv, so the four gates' common charge after a vctrl step drains in a few ns} 4840 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4800 1100 0 0 {name=RDB w=0.5u l=9.2u b=0 m=1 body=vss model=rppd spiceprefix=X}
+T {5.2k, varactor gates at 0.79 vdd} 4840 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4800 1100 0 0 {name=RDB w=0.5u l=38u b=0 m=1 body=vss model=rppd spiceprefix=X}
 C {lab_pin.sym} 4800 1070 0 0 {name=l239 lab=vbv}
 C {lab_pin.sym} 4800 1130 0 0 {name=l240 lab=vss}
-T {4.8k, 200 uA divider} 4840 1080 0 0 0.2 0.2 {}
+T {19.7k, 48 uA divider} 4840 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 5120 1100 0 0 {name=CDV model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 5120 1070 0 0 {name=l241 lab=vbv}
 C {lab_pin.sym} 5120 1130 0 0 {name=l242 lab=vss}

@@ -210,8 +210,7 @@ The loop is an integer-N charge-pump PLL after the 3.96 GHz UWB synthesizer of
   starts.
 - Each tank carries a 4-bit binary bank of switched MIM cells with floating-switch
   bottom plates and an sg13_lv_nmos varactor (rfmode=1) coupled through a MIM and biased
-  through 5 kΩ from an rppd divider of 1.3 and 4.8 kΩ, so that the gates' bias takes back
-  a step of vctrl in about 7 ns, well above the loop's bandwidth. Band code 0 is the highest frequency. The coil is a pi model
+  by its own rppd divider. Band code 0 is the highest frequency. The coil is a pi model
   of 1.98 nH with Q = 10 at 6.4 GHz and 27 °C, whose series resistance follows TopMetal2's
   3800 ppm/K.
 - The charge pump switches on the source side of its current sources, with its turn-off
@@ -743,19 +742,25 @@ run any deck again there with `ngspice -b DECK.sp`.
 
 The tuning runs are short and read 10 to 20 MHz high, nearly the same at every point, so
 every curve is moved by the difference between one 8 ns run of the whole oscillator at the
-lock point and the short run.
+lock point and the short run. The varactor gates are AC-coupled to the tanks and have not
+settled in the short runs: their mean sits a few mV off their bias, by a different amount
+at each point. Each point is therefore placed at the control voltage that a run with
+settled gates would need for the same varactor bias, vctrl less the gates' offset (the
+decks save the gates and their bias node, which the loop script finds in the core's
+netlist), and the 8 ns run is read the same way.
 
 Two dynamics of the transistors enter the models beside the curves and the charge table.
 The pump's charge reaches the filter later than the ideal pulse from the earlier detector
 edge (0.2 to 0.5 ns over the corners), read as the centre of charge of the charge table's
 runs of 50 ps and more. The varactor gates are AC-coupled to the tanks, so they first
-follow a share a of a step of vctrl (0.03 to 0.06) and their bias takes it back with a
-time constant tau (about 7 ns); the varactors see (1 - a) vctrl plus a times vctrl
+follow a share a of a step of vctrl (0.04 to 0.11 over the corners) and their bias
+takes it back with a time constant tau (25 to 30 ns); the varactors see (1 - a) vctrl plus a times vctrl
 followed with tau, a fourth state of the filter's network in `qpll.loop`, and the loop's
 transfer gains (1 + s tau (1 - a)) / (1 + s tau). Each bench prints `pump_delay_ps`,
 `varactor_share` and `varactor_tau_ns`. The loop parameter file, and with it the jitter
-budget and the logic's real-number model, leaves both out; at about 7 ns the lag moves the
-loop gain by under 1% at 6 MHz, and 0.5 ns of delay costs about 1° of phase there.
+budget and the logic's real-number model, leaves both out: the lag lowers the oscillator's
+gain by up to 5% near 6 MHz at typical (AC run), and 0.5 ns of delay costs about 1° of
+phase there, against a random-jitter row met five times over at its worst corner.
 
 The model bench (`model`) measures all 16 bands, picks the band whose frequency at vmid
 is nearest 6.4 GHz as the band search does, and writes `loop_params.txt` and
