@@ -137,8 +137,9 @@ QVCO gain lags the model in the open-loop check (open)
    the saved lock-bench runs (the slow run of ``signoff sim signoff/qpll.toml lock`` on
    the tree of ee81fb0, and the typical and fast runs that gave 4.72 and 4.94%), with
    their tuning and oscillator decks run again, differ from the model by 2.78, 5.85 and
-   5.23% at typical, slow and fast. The phase moved at 55 ns differs by 2.7, 5.7 and
-   3.3% the other way at fast, so what is left is of either sign.
+   5.23% at typical, slow and fast. At 55 ns the model has moved 2.7% and 5.4% less than
+   the transistors at typical and slow and 3.4% more at fast, so what is left is of
+   either sign.
 
 Detector powered up set
    At fast the first check runs drifted away from lock, with C1 falling even when the
