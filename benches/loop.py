@@ -272,7 +272,9 @@ def oscillator(runner, code, vctrl):
     t, vco, fb = wave["time"], wave["osc_i"], wave["v(fb)"]
     fb_edges = measure.crossings(t, fb, runner.vdd / 2, start=OSCILLATOR_START)
     delay = lock.delay_to_edge(fb_edges, measure.crossings(t, vco, 0.0))
-    rise = measure.edge_time(t, fb, 0.1 * runner.vdd, 0.9 * runner.vdd, start=fb_edges[0] - 200e-12)
+    # 10-90% rise read from 10 to 80%: the edge rings near 90% of the supply, and where its first
+    # peak stayed under 90% the 90% crossing came after the ring, 198 ps against 109 ps at slow
+    rise = 0.8 / 0.7 * measure.edge_time(t, fb, 0.1 * runner.vdd, 0.8 * runner.vdd, start=fb_edges[0] - 200e-12)
     amplitude = float(np.ptp(wave["out_i"][t >= OSCILLATOR_START])) / 2
     offset = gate_offset(place, log, wave, OSCILLATOR_START)
     return measure.frequency(t, vco, start=OSCILLATOR_START), delay, rise, amplitude, offset

@@ -478,13 +478,12 @@ swing, and that CI ran over its CPU budget. The figures below name the run that 
      - ``open_loop_phase`` (project row, 7.5%) in the lock bench at every corner: 4.72,
        8.02 and 4.94% at typical, slow and fast (``signoff sim`` lock at each corner on the
        tree before commit 78abf7a), then open at slow because the QVCO's gain lagged a step
-       of vctrl while the model's tuning curve was static. The varactor gates' bias now
-       settles in about 7 ns (5 kΩ gate resistors, a 1.3 kΩ over 4.8 kΩ divider), and the
-       model takes the pump's delay and the gates' lag, both measured at each corner
-       (``doc/failures.rst``, "QVCO gain lags the model in the open-loop check"): 2.32,
-       6.04 and 3.06% on the lock bench's runs at each corner with that network, read again
-       with that model. ``make lock-full`` at typical, on the tree of 78abf7a, before those
-       changes and not run since: the pairs' odd parts within 10.7% (±20 ps) and 4.58%
+       of vctrl while the model's tuning curve was static. The model now takes the pump's
+       delay and the varactor gates' lag, both measured at each corner, and reads the
+       tuning curves against the gates' own bias (``doc/failures.rst``, "QVCO gain lags
+       the model in the open-loop check", three attempts; a faster gate bias network met
+       the row but cost start-up at slow-cold and was taken back). ``make lock-full`` at
+       typical, on the tree of 78abf7a, before those changes and not run since: the pairs' odd parts within 10.7% (±20 ps) and 4.58%
        (±0.5 ns) by the three-figure measure, the single ±0.5 ns runs within 3.40 and
        5.71%, the single ±20 ps runs 42.2 and 26.4% off through a 2.8 ps gap in the static
        phase error (``doc/lock_full.rst``). ``model_full_loop`` stays pending for that gap.

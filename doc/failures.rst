@@ -141,6 +141,19 @@ QVCO gain lags the model in the open-loop check (open)
    the transistors at typical and slow and 3.4% more at fast, so what is left is of
    either sign.
 
+Feedback rise read after its ring
+   The loop script reads the divider output's 10-90% rise in the 8 ns oscillator run and
+   gives the detector's feedback source in the pump and open-loop decks that edge. The
+   edge rings near 90% of the supply. At slow, with the curves read against the gates'
+   own bias, the lock point moved by 3 mV, the edge's first peak stayed at 1.01 V under
+   the 1.026 V of 90%, and the rise was read after the ring: 198 ps in place of 109 ps.
+   The slower feedback edge moved the charge table by 9 fC at zero offset, and the model
+   bench at slow read a gain near lock of 538 µA, a bandwidth of 7.70 MHz and 1.62 dB of
+   peaking (``signoff sim signoff/qpll.toml model`` at each corner on the tree of
+   cbcd1a1), where the loop and lock benches of the same tree read 311 µA. The rise is
+   now read from 10 to 80% and scaled to 10-90%: 102.8 and 99.4 ps for the two slow runs,
+   48.3 ps at typical (55.2 before) and 35.4 ps at fast (40.2).
+
 Detector powered up set
    At fast the first check runs drifted away from lock, with C1 falling even when the
    feedback was late. The divider's output was high at the operating point, so the DN
