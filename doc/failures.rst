@@ -441,50 +441,13 @@ Control node larger than assumed
    1.1 pF.
 
 Detector and pump gain about twice Icp near lock (open after three attempts)
-   Through the real detector the pump delivers 644, 896 and 485 µA of charge a second of
-   phase offset at typical, slow and fast, against 150 µA (spur bench with the QVCO
-   unloaded, later 624, 856 and 507 µA with its loop loads). The detector's UP minus DN
-   width grows 1.75 to 2.2 ps a ps of offset. Its NOR resets faster when one input is
-   already low, and its output inverters shorten the shorter pulse more than the
-   longer. The first cut is attempt 1. The row stays pending.
-
-   Attempt 2 traced the excess to the chains after the flops. The flops and the NOR pass
-   a 20 ps offset as 20.1 ps of width, but every stage after them, in the detector and
-   in the pump's drivers, stretches the longer pulse and shortens the shorter one,
-   because its nodes settle in about 40 ps against pulses of 100 to 150 ps. Upsized
-   chains brought the gain to 188, 173 and 203 µA at typical, slow and fast, but only with
-   an in-phase overlap of 157 ps at typical and 195 ps at slow, over the 150 ps that the
-   reset row allows. A NAND reset in place of the NOR halved the NOR's own 8 ps shift and
-   gave 185, 160 and 205 µA with a 180 ps reset at slow. Every candidate that met the
-   reset row had a gain of 280 µA or more. The detector and pump were left as they were.
-   Two ways remain for attempt 3: smaller pump switches, so that two low-fanout stages
-   drive them with fast edges, and a reset delay that is mostly the resistor's, so that
-   it spreads far less than the 1.9 times it does now from fast to slow.
-
-   Attempt 3 measured the width at every node and the net pump charge, with fb from
-   20 ps early to 20 ps late and the pump's output held at mid-supply (hand-run decks).
-   The flop outputs carry the offset whole. The later pulse is then cut at each stage
-   before its node has settled. The flop's output falls with a long tail, because the
-   node between its stacked nMOS pulls the dynamic node down by 0.35 V when the clock
-   rises. Every stage after it ran at a fanout of 4 or more, with edges of about 80 ps
-   against pulses of 110 ps, and the pump's switch gates changed width by 3 ps for each
-   ps of offset. The pump's drivers were rebuilt. The p switch is 6 µm instead of 24,
-   and the pump's own replica shrank with it, so that the replica loop keeps the current.
-   The p switch is driven from up through one inverter and the n switch from dn through
-   two. With the detector unchanged, the gain fell to 292, 321 and 321 µA at typical,
-   slow and fast (spur bench), and the pump's rows still hold.
-
-   The detector variants tried in attempt 3 (hand-run, typical) met either the gain or
-   the reset row, never both. A clock device next to the output node with a keeper and
-   a chain at fanout 2 gave 168 µA with a 196 ps reset. Outputs gated by the reset
-   through NAND gates gave 150 µA with a 199 ps reset. A reset taken through an rppd
-   from each flop output, into a gate whose threshold moves against the gate delay,
-   held the reset within 103 to 149 ps at typical, slow, fast and both temperature
-   crossings, but gave 237 µA at typical and 297 µA at slow. Every variant whose UP
-   minus DN width followed the offset grew UP by only 12 ps for fb 20 ps late, under
-   the 16 ps of the pfd_gain_up row, because the reset gate's delay depends on both
-   edges when they arrive within one transition. The gain rows stay unmet after three
-   attempts, and the filter was re-centred for the gain that the detector has.
+   Through the real detector the pump delivers about twice Icp of charge a second of phase
+   offset near lock, because every stage after the flops cuts the later pulse before its
+   node settles. Three attempts are recorded in ``doc/attempts/detector_gain_1.rst`` to
+   ``_3.rst`` (the first cut, 644, 896 and 485 µA; upsized chains and a NAND reset, 185 to
+   205 µA only with a reset of 157 to 195 ps; the pump's drivers rebuilt, 292 to 321 µA,
+   and detector variants that met either the gain or the reset row, never both). The gain
+   rows stay unmet, and the filter was re-centred for the gain that the detector has.
 
 Filter re-centred for twice Icp
    With the filter of the plan, the model bench put the loop at 7.5 MHz at typical and
