@@ -310,7 +310,7 @@ The bus is synchronous to clk_logic, and a read appears on rdata one cycle after
 Electrical characteristics
 --------------------------
 
-The figures below come from the CI run on a clean clone of commit 5fc1c9d on 2026-12-21
+The figures below come from the CI run on a clean clone of commit b1e8ef1 on 2026-12-21
 (``.ci/run``, which runs ``signoff run`` on each configuration in ``signoff/``), at the
 specification's corners: typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives
 wcs) and fast (ff, 1.26 V, -40 °C, passives bcs). The source column says what each figure

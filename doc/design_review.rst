@@ -482,8 +482,10 @@ swing, and that CI ran over its CPU budget. The figures below name the run that 
        delay and the varactor gates' lag, both measured at each corner, and reads the
        tuning curves against the gates' own bias (``doc/failures.rst``, "QVCO gain lags
        the model in the open-loop check", three attempts; a faster gate bias network met
-       the row but cost start-up at slow-cold and was taken back). ``make lock-full`` at
-       typical, on the tree of 78abf7a, before those changes and not run since: the pairs' odd parts within 10.7% (±20 ps) and 4.58%
+       the row but cost start-up at slow-cold and was taken back). In the CI run on a
+       clean clone of b1e8ef1 the row reads 2.76, 5.95 and 5.36% at typical, slow and
+       fast, and is met. ``make lock-full`` at typical, on the tree of 78abf7a, before
+       those changes and not run since: the pairs' odd parts within 10.7% (±20 ps) and 4.58%
        (±0.5 ns) by the three-figure measure, the single ±0.5 ns runs within 3.40 and
        5.71%, the single ±20 ps runs 42.2 and 26.4% off through a 2.8 ps gap in the static
        phase error (``doc/lock_full.rst``). ``model_full_loop`` stays pending for that gap.
@@ -512,7 +514,9 @@ swing, and that CI ran over its CPU budget. The figures below name the run that 
        lags agree within 0.1° (the old lengths otherwise), the lock bench's open-loop runs
        replace its three whole-loop runs at no more CPU (1427 against 1494 CPU s at
        typical), and the flow leaves out the final report's IR drop analysis.
-     - The CPU table of each CI run in the README, from every bench's ``cpu_s``.
+     - The CPU table of each CI run in the README, from every bench's ``cpu_s``. The CI
+       run on a clean clone of b1e8ef1 took 184.6 CPU minutes (benches 180.4), 30.7
+       minutes on 8 cores: still over 150, on the pending list (``ci_cpu_minutes``).
 
 The logic's power was estimated with 0.1 activity at every input (7.14 mW with the
 self-test idle, against the plan's 1.5 mW). The flow bench now also reads the activity of

@@ -76,7 +76,7 @@ Whole-loop run started off its equilibrium
    static phase error is still 2.8 ps higher on the transistors than the charge table
    gives, which is 14% of a 20 ps step.
 
-QVCO gain lags the model in the open-loop check (open)
+QVCO gain lags the model in the open-loop check
    The lock bench's open-loop check (``signoff sim signoff/qpll.toml lock``) missed its
    7.5% row at slow with 8.0%, against 4.7% at typical. At both corners the divided edges
    move 3 to 6 ps less than the model's from 5 to 20 ns after the detector's pulses, while
@@ -139,7 +139,8 @@ QVCO gain lags the model in the open-loop check (open)
    their tuning and oscillator decks run again, differ from the model by 2.78, 5.85 and
    5.23% at typical, slow and fast. At 55 ns the model has moved 2.7% and 5.4% less than
    the transistors at typical and slow and 3.4% more at fast, so what is left is of
-   either sign.
+   either sign. In the CI run on a clean clone of b1e8ef1 the lock bench reads 2.76,
+   5.95 and 5.36%, and the row is met at every corner.
 
 Feedback rise read after its ring
    The loop script reads the divider output's 10-90% rise in the 8 ns oscillator run and

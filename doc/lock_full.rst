@@ -5,9 +5,9 @@ The whole loop on transistors is too slow for CI, so the lock bench checks the m
 two parts at every corner, and the whole loop is compared with the model outside CI in
 antisymmetric pairs of phase steps. This page says how those runs start, what they
 measure and what they gave. The runs below were made on the tree of commit 78abf7a.
-Since then the varactor gates' bias network, the detector's reset and the model (which
-now takes the pump's delay and the gates' lag) have changed, and the pairs have not been
-run again.
+Since then the detector's reset and the model (which now takes the pump's delay and the
+varactor gates' lag, and reads the tuning curves against the gates' own bias) have
+changed, and the pairs have not been run again.
 
 Starting the whole loop at its own equilibrium
 ----------------------------------------------

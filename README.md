@@ -30,12 +30,12 @@ pll_ctrl: sequencer, band search, lock detector, registers, self-test counters a
 ## Results
 
 The figures below come from the CI run (`.ci/run`, which runs `signoff run` on each
-configuration) on a clean clone of commit 2f65a13 on 2026-12-21, at the locked corners:
+configuration) on a clean clone of commit b1e8ef1 on 2026-12-21, at the locked corners:
 typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast (ff, 1.26
 V, -40 °C, passives bcs). Every bench that holds the QVCO core simulated the core
 extracted from its drawing; every other block is its schematic. The loop rows come from
-the model fitted to those benches. signoff/qpll.toml ended SIGNOFF OPEN (78 of 85 spec
-items passed, the seven misses are on the pending list, and the four planted faults
+the model fitted to those benches. signoff/qpll.toml ended SIGNOFF OPEN (80 of 87 spec
+items passed, the seven others are on the pending list, and the four planted faults
 were caught), and signoff/qvco_core.toml ended SIGNOFF PASS. The sign-off command marks
 the figures of signoff/qpll.toml "schematic" because each of its benches also holds
 blocks that are not drawn. `doc/datasheet.rst` gives every figure of this run at each
@@ -44,26 +44,27 @@ corner.
 | row | limit | typical | slow | fast | bench, netlist |
 |---|---|---|---|---|---|
 | lock_typical, lock_corners | 1 | 1 | 1 | 1 | lock (split run), transistors and fitted oscillator |
-| power | at most 32 mW at typical | 20.3 mW | 15.8 mW | 25.6 mW | lock, transistors (pll_loop; the logic's 9.25 mW is added in the datasheet) |
-| loop_bandwidth_min, loop_bandwidth_max | 2.5 to 6 MHz | 3.38 | 5.34 | 2.76 | model, fitted to the benches |
-| loop_peaking | at most 1.5 dB | 0.73 | 0.57 | 0.96 | model |
-| random_jitter | at most 1.5 ps at slow | 0.201 | 0.298 | 0.164 | model, an estimate from device noise |
-| model_agreement | at most 20% | 2.41 | 4.31 | 0.89 | lock, model against the settling run |
+| power | at most 32 mW at typical | 20.4 mW | 15.9 mW | 25.7 mW | lock, transistors (the logic's 8.52 mW at 0.1 activity is added in the datasheet) |
+| loop_bandwidth_min, loop_bandwidth_max | 2.5 to 6 MHz | 3.48 | 4.92 | 2.74 | model, fitted to the benches |
+| loop_peaking | at most 1.5 dB | 0.75 | 0.58 | 0.97 | model |
+| random_jitter | at most 1.5 ps at slow | 0.226 | 0.349 | 0.177 | model, an estimate from device noise |
+| model_agreement | at most 20% | 1.63 | 7.74 | 3.01 | lock, model against the settling run |
+| open_loop_phase (project) | at most 7.5% | 2.76 | 5.95 | 5.36 | lock, model against pump, filter, extracted core and divider after two detector pulses |
 | band_low | at most 6.24 GHz | 6.051 | 5.971 | 6.095 | bands, extracted core |
 | band_high | at least 6.56 GHz | 7.426 | 7.518 | 7.289 | bands, extracted core |
-| band_overlap | at least 40% | 61.7 | 55.4 | 67.9 | bands, extracted core |
-| iq_phase_error, worst of 20 samples | at most 4° | 1.49° | 1.50° | 1.64° | iq at 6.4 GHz, extracted core with mismatch and the self-test's loads |
+| band_overlap | at least 40% | 61.8 | 55.4 | 67.9 | bands, extracted core |
+| iq_phase_error, worst of 20 samples | at most 4° | 1.48° | 1.52° | 1.64° | iq at 6.4 GHz, extracted core with mismatch and the self-test's loads |
 | duty_min, worst of 20 samples | at least 48% | 49.66 | 49.53 | 49.76 | iq, as above |
 | duty_max, worst of 20 samples | at most 52% | 50.50 | 50.67 | 50.44 | iq, as above |
-| reference_spur | at most -45 dBc | -98.1 | -94.5 | -100.7 | spur, extracted core |
+| reference_spur | at most -45 dBc | -99.4 | -95.0 | -101.6 | spur, extracted core |
 | selftest_phase_reading | at most 1.5° | 1.32 | 1.28 | 1.62 | model on the real sample sequence over the ring sweep and pulled rings, 20 samplers under mismatch in each exchange state; missed at fast and pending |
 | selftest_duty_reading | at most 0.8% | 0.87 | 1.61 | 0.52 | the same, missed at typical and slow and pending |
-| selftest_phase_under_duty (project) | at most 1.5° | 2.24 | 3.25 | 2.01 | the same with ±3% of duty error, pending |
+| selftest_phase_under_duty (project) | at most 1.5° | 2.25 | 3.25 | 2.01 | the same with ±3% of duty error, pending |
 | selftest_pulled_reading (project) | at most 1.5° | 1.32 | 1.28 | 1.22 | the same, each ring setting held on 8, 7.5 and 23/3 VCO cycles |
 | sampler_aperture_budget (project) | at most 20 ps | 39.9 | 52.7 | 30.6 | model bench's sampler array, schematic; g = 0.82, 0.71, 0.89; pending |
 | sampler_residual_phase, sampler_residual_duty (project) | at most 0.1°, 0.1% | 0.61, 0.057 | 0.55, 0.070 | 0.86, 0.077 | the same, what the four exchange states leave; the phase is pending |
 | ring_pulled_reading (project) | at most 1.5° | 0.69 | 0.74 | 0.67 | ring bench's four settings, ideal samplers |
-| flow_violations, flow setup and hold slack | 0, at least 0 ns | 0 violations; setup 3.35 ns and hold 0.28 ns at slow, 4.28 and 0.11 ns at fast | | | flow, routed logic, no corner |
+| flow_violations, flow setup and hold slack | 0, at least 0 ns | 0 violations; setup 3.02 ns and hold 0.25 ns at slow, 4.22 and 0.06 ns at fast | | | flow, routed logic, no corner |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknown | 0, 24, 0 | | | logic, RTL and models, no corner |
 
 The self-test rows are the worst over three sets of rings, each read as four runs at the
@@ -142,22 +143,25 @@ The lock bench's split run, from the same run:
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| settling run: step, spread, slope of the last 40 edges | -500.0 ps, 1.25 ps, -0.048 ps an edge | -500.6 ps, 0.94 ps, -0.030 ps | -500.0 ps, 1.56 ps, -0.062 ps |
-| settling run: static phase error, vctrl | 12.2 ps, 0.521 V | 2.7 ps, 0.589 V | 10.1 ps, 0.708 V |
-| fitted natural frequency and damping, transistors and model | 0.563 and 0.569 MHz, 1.43 and 1.39 | 0.349 and 0.360 MHz, 2.67 and 2.56 | 0.665 and 0.659 MHz, 1.034 and 1.034 |
-| linear s-domain model against the transistors | 24.2% of the step | 36.2% | 21.4% |
+| settling run: step, spread, slope of the last 40 edges | -500.1 ps, 1.06 ps, -0.039 ps an edge | -499.8 ps, 0.95 ps, -0.030 ps | -500.0 ps, 1.43 ps, -0.060 ps |
+| settling run: static phase error, vctrl | 14.7 ps, 0.525 V | 5.5 ps, 0.591 V | 13.0 ps, 0.709 V |
+| fitted natural frequency and damping, transistors and model | 0.387 and 0.394 MHz, 2.08 and 2.05 | 0.347 and 0.374 MHz, 2.66 and 2.54 | 0.614 and 0.599 MHz, 1.19 and 1.23 |
+| linear s-domain model against the transistors | 24.7% of the step | 33.7% | 18.5% |
 
 The lock bench's open-loop check (pump, filter, extracted QVCO core and divider after two
-detector pulses of 1 ns, late in one run and early in the other), from the clean-clone
-CI run of 78abf7a:
+detector pulses of 1 ns, late in one run and early in the other), from the same run. The
+model takes the pump's delay and the varactor gates' lag, measured at each corner, and
+its curves are read against the gates' own bias (see the loop model below):
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| divided phase, largest difference from the model as a share of the phase moved (at most 7.5%) | 4.72% | 8.02% (pending) | 4.94% |
-| phase moved at 55 ns, transistors and model | 77.0 and 78.9 ps | 84.2 and 79.9 ps | 75.6 and 75.6 ps |
+| divided phase, largest difference from the model as a share of the phase moved (at most 7.5%) | 2.76% | 5.95% | 5.36% |
+| phase moved at 55 ns, transistors and model | 78.4 and 76.3 ps | 83.1 and 78.8 ps | 76.6 and 79.4 ps |
+| detector and pump delay to the charge | 339 ps | 493 ps | 236 ps |
+| varactor gates' share of a vctrl step, their time constant | 0.111, 25.2 ns | 0.051, 29.1 ns | 0.037, 19.1 ns |
 | VCO cycles in every feedback period | 32 | 32 | 32 |
 | correction of the right sign | 1 | 1 | 1 |
-| supply power | 20.38 mW | 15.87 mW | 25.64 mW |
+| supply power | 20.40 mW | 15.89 mW | 25.66 mW |
 
 ![Lock transient](doc/lock_transient.png)
 
@@ -165,8 +169,8 @@ The whole loop on transistors runs outside CI with `make lock-full`: antisymmetr
 steps past the static phase error (±20 ps and ±0.5 ns) at typical on the extracted core,
 each run started at the loop's own equilibrium. `doc/lock_full.rst` gives the method and
 every figure. In the runs recorded there (the working tree of commit 78abf7a, four runs of
-about 9300 to 9600 CPU s, before the varactors' bias network, the detector's reset and
-the model's pump delay and lag changed, and not run since), every run locked, the odd part of each pair agreed with the
+about 9300 to 9600 CPU s, before the detector's reset and the model's pump delay, gate
+lag and curve reading changed, and not run since), every run locked, the odd part of each pair agreed with the
 model within 10.7% (±20 ps) and 4.58% (±0.5 ns) by the three-figure measure, and the
 single ±0.5 ns runs within 3.40 and 5.71%. The single ±20 ps runs read 42.2 and 26.4%,
 because the transistors' static phase error is 2.8 ps above the charge table's, and that
@@ -521,49 +525,41 @@ by 1/(1 + G) and the others by N·G/(1 + G), and each is integrated from 10 kHz 
 
 ### CI time
 
-`.ci/run` on a clean clone of commit 2f65a13 took 70 minutes on 8 cores, with
-signoff/qpll.toml SIGNOFF OPEN and signoff/qvco_core.toml SIGNOFF PASS. The CPU time of
-each bench, summed over corners and samples from the `cpu_s` that each run prints, beside
-the fourth release's CI run (5fc1c9d):
+`.ci/run` on a clean clone of commit b1e8ef1, with nothing else running on the machine,
+took 30.7 minutes on 8 cores, with signoff/qpll.toml SIGNOFF OPEN and
+signoff/qvco_core.toml SIGNOFF PASS. The CPU time of each bench, summed over corners and
+samples from the `cpu_s` that each run prints, beside the CI run of 2f65a13:
 
-| bench | CPU s, 2f65a13 | CPU s, 5fc1c9d |
+| bench | CPU s, b1e8ef1 | CPU s, 2f65a13 |
 |---|---|---|
-| lock | 4274 | 1992 |
-| iq (60 samples) | 4224 | 2059 |
-| model | 3720 | 1650 |
-| spur | 1592 | 944 |
-| model under fault c1_array_count (typical only) | 1138 | 485 |
-| bands | 1019 | 509 |
-| flow | 817 | 221 |
-| divider | 613 | 190 |
-| startup | 608 | 186 |
-| pfd | 363 | 184 |
-| bands under fault bank_bits_swapped (typical only) | 334 | 168 |
-| logic, and under fault count_error_cleared | 280, 294 | 116, 137 |
-| order | 193 | 59 |
-| ring, and under fault ring_loads_stuck | 180, 175 | 61 |
-| pump | 137 | 53 |
-| qvco_core's bands | 19 | 10 |
+| lock | 2565 | 4274 |
+| model | 2214 | 3720 |
+| iq (60 samples) | 1985 | 4224 |
+| spur | 813 | 1592 |
+| flow | 708 | 817 |
+| bands | 567 | 1019 |
+| divider | 396 | 613 |
+| pfd | 232 | 363 |
+| startup | 214 | 608 |
+| logic, and under fault count_error_cleared | 188, 176 | 280, 294 |
+| bands under fault bank_bits_swapped (typical only) | 161 | 334 |
+| order | 131 | 193 |
+| loop (typical only), and under fault c1_array_count | 123, 100 | (none), 1138 on the model bench |
+| ring, and under fault ring_loads_stuck | 108, 31 | 180, 175 |
+| pump | 98 | 137 |
+| qvco_core's bands | 16 | 19 |
 
-The benches total 19980 CPU seconds (333.0 CPU minutes), and the whole run, layout, tests
-and synthesis included, took 338.3 CPU minutes by the shell's own count, against the 150
-that the project allows; it is on the pending list. The benches that no change touched
-(bands, divider, startup, order, pfd and pump) took 2932 CPU s against 1349 s in the run of
-5fc1c9d, 2.17 times as much for the same work, so this machine gave about half the work
-per CPU second that the earlier runs had; the whole run scaled by that ratio is about 156
-CPU minutes. Against that scale the work added is the samplers' array of four exchange
-states (about 290 CPU s a model bench run, 95 s before), the self-test model's sweep and
-pulled rings (about 50 s a run), the flow's larger logic (7005 cells against 4553) and the
-ring fault, while the lock bench's band search, the spur bench's settling runs and the iq
-bench's tails were cut by about 470 CPU s. No run was made on a 2-core machine.
-
-A later clean-clone run of commit 78abf7a shared the machine with the four whole-loop runs
-of `make lock-full`, and its model bench reached the 30-minute time-out at every corner,
-so that run ended in SIGNOFF FAIL with every other row met or on the pending list. The
-benches that finished took lock 3569, iq 2866, spur 1377, bands 913, flow 910, divider 492,
-startup 315, pfd 307, logic 245, order 161, loop 157, ring 154 and pump 132 CPU s, the C1
-fault 142 and the ring fault 50, all inflated by that load. The model bench's time-out is
-now an hour.
+The benches total 10822 CPU seconds (180.4 CPU minutes), and the whole run, layout, tests
+and synthesis included, took 184.6 CPU minutes by the shell's own count, against the 150
+that the project allows; it stays on the pending list. On two cores that is at least 92
+minutes of wall time, under the 120 allowed; no run was made on a 2-core machine. The run
+of 2f65a13 (338.3 CPU minutes) was made on a machine that gave about half the work per
+CPU second: the benches that no change between the two touched (bands, divider, order
+and pump) took 1192 CPU s here against 1962 there. Against that, the C1 fault moved to the loop
+bench (100 against 1138 CPU s), the ring fault to its row at typical alone, the iq
+samples and start-up cases stop once settled, and the lock bench's open-loop runs replace
+its three whole-loop runs. The three benches that cost most (lock, model and iq) take 63%
+of the benches' CPU.
 
 ### Planted faults
 
@@ -572,8 +568,8 @@ project, and the named row must fail there. The circuit faults are judged on a c
 their row at typical alone, so that each costs one corner of its bench in CI; each takes
 its figure far past the limit at every corner (overlap 0%, peaking 5.1 to 7.0 dB, pulled
 reading 98°). The C1 fault runs on the loop bench, which measures only the bands that the
-search around vmid meets and the chosen band's neighbours, so its run costs about 140 CPU s
-against the whole model bench's 1138.
+search around vmid meets and the chosen band's neighbours, so its run cost 100 CPU s in
+the CI run of b1e8ef1, against 1138 for the whole model bench in that of 2f65a13.
 
 | fault | slip | check that must fail |
 |---|---|---|
@@ -754,7 +750,7 @@ The pump's charge reaches the filter later than the ideal pulse from the earlier
 edge (0.2 to 0.5 ns over the corners), read as the centre of charge of the charge table's
 runs of 50 ps and more. The varactor gates are AC-coupled to the tanks, so they first
 follow a share a of a step of vctrl (0.04 to 0.11 over the corners) and their bias
-takes it back with a time constant tau (25 to 30 ns); the varactors see (1 - a) vctrl plus a times vctrl
+takes it back with a time constant tau (19 to 29 ns); the varactors see (1 - a) vctrl plus a times vctrl
 followed with tau, a fourth state of the filter's network in `qpll.loop`, and the loop's
 transfer gains (1 + s tau (1 - a)) / (1 + s tau). Each bench prints `pump_delay_ps`,
 `varactor_share` and `varactor_tau_ns`. The loop parameter file, and with it the jitter
@@ -839,4 +835,6 @@ the phase reading over its row at fast. Four cases at the crossings of the speci
 ranges are listed: three gains near lock from the detector's output chain, and the
 pulled-ring reading at fast-hot. Single whole-loop runs of ±20 ps differed from the model
 through a 2.8 ps gap in the static phase error (`make lock-full`, recorded before the
-varactors' bias network and the model's pump delay and lag changed, and not run again). CI's CPU time is over its 150 minutes.
+detector's reset and the model's pump delay, gate lag and curve reading changed, and not
+run again).
+The last CI run took 184.6 CPU minutes, over the 150 that the project allows.
