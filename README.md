@@ -561,6 +561,21 @@ samples and start-up cases stop once settled, and the lock bench's open-loop run
 its three whole-loop runs. The three benches that cost most (lock, model and iq) take 63%
 of the benches' CPU.
 
+### Release runs
+
+`signoff run signoff/qpll.toml --release` and `signoff run signoff/qvco_core.toml --release`
+were run in the working copy at commit b680d13, one after the other with nothing else
+running. signoff/qvco_core.toml ended SIGNOFF PASS. signoff/qpll.toml ended SIGNOFF FAIL:
+80 of 87 spec items passed and the four planted faults were caught. The two detector gain
+rows are unmet and stand as out of reach, each with the records of its three attempts
+(`doc/attempts/`); the five self-test rows (selftest_phase_reading at fast, 1.613°;
+selftest_duty_reading at typical and slow, up to 1.611%; selftest_phase_under_duty, up to
+3.254°; sampler_aperture_budget, up to 52.7 ps; sampler_residual_phase, up to 0.858°) are
+open without three recorded attempts each, so the release bars are not met. The self-test
+model's figures at fast moved in the fourth digit against the CI run of b1e8ef1 (1.613
+against 1.619°), because the reference buffer's delay read by the loop script differed in
+the fifth digit (69.40 against 69.35 ps) between the two runs of the same netlists.
+
 ### Planted faults
 
 Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the
