@@ -573,8 +573,9 @@ selftest_duty_reading at typical and slow, up to 1.611%; selftest_phase_under_du
 3.254°; sampler_aperture_budget, up to 52.7 ps; sampler_residual_phase, up to 0.858°) are
 open without three recorded attempts each, so the release bars are not met. The self-test
 model's figures at fast moved in the fourth digit against the CI run of b1e8ef1 (1.613
-against 1.619°), because the reference buffer's delay read by the loop script differed in
-the fifth digit (69.40 against 69.35 ps) between the two runs of the same netlists.
+against 1.619°). The loop script's block measurements at fast also differed in the fourth
+or fifth digit between the two runs of the same sources (the reference buffer's delay
+69.40 against 69.35 ps, for one); where that difference comes from was not traced.
 
 ### Planted faults
 
