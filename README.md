@@ -528,38 +528,44 @@ by 1/(1 + G) and the others by N·G/(1 + G), and each is integrated from 10 kHz 
 `.ci/run` on a clean clone of commit b1e8ef1, with nothing else running on the machine,
 took 30.7 minutes on 8 cores, with signoff/qpll.toml SIGNOFF OPEN and
 signoff/qvco_core.toml SIGNOFF PASS. The CPU time of each bench, summed over corners and
-samples from the `cpu_s` that each run prints, beside the CI run of 2f65a13:
+samples from the `cpu_s` that each run prints, beside the CI run of 2f65a13 and a second
+clean-clone run of commit 4619a6e (the same sources but for the README and the detector
+gain rows' out_of_reach records), also with nothing else running:
 
-| bench | CPU s, b1e8ef1 | CPU s, 2f65a13 |
-|---|---|---|
-| lock | 2565 | 4274 |
-| model | 2214 | 3720 |
-| iq (60 samples) | 1985 | 4224 |
-| spur | 813 | 1592 |
-| flow | 708 | 817 |
-| bands | 567 | 1019 |
-| divider | 396 | 613 |
-| pfd | 232 | 363 |
-| startup | 214 | 608 |
-| logic, and under fault count_error_cleared | 188, 176 | 280, 294 |
-| bands under fault bank_bits_swapped (typical only) | 161 | 334 |
-| order | 131 | 193 |
-| loop (typical only), and under fault c1_array_count | 123, 100 | (none), 1138 on the model bench |
-| ring, and under fault ring_loads_stuck | 108, 31 | 180, 175 |
-| pump | 98 | 137 |
-| qvco_core's bands | 16 | 19 |
+| bench | CPU s, b1e8ef1 | CPU s, 4619a6e | CPU s, 2f65a13 |
+|---|---|---|---|
+| lock | 2565 | 3136 | 4274 |
+| model | 2214 | 2757 | 3720 |
+| iq (60 samples) | 1985 | 2593 | 4224 |
+| spur | 813 | 978 | 1592 |
+| flow | 708 | 746 | 817 |
+| bands | 567 | 813 | 1019 |
+| divider | 396 | 432 | 613 |
+| pfd | 232 | 294 | 363 |
+| startup | 214 | 282 | 608 |
+| logic, and under fault count_error_cleared | 188, 176 | 217, 182 | 280, 294 |
+| bands under fault bank_bits_swapped (typical only) | 161 | 179 | 334 |
+| order | 131 | 147 | 193 |
+| loop (typical only), and under fault c1_array_count | 123, 100 | 139, 121 | (none), 1138 on the model bench |
+| ring, and under fault ring_loads_stuck | 108, 31 | 139, 35 | 180, 175 |
+| pump | 98 | 108 | 137 |
+| qvco_core's bands | 16 | 12 | 19 |
 
 The benches total 10822 CPU seconds (180.4 CPU minutes), and the whole run, layout, tests
 and synthesis included, took 184.6 CPU minutes by the shell's own count, against the 150
 that the project allows; it stays on the pending list. On two cores that is at least 92
-minutes of wall time, under the 120 allowed; no run was made on a 2-core machine. The run
+minutes of wall time (114 at the second run's 227.0 CPU minutes, below), under the 120
+allowed but with little margin; no run was made on a 2-core machine. The run
 of 2f65a13 (338.3 CPU minutes) was made on a machine that gave about half the work per
 CPU second: the benches that no change between the two touched (bands, divider, order
 and pump) took 1192 CPU s here against 1962 there. Against that, the C1 fault moved to the loop
 bench (100 against 1138 CPU s), the ring fault to its row at typical alone, the iq
 samples and start-up cases stop once settled, and the lock bench's open-loop runs replace
 its three whole-loop runs. The three benches that cost most (lock, model and iq) take 63%
-of the benches' CPU.
+of the benches' CPU. The run of 4619a6e gave the same verdicts and the same figures but
+took 227.0 CPU minutes (benches 221.9) and 38.6 minutes on 8 cores: 23% more CPU for the
+same work, so this machine's CPU second is worth about a fifth more or less from run to
+run.
 
 ### Release runs
 
@@ -575,7 +581,10 @@ open without three recorded attempts each, so the release bars are not met. The 
 model's figures at fast moved in the fourth digit against the CI run of b1e8ef1 (1.613
 against 1.619°). The loop script's block measurements at fast also differed in the fourth
 or fifth digit between the two runs of the same sources (the reference buffer's delay
-69.40 against 69.35 ps, for one); where that difference comes from was not traced.
+69.40 against 69.35 ps, for one). The two builds' extracted netlists of the core hold the
+same 295 capacitors with the same total on every node, listed and numbered in a different
+order; that order reaching ngspice's solution is the likely cause, not tested further. The
+clean-clone run of 4619a6e read 1.619° and 0.5187% at fast, as that of b1e8ef1 did.
 
 ### Planted faults
 
