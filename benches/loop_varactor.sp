@@ -4,7 +4,10 @@ Varactor gates against a small step of the control voltage, at the lock point
 .include setup.spice
 .include loop_varactor.params
 
-* supplies, band code and an ac source on the control input
+* supplies, band code and an ac source on the control input. The gates' response is read against
+* vctrl itself, so the filter's source impedance, which sets vctrl, does not enter it; the tanks'
+* loads sit behind the 600 fF coupling capacitors, whose reactance below 300 MHz is over 880 ohm
+* against the gates' 20 kohm, and are left out
 vdd vdd 0 {vdd}
 vcontrol vctrl 0 dc {vlock} ac 1
 vb3 band3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
