@@ -88,57 +88,216 @@ def per_state(sampler):
     return rows
 
 
+OMEGA = 2 * math.pi * VCO_HZ
+TWO_PI = 2 * math.pi
+KEY_STEP = 8.0
+
+# A sample is decided again one by one when its sine lies within LEVEL_GUARD of a sampler's
+# threshold, scaled by the terms that single precision rounds, or its phase lies within
+# PHASE_GUARD rad of such a sine. The single-precision read is off by at most ten roundings of
+# 2^-24 of those terms, and the phase reduced against a rounded 2 pi is off by under 2e-7 rad
+# below LONGEST_TURN (27 ms of sample times) and by 5e-9 rad in a 1 ms run.
+LEVEL_GUARD = 2.0 ** -18
+PHASE_GUARD = 1e-6
+LONGEST_TURN = 2.0 ** 30
+
+
+def lined_up(sine, cosine, states, sampler_a, sampler_b):
+    """Each sample's sampler terms in single precision, lined up by whether it reads I or Q.
+
+    Returns the sign and p/n exchange of each sample, then offset and sine of the sampler
+    reading I, then offset, sine and cosine of the one reading Q.
+    """
+    swap_iq, swap_pn = states >> 1, (states & 1).astype(bool)
+    sides = []
+    for sampler in (sampler_a, sampler_b):
+        offset, delay, aperture = per_state(sampler).T
+        gain = np.exp(-0.5 * (OMEGA * aperture / APERTURE_SIGMAS) ** 2)
+        turn_sine, turn_cosine = (gain * np.sin(OMEGA * delay))[states], (gain * np.cos(OMEGA * delay))[states]
+        sides.append((offset[states], sine * turn_cosine + cosine * turn_sine, cosine * turn_cosine - sine * turn_sine))
+
+    # Sampler A reads I unless I and Q are exchanged
+    # Single precision keeps a microvolt against the 0.45 V swing and halves the memory traffic
+    exchanged = swap_iq == 1
+    i_offset, i_sine, _ = (np.where(exchanged, b, a).astype(np.float32) for a, b in zip(*sides))
+    q_offset, q_sine, q_cosine = (np.where(exchanged, a, b).astype(np.float32) for a, b in zip(*sides))
+    sign = (1.0 - 2.0 * swap_pn).astype(np.float32)
+    return sign, swap_pn, i_offset, i_sine, q_offset, q_sine, q_cosine
+
+
+def levels(lined, amplitude, phase_error_deg, duty_i_pct, duty_q_pct):
+    """I and Q as the logic takes them from each sample, the p/n exchange undone.
+
+    The outputs are differential sine waves of the given amplitude, shifted by a constant
+    so that their duty cycles carry the injected errors, and Q lags I by 90 degrees plus
+    the injected phase error. Both samplers read the complement when p and n are exchanged.
+    """
+    sign, swap_pn, i_offset, i_sine, q_offset, q_sine, q_cosine = lined
+    lag = 2 * math.pi * (90.0 + phase_error_deg) / 360.0
+    shift_i, shift_q = math.sin(math.pi * duty_i_pct / 100), math.sin(math.pi * duty_q_pct / 100)
+    scale = np.float32(amplitude)
+    i_wave = scale * (i_sine + np.float32(shift_i))
+    q_wave = scale * (q_sine * np.float32(math.cos(lag)) - q_cosine * np.float32(math.sin(lag)) + np.float32(shift_q))
+    return (sign * i_wave > i_offset) ^ swap_pn, (sign * q_wave > q_offset) ^ swap_pn
+
+
+def errors(counts, total, phase_error_deg, duty_i_pct, duty_q_pct):
+    """Phase and duty errors that the logic reports, in degrees and percent, from its counts.
+
+    The logic reads the spacing of the rising edges, which a duty error moves by half its
+    share of the cycle, so that spacing is the truth the reading is held to.
+    """
+    count_i, count_q, _, count_i_only = counts
+    phase = (count_i_only - total / 4) * 360.0 / total
+    spacing = phase_error_deg + 180.0 * (duty_i_pct - duty_q_pct) / 100.0
+    return (phase - spacing,
+            (count_i - total / 2) * 100.0 / total - duty_i_pct,
+            (count_q - total / 2) * 100.0 / total - duty_q_pct)
+
+
 class Sampling:
-    """Two samplers on one sample sequence, ready to read any injected error."""
+    """Two samplers on one sample sequence, read sample by sample."""
 
     def __init__(self, times, states, sampler_a, sampler_b):
-        omega = 2 * math.pi * VCO_HZ
         self.total = len(states)
-        swap_iq, self.swap_pn = states >> 1, (states & 1).astype(bool)
-        self.sign = 1.0 - 2.0 * self.swap_pn
-        sine, cosine = np.sin(omega * times), np.cos(omega * times)
-        sides = []
-        for sampler in (sampler_a, sampler_b):
-            offset, delay, aperture = per_state(sampler).T
-            gain = np.exp(-0.5 * (omega * aperture / APERTURE_SIGMAS) ** 2)
-            turn_sine, turn_cosine = (gain * np.sin(omega * delay))[states], (gain * np.cos(omega * delay))[states]
-            sides.append((offset[states], sine * turn_cosine + cosine * turn_sine, cosine * turn_cosine - sine * turn_sine))
+        self.lined = lined_up(np.sin(OMEGA * times), np.cos(OMEGA * times), states, sampler_a, sampler_b)
 
-        # Sampler A reads I unless I and Q are exchanged; line each sample up by what it reads
-        # Single precision keeps a microvolt against the 0.45 V swing and halves the memory traffic
-        exchanged = swap_iq == 1
-        self.i_offset, self.i_sine, _ = (np.where(exchanged, b, a).astype(np.float32) for a, b in zip(*sides))
-        self.q_offset, self.q_sine, self.q_cosine = (np.where(exchanged, a, b).astype(np.float32)
-                                                     for a, b in zip(*sides))
-        self.sign = self.sign.astype(np.float32)
+    def counts(self, amplitude, phase_error_deg, duty_i_pct, duty_q_pct):
+        """Samples with I high, Q high, I and Q different, and I high with Q low."""
+        level_i, level_q = levels(self.lined, amplitude, phase_error_deg, duty_i_pct, duty_q_pct)
+        return (np.count_nonzero(level_i), np.count_nonzero(level_q), np.count_nonzero(level_i ^ level_q),
+                np.count_nonzero(level_i & ~level_q))
 
     def read(self, amplitude, phase_error_deg, duty_i_pct, duty_q_pct):
-        """Phase and duty errors that the logic reports, in degrees and percent.
+        """Phase and duty errors that the logic reports (see errors)."""
+        case = phase_error_deg, duty_i_pct, duty_q_pct
+        return errors(self.counts(amplitude, *case), self.total, *case)
 
-        The outputs are differential sine waves of the given amplitude, shifted by a constant
-        so that their duty cycles carry the injected errors, and Q lags I by 90 degrees plus
-        the injected phase error. Both samplers read the complement when p and n are
-        exchanged, and the logic undoes it. The logic reads the spacing of the rising edges,
-        which a duty error moves by half its share of the cycle, so that spacing is the truth
-        the reading is held to.
-        """
-        lag = 2 * math.pi * (90.0 + phase_error_deg) / 360.0
-        shift_i, shift_q = math.sin(math.pi * duty_i_pct / 100), math.sin(math.pi * duty_q_pct / 100)
-        scale = np.float32(amplitude)
-        i_wave = scale * (self.i_sine + np.float32(shift_i))
-        q_wave = scale * (self.q_sine * np.float32(math.cos(lag)) - self.q_cosine * np.float32(math.sin(lag))
-                          + np.float32(shift_q))
-        level_i = (self.sign * i_wave > self.i_offset) ^ self.swap_pn
-        level_q = (self.sign * q_wave > self.q_offset) ^ self.swap_pn
 
-        total = self.total
-        count_i, count_q = np.count_nonzero(level_i), np.count_nonzero(level_q)
-        count_i_only = np.count_nonzero(level_i & ~level_q)
-        phase = (count_i_only - total / 4) * 360.0 / total
-        spacing = phase_error_deg + 180.0 * (duty_i_pct - duty_q_pct) / 100.0
-        return (phase - spacing,
-                (count_i - total / 2) * 100.0 / total - duty_i_pct,
-                (count_q - total / 2) * 100.0 / total - duty_q_pct)
+class Phases:
+    """One run's sample phases within the VCO cycle, sorted by exchange state and phase.
+
+    Each sample is keyed by its phase plus KEY_STEP times its state, so the four states sort
+    apart and one binary search serves them all.
+    """
+
+    def __init__(self, times, states):
+        times, states = np.asarray(times, dtype=float), np.asarray(states)
+        if times.shape != states.shape or times.ndim != 1:
+            raise ValueError(f"sample times of shape {times.shape} do not match states of shape {states.shape}")
+        if not np.all((states >= 0) & (states < 4)):
+            raise ValueError("exchange states run from 0 to 3")
+        turns = OMEGA * times
+        if len(turns) and not np.max(np.abs(turns)) < LONGEST_TURN:
+            raise ValueError("sample times too late to hold their phase within the guard")
+        self.times, self.states, self.total = times, states, len(states)
+        keys = turns - np.floor(turns / TWO_PI) * TWO_PI + KEY_STEP * states
+        self.order = np.argsort(keys)
+        self.keys = keys[self.order]
+
+
+def pieces(start, end):
+    """Phases from START up to END, each span shorter than the cycle, as two pieces within one
+    VCO cycle, the second empty unless the span wraps. Shape (..., piece, start or end).
+
+    A piece that reaches an end of the cycle runs on to infinity, so a phase reduced to just
+    outside 0 to 2 pi still counts in it.
+    """
+    span = end - start
+    start = np.mod(start, TWO_PI)
+    stop = start + span
+    wraps = stop > TWO_PI
+    first = np.stack([start, np.where(wraps, np.inf, stop)], axis=-1)
+    second = np.stack([np.where(wraps, -np.inf, 0.0), np.where(wraps, stop - TWO_PI, 0.0)], axis=-1)
+    return np.stack([first, second], axis=-2)
+
+
+class Arcs:
+    """Two samplers reading a list of injected cases, counted on any run from the arcs of phase
+    where each reads high.
+
+    In one state a sampler reads high where gain * sin(theta + turn) + shift exceeds
+    offset / amplitude, or is not below -offset / amplitude with p and n exchanged. Samples
+    in a guard about each end of an arc are decided again sample by sample.
+    """
+
+    def __init__(self, sampler_a, sampler_b, amplitude, cases):
+        self.pair, self.amplitude, self.cases = (sampler_a, sampler_b), amplitude, list(cases)
+        self.redecided = 0
+
+        # Pick the terms of the samplers reading I and Q in each state
+        rows = np.stack([per_state(sampler) for sampler in self.pair])
+        terms = rows[np.array([[0, 1], [0, 1], [1, 0], [1, 0]]), np.arange(4)[:, None]]
+        offset = terms[..., 0]
+        threshold = np.where((np.arange(4) & 1)[:, None] == 1, -offset, offset)
+        gain = np.exp(-0.5 * (OMEGA * terms[..., 2] / APERTURE_SIGMAS) ** 2)
+
+        # Shift and turn each case, by case, state, then I or Q
+        phase_error, duty_i, duty_q = np.asarray(self.cases, dtype=float).reshape(-1, 3).T
+        lag = 2 * np.pi * (90.0 + phase_error) / 360.0
+        shift = np.sin(np.pi * np.stack([duty_i, duty_q], axis=-1) / 100)[:, None, :]
+        turn = OMEGA * terms[..., 1] - np.stack([np.zeros_like(lag), lag], axis=-1)[:, None, :]
+
+        # Find the threshold on the sine and the band about it that single precision can blur
+        with np.errstate(all="ignore"):
+            level = (threshold / amplitude - shift) / gain
+            band = LEVEL_GUARD * (1 + (np.abs(shift) + np.abs(offset) / amplitude) / gain)
+            low, high = level - band, level + band
+        whole = ((not amplitude > 0) | ~(gain > 0) | ~np.isfinite(low) | ~np.isfinite(high)
+                 | ((low <= -1) & (high >= 1)))
+
+        # Run the arc from the rising crossing to the falling one, and guard each crossing of the band
+        rise, bottom, top = np.arcsin(np.clip([level, low, high], -1, 1))
+        starts = np.stack([rise, bottom - PHASE_GUARD, np.pi - top - PHASE_GUARD]) - turn
+        ends = np.stack([np.pi - rise, top + PHASE_GUARD, np.pi - bottom + PHASE_GUARD]) - turn
+        arc, *guards = pieces(starts, ends)
+        arc = np.where((level <= -1)[..., None, None], [[-np.inf, np.inf], [0.0, 0.0]], arc)
+        arc = np.where(((level >= 1) | whole)[..., None, None], 0.0, arc)
+        guard = np.where(((low >= 1) | (high <= -1))[..., None, None], 0.0, np.concatenate(guards, axis=-2))
+        guard = np.where(whole[..., None, None], [[-np.inf, np.inf]] + [[0.0, 0.0]] * 3, guard)
+
+        # Move each state to its own stretch of keys, and overlap the arcs of I and Q
+        stretch = KEY_STEP * np.arange(4)[:, None, None, None]
+        self.arc = np.clip(arc, -1, KEY_STEP - 1) + stretch
+        self.guard = np.clip(guard, -1, KEY_STEP - 1) + stretch
+        self.both = np.stack([np.maximum(self.arc[:, :, 0, :, None, 0], self.arc[:, :, 1, None, :, 0]),
+                              np.minimum(self.arc[:, :, 0, :, None, 1], self.arc[:, :, 1, None, :, 1])], axis=-1)
+        bounds = np.concatenate([self.arc.ravel(), self.both.ravel(), self.guard.ravel()])
+        self.queries, self.query_of = np.unique(bounds, return_inverse=True)
+
+    def counts(self, phases):
+        """Samples of one run with I high, Q high, I and Q different, and I high with Q low, a row
+        for each case."""
+        # Count each arc and each overlap with one search
+        keys = phases.keys
+        found = np.split(np.searchsorted(keys, self.queries)[self.query_of], np.cumsum([self.arc.size, self.both.size]))
+        in_arc, in_both, in_guard = (part.reshape(bounds.shape)
+                                     for part, bounds in zip(found, (self.arc, self.both, self.guard)))
+        count_i, count_q = np.sum(in_arc[..., 1] - in_arc[..., 0], axis=(1, 3)).T
+        count_both = np.sum(np.maximum(in_both[..., 1] - in_both[..., 0], 0), axis=(1, 2, 3))
+
+        # Decide the guarded samples again as Sampling does, and correct every case on all of
+        # them, because a case's correction is nil outside its own guard
+        guarded = in_guard[..., 1] > in_guard[..., 0]
+        if np.any(guarded):
+            where = np.unique(np.concatenate([np.arange(first, last) for first, last in in_guard[guarded]]))
+            members, key = phases.order[where], keys[where]
+            states = phases.states[members]
+
+            # numpy takes float64 sine and cosine element by element, so these are the values
+            # that Sampling takes from the whole run, bit for bit
+            turns = OMEGA * phases.times[members]
+            lined = lined_up(np.sin(turns), np.cos(turns), states, *self.pair)
+            for index in np.flatnonzero(np.any(guarded, axis=(1, 2, 3))):
+                bounds = self.arc[index, states]
+                arc_i, arc_q = np.any((key[:, None, None] >= bounds[..., 0]) & (key[:, None, None] < bounds[..., 1]),
+                                      axis=2).T
+                high_i, high_q = levels(lined, self.amplitude, *self.cases[index])
+                count_i[index] += np.count_nonzero(high_i) - np.count_nonzero(arc_i)
+                count_q[index] += np.count_nonzero(high_q) - np.count_nonzero(arc_q)
+                count_both[index] += np.count_nonzero(high_i & high_q) - np.count_nonzero(arc_i & arc_q)
+            self.redecided += len(where)
+        return np.stack([count_i, count_q, count_i + count_q - 2 * count_both, count_i - count_both], axis=-1)
 
 
 def readings(times, states, sampler_a, sampler_b, amplitude, phase_error_deg, duty_i_pct, duty_q_pct):
@@ -183,12 +342,15 @@ def sequences(periods, jitter_s, seed, pulled=None):
 def measure(runs, pair, amplitude, cases):
     """Median readings and trust of the four runs for each injected case.
 
-    Returns a list of (phase, duty_i, duty_q, trusted) in the order of CASES.
+    RUNS holds each run's sample times or its Phases. Returns a list of (phase, duty_i,
+    duty_q, trusted) in the order of CASES.
     """
-    sampled = [Sampling(times, STATES, pair[0], pair[1]) for times in runs]
+    phased = [run if isinstance(run, Phases) else Phases(run, STATES) for run in runs]
+    arcs = Arcs(pair[0], pair[1], amplitude, cases)
+    counted = [arcs.counts(phases) for phases in phased]
     results = []
-    for case in cases:
-        each = np.array([sampling.read(amplitude, *case) for sampling in sampled])
+    for index, case in enumerate(cases):
+        each = np.array([errors(counts[index], phases.total, *case) for counts, phases in zip(counted, phased)])
         phase, phase_ok = combine(each[:, 0], PHASE_AGREE_DEG)
         duty_i, duty_i_ok = combine(each[:, 1], DUTY_AGREE_PCT)
         duty_q, duty_q_ok = combine(each[:, 2], DUTY_AGREE_PCT)
@@ -228,7 +390,7 @@ def evaluate(periods, jitter_s, samplers, amplitude, seeds=SEEDS, pulled=None):
     phase_cases, duty_cases = cases()
     worst = Worst()
     for seed in seeds:
-        runs = sequences(periods, jitter_s, seed, pulled)
+        runs = [Phases(times, STATES) for times in sequences(periods, jitter_s, seed, pulled)]
         for pair in samplers:
             results = measure(runs, pair, amplitude, phase_cases + duty_cases)
             worst.add(results[:len(phase_cases)], results[len(phase_cases):])
