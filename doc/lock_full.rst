@@ -12,7 +12,7 @@ changed, and the pairs have not been run again.
 Starting the whole loop at its own equilibrium
 ----------------------------------------------
 
-``benches/loop.py full`` runs ``benches/loop_transistor.sp``, which is pll_loop with the
+``benches/lock_full.py`` runs ``benches/loop_transistor.sp``, which is pll_loop with the
 extracted QVCO core, from a preset band and control voltage. A run that starts away from
 its own equilibrium carries a start-up transient into its step response, so the preset is
 taken from the loop itself:

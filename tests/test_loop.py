@@ -1,12 +1,11 @@
 """Loop equation tests"""
 
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-from qpll import loop
+from qpll import bench, blocks, loop
 from qpll.loop import Loop
 from qpll.measure import MeasureError
 
@@ -257,23 +256,13 @@ def test_garbled_filter_fails(netlist):
         loop.filter_devices(netlist)
 
 
-def bench_module():
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("loop_bench", Path(__file__).resolve().parents[1] / "benches" / "loop.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def test_spice_numbers_are_read_with_their_suffix():
-    bench = bench_module()
     assert bench.number("-20p") == pytest.approx(-20e-12)
     assert bench.number("8.5g") == pytest.approx(8.5e9)
     assert bench.number("0") == 0.0
 
 
 def test_helper_figures_are_returned_and_a_failed_helper_fails(tmp_path, capsys):
-    bench = bench_module()
     good = tmp_path / "good.py"
     good.write_text("print('progress line')\nprint('rj_ps = 0.8')\nprint('qvco_ps = 0.5')\n")
     assert bench.helper([str(good)], "jitter") == {"rj_ps": 0.8, "qvco_ps": 0.5}
@@ -308,10 +297,9 @@ class FakeRunner:
 @pytest.mark.parametrize("band_at_target", [0, 3, 7, 9, 10, 15])
 @pytest.mark.parametrize("step", [50e6, 70e6, 110e6])
 def test_preset_search_ends_on_the_nearest_band(monkeypatch, band_at_target, step):
-    bench = bench_module()
     runner = FakeRunner(band_at_target, step)
-    monkeypatch.setattr(bench, "tuning_points", runner.tuning_points)
-    chosen, curves = bench.preset_band(runner, 0.6)
+    monkeypatch.setattr(blocks, "tuning_points", runner.tuning_points)
+    chosen, curves = blocks.preset_band(runner, 0.6)
     assert chosen == band_at_target
 
     # Check that each band was probed once around vmid and the chosen one completed
@@ -325,7 +313,7 @@ def test_preset_search_ends_on_the_nearest_band(monkeypatch, band_at_target, ste
 @pytest.mark.parametrize("middle, pair", [(0.6, ("0.25", "0.5")), (0.61, ("0.5", "0.75")), (0.2, ("0", "0.25")),
                                           (1.0, ("0.75", "1"))])
 def test_probe_points_bracket_vmid(middle, pair):
-    assert bench_module().bracket(1.2, middle) == pair
+    assert blocks.bracket(1.2, middle) == pair
 
 
 # The varactors' lag: the AC-coupled gates first follow a share a of a step of vctrl, then their bias
@@ -410,20 +398,20 @@ X12 vdd vbv vss rppd l=9.8u w=0.5u
 def test_varactor_gates_are_found_in_the_core_alone(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(CORE)
-    assert bench_module().varactor_gates(path) == [f"xqvco.xcore.{name}" for name in ("gate_a", "gate_b", "gate_c", "gate_d")]
+    assert blocks.varactor_gates(path) == [f"xqvco.xcore.{name}" for name in ("gate_a", "gate_b", "gate_c", "gate_d")]
 
 
 def test_a_core_without_its_four_varactors_fails(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(CORE.replace("X7 vctrl gate_d vctrl vss sg13_lv_nmos w=14.4u l=0.5u ng=12 rfmode=1\n", ""))
     with pytest.raises(MeasureError):
-        bench_module().varactor_gates(path)
+        blocks.varactor_gates(path)
 
 
 def test_the_gates_bias_node_is_their_resistors_far_end(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(CORE)
-    gates, bias = bench_module().varactor_bias(path)
+    gates, bias = blocks.varactor_bias(path)
     assert len(gates) == 4 and bias == "xqvco.xcore.vbv"
 
 
@@ -431,4 +419,4 @@ def test_gates_on_two_bias_nodes_fail(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(CORE.replace("X11 gate_d vbv vss", "X11 gate_d vbv2 vss"))
     with pytest.raises(MeasureError):
-        bench_module().varactor_bias(path)
+        blocks.varactor_bias(path)

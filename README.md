@@ -579,7 +579,7 @@ selftest_duty_reading at typical and slow, up to 1.611%; selftest_phase_under_du
 3.254°; sampler_aperture_budget, up to 52.7 ps; sampler_residual_phase, up to 0.858°) are
 open without three recorded attempts each, so the release bars are not met. The self-test
 model's figures at fast moved in the fourth digit against the CI run of b1e8ef1 (1.613
-against 1.619°). The loop script's block measurements at fast also differed in the fourth
+against 1.619°). The loop benches' block measurements at fast also differed in the fourth
 or fifth digit between the two runs of the same sources (the reference buffer's delay
 69.40 against 69.35 ps, for one). The two builds' extracted netlists of the core hold the
 same 295 capacitors with the same total on every node, listed and numbered in a different
@@ -740,12 +740,16 @@ bit. The shift of -0.41% is the largest that the bands bench showed at typical b
 
 The whole loop on transistors costs about 3 CPU seconds a nanosecond, and the 1.5 µs
 lock run took 4030 CPU seconds at typical, more than the 30 minutes a corner that CI
-allows. One loop script, `benches/loop.py`, therefore serves as two command benches, and
-each measures the blocks at its corner through the plain decks `benches/loop_*.sp` and
-shares nothing with the other. The script copies a deck into its own folder under the run
-folder, beside a generated `setup.spice` (the corner's header, the netlist and the
-hand-written levels), the kit's `.spiceinit` and a small `.params` file, so that you can
-run any deck again there with `ngspice -b DECK.sp`.
+allows. The loop is therefore judged by four command benches, each a short script that
+lists its own steps: `benches/model.py` (the model bench), `benches/loop.py` (the loop
+bench), `benches/lock.py` (the lock bench) and `benches/lock_full.py` (the whole loop,
+outside CI). Each measures the blocks at its corner through the plain decks
+`benches/loop_*.sp` and shares nothing with the others. The measurements that they have in
+common are in `qpll/blocks.py`, the running of the decks in `qpll/bench.py` and the step
+response against the model in `qpll/response.py`. A bench copies each deck into its own
+folder under the run folder, beside a generated `setup.spice` (the corner's header, the
+netlist and the hand-written levels), the kit's `.spiceinit` and a small `.params` file,
+so that you can run any deck again there with `ngspice -b DECK.sp`.
 
 | deck | what it measures |
 |---|---|
@@ -767,7 +771,7 @@ lock point and the short run. The varactor gates are AC-coupled to the tanks and
 settled in the short runs: their mean sits a few mV off their bias, by a different amount
 at each point. Each point is therefore placed at the control voltage that a run with
 settled gates would need for the same varactor bias, vctrl less the gates' offset (the
-decks save the gates and their bias node, which the loop script finds in the core's
+decks save the gates and their bias node, which the loop benches find in the core's
 netlist), and the 8 ns run is read the same way.
 
 Two dynamics of the transistors enter the models beside the curves and the charge table.
@@ -838,7 +842,7 @@ not its gain on a 500 ps step.
 | `xschem/` | leaf schematics |
 | `layout/` | the QVCO core's Magic script, its extraction script and the two steps after them |
 | `spice/` | coil model, qvco, pll_loop and pll_analog, selftest |
-| `benches/` | ngspice benches, their post scripts, the loop script and the jitter script |
+| `benches/` | ngspice benches, their post scripts, the loop benches' scripts and the jitter script |
 | `qpll/` | measurements, the lock rule, the loop equations and the jitter budget |
 | `rtl/` | the logic |
 | `model/` | real-number models of pump, filter, QVCO and dividers, and the self-test model |
