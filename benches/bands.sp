@@ -1,7 +1,7 @@
 Quadrature VCO tuning bands at both ends of the matched window
 
 * supplies, control at 0.35 V (vsel=0) or vdd - 0.35 V (vsel=1)
-.param code=0 vsel=0
+.param code=0 vsel=0 step_only=0
 vdd vdd 0 {vdd}
 vctrl vctrl 0 {0.35 + vsel*(vdd - 0.7)}
 
@@ -36,13 +36,21 @@ xcqn q_n 0 cap_cmim w=6.3u l=6.3u m=1
 iki osc_i_n osc_i_p pulse(0 2m 0 5p 5p 10p 1)
 ikq osc_q_n osc_q_p pulse(0 2m 40p 5p 5p 10p 1)
 
+* step_only=1 runs the ends of codes 7 and 8 alone, the step of the top bit
+.csparam step_only={step_only}
 .save v(osc_i_p) v(osc_i_n) v(vctrl)
 .control
 set wr_singlescale
 set wr_vecnames
+set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
+set centre = 1
+if step_only = 1
+  set codes = ( 7 8 )
+  set centre = 0
+end
 
 * both ends of every band
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+foreach code $codes
   foreach vsel 0 1
     alterparam code = $code
     alterparam vsel = $vsel
@@ -56,16 +64,18 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 
 * Kvco inside the window of the centre codes
-foreach code 7 8
-  foreach vsel 0.25 0.5 0.75
-    alterparam code = $code
-    alterparam vsel = $vsel
-    reset
-    tran 3p 3.8n 2.4n 3p
-    let osc_i = v(osc_i_p) - v(osc_i_n)
-    let vctrl_level = v(vctrl)
-    wrdata bands_{$code}_{$vsel}.txt osc_i vctrl_level
-    destroy all
+if $centre = 1
+  foreach code 7 8
+    foreach vsel 0.25 0.5 0.75
+      alterparam code = $code
+      alterparam vsel = $vsel
+      reset
+      tran 3p 3.8n 2.4n 3p
+      let osc_i = v(osc_i_p) - v(osc_i_n)
+      let vctrl_level = v(vctrl)
+      wrdata bands_{$code}_{$vsel}.txt osc_i vctrl_level
+      destroy all
+    end
   end
 end
 echo "band runs done"

@@ -2,6 +2,7 @@
 """Tuning band figures"""
 
 import csv
+import os
 import sys
 from pathlib import Path
 
@@ -14,6 +15,7 @@ from qpll.measure import frequency, read_wrdata  # noqa: E402
 CODES = range(16)
 POINTS = {code: ["0", "1"] for code in CODES}
 POINTS[7] = POINTS[8] = ["0", "0.25", "0.5", "0.75", "1"]
+STEP_CODES = (7, 8)
 
 # Amplitude settles within the first 2.4 ns, which the deck does not store
 START = 2.5e-9
@@ -27,6 +29,17 @@ def point(run, code, vsel):
 
 def main():
     run = post.run_folder()
+
+    # Read the ends of codes 7 and 8 alone where the deck ran the top bit's step only
+    step_only = float(os.environ.get("SIGNOFF_STEP_ONLY", "0"))
+    if step_only not in (0.0, 1.0):
+        raise ValueError(f"SIGNOFF_STEP_ONLY is {step_only:g}, not 0 or 1")
+    if step_only == 1.0:
+        table = [(code, *point(run, code, vsel)) for code in STEP_CODES for vsel in ("0", "1")]
+        share = bands.overlaps(bands.ends(bands.curves(table)))[STEP_CODES[0]]
+        print(f"  codes {STEP_CODES[0]} and {STEP_CODES[1]}: overlap {share:.1f} %")
+        post.report([("overlap_min_pct", share, ".2f")])
+        return
 
     # Read every point
     table = [(code, *point(run, code, vsel)) for code in CODES for vsel in POINTS[code]]

@@ -185,7 +185,7 @@ def run_case(work, name, scenario, params, extra=(), top="logic_tb"):
     return verdicts[0].group(2), output
 
 
-def all_cases(work, cases_dir, drift):
+def all_cases(work, cases_dir, drift, only=None):
     files = {corner: os.path.join(cases_dir, f"loop_{corner}.txt") for corner in ("typical", "slow", "fast")}
     params = {corner: read_params(path) for corner, path in files.items()}
 
@@ -223,22 +223,6 @@ def all_cases(work, cases_dir, drift):
         ("c1_at_vdd_slow", "lock", "slow", lock_args("slow") + [f"+vc1={vdd_slow}"]),
     ]
 
-    results = []
-    vmid_code = None
-    for name, scenario, corner, extra in plan:
-        # The starts from 0 V and vdd must choose the code chosen from vmid
-        if name.startswith("c1_at") and vmid_code is not None:
-            extra = extra + [f"+expect_code={vmid_code}"]
-        extra = extra + [f"+vdd={params[corner][0]['vdd_v']}"]
-        verdict, output = run_case(work, name, scenario, files[corner], extra)
-        if name.startswith("c1_at") and vmid_code is None:
-            verdict = "FAIL (no code chosen from vmid to compare with)"
-        if name == "lock_slow":
-            found = re.search(r"^  code (\d+),", output, re.M)
-            vmid_code = int(found.group(1)) if found else None
-        print(f"case {name}: {verdict}", flush=True)
-        results.append((name, verdict))
-
     # Self-test with known injected errors. The ring runs at 1.18 ns with 300 fs of period
     # jitter at its first setting. The offsets are shares of the VCO cycle by which a sampler
     # narrows what it reads. Only the nominal case takes the product's full runs.
@@ -256,10 +240,45 @@ def all_cases(work, cases_dir, drift):
          "selftest_short_tb"),
         ("selftest_ring_stopped", "ring_stopped", [], "selftest_short_tb"),
     ]
+
+    # Name every case asked for that the plans do not hold
+    known = {name for name, *_ in plan + selftest_plan}
+    if only is not None and (unknown := sorted(set(only) - known)):
+        raise BenchError(f"no such case: {', '.join(unknown)}")
+
+    results = []
+    vmid_code = None
+    for name, scenario, corner, extra in plan:
+        if only is not None and name not in only:
+            continue
+
+        # The starts from 0 V and vdd must choose the code chosen from vmid
+        if name.startswith("c1_at") and vmid_code is not None:
+            extra = extra + [f"+expect_code={vmid_code}"]
+        extra = extra + [f"+vdd={params[corner][0]['vdd_v']}"]
+        verdict, output = run_case(work, name, scenario, files[corner], extra)
+        if name.startswith("c1_at") and vmid_code is None:
+            verdict = "FAIL (no code chosen from vmid to compare with)"
+        if name == "lock_slow":
+            found = re.search(r"^  code (\d+),", output, re.M)
+            vmid_code = int(found.group(1)) if found else None
+        print(f"case {name}: {verdict}", flush=True)
+        results.append((name, verdict))
+
     for name, scenario, extra, bench in selftest_plan:
+        if only is not None and name not in only:
+            continue
         verdict, _ = run_case(work, name, scenario, None, extra, top=bench)
         print(f"case {name}: {verdict}", flush=True)
         results.append((name, verdict))
+
+    failed = [name for name, verdict in results if verdict != "PASS"]
+    if failed:
+        print("failed cases: " + ", ".join(failed))
+    print(f"failures = {len(failed)}")
+    print(f"cases = {len(results)}")
+    if only is not None:
+        return failed
 
     print("run reset_tb", flush=True)
     output = simulate(work, "reset_tb", [])
@@ -269,13 +288,8 @@ def all_cases(work, cases_dir, drift):
     for line in output.splitlines():
         if line.startswith("  "):
             print(line, flush=True)
-
-    failed = [name for name, verdict in results if verdict != "PASS"]
-    if failed:
-        print("failed cases: " + ", ".join(failed))
-    print(f"failures = {len(failed)}")
-    print(f"cases = {len(results)}")
     print(f"unknown_outputs = {found.group(1)}")
+    return failed
 
 
 def cold_start(work, params, vc1):
@@ -303,6 +317,8 @@ def main():
                         help="folder of loop_typical.txt, loop_slow.txt and loop_fast.txt")
     parser.add_argument("--drift", type=float, default=DRIFT,
                         help="fractional change of the QVCO frequency from -40 to 125 C")
+    parser.add_argument("--only", help="comma-separated cases to run alone, without the reset test; the bench then "
+                        "exits with 1 when one fails")
     parser.add_argument("--model-dir", default=os.path.join(ROOT, "model"))
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "logic")))
     args = parser.parse_args()
@@ -312,10 +328,12 @@ def main():
     try:
         os.makedirs(args.work, exist_ok=True)
         compile_benches(args.work, args.model_dir)
+        failed = []
         if args.case:
             cold_start(args.work, os.path.abspath(args.params), args.vc1)
         else:
-            all_cases(args.work, os.path.abspath(args.cases_dir), args.drift)
+            only = args.only.split(",") if args.only else None
+            failed = all_cases(args.work, os.path.abspath(args.cases_dir), args.drift, only)
     except BenchError as error:
         print(f"logic bench cannot run: {error}", file=sys.stderr)
         return 1
@@ -325,7 +343,7 @@ def main():
         print(f"simulation CPU time {seconds:.1f} s")
     else:
         print(f"cpu_s = {seconds:.1f}")
-    return 0
+    return 1 if args.only and failed else 0
 
 
 if __name__ == "__main__":

@@ -113,3 +113,12 @@ def test_read_params_without_a_window_fails(tmp_path):
     path.write_text(path.read_text().replace("vwin_low_v 0.40\n", ""))
     with pytest.raises(logic_bench.BenchError):
         logic_bench.read_params(path)
+
+
+def test_a_case_asked_for_alone_that_does_not_exist_fails(tmp_path):
+    import subprocess
+    import sys
+    run = subprocess.run([sys.executable, str(ROOT / "tb" / "logic_bench.py"), "--only", "lock_typical,no_such_case",
+                          "--work", str(tmp_path)], capture_output=True, text=True)
+    assert run.returncode == 1
+    assert "no such case: no_such_case" in run.stderr
