@@ -8,7 +8,7 @@ PYTHON ?= python3
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist layout layout-png core-loads test lock lock-full behavioural crossings signoff synth logic model-check clean
+.PHONY: all setup netlist layout layout-png core-loads test lock plots lock-full behavioural crossings signoff synth logic model-check clean
 
 all: netlist layout
 
@@ -84,11 +84,25 @@ define loop_bench
 	grep -q "^locked = 1$$" $$log || { echo "$(1): the loop did not lock or a run failed"; exit 1; }
 endef
 
-# Lock at typical: split run against the model, figures and the lock transient plot
+# Lock at typical: split run against the model, figures and the lock transient plot in build/
 lock: setup netlist layout
 	$(call loop_bench,lock,typical)
-	$(PYTHON) doc/plot_lock.py build/signoff/qpll.sim.lock/spec/lock/typical doc/lock_transient.png \
+	$(PYTHON) doc/plot_lock.py build/signoff/qpll.sim.lock/spec/lock/typical build/lock_transient.png \
 	    "Settling run of the lock bench against the model, typical (signoff sim lock)"
+
+# Redraw the committed plots of the loop from a whole sign-off run (PLOT_RUN, as CI leaves it),
+# with the run named in each title (PLOT_NAME, such as "CI run of 1234abc")
+PLOT_RUN ?= build/signoff/qpll
+PLOT_NAME ?= signoff run
+plots:
+	@test -d $(PLOT_RUN)/spec/model -a -d $(PLOT_RUN)/spec/lock || \
+	    { echo "no sign-off run with the model and lock benches in $(PLOT_RUN)"; exit 1; }
+	$(PYTHON) doc/plot_tuning.py $(PLOT_RUN)/spec/model/typical/loop_params.txt --out doc/tuning_curves.png \
+	    --run "$(PLOT_NAME)"
+	$(PYTHON) doc/plot_phase_noise.py $(PLOT_RUN)/spec/model/slow/phase_noise.csv --out doc/phase_noise.png \
+	    --title "Phase noise by source, slow corner, estimate from device noise ($(PLOT_NAME))"
+	$(PYTHON) doc/plot_lock.py $(PLOT_RUN)/spec/lock/typical doc/lock_transient.png \
+	    "Settling run of the lock bench against the model, typical ($(PLOT_NAME))"
 
 # The whole loop on transistors from its own preset, in antisymmetric pairs of steps past the static
 # phase error (+-20 ps and +-0.5 ns) at typical, against the model: four runs of about 2 CPU hours each

@@ -67,7 +67,7 @@ Whole-loop run started off its equilibrium
    run behind the tuning curves reads 3 to 8 ns, so the curve puts 6.4 GHz about 5 mV below
    the point where the loop settles. Kicking the tank with a current pulse instead of an
    initial condition made it worse (6409 MHz at the start, still 6401 MHz at 35 ns),
-   because the tank's mean level moves once it oscillates. ``benches/loop.py full`` now
+   because the tank's mean level moves once it oscillates. ``benches/lock_full.py`` now
    holds the loop for 100 ns and steps the preset by the curve's Kvco until the VCO runs
    within 0.2 MHz of 6.4 GHz over the last 10 ns of the hold. The model starts from the
    same preset, with its curve moved to 6.4 GHz there. In ``make lock-full`` at typical
@@ -143,8 +143,8 @@ QVCO gain lags the model in the open-loop check
    5.95 and 5.36%, and the row is met at every corner.
 
 Feedback rise read after its ring
-   The loop script reads the divider output's 10-90% rise in the 8 ns oscillator run and
-   gives the detector's feedback source in the pump and open-loop decks that edge. The
+   The loop benches read the divider output's 10-90% rise in the 8 ns oscillator run and
+   give the detector's feedback source in the pump and open-loop decks that edge. The
    edge rings near 90% of the supply. At slow, with the curves read against the gates'
    own bias, the lock point moved by 3 mV, the edge's first peak stayed at 1.01 V under
    the 1.026 V of 90%, and the rise was read after the ring: 198 ps in place of 109 ps.
@@ -529,6 +529,30 @@ Edge noise counted at every later stage
    With the other nodes free, each node also carried the amplified noise of the stages
    before it (808 fs an edge at UP). The other nodes are held when an edge's noise is
    taken.
+
+Random jitter at slow up from 0.298 to 0.350 ps after the detector's new reset
+   The model bench's estimate at slow read 0.298 ps on the tree of 76433b5 and 0.3495 ps
+   on that of 5a3c754, with no note of why. Swapping one input at a time in runs of
+   ``benches/jitter.py`` alone at slow settled it: the detector's netlist of 0d27eff
+   (the reset through rsil and rppd) moves the total by +0.053 ps on either tree's loop
+   parameter file, and the loop parameter file moves it by -0.001 to -0.002 ps. The
+   detector term went from 0.214 to 0.280 ps, and every other term stayed within 0.004
+   ps.
+
+   The reset network slowed the flop outputs. At the crossing of yu about 67 µA flows
+   back through the rsil from the held node behind it, so the current that moves yu fell
+   from 151 to 96 µA and its edge window grew from 34 to 55 ps. The inverter at au then
+   switches on a slower ramp (67 µA over 78 ps against 79 µA over 59 ps). An edge's
+   timing error grows with its window over its current, so yu went from 111 to 315 fs
+   an edge and au from 343 to 438 fs, and the same on the down side. Two thirds of the
+   rise is au and ad. The estimate holds the node behind the rsil as an AC ground, so it
+   also counts the rsil's whole thermal noise at yu. With the reset network's nodes left
+   free for noise the detector term reads 0.271 ps, so the budget errs high.
+
+   Nothing was changed. The row's limit of 1.5 ps is met more than four times over, and
+   a faster flop edge would move the reset pulse, which is set for the 80 to 150 ps
+   window at the corners and crossings. The budget's breakdown by block is in the
+   README beside the row.
 
 
 Drawn QVCO core
