@@ -808,7 +808,7 @@ measures the blocks again and runs the split run that the specification allows:
    from the settled control voltage. The detector compares the reference with a feedback
    source of its own, 1 ns late for two reference cycles in one run and 1 ns early in the
    other, and then on time, so the loop stays open. The odd part of the two runs' divided
-   edges, 55 ns after release, is compared with the model's (`qpll/openloop.py`). The runs
+   edges, 50 ns after release, is compared with the model's (`qpll/openloop.py`). The runs
    must show 32 VCO cycles in every feedback period and a correction of the right sign:
    C1's voltage moves with the detector's offset and the divided edges move the other way.
    The model takes the pump's delay and the varactors' lag.
