@@ -121,51 +121,85 @@ def parameters(**values):
     return f".param {text}\n.csparam {text}"
 
 
-def held_nodes(snapshot, fixed, sensed):
+def held_nodes(snapshot, fixed):
     return [name for name in snapshot if "#" not in name and "(" not in name and name != "time"
-            and name not in fixed and name not in sensed]
+            and name not in fixed]
 
 
-def point_include(values, held, sensed, weights, choke):
-    """Bias point: held nodes, sensed nodes by ideal sources, and the weighted sum of their currents.
+def session_include(values, held, sensed, weighted, choke):
+    """Held nodes at the first bias point, the sensed currents and, with weighted, their weighted sum.
 
-    With choke, the held nodes are free at every noise frequency, so the noise of the whole block
+    Every node is held by its own source vheld_k. With choke, the nodes that are not sensed are held
+    through a choke, so they are free at every noise frequency and the noise of the whole block
     reaches the sensed nodes. Without it they are held for noise too, which leaves the noise of the
-    devices on the sensed node alone."""
-    lines = ["* bias point"]
+    devices on the sensed node alone. The sensed nodes are always held directly."""
+    lines = ["* held and sensed nodes"]
     for k, node in enumerate(held):
-        if choke:
+        if choke and node not in sensed:
             lines += [f"lheld{k} {node} held{k} {CHOKE_HENRY:g}", f"vheld{k} held{k} 0 dc {values[node]:.9g}"]
         else:
             lines.append(f"vheld{k} {node} 0 dc {values[node]:.9g}")
-    letters = "abcd"
+    source = {node: f"vheld{k}" for k, node in enumerate(held)}
     previous = "0"
-    for k, node in enumerate(sensed):
-        letter = letters[k]
-        lines += [f"vsense_{letter} {node} 0 dc {values[node]:.9g}",
-                  f"hsense_{letter} sense_{letter} 0 vsense_{letter} 1"]
-        if weights is not None:
-            out = "sense_sum" if k == len(sensed) - 1 else f"sum_{letter}"
-            lines.append(f"esum_{letter} {out} {previous} sense_{letter} 0 {weights[k]:.9g}")
+    for j, node in enumerate(sensed):
+        lines.append(f"hsense{j} sense{j} 0 {source[node]} 1")
+        if weighted:
+            out = "sense_sum" if j == len(sensed) - 1 else f"sum{j}"
+            lines.append(f"esum{j} {out} {previous} sense{j} 0 0")
             previous = out
-    count = len(sensed) + (1 if weights is not None else 0)
-    lines.append(parameters(sense_count=count, points_per_decade=POINTS_PER_DECADE, fstart=NOISE_START, fstop=NOISE_STOP))
+    lines.append(parameters(points_per_decade=POINTS_PER_DECADE, fstart=NOISE_START, fstop=NOISE_STOP))
     return "\n".join(lines) + "\n"
 
 
-def noise_run(bench, name, circuit, params, values, fixed, sensed, weights=None, choke=True):
-    """Noise PSDs (A^2/Hz) of the currents into the sensed nodes at one bias point, and the op current."""
-    held = held_nodes(values, fixed, sensed)
-    where, text = bench.run(name, "jitter_noise.sp", circuit, params,
-                            {"jitter_point.inc": point_include(values, held, sensed, weights, choke)})
-    match = re.search(r"i\(vsense_a\) = (\S+)", text)
-    if not match:
-        raise MeasureError(f"{name}: no operating current in {where / 'run.log'}")
-    spectra = {}
-    for letter in ["a", "b", "c", "d"][:len(sensed)] + (["sum"] if weights is not None else []):
-        table = read_table(where / f"jitter_noise_sense_{letter}.txt")
-        spectra[letter] = (table[:, 0], table[:, 1] ** 2)
-    return spectra, float(match[1])
+def session_runs(points, held, sensed, weighted):
+    """Control lines that move the held nodes and the weights to each bias point in turn, then run
+    the operating point and the noise of each sensed current and of the sum."""
+    index = {node: k for k, node in enumerate(held)}
+    lines = []
+    for m, point in enumerate(points):
+        lines.append(f"* bias point {m}")
+        lines += [f"alter vheld{k} dc = {point['values'][node]:.9g}" for k, node in enumerate(held)]
+        if weighted:
+            lines += [f"alter esum{j} gain = {weight:.9g}" for j, weight in enumerate(point["weights"])]
+        lines += ["op", f"print i(vheld{index[point['sensed'][0]]})"]
+        outputs = [(f"sense{sensed.index(node)}", str(sensed.index(node))) for node in point["sensed"]]
+        if weighted:
+            outputs.append(("sense_sum", "sum"))
+        for output, suffix in outputs:
+            lines += [f"noise v({output}) vdd $sweep", "setplot previous",
+                      f"wrdata jitter_noise_{m:02d}_{suffix}.txt onoise_spectrum"]
+    return "\n".join(lines) + "\n"
+
+
+def noise_session(bench, name, circuit, params, points, fixed, weighted=False, choke=True):
+    """Noise PSDs (A^2/Hz) of the currents into the sensed nodes at each bias point, and the op current
+    of the first sensed node, from one ngspice run.
+
+    Each point gives its node values, its sensed nodes and, with weighted, one weight for each of
+    them. Every point holds the same nodes, so only the held values and the weights change."""
+    sensed = list(dict.fromkeys(node for point in points for node in point["sensed"]))
+    held = held_nodes(points[0]["values"], fixed)
+    if missing := [node for node in sensed if node not in held]:
+        raise MeasureError(f"{name}: {missing[0]} is not among the held nodes")
+    where, text = bench.run(name, "jitter_noise.sp", circuit, params, {
+        "jitter_point.inc": session_include(points[0]["values"], held, sensed, weighted, choke),
+        "jitter_runs.inc": session_runs(points, held, sensed, weighted),
+    })
+    currents = re.findall(r"(?m)^i\(vheld\d+\) = (\S+)", text)
+    if len(currents) != len(points):
+        raise MeasureError(f"{name}: {len(currents)} operating currents for {len(points)} bias points in "
+                           f"{where / 'run.log'}")
+    results = []
+    for m, (point, current) in enumerate(zip(points, currents)):
+        spectra = {}
+        for node in point["sensed"]:
+            table = read_table(where / f"jitter_noise_{m:02d}_{sensed.index(node)}.txt")
+            spectra[node] = (table[:, 0], table[:, 1] ** 2)
+        if weighted:
+            table = read_table(where / f"jitter_noise_{m:02d}_sum.txt")
+            spectra["sum"] = (table[:, 0], table[:, 1] ** 2)
+        results.append((spectra, float(current)))
+    return results
 
 
 def read_table(path):
@@ -235,20 +269,23 @@ def oscillator(bench, found, band, vctrl):
     sensed = ["osc_i_p", "osc_i_n", "osc_q_p", "osc_q_n"]
     shifts = [0.0, 0.0, -np.pi / 2, -np.pi / 2]
     signs = [0.5, -0.5, 0.5, -0.5]
-    white, direct = [], []
+    points = []
     for m in range(PHASE_POINTS):
         angle = 2 * np.pi * m / PHASE_POINTS
         weights = [sign * float(jitter.fourier_value(coefficients, [angle + shift])[0]) * NOISE_SCALE
                    for sign, shift in zip(signs, shifts)]
-        values = values_at(wave, start + period * m / PHASE_POINTS)
-        spectra, _ = noise_run(bench, f"qvco_noise_{m:02d}", "jitter_oscillator.sp", params, values,
-                               FIXED["oscillator"], sensed, weights)
+        points.append({"values": values_at(wave, start + period * m / PHASE_POINTS), "sensed": sensed,
+                       "weights": weights})
+    print(f"jitter: QVCO noise at {PHASE_POINTS} bias points", flush=True)
+    results = noise_session(bench, "qvco_noise", "jitter_oscillator.sp", params, points, FIXED["oscillator"],
+                            weighted=True)
+    white, direct = [], []
+    for point, (spectra, _) in zip(points, results):
         frequency, total = spectra["sum"]
         white.append(float(jitter.interpolate_psd(frequency, total, target)) / NOISE_SCALE ** 2)
-        direct.append([np.array(weight / NOISE_SCALE) * np.sqrt(spectra[letter][1])
-                       for weight, letter in zip(weights, "abcd")])
-        print(f"jitter: QVCO bias point {m + 1} of {PHASE_POINTS}", flush=True)
-    frequency = spectra["a"][0]
+        direct.append([np.array(weight / NOISE_SCALE) * np.sqrt(spectra[node][1])
+                       for weight, node in zip(point["weights"], sensed)])
+    frequency = spectra[sensed[0]][0]
     direct = np.array(direct)
     average = direct.mean(axis=0)
     direct_psd = (average ** 2).sum(axis=0)
@@ -260,9 +297,10 @@ def oscillator(bench, found, band, vctrl):
 
 # Detector, pump and bias
 
-def edge_chain(bench, label, circuit, params, wave, chain, fixed, edge_time, rate, vdd):
-    """Timing PSD (s^2/Hz) of one edge from the noise of each switching node it passes."""
-    total = np.zeros_like(OFFSETS)
+def edge_points(label, wave, chain, edge_time, vdd):
+    """Crossing, integration window and bias point of each switching node that one edge passes,
+    walking back from the edge."""
+    points = []
     limit = edge_time + 5e-12
     for node, weight in reversed(chain):
         if node not in wave:
@@ -287,16 +325,23 @@ def edge_chain(bench, label, circuit, params, wave, chain, fixed, edge_time, rat
         if len(past) == 0:
             raise MeasureError(f"{label}: {node} starts its edge before the window")
         window = 1.25 * (moment - t[before][past[-1]])
-        values = values_at(wave, moment)
-        spectra, current = noise_run(bench, f"{label}_{node.replace('.', '_')}", circuit, params, values, fixed, [node],
-                                     choke=False)
-        frequency, psd = spectra["a"]
+        points.append({"label": label, "node": node, "weight": weight, "window": window,
+                       "values": values_at(wave, moment), "sensed": [node]})
+        limit = moment
+    return points
+
+
+def edge_timing(points, results, rate):
+    """Timing PSD (s^2/Hz) of one edge from the noise of each switching node it passes."""
+    total = np.zeros_like(OFFSETS)
+    for point, (spectra, current) in zip(points, results):
+        frequency, psd = spectra[point["node"]]
+        window = point["window"]
         white = float(jitter.interpolate_psd(frequency, psd, WHITE_HZ))
         at = jitter.interpolate_psd(frequency, psd, OFFSETS)
-        total += weight * jitter.edge_timing_psd(OFFSETS, at, current, window, rate, white)
-        print(f"jitter: {label} {node}: {current * 1e6:.1f} uA over {window * 1e12:.1f} ps, "
+        total += point["weight"] * jitter.edge_timing_psd(OFFSETS, at, current, window, rate, white)
+        print(f"jitter: {point['label']} {point['node']}: {current * 1e6:.1f} uA over {window * 1e12:.1f} ps, "
               f"{math.sqrt(white * window / 2) / abs(current) * 1e15:.1f} fs an edge", flush=True)
-        limit = moment
     return total
 
 
@@ -315,11 +360,19 @@ def reference_side(bench, found, vdd, vctrl):
     on_time = float(up_edges[1] - up_edges[0])
     print(f"jitter: pump on for {on_time * 1e12:.1f} ps a cycle", flush=True)
 
-    buffer = edge_chain(bench, "refbuf", "jitter_reference.sp", params, wave, REFERENCE_CHAIN, FIXED["reference"],
-                        first_rising(t, wave["ref_buf"], vdd), ref_hz, vdd)
-    detector = sum(edge_chain(bench, f"pfd_{k}", "jitter_reference.sp", params, wave, chain, FIXED["reference"],
-                              first_rising(t, wave[chain[-1][0]], vdd), ref_hz, vdd)
-                   for k, chain in enumerate(DETECTOR_CHAINS))
+    # Take the noise at every switching node of the buffer and detector in one run
+    chains = [edge_points("refbuf", wave, REFERENCE_CHAIN, first_rising(t, wave["ref_buf"], vdd), vdd)]
+    chains += [edge_points(f"pfd_{k}", wave, chain, first_rising(t, wave[chain[-1][0]], vdd), vdd)
+               for k, chain in enumerate(DETECTOR_CHAINS)]
+    points = [point for chain in chains for point in chain]
+    print(f"jitter: reference buffer and detector noise at {len(points)} switching nodes", flush=True)
+    results = noise_session(bench, "reference_noise", "jitter_reference.sp", params, points, FIXED["reference"],
+                            choke=False)
+    timings, first = [], 0
+    for chain in chains:
+        timings.append(edge_timing(chain, results[first:first + len(chain)], ref_hz))
+        first += len(chain)
+    buffer, detector = timings[0], sum(timings[1:])
 
     # Split the on-state noise of pump and bias by block
     where, _ = bench.run("pump_noise", "jitter_pump_noise.sp", None,
@@ -371,8 +424,11 @@ def divider(bench, found, vdd, qvco):
     rising = crossings[(direction > 0) & (crossings > t[0] + 0.6e-9)]
     if len(rising) == 0:
         raise MeasureError("the divider gives no feedback edge in its bias-point window")
-    timing = edge_chain(bench, "divider", "jitter_divider.sp", params, wave, DIVIDER_CHAIN, FIXED["divider"],
-                        float(rising[0]), found["ref_hz"], vdd)
+    points = edge_points("divider", wave, DIVIDER_CHAIN, float(rising[0]), vdd)
+    print(f"jitter: divider noise at {len(points)} switching nodes", flush=True)
+    results = noise_session(bench, "divider_noise", "jitter_divider.sp", params, points, FIXED["divider"],
+                            choke=False)
+    timing = edge_timing(points, results, found["ref_hz"])
     return jitter.timing_to_phase(timing, found["ref_hz"])
 
 

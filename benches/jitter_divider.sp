@@ -17,3 +17,7 @@ xdiv_count vdd 0 fb clk_count div2_tspc
 xpfd_load vdd 0 fb fb pfd_up pfd_upb pfd_dn pfd_dnb pfd
 xclk_load clk_count 0 cap_cmim w=2.5u l=2.5u m=1
 .ic v(div_p)={vdd - 0.1}
+
+* Go straight to source stepping for the operating point. Gmin stepping fails on this circuit at
+* every corner and costs a third of the bias-point run.
+.option gminsteps=0
