@@ -123,7 +123,7 @@ alter rforce = 1e12
 * The first step assumes the pump current alone, later steps use the measured slope. The slope
 * of the first step is kept as the gain of detector and pump near lock, in charge per second.
 * Every run is started as the loop run and stopped just after 23.6 ns, once the charge window
-* has passed, and the settled one is resumed to 60 ns, so that the loop run does not repeat its
+* has passed, and the settled one is resumed to 28.6 ns, so that the loop run does not repeat its
 * start. The stop sits on the end of a reference fall, which is a time point already. A stop
 * anywhere else adds a time point, which moved the ripple by 0.2% against a whole loop run.
 set offsetval = "0"
@@ -134,7 +134,7 @@ stop when time > 23.6n
 repeat 7
   let td = 1n + $offsetval
   alter @vfb[pulse] = [ 0 $railval $&td 100p 100p 2.4n 5n ]
-  tran 3p 60n 0 3p
+  tran 3p 28.6n 0 3p
   let q = 1
   meas tran q integ i(vpump) from=8.5n to=23.5n
   if q = 1
@@ -174,10 +174,11 @@ if $settled = 0
 end
 
 
-* drop the stop, run the settled loop on until the ripple is steady and write the control node
+* drop the stop, run the settled loop on for one more cycle and write the control node
 delete all
 resume
-wrdata spur_loop.txt v(vctrl) v(pump) i(vpump)
+let vi = v(i_p) - v(i_n)
+wrdata spur_loop.txt v(vctrl) v(pump) i(vpump) vi
 let static_offset_ps = $offsetval*1e12
 let pfd_cp_gain_ua = $gainval*1e6
 let r1_kohm = $r1val/1e3

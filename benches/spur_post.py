@@ -16,8 +16,8 @@ FREF = 200e6
 # The QVCO is counted once its amplitude has grown, after about 2.5 ns
 KVCO_START = 2.5e-9
 
-# The ripple is taken over the last eight reference periods of the loop run
-PERIODS = 8
+# The ripple is taken over the last four reference periods of the loop run
+PERIODS = 4
 
 
 def oscillator_point(path):
@@ -40,17 +40,22 @@ def main():
     print("Kvco")
     gain = spur.kvco(oscillator_point(run / "spur_kvco_low.txt"), oscillator_point(run / "spur_kvco_high.txt"))
 
-    # take the ripple over whole reference periods at the end of the loop run
+    # average the QVCO out of the control node
     print("ripple")
-    loop = read_wrdata(run / "spur_loop.txt")
-    t = loop["time"]
-    vctrl = loop["v(vctrl)"]
-    end = t[-1]
+    loop = read_wrdata(run / "spur_loop.txt", ("v(vctrl)", "vi"))
+    end = loop["time"][-1]
     begin = end - PERIODS / FREF
+    oscillator = frequency(loop["time"], loop["vi"], 0.0, begin)
+    t, vctrl = spur.period_average(loop["time"], loop["v(vctrl)"], 1 / oscillator)
+    scale = 1 / np.sinc(FREF / oscillator)
+    print(f"  QVCO at {oscillator / 1e9:.4f} GHz, averaged over {1e12 / oscillator:.2f} ps")
+
+    # take the ripple over whole reference periods at the end of the loop run
     amplitude, ripple_wave = spur.fundamental(t, vctrl, begin, PERIODS, FREF)
     half = PERIODS // 2
     first, _ = spur.fundamental(t, vctrl, begin, half, FREF)
     last, _ = spur.fundamental(t, vctrl, begin + half / FREF, half, FREF)
+    amplitude, first, last = amplitude * scale, first * scale, last * scale
     print(f"  200 MHz component {amplitude * 1e6:.3f} uV, first half {first * 1e6:.3f} uV, "
           f"last half {last * 1e6:.3f} uV")
     if not np.isfinite(amplitude) or amplitude <= 0:

@@ -33,6 +33,25 @@ def fundamental(t, v, begin, periods, reference_hz):
     return float(np.hypot(coefficients[4], coefficients[5])), ripple
 
 
+def period_average(t, v, period):
+    """Mean of v over the period before each sample, from one period after the start.
+
+    The varactors put about 2 mV at four times the QVCO frequency on the control node, which leaks
+    up to 2 dB into the reference component of a four-period window, so it is averaged out over one
+    QVCO period first. The average scales the reference component by sinc(reference * period).
+    """
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if len(t) < 3 or t.shape != v.shape or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("the control record is empty, uneven or not finite")
+    if not 0 < period < t[-1] - t[0]:
+        raise MeasureError(f"an average over {period:g} s does not fit the record")
+    keep = np.append(np.diff(t) > 0, True)
+    t, v = t[keep], v[keep]
+    area = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
+    late = t >= t[0] + period
+    return t[late], (area[late] - np.interp(t[late] - period, t, area)) / period
+
+
 def kvco(low, high):
     """Tuning gain from two points of (frequency, control voltage)."""
     (f_low, v_low), (f_high, v_high) = low, high

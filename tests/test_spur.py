@@ -48,3 +48,22 @@ def test_short_or_broken_record_fails():
         spur.fundamental(t, v, 2 / REF, 8, REF)
     with pytest.raises(MeasureError):
         spur.spur_dbc(400e6, 0.0, REF)
+
+
+@pytest.mark.parametrize("amplitude", [10e-6, 20e-6])
+def test_period_average_takes_out_the_qvco_and_keeps_the_reference_component(amplitude):
+    # 2 mV at four times a 6.4 GHz QVCO on top of the ripple, sampled unevenly
+    oscillator = 6.4e9
+    t = np.sort(np.concatenate([np.arange(0, 12 / REF, 1 / (oscillator * 50)), [1.234e-9, 7.1e-9]]))
+    v = 0.6 + amplitude * np.sin(2 * np.pi * REF * t + 0.4) + 2e-3 * np.sin(2 * np.pi * 4 * oscillator * t)
+    raw, _ = spur.fundamental(t, v, 2 / REF, 4, REF)
+    assert abs(raw - amplitude) > 0.01 * amplitude
+    averaged_t, averaged = spur.period_average(t, v, 1 / oscillator)
+    found, _ = spur.fundamental(averaged_t, averaged, 2 / REF, 4, REF)
+    assert found / np.sinc(REF / oscillator) == pytest.approx(amplitude, rel=1e-3)
+
+
+def test_period_average_longer_than_the_record_fails():
+    t, v = ripple(10e-6, periods=1)
+    with pytest.raises(MeasureError):
+        spur.period_average(t, v, 10 / REF)
