@@ -53,7 +53,8 @@ def main():
     running = frequency(t, data["i_diff"], 0.0, windows[-1][0])
     if abs(running / TARGET_HZ - 1) > FREQUENCY_TOLERANCE:
         raise MeasureError(f"the run is at {running / 1e9:.4f} GHz, not {TARGET_HZ / 1e9:g} GHz")
-    print(f"  code {code} at {vctrl:.4f} V, Kvco {kvco / 1e6:.0f} MHz/V, running at {running / 1e9:.4f} GHz")
+    print(f"  code {code} at {vctrl:.4f} V, Kvco {kvco / 1e6:.0f} MHz/V, running at {running / 1e9:.4f} GHz "
+          f"({(running - TARGET_HZ) / 1e6:+.1f} MHz)")
 
     # Judge the lag in each window
     found = quadrature.iq_figures(t, data["i_diff"], data["q_diff"], windows)
