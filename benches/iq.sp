@@ -176,8 +176,9 @@ set vctrl_found = "$&vctrl_found"
 
 * The sample itself at the found point, started in the wrong sense. The lag is judged after
 * the right mode has built up, in two windows of 1.5 ns. At the three corners that takes under
-* 5 ns and the windows end at 9 ns. At slow-cold it takes up to 10 ns, so a run whose lag
-* still moves by 0.1 deg between 6 and 7.5 ns goes on to 13 ns and is judged there.
+* 4.5 ns (the lag moved by 0.024 deg at most between 4.5 and 6 ns over the 60 samples), and the
+* windows end at 7.5 ns. At slow-cold it takes up to 10 ns, so a run whose lag still moves by
+* 0.1 deg between 4.5 and 6 ns goes on to 13 ns and is judged there.
 alterparam sg13_lv_nmos mm_ok = 1
 alterparam sg13_lv_pmos mm_ok = 1
 alterparam cap_cmim mm_ok = 1
@@ -188,10 +189,10 @@ alterparam kick = 2m
 alterparam code = $code
 alterparam vc = $vctrl_found
 reset
-stop when time > 9n
-tran 3p 13n 4.5n 3p
+stop when time > 7.5n
+tran 3p 13n 4n 3p
 
-* lag at the first I crossing after 6 ns and after 7.5 ns, -1 where a measure fails
+* lag at the first I crossing after 4.5 ns and after 6 ns, -1 where a measure fails
 let lag_early = -1
 let lag_late = -1
 let i_rise_early = -1
@@ -200,11 +201,11 @@ let q_rise_early = -1
 let i_rise_late = -1
 let i_next_late = -1
 let q_rise_late = -1
-meas tran i_rise_early when v(i_p)=v(i_n) rise=1 td=6n
-meas tran i_next_early when v(i_p)=v(i_n) rise=2 td=6n
+meas tran i_rise_early when v(i_p)=v(i_n) rise=1 td=4.5n
+meas tran i_next_early when v(i_p)=v(i_n) rise=2 td=4.5n
 meas tran q_rise_early when v(q_p)=v(q_n) rise=1 td=$&i_rise_early
-meas tran i_rise_late when v(i_p)=v(i_n) rise=1 td=7.5n
-meas tran i_next_late when v(i_p)=v(i_n) rise=2 td=7.5n
+meas tran i_rise_late when v(i_p)=v(i_n) rise=1 td=6n
+meas tran i_next_late when v(i_p)=v(i_n) rise=2 td=6n
 meas tran q_rise_late when v(q_p)=v(q_n) rise=1 td=$&i_rise_late
 if i_rise_early > 0 and i_next_early > i_rise_early and q_rise_early > i_rise_early
   let lag_early = 360*(q_rise_early - i_rise_early)/(i_next_early - i_rise_early)
@@ -214,7 +215,7 @@ if i_rise_late > 0 and i_next_late > i_rise_late and q_rise_late > i_rise_late
 end
 set lag_early = "$&lag_early"
 set lag_late = "$&lag_late"
-echo "iq run: Q lags I by $lag_early deg after 6 ns, $lag_late deg after 7.5 ns"
+echo "iq run: Q lags I by $lag_early deg after 4.5 ns, $lag_late deg after 6 ns"
 set longer = 0
 if lag_early < 0 | lag_late < 0
   set longer = 1

@@ -13,9 +13,9 @@ from qpll.measure import MeasureError, frequency, read_wrdata  # noqa: E402
 TARGET_HZ = 6.4e9
 
 # The lag is judged in two windows, so a run that has not yet settled shows as an error.
-# The deck stops at 9 ns, or runs on to 13 ns where the lag still moves.
+# The deck stops at 7.5 ns, or runs on to 13 ns where the lag still moves.
 WINDOWS = {
-    9e-9: [(6e-9, 7.5e-9), (7.5e-9, 9e-9)],
+    7.5e-9: [(4.5e-9, 6e-9), (6e-9, 7.5e-9)],
     13e-9: [(10e-9, 11.5e-9), (11.5e-9, 13e-9)],
 }
 
@@ -41,7 +41,7 @@ def main():
     t = data["time"]
     stop = min(WINDOWS, key=lambda end: abs(end - t[-1]))
     if abs(stop - t[-1]) > 0.1e-9:
-        raise MeasureError(f"the run ends at {t[-1] * 1e9:.3f} ns, neither at 9 nor at 13 ns")
+        raise MeasureError(f"the run ends at {t[-1] * 1e9:.3f} ns, neither at 7.5 nor at 13 ns")
     windows = WINDOWS[stop]
     applied = float(np.mean(data["vctrl_level"]))
     if abs(applied - vctrl) > VCTRL_TOLERANCE:

@@ -12,8 +12,8 @@ WINDOWS = [(8e-9, 10e-9), (10e-9, 12e-9)]
 
 
 def pair(lag_deg=90.0, duty_i=50.0, duty_q=50.0, late_lag_deg=None, stop=12e-9, frequency=F):
-    """I and Q from 6 ns, Q lagging by lag_deg, and by late_lag_deg after 10 ns where given."""
-    t = np.arange(6e-9, stop + 0.5e-12, 1e-12)
+    """I and Q from 4 ns, Q lagging by lag_deg, and by late_lag_deg after 10 ns where given."""
+    t = np.arange(4e-9, stop + 0.5e-12, 1e-12)
     lag = np.where(t < 10e-9, lag_deg, lag_deg if late_lag_deg is None else late_lag_deg)
     return t, clock(t, frequency, 0.0, duty_i), clock(t, frequency, lag / 360 / frequency, duty_q)
 
@@ -93,13 +93,13 @@ def test_post_prints_known_figures(tmp_path, run_post):
     assert measure.value(done.stdout, "frequency_ghz") == pytest.approx(6.4, abs=1e-3)
 
 
-def test_post_reads_a_run_stopped_at_9_ns(tmp_path, run_post):
-    iq_file(tmp_path, lag_deg=93.0, stop=9e-9)
+def test_post_reads_a_run_stopped_at_7_5_ns(tmp_path, run_post):
+    iq_file(tmp_path, lag_deg=93.0, stop=7.5e-9)
     done = run_post("iq_post.py", tmp_path)
     assert done.returncode == 0
-    assert "6 to 7.5 ns" in done.stdout
+    assert "4.5 to 6 ns" in done.stdout
     assert measure.value(done.stdout, "phase_error_deg") == pytest.approx(3.0, abs=0.02)
-    iq_file(tmp_path, stop=11e-9)
+    iq_file(tmp_path, stop=9e-9)
     assert run_post("iq_post.py", tmp_path).returncode != 0
 
 
