@@ -155,6 +155,18 @@ Feedback rise read after its ring
    now read from 10 to 80% and scaled to 10-90%: 102.8 and 99.4 ps for the two slow runs,
    48.3 ps at typical (55.2 before) and 35.4 ps at fast (40.2).
 
+Static phase error of the settling run follows the time step
+   The settling run of the lock bench (``benches/loop_settle.sp``) caps its step at 20 ps.
+   Run again on the lock bench's folder at slow of the tree of 5a3c754 with caps of 10 and
+   50 ps, it ended with static phase errors of 6.76 and 4.35 ps against 5.45 ps, a spread
+   over its last 40 edges of 1.05 and 1.12 against 0.96 ps and a slope of -0.037 and -0.019
+   against -0.030 ps an edge, and single edges moved by up to 5.3 ps between 10 and 20 ps.
+   The run is not converged in its static error at 20 ps. Every figure stays far inside the
+   lock rule and the model's agreement, because the step is 500 ps. A cap of 50 ps saved
+   only 22% of the run's CPU, so the 20 ps cap was kept. The charge table steps by 10 ps at
+   most and the whole transistor loop by 3 ps, so part of the 2.8 ps gap in static phase
+   error between them (``make lock-full``) may be the same effect; that was not run.
+
 Detector powered up set
    At fast the first check runs drifted away from lock, with C1 falling even when the
    feedback was late. The divider's output was high at the operating point, so the DN
@@ -785,6 +797,25 @@ Phase reading at fast over the ring sweep (open)
    elsewhere (90th percentile 1.18 against 1.11°); a ratio dither over 11 to 14 from two
    golden-ratio sequences read 1.58° at fast; pass devices of 8 µm left the same instants
    (above). The median of four was kept.
+
+Array figures that follow the time grid (open)
+   The array bench's figures move with where ngspice's time points fall, which any ramp
+   or step corner in any copy reshapes. Runs of ``benches/sampler_array.sp`` alone on the
+   model bench's folders of the tree of 5a3c754 (seed 4) took a source with one corner at
+   143.3 ps, driving its own resistor and nothing else, into the deck: the worst offset
+   moved from 36.29 to 38.60 mV at typical, single samplers' offsets by up to 5.2 mV,
+   instants by 1.2 ps and apertures by 3.4 ps, and at fast the exchange residual went
+   from 0.858 to 0.457° and the self-test model's phase reading from 1.619 to 1.218°. At
+   typical the state-0 offsets moved by up to 2.84 mV with such a corner at the 7 ps step,
+   0.044 mV at 3.5 ps and 0.015 mV at 1.75 ps, and the 7 ps offsets lay up to 2.16 mV from
+   the 1.75 ps ones, so the bench does not yet resolve what the self-test rows need. A
+   finer step costs CPU (the four state-0 runs took 26.7, 36.5 and 54.5 CPU s at 7, 3.5 and
+   1.75 ps), so it was not made while CI was over its budget, and the self-test rows are
+   read from the 7 ps bench as before. The bench's step, and then its resolution of
+   0.02 ps, are the first part of the self-test's phase repair. Its later exchange states
+   can also fall back on the reads 190 ps after the clock, which the input does not drive,
+   when both runs of a bracket decide alike. That gave 6 ps and 12 mV outliers in trial
+   decks, never in the committed one.
 
 Array bench searches lost their bracket
    Ramps that started 175 mV apart sent every operating point through gmin stepping; they
