@@ -16,9 +16,14 @@ class CpuError(Exception):
 def bench_of(log, root):
     """Run group and bench of a log under a sign-off folder: the folders above spec/ and the one below it.
 
-    A log outside every spec folder is the sign-off command's own, and has no bench (None).
+    A fault judged by a command of its own has that command's output in faults/NAME/command.log, and
+    its run on the clean copy in faults/clean-*.log; each counts as the bench "command". Any other log
+    outside every spec folder is the sign-off command's own, and has no bench (None).
     """
     parts = log.relative_to(root).parts
+    if parts[0] == "faults" and (len(parts) == 3 and parts[2] == "command.log"
+                                 or len(parts) == 2 and parts[1].startswith("clean-")):
+        return "/".join(parts[:-1]) if len(parts) == 3 else "faults/clean", "command"
     if "spec" not in parts[:-1]:
         return None
     index = parts.index("spec")
@@ -52,7 +57,8 @@ def collect(root):
     seconds = defaultdict(float)
     runs = defaultdict(int)
     silent = set()
-    for log in sorted(path for name in LOGS for path in root.rglob(name)):
+    logs = {path for name in LOGS for path in root.rglob(name)} | set(root.glob("faults/clean-*.log"))
+    for log in sorted(logs):
         key = bench_of(log, root)
         if key is None:
             continue

@@ -56,3 +56,13 @@ def test_missing_folder_fails(tmp_path):
     with pytest.raises(cpu.CpuError):
         cpu.collect(tmp_path / "none")
     assert cpu.main(["cpu", str(tmp_path / "none")]) == 1
+
+
+def test_fault_commands_count_with_their_clean_runs(tmp_path):
+    write(tmp_path / "faults/logic/command.log", "case x: FAIL\ncpu_s = 24\n")
+    write(tmp_path / "faults/clean-5b43.log", "case x: PASS\ncpu_s = 17\n")
+    write(tmp_path / "faults/clean-5b43.log.cmd", "python3 tb/logic_bench.py --only x\n")
+    write(tmp_path / "faults/logic/patch.log", "patching file rtl/x.sv\n")
+    seconds, _, silent = cpu.collect(tmp_path)
+    assert seconds == {("faults/logic", "command"): 24.0, ("faults/clean", "command"): 17.0}
+    assert silent == []
