@@ -55,7 +55,11 @@ xlcnt vaux 0 clk_count clkload
 xlclk2 vaux 0 clk_logic2 clkload
 xlcnt2 vaux 0 clk_count2 clkload
 
-.tran 2p 60n
+* The circuit repeats every 10 ns from the second reference edge on. The detector is read at
+* the third edge (11 ns), which finds the logic divider in the same state as the fifth (21 ns).
+* The dividers are read on falling edges from 6.3 ns because their first rising edge after
+* power-up comes about 20 ps early.
+.tran 2p 37n
 
 .control
 set bad = 0
@@ -100,36 +104,36 @@ let tubr = -1
 let tubf = -1
 
 * measure the in-phase overlap after start-up
-meas tran tur when nup=0.5 rise=1 td=20n
-meas tran tuf when nup=0.5 fall=1 td=20n
-meas tran tdr when ndn=0.5 rise=1 td=20n
-meas tran tdf when ndn=0.5 fall=1 td=20n
-meas tran tubf when nupb=0.5 fall=1 td=20n
-meas tran tubr when nupb=0.5 rise=1 td=20n
+meas tran tur when nup=0.5 rise=1 td=10n
+meas tran tuf when nup=0.5 fall=1 td=10n
+meas tran tdr when ndn=0.5 rise=1 td=10n
+meas tran tdf when ndn=0.5 fall=1 td=10n
+meas tran tubf when nupb=0.5 fall=1 td=10n
+meas tran tubr when nupb=0.5 rise=1 td=10n
 
 * measure the up pulse with fb 20 ps late
-meas tran tu2r when nup2=0.5 rise=1 td=20n
-meas tran tu2f when nup2=0.5 fall=1 td=20n
-meas tran td2r when ndn2=0.5 rise=1 td=20n
-meas tran td2f when ndn2=0.5 fall=1 td=20n
-meas tran tfb when nfb=0.5 rise=1 td=20n
-meas tran tfb2 when nfb2=0.5 rise=1 td=20n
+meas tran tu2r when nup2=0.5 rise=1 td=10n
+meas tran tu2f when nup2=0.5 fall=1 td=10n
+meas tran td2r when ndn2=0.5 rise=1 td=10n
+meas tran td2f when ndn2=0.5 fall=1 td=10n
+meas tran tfb when nfb=0.5 rise=1 td=10n
+meas tran tfb2 when nfb2=0.5 rise=1 td=10n
 
 * measure the buffered reference edges
-meas tran tref_r trig nref val=0.1 rise=1 td=20n targ nref val=0.9 rise=1 td=20n
-meas tran tref_f trig nref val=0.9 fall=1 td=20n targ nref val=0.1 fall=1 td=20n
+meas tran tref_r trig nref val=0.1 rise=1 td=10n targ nref val=0.9 rise=1 td=10n
+meas tran tref_f trig nref val=0.9 fall=1 td=10n targ nref val=0.1 fall=1 td=10n
 
 * measure both divider outputs
-meas tran tc1 when nclk=0.5 rise=1 td=20n
-meas tran tc2 when nclk=0.5 rise=2 td=20n
-meas tran tc4 when nclk=0.5 rise=4 td=20n
-meas tran tk1 when ncnt=0.5 rise=1 td=20n
-meas tran tk4 when ncnt=0.5 rise=4 td=20n
-meas tran clkmax max nclk from=20n to=60n
-meas tran clkmin min nclk from=20n to=60n
+meas tran tc1 when nclk=0.5 fall=1 td=5n
+meas tran tc2 when nclk=0.5 fall=2 td=5n
+meas tran tc4 when nclk=0.5 fall=4 td=5n
+meas tran tk1 when ncnt=0.5 fall=1 td=5n
+meas tran tk4 when ncnt=0.5 fall=4 td=5n
+meas tran clkmax max nclk from=10n to=30n
+meas tran clkmin min nclk from=10n to=30n
 
-* measure supply current over eight reference cycles
-meas tran iavg avg i(vdd) from=20n to=60n
+* measure supply current over two logic clock cycles
+meas tran iavg avg i(vdd) from=10n to=30n
 
 * check that every measure ran
 foreach m tur tuf tdr tdf tubr tubf tu2r tu2f td2r td2f tfb tfb2 tref_r tref_f tc1 tc2 tc4 tk1 tk4 clkmax

@@ -10,8 +10,8 @@ from qpll.measure import MeasureError, frequency, read_wrdata  # noqa: E402
 
 CASES = [(code, sense) for code in (0, 7, 15) for sense in (0, 1)]
 
-# The deck stops at 10 ns, or runs on to 16 ns where the lag still moves
-WINDOWS = {10e-9: (6.5e-9, 9.9e-9), 16e-9: (12.5e-9, 15.9e-9)}
+# The deck stops at 5.5 ns, or runs on to 10 and 16 ns while the lag moves or the swing is small
+WINDOWS = {5.5e-9: (3.5e-9, 5.4e-9), 10e-9: (6.5e-9, 9.9e-9), 16e-9: (12.5e-9, 15.9e-9)}
 
 # Judge the sense while the right mode is still growing, as it is at slow-cold by 16 ns,
 # but never on a swing near the simulator's noise
@@ -28,7 +28,8 @@ def main():
         end = float(read_wrdata(path, ("i_diff", "q_diff"))["time"][-1])
         stop = min(WINDOWS, key=lambda length: abs(length - end))
         if abs(stop - end) > 0.1e-9:
-            raise MeasureError(f"{path.name} ends at {end * 1e9:.3f} ns, neither at 10 nor at 16 ns")
+            ends = ", ".join(f"{length * 1e9:g}" for length in WINDOWS)
+            raise MeasureError(f"{path.name} ends at {end * 1e9:.3f} ns, not at one of {ends} ns")
         start, until = WINDOWS[stop]
         data = read_wrdata(path, ("i_diff", "q_diff"), until=until)
         t = data["time"]

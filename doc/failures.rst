@@ -363,6 +363,17 @@ Slow build-up at slow-cold with the stronger coupling
    MIM was cut from 41 to 19 fF to keep the top band. Every iq sample reaches full swing
    by 10 ns, and the bench judges the lag from 10 to 14 ns.
 
+Start-up runs stopped before code 15 had grown at slow-cold
+   The start-up bench stopped a run at 10 ns when its lag moved by under 0.1° between 6.5
+   and 8 ns, whatever the swing. At slow-cold, code 15's lag already held still on a swing
+   too small to judge, so both of its starts stopped at 10 ns and were counted as failed
+   (``signoff sim crossings/crossings.toml startup --corner slow_cold`` on the tree of
+   5a3c754: q_lags_all 0). The bench now pauses every run at 5.5 ns and reads it from 3.5
+   ns, and goes on to 10 and then 16 ns while the mean lag over four cycles moves by more
+   than 0.1° between its two checks or either buffer swings less than 40 mV peak to peak.
+   At slow-cold code 15 then runs to 16 ns and both starts end with Q lagging (0.27° worst
+   lag error), and at the three corners every start stops at 5.5 ns with the same verdict.
+
 Band search state lost in the iq deck
    ``destroy all`` clears the search's own vectors, and ``meas`` does not accept
    v(a,b). The search state is kept in shell variables, and meas reads a vector made
