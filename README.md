@@ -589,18 +589,22 @@ clean-clone run of 4619a6e read 1.619° and 0.5187% at fast, as that of b1e8ef1 
 ### Planted faults
 
 Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the
-project, and the named row must fail there. The circuit faults are judged on a copy of
-their row at typical alone, so that each costs one corner of its bench in CI; each takes
-its figure far past the limit at every corner (overlap 0%, peaking 5.1 to 7.0 dB, pulled
-reading 98°). The C1 fault runs on the loop bench, which measures only the bands that the
-search around vmid meets and the chosen band's neighbours, so its run cost 100 CPU s in
-the CI run of b1e8ef1, against 1138 for the whole model bench in that of 2f65a13.
+project, and the named check must fail there. Each is aimed at the shortest run that
+still shows it. The circuit faults are judged on a row at typical alone, so that each
+costs one corner of one bench: the bank fault on the overlap of codes 7 and 8, the step of
+the top bit, for which the bands bench runs the ends of those two codes alone (four runs
+against 38), the C1 fault on the loop bench, which measures only the bands that the search
+around vmid meets and the chosen band's neighbours, and the ring fault on the pulled
+reading at typical. Each takes its figure far past the limit (overlap 0%, peaking 5.1 to
+7.0 dB, pulled reading 98°). The logic fault runs the one logic bench case that it breaks,
+`python3 tb/logic_bench.py --only pump_dead_after_lock`, which exits with 1 when a case
+fails, on the copy and on the clean project.
 
 | fault | slip | check that must fail |
 |---|---|---|
-| bank_bits_swapped | the controls of band bits 2 and 3 exchanged at the bank of both tanks, in the schematic and the drawing alike | band_overlap_typical, band_overlap at typical |
+| bank_bits_swapped | the controls of band bits 2 and 3 exchanged at the bank of both tanks, in the schematic and the drawing alike | band_step_overlap_typical, the overlap of codes 7 and 8 at typical |
 | c1_array_count | C1 drawn with 10 units instead of 100 | loop_peaking_typical, loop_peaking at typical on the loop bench (model) |
-| count_error_cleared | the lock detector's running sum cleared every window | logic_bench |
+| count_error_cleared | the lock detector's running sum cleared every window | the logic bench's case pump_dead_after_lock |
 | ring_loads_stuck | the plate drivers of the ring's switched loads tied to vss, so the four runs share one ring period | ring_pulled_reading_typical, ring_pulled_reading at typical |
 | coupling_gates_swapped (signoff/qvco_core.toml) | in the drawing, the Q core's coupling gates taken from the wrong polarity of I | lvs |
 
@@ -632,6 +636,11 @@ tree of e44d3f1):
 | ring: period steps between settings, pulled reading with ideal samplers | 2.96 to 3.14%, 0.49° | 3.95 to 4.30%, 1.501° over 1.5 (pending) | 3.79 to 4.11%, 0.47° | 3.25 to 3.46%, 0.56° |
 | ring_divider: every ratio 8 to 15 at 1.75 GHz | 1 | 1 | 1 | 1 |
 | sampler, nominal: aperture, clock to output | 46.3 ps, 863 ps | 33.2 ps, 440 ps | 31.9 ps, 400 ps | 41.5 ps, 657 ps |
+
+The start-up row above is from the tree of be4356f. Run again on the tree of 5a3c754, the
+start-up bench read 0 at slow-cold, because it stopped code 15 at 10 ns on a lag that held
+still before the right mode had grown. With its stop rule mended (it now also runs on while a
+buffer swings less than 40 mV) it reads 1 there, with 0.27° of worst lag error (`doc/failures.rst`).
 
 Pump mismatch stays within 0.85 to 3.33%, the CML reference within 186.6 to 216.9 µA, the
 window thresholds within 0.381 to 0.404 V of their rails and the order latches' tank load
