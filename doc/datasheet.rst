@@ -310,7 +310,7 @@ The bus is synchronous to clk_logic, and a read appears on rdata one cycle after
 Electrical characteristics
 --------------------------
 
-The figures below come from the CI run on a clean clone of commit b1e8ef1 on 2026-12-21
+The figures below come from the CI run on a clean clone of commit ba3f5fb on 2026-12-22
 (``.ci/run``, which runs ``signoff run`` on each configuration in ``signoff/``), at the
 specification's corners: typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives
 wcs) and fast (ff, 1.26 V, -40 °C, passives bcs). The source column says what each figure
@@ -393,6 +393,11 @@ Open items
 
 The rows that are not met are on the pending list (``signoff/pending``), which CI
 prints. They are the detector and pump's gain near lock (two rows, out of reach after
-three attempts), the self-test's duty reading, six cases at the crossings of the
-specification's ranges, the whole transistor loop's agreement with the model, and CI's
-CPU time (152.9 CPU minutes in the run above, against the 150 that the project allows).
+three attempts); the self-test's phase reading at fast, its duty reading at typical and
+slow, and its phase reading under a duty error, with the samplers' window and the
+spacing that the exchange states leave, which set them; four cases at the crossings of
+the specification's ranges; the whole transistor loop's agreement with the model; and
+CI's CPU time (95.2 CPU minutes of benches in the run above and 47.0 minutes pinned to
+two cores, within the 100 CPU minutes and 75 minutes that the project sets, but on a day
+when the machine did about 1.4 times the work per CPU second of the run that set them;
+at that speed the benches would take about 130 CPU minutes).

@@ -525,3 +525,159 @@ that have nothing to do after lock: 1.70 mW in lock against 7.81 mW for the same
 the logic before the gates (``signoff sim signoff/qpll.toml flow`` on the working trees
 before commit c5cff57). The flow's CPU rose from about 790 to 1046 CPU s, most of it in
 detailed routing.
+
+
+CI on a machine of two cores
+----------------------------
+
+A later review found that CI's benches took 158.7 CPU minutes on a clean clone of commit
+5a3c754 (28.7 minutes on 8 cores, 78.7 minutes pinned to two cores), and that the dense
+ring sweep of the self-test's next repairs could not be paid for while the self-test
+model read every sample. Both were worked on without removing a check: every row keeps
+its corners, samples and limits. The figures below name the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - DR29
+     - CI over what two cores can do: 158.7 CPU minutes of benches on a clean clone of
+       5a3c754 and 78.7 minutes pinned to two cores, where CI must end within 120
+       minutes on any machine it lands on and a machine may have two cores.
+     - high
+     - Work cut from the benches that cost most, each cut named with the bench that
+       paid for it in the table below. The self-test model counts from arcs (DR31). The
+       planted faults are aimed at the shortest run that still moves their row.
+     - The CPU table of each CI run in the README. The clean-clone CI run of ba3f5fb
+       with nothing else running: 16.7 minutes on 8 cores, benches 5711 CPU s (95.2 CPU
+       minutes), 98.2 CPU minutes in all by the shell's ``times``. A second clean clone
+       of ba3f5fb pinned to two cores (``taskset -c 0,1 bash .ci/run``): 47.0 minutes,
+       benches 5337 CPU s (89.0 CPU minutes), 91.1 CPU minutes in all, with the same
+       verdicts. Both runs meet their targets. The benches that no change touched
+       (bands, divider and flow) took 981 and 957 CPU s in the two runs against 1391 in
+       the clean-clone run of 5a3c754, so the machine gave about 1.42 and 1.45 times the
+       work per CPU second: at that run's speed the benches would take about 135 and
+       129 CPU minutes (a cut of about 15%) and the two-core run about 68 minutes, and
+       ``ci_cpu_minutes`` stays on the pending list with these figures.
+   * - DR31
+     - The dense ring sweep alone breaks the CPU budget: read sample by sample, 1501
+       rings with every sampler pair cost about 7500 CPU s a corner.
+     - high
+     - The self-test model (``model/selftest.py``) sorts each exchange state's sample
+       phases, modulo the VCO period, once for each ring (``Phases``). Each sampler's
+       decision in each case is an arc whose ends follow from its offset, instant,
+       window and the injected shift, and each count is two binary searches (``Arcs``).
+       The sample-by-sample read stays in the module as the reference (``Sampling``).
+     - ``tests/test_selftest_model.py``: the arc counts equal the sample-by-sample
+       counts exactly on two plain and two pulled rings with seeds 1 to 3 and two
+       sampler pairs each, on samples placed on every arc's end and on arcs that graze
+       a crest, and the whole measurement agrees on a pulled ring. The model bench's
+       printed figures did not move at any corner (runs of the model bench at each
+       corner before and after commit 80b67a0), and
+       its self-test step took 9.2, 9.0 and 10.3 CPU s at typical, slow and fast
+       against 29.9, 32.0 and 33.3. A sweep of 1501 rings was estimated from that at
+       about 150 CPU s a corner; it was not run.
+
+Each cut, with the bench that paid for it. "Before" and "after" are runs of the old and
+the new bench side by side on the same machine, except where the row names another run;
+a CPU second of those runs is not the CI runs' (the machine's speed moved by more than a
+third between days).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 26
+
+   * - Bench
+     - Cut
+     - Figures, before and after
+     - CPU s, before and after
+   * - model (self-test)
+     - Counts from arcs on sorted phases (commit 80b67a0, DR31).
+     - Every printed figure the same at the three corners.
+     - Self-test step 29.9, 32.0, 33.3 to 9.2, 9.0, 10.3 (typical, slow, fast).
+   * - model (jitter)
+     - Each block's noise points in one ngspice session, the divider's operating point
+       by source stepping (commit 4623f7b).
+     - Every jitter figure the same at the three corners.
+     - The budget 184.7, 204.8, 236.0 to 162.4, 180.9, 209.2. Its impulse sensitivity
+       run (about 70%) was not shortened: fewer kicks or steps a cycle would coarsen it.
+   * - lock (open loop)
+     - Each open-loop run ends 50 ns after the release, one feedback edge earlier than 55
+       ns (commit 67c4ffa).
+     - ``open_loop_phase`` read on the same runs over the long and the short window:
+       2.738 to 2.797% at typical, 5.953 to 6.216% at slow, 5.362 to 5.509% at fast; the
+       windows agree within 0.26% of the phase moved, under the 0.5% that the row's
+       resolution allows. 45 ns was tried and rejected: slow read 6.558%, 0.60% off.
+     - One feedback period of each of the two runs, about a tenth of them.
+   * - spur
+     - The settled run resumed to 28.6 ns instead of 60, the ripple read over the last
+       four reference periods with the control node averaged over one QVCO period
+       (commit 228f086).
+     - ``reference_spur`` -99.36 to -99.64 dBc at typical, -94.97 to -95.22 at slow,
+       -101.64 to -101.80 at fast; the move is under 2% of the 54 dB margin, and its
+       reason is that the average removes the varactors' feedthrough at four times the
+       QVCO frequency. Gain, gain times R1, static offset, R1, R3 and Kvco the same.
+       Half the run was not enough: the gain needs the charge over cycles 2 to 4, which
+       scatter by 0.5 to 0.8% from cycle to cycle.
+     - 337, 494, 421 to 264, 389, 312.
+   * - iq (search)
+     - The band search kicks with 16 mA, runs 1.25 ns and reads three cycles from 0.6
+       ns, with ``alter`` between runs instead of a reset (commit 72b2ff7).
+     - Same bands; the searched vctrl moved by -1.1, -1.1 and -1.7 mV. Worst phase of
+       20 samples 1.4760 to 1.4800° at typical, 1.5212 to 1.5152 at slow, 1.6381 to
+       1.6316 at fast (under 2% of the 2.5° margin); duty moved by 0.003% or less.
+     - 20 samples: 958.8, 809.3, 1146.5 to 808.3, 655.8, 940.3.
+   * - iq (windows)
+     - Each sample is judged in windows of 4.5 to 6 and 6 to 7.5 ns and stops at 7.5 ns
+       (commit de495aa).
+     - The lag had settled there: over 60 samples the largest move of a single cycle's
+       lag between the windows was 0.014, 0.020 and 0.024°. Typical read 1.48° and duty
+       49.6643 to 50.4986%, as before to the printed digit.
+     - 20 samples at typical: 808 to 668.
+   * - pfd
+     - 37 ns instead of 60, read from the third reference edge at 10 ns (commit
+       1fd4900).
+     - Every figure the same but the power, +0.0075%.
+     - 132, 130, 116 to 70, 88, 72; slow-cold 134 to 84.
+   * - startup
+     - Each case pauses at 5.5 ns, is read from 3.5 ns, and runs on to 10 and 16 ns only
+       while the mean lag of four cycles moves by more than 0.1° or the swing is under
+       40 mV (commit 1fd4900).
+     - ``startup_q_lags`` 1 at every corner, as before. Worst lag error 0.2455 to
+       0.2236° at typical, 0.2371 to 0.2310 at slow, 0.2125 to 0.2185 at fast (the
+       window is earlier; no row limits the lag). At slow-cold the old deck read 0
+       because code 15 stopped at 10 ns with a swing too small to read; the new one
+       runs on and reads 1 (``doc/failures.rst``).
+     - 117, 103, 109 to 61, 62, 65.
+   * - bands, fault bank_bits_swapped
+     - Judged on ``band_step_overlap_typical``, the overlap of codes 7 and 8 at
+       typical, for which the bands bench runs the ends of those two codes alone (four
+       runs against 38) (commit cd65b84).
+     - 64.26% clean (8-core CI run of ba3f5fb) and 0% under the fault.
+     - 161 to about 26 under the fault.
+   * - logic, fault count_error_cleared
+     - Judged on the one case that it breaks, ``tb/logic_bench.py --only
+       pump_dead_after_lock``, on the copy and on the clean project (commit cd65b84).
+     - The case fails under the fault and passes on the clean project.
+     - 176 to 8.6 and 5.1 in the 8-core CI run of ba3f5fb.
+
+The split of the loop script into one script a bench moved no figure. With the extracted
+core of the 8-core CI run of ba3f5fb copied into a work tree of 5a3c754 (each build's
+extraction lists the capacitors in its own order, which moves figures in the fourth
+digit), ``signoff sim`` of the lock bench at fast and of the model bench at typical on
+5a3c754 printed every figure of that CI run, but for the open-loop figures that the
+50 ns window moves (``open_loop_phase`` 5.362 against 5.510%) and the lock bench's power
+(25.6617 against 25.6621 mW, read at the end of the shorter run).
+
+Tried and not kept: the flow's detailed routing (its first pass alone took about 200
+CPU s in the trials, and no change to it was kept); a
+coarser time grid in the sampler array (its figures follow the grid, ``doc/failures.rst``,
+"Array figures that follow the time grid"); shorter windows on the bands bench (code 15's
+frequency at slow-cold moved by 19.6 MHz); a larger step in the lock bench's settling
+run (its static phase error follows the step, ``doc/failures.rst``); open-loop windows
+under 50 ns (above). Fewer points on the model bench's tuning curves were not tried.

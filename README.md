@@ -30,7 +30,7 @@ pll_ctrl: sequencer, band search, lock detector, registers, self-test counters a
 ## Results
 
 The figures below come from the CI run (`.ci/run`, which runs `signoff run` on each
-configuration) on a clean clone of commit b1e8ef1 on 2026-12-21, at the locked corners:
+configuration) on a clean clone of commit ba3f5fb on 2026-12-22, at the locked corners:
 typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast (ff, 1.26
 V, -40 °C, passives bcs). Every bench that holds the QVCO core simulated the core
 extracted from its drawing; every other block is its schematic. The loop rows come from
@@ -48,24 +48,33 @@ corner.
 | loop_bandwidth_min, loop_bandwidth_max | 2.5 to 6 MHz | 3.48 | 4.92 | 2.74 | model, fitted to the benches |
 | loop_peaking | at most 1.5 dB | 0.75 | 0.58 | 0.97 | model |
 | random_jitter | at most 1.5 ps at slow | 0.226 | 0.349 | 0.177 | model, an estimate from device noise |
-| model_agreement | at most 20% | 1.63 | 7.74 | 3.01 | lock, model against the settling run |
-| open_loop_phase (project) | at most 7.5% | 2.76 | 5.95 | 5.36 | lock, model against pump, filter, extracted core and divider after two detector pulses |
+| model_agreement | at most 20% | 1.63 | 7.76 | 3.10 | lock, model against the settling run |
+| open_loop_phase (project) | at most 7.5% | 2.79 | 6.22 | 5.51 | lock, model against pump, filter, extracted core and divider after two detector pulses |
 | band_low | at most 6.24 GHz | 6.051 | 5.971 | 6.095 | bands, extracted core |
 | band_high | at least 6.56 GHz | 7.426 | 7.518 | 7.289 | bands, extracted core |
 | band_overlap | at least 40% | 61.8 | 55.4 | 67.9 | bands, extracted core |
-| iq_phase_error, worst of 20 samples | at most 4° | 1.48° | 1.52° | 1.64° | iq at 6.4 GHz, extracted core with mismatch and the self-test's loads |
+| iq_phase_error, worst of 20 samples | at most 4° | 1.48° | 1.53° | 1.64° | iq at 6.4 GHz, extracted core with mismatch and the self-test's loads |
 | duty_min, worst of 20 samples | at least 48% | 49.66 | 49.53 | 49.76 | iq, as above |
-| duty_max, worst of 20 samples | at most 52% | 50.50 | 50.67 | 50.44 | iq, as above |
-| reference_spur | at most -45 dBc | -99.4 | -95.0 | -101.6 | spur, extracted core |
+| duty_max, worst of 20 samples | at most 52% | 50.50 | 50.68 | 50.44 | iq, as above |
+| reference_spur | at most -45 dBc | -99.6 | -95.2 | -101.8 | spur, extracted core |
 | selftest_phase_reading | at most 1.5° | 1.32 | 1.28 | 1.62 | model on the real sample sequence over the ring sweep and pulled rings, 20 samplers under mismatch in each exchange state; missed at fast and pending |
 | selftest_duty_reading | at most 0.8% | 0.87 | 1.61 | 0.52 | the same, missed at typical and slow and pending |
-| selftest_phase_under_duty (project) | at most 1.5° | 2.25 | 3.25 | 2.01 | the same with ±3% of duty error, pending |
+| selftest_phase_under_duty (project) | at most 1.5° | 2.24 | 3.25 | 2.01 | the same with ±3% of duty error, pending |
 | selftest_pulled_reading (project) | at most 1.5° | 1.32 | 1.28 | 1.22 | the same, each ring setting held on 8, 7.5 and 23/3 VCO cycles |
 | sampler_aperture_budget (project) | at most 20 ps | 39.9 | 52.7 | 30.6 | model bench's sampler array, schematic; g = 0.82, 0.71, 0.89; pending |
 | sampler_residual_phase, sampler_residual_duty (project) | at most 0.1°, 0.1% | 0.61, 0.057 | 0.55, 0.070 | 0.86, 0.077 | the same, what the four exchange states leave; the phase is pending |
 | ring_pulled_reading (project) | at most 1.5° | 0.69 | 0.74 | 0.67 | ring bench's four settings, ideal samplers |
 | flow_violations, flow setup and hold slack | 0, at least 0 ns | 0 violations; setup 3.02 ns and hold 0.25 ns at slow, 4.22 and 0.06 ns at fast | | | flow, routed logic, no corner |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknown | 0, 24, 0 | | | logic, RTL and models, no corner |
+
+random_jitter is the root sum of squares of each block's share (`benches/jitter.py`). At
+slow, the row's one corner, in this run: the detector 0.280 ps, the dividers 0.144, the
+QVCO 0.115, the filter 0.081, the pump 0.048, the reference buffer 0.032 and the bias
+0.006 (0.3495 ps in all; the model bench's table below gives every corner). The
+detector's share rose from 0.214 ps when its reset was moved onto rsil and rppd, which
+slowed its flops' internal edges; the total was 0.298 ps before that change
+(`doc/failures.rst`, "Random jitter at slow up from 0.298 to 0.350 ps after the
+detector's new reset").
 
 The self-test rows are the worst over three sets of rings, each read as four runs at the
 ring's four settings: the corner's own rings, a sweep of 121 rings within 12% either side
@@ -82,8 +91,9 @@ model bench's own sweep.
 The bandwidth and peaking figures are the worse of the two ends of the landing window of
 the band that the calibration chooses, with the detector's gain measured near lock.
 Each iq sample starts the QVCO with a kick in the wrong sense, at the band and control
-voltage that give 6.4 GHz at the corner (band 11 at 0.685 V, band 10 at 0.569 V and band
-11 at 0.686 V). The I/Q stretch row of 2° is met at every corner, and the jitter stretch row of 1.0 ps at slow, its one corner.
+voltage that give 6.4 GHz at the corner (band 11 at 0.682 V, band 10 at 0.566 V and band
+11 at 0.683 V), where the 20 samples ran at 6.392 to 6.407, 6.394 to 6.406 and 6.387 to
+6.410 GHz. The I/Q stretch row of 2° is met at every corner, and the jitter stretch row of 1.0 ps at slow, its one corner.
 In the logic bench's temperature_drift case, the worst calibrated start at slow (0.657 V)
 ends 3 mV inside the window comparator's 0.74 V after the QVCO's own drift; the margin
 is thin, and `doc/failures.rst` says how it was won back from extraction.
@@ -98,21 +108,23 @@ is 25900 µm².
 What extraction moved, schematic (the second release's CI run, 6465d60) beside
 extracted (this run). Between the two, the tank was re-centred for the extraction: the
 19 fF fixed MIM of each tank was removed, bit 3's unit was trimmed from 3.347 to 3.30
-µm, and the coil went from 2 to 1.98 nH (see `doc/failures.rst`).
+µm, and the coil went from 2 to 1.98 nH (see `doc/failures.rst`). The detector's reset
+and the filter also changed between the two runs, so the loop's rows moved for more than
+extraction.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
 | frequency range, schematic | 5.988 to 7.373 GHz | 5.920 to 7.476 | 6.016 to 7.217 |
 | frequency range, extracted | 6.051 to 7.426 GHz | 5.971 to 7.518 | 6.095 to 7.289 |
 | band overlap, schematic and extracted | 63.6%, 61.8% | 57.5%, 55.4% | 69.5%, 67.9% |
-| Kvco at the lock point (model bench), schematic and extracted | 363, 375 MHz/V | 453, 401 | 362, 315 |
+| Kvco at the lock point (model bench), schematic and extracted | 363, 371 MHz/V | 453, 405 | 362, 323 |
 | band and vctrl at lock (model bench), schematic | 10, 0.677 V | 9, 0.522 V | 9, 0.585 V |
-| band and vctrl at lock (model bench), extracted | 10, 0.520 V | 10, 0.588 V | 11, 0.708 V |
-| worst I/Q error of 20 samples, schematic and extracted | 1.70°, 1.45° | 2.29°, 1.39° | 1.39°, 1.61° |
+| band and vctrl at lock (model bench), extracted | 10, 0.525 V | 10, 0.591 V | 11, 0.709 V |
+| worst I/Q error of 20 samples, schematic and extracted | 1.70°, 1.48° | 2.29°, 1.53° | 1.39°, 1.64° |
 | duty, worst of 20 samples, schematic | 49.63 to 50.39% | 49.46 to 50.54 | 49.71 to 50.35 |
-| duty, worst of 20 samples, extracted | 49.68 to 50.49% | 49.57 to 50.63 | 49.77 to 50.43 |
-| lag error of the nominal core at start-up, schematic and extracted | 0.01°, 0.22° | 0.01°, 0.23° | 0.01°, 0.21° |
-| loop bandwidth, schematic and extracted | 3.33, 3.38 MHz | 5.66, 5.34 | 3.12, 2.76 |
+| duty, worst of 20 samples, extracted | 49.66 to 50.50% | 49.53 to 50.68 | 49.76 to 50.44 |
+| lag error of the nominal core at start-up, schematic and extracted | 0.01°, 0.22° | 0.01°, 0.23° | 0.01°, 0.22° |
+| loop bandwidth, schematic and extracted | 3.33, 3.48 MHz | 5.66, 4.92 | 3.12, 2.74 |
 
 qvco_core.wiring_fF, the extracted wiring capacitance of the whole core, is 855.2 fF
 (signoff/qvco_core.toml's pex figure in the same CI run; 818.8 fF on the first drawing,
@@ -126,14 +138,14 @@ The model bench's own figures:
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| band chosen, vctrl at 6.4 GHz | 10, 0.520 V | 10, 0.588 V | 11, 0.708 V |
-| landing window | 0.410 to 0.633 V | 0.478 to 0.714 V | 0.597 to 0.825 V |
-| Kvco at lock, at the landing ends | 375, 379 and 358 MHz/V | 401, 425 and 345 | 315, 329 and 302 |
-| detector and pump gain near lock, times R1 | 283 µA, 1.34 V | 333 µA, 1.77 V | 319 µA, 1.35 V |
-| bandwidth at the landing ends | 3.60, 3.38 MHz | 5.34, 4.38 | 3.02, 2.76 |
+| band chosen, vctrl at 6.4 GHz | 10, 0.525 V | 10, 0.591 V | 11, 0.709 V |
+| landing window | 0.412 to 0.637 V | 0.481 to 0.713 V | 0.600 to 0.820 V |
+| Kvco at lock, at the landing ends | 371, 368 and 365 MHz/V | 405, 420 and 354 | 323, 327 and 317 |
+| detector and pump gain near lock, times R1 | 281 µA, 1.34 V | 310 µA, 1.65 V | 300 µA, 1.27 V |
+| bandwidth at the landing ends | 3.51, 3.48 MHz | 4.92, 4.19 | 2.83, 2.74 |
 | hold path: vmid, Thevenin resistance | 0.600 V, 15.3 kΩ | 0.570 V, 18.5 kΩ | 0.630 V, 12.6 kΩ |
-| cold start of the RTL on the models | code 10, 0.520 V, lock at 98.8 µs | code 10, 0.588 V, 98.8 µs | code 11, 0.708 V, 98.8 µs |
-| jitter: QVCO, pump, detector, dividers, filter, bias, refbuf (ps) | 0.111, 0.042, 0.125, 0.071, 0.072, 0.005, 0.018 | 0.114, 0.045, 0.214, 0.146, 0.077, 0.006, 0.033 | 0.120, 0.031, 0.079, 0.046, 0.054, 0.005, 0.012 |
+| cold start of the RTL on the models | code 10, 0.525 V, lock at 98.8 µs | code 10, 0.591 V, 98.8 µs | code 11, 0.709 V, 98.8 µs |
+| jitter: QVCO, pump, detector, dividers, filter, bias, refbuf (ps) | 0.110, 0.041, 0.163, 0.071, 0.072, 0.005, 0.018 | 0.115, 0.048, 0.280, 0.144, 0.081, 0.006, 0.032 | 0.121, 0.032, 0.101, 0.046, 0.057, 0.005, 0.012 |
 
 ![Tuning curves](doc/tuning_curves.png)
 
@@ -143,7 +155,7 @@ The lock bench's split run, from the same run:
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| settling run: step, spread, slope of the last 40 edges | -500.1 ps, 1.06 ps, -0.039 ps an edge | -499.8 ps, 0.95 ps, -0.030 ps | -500.0 ps, 1.43 ps, -0.060 ps |
+| settling run: step, spread, slope of the last 40 edges | -500.1 ps, 1.06 ps, -0.039 ps an edge | -499.8 ps, 0.95 ps, -0.030 ps | -500.0 ps, 1.44 ps, -0.059 ps |
 | settling run: static phase error, vctrl | 14.7 ps, 0.525 V | 5.5 ps, 0.591 V | 13.0 ps, 0.709 V |
 | fitted natural frequency and damping, transistors and model | 0.387 and 0.394 MHz, 2.08 and 2.05 | 0.347 and 0.374 MHz, 2.66 and 2.54 | 0.614 and 0.599 MHz, 1.19 and 1.23 |
 | linear s-domain model against the transistors | 24.7% of the step | 33.7% | 18.5% |
@@ -155,8 +167,8 @@ its curves are read against the gates' own bias (see the loop model below):
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| divided phase, largest difference from the model as a share of the phase moved (at most 7.5%) | 2.76% | 5.95% | 5.36% |
-| phase moved at 55 ns, transistors and model | 78.4 and 76.3 ps | 83.1 and 78.8 ps | 76.6 and 79.4 ps |
+| divided phase, largest difference from the model as a share of the phase moved (at most 7.5%) | 2.79% | 6.22% | 5.51% |
+| phase moved at 50 ns, transistors and model | 75.3 and 73.2 ps | 79.0 and 75.5 ps | 74.3 and 77.3 ps |
 | detector and pump delay to the charge | 339 ps | 493 ps | 236 ps |
 | varactor gates' share of a vctrl step, their time constant | 0.111, 25.2 ns | 0.051, 29.1 ns | 0.037, 19.1 ns |
 | VCO cycles in every feedback period | 32 | 32 | 32 |
@@ -179,18 +191,18 @@ stays on the pending list.
 ![Whole transistor loop](doc/lock_full_typical.png)
 
 The project's own rows for the blocks' budgets are in `signoff/qpll.toml`. Their
-figures from the same kind of runs:
+figures from the same run:
 
 | figure | limit | least | greatest |
 |---|---|---|---|
-| reset pulse of the detector | 80 to 150 ps | 86.2 (fast) | 143.3 (slow) |
-| detector and pump gain near lock | 120 to 200 µA | 292.6 (typical) | 322.3 (slow), missed and pending |
-| gain near lock times R1 | 1.185 to 1.63 V | 1.345 (fast) | 1.718 (slow), missed and pending |
+| reset pulse of the detector | 80 to 150 ps | 84.3 (fast) | 142.5 (slow) |
+| detector and pump gain near lock | 120 to 200 µA | 294.8 (typical) | 306.9 (slow), missed and pending |
+| gain near lock times R1 | 1.185 to 1.63 V | 1.288 (fast) | 1.636 (slow), missed and pending |
 | pump up/down mismatch over the window | at most 5% | 0.60 | 3.78 (slow) |
 | Icp·R1 over 1.14 to 1.26 V | 0.656 to 0.769 V | 0.670 (slow) | 0.755 (fast) |
 | retimer margin | at least 60 ps | 73.7 (slow) | 131.4 |
 | highest input that div16_tspc divides | at least 3.89 GHz | 4.2 (slow) | 5.6 |
-| worst I/Q error of 20 samples on the schematic | at most 3.2° | 1.39° (fast) | 2.29° (slow) |
+| worst I/Q error of 20 samples (iq_phase_error_schematic, now read on the extracted core of the iq bench) | at most 3.2° | 1.48° (typical) | 1.64° (fast) |
 | order latches read Q lagging, and the reverse with I and Q exchanged | 1 | 1 | 1 |
 | order latches' load on a tank node, spread between nodes | at most 8 fF, 0.5 fF | 5.60 fF, 0.35 fF | 5.91 fF, 0.35 fF |
 | vwin_low threshold, vdd less the vwin_high threshold | 0.37 to 0.43 V | 0.385, 0.382 (slow) | 0.423, 0.421 (fast) |
@@ -525,47 +537,55 @@ by 1/(1 + G) and the others by N·G/(1 + G), and each is integrated from 10 kHz 
 
 ### CI time
 
-`.ci/run` on a clean clone of commit b1e8ef1, with nothing else running on the machine,
-took 30.7 minutes on 8 cores, with signoff/qpll.toml SIGNOFF OPEN and
-signoff/qvco_core.toml SIGNOFF PASS. The CPU time of each bench, summed over corners and
-samples from the `cpu_s` that each run prints, beside the CI run of 2f65a13 and a second
-clean-clone run of commit 4619a6e (the same sources but for the README and the detector
-gain rows' out_of_reach records), also with nothing else running:
+`.ci/run` on a clean clone of commit ba3f5fb, with an empty HOME and nothing else running
+on the machine, took 16.7 minutes on 8 cores. A second clean clone of the same commit,
+pinned to two cores (`taskset -c 0,1 bash .ci/run`) with nothing else running, took 47.0
+minutes. Both ended with signoff/qpll.toml SIGNOFF OPEN (80 of 87 spec items, the four
+planted faults caught) and signoff/qvco_core.toml SIGNOFF PASS, with 488 tests and 20
+model cases passed. The CPU time of each bench, summed over corners and samples from the
+`cpu_s` that each run prints, beside the clean-clone run of 5a3c754 on 8 cores, the last
+before the cuts (its smaller benches and its faults were recorded together):
 
-| bench | CPU s, b1e8ef1 | CPU s, 4619a6e | CPU s, 2f65a13 |
+| bench | CPU s, ba3f5fb, 8 cores | CPU s, ba3f5fb, 2 cores | CPU s, 5a3c754 |
 |---|---|---|---|
-| lock | 2565 | 3136 | 4274 |
-| model | 2214 | 2757 | 3720 |
-| iq (60 samples) | 1985 | 2593 | 4224 |
-| spur | 813 | 978 | 1592 |
-| flow | 708 | 746 | 817 |
-| bands | 567 | 813 | 1019 |
-| divider | 396 | 432 | 613 |
-| pfd | 232 | 294 | 363 |
-| startup | 214 | 282 | 608 |
-| logic, and under fault count_error_cleared | 188, 176 | 217, 182 | 280, 294 |
-| bands under fault bank_bits_swapped (typical only) | 161 | 179 | 334 |
-| order | 131 | 147 | 193 |
-| loop (typical only), and under fault c1_array_count | 123, 100 | 139, 121 | (none), 1138 on the model bench |
-| ring, and under fault ring_loads_stuck | 108, 31 | 139, 35 | 180, 175 |
-| pump | 98 | 108 | 137 |
-| qvco_core's bands | 16 | 12 | 19 |
+| lock | 1524 | 1418 | 2394 |
+| model | 1320 | 1209 | 1946 |
+| iq (60 samples) | 847 | 778 | 1705 |
+| flow | 405 | 371 | 602 |
+| spur | 371 | 331 | 704 |
+| bands | 370 | 380 | 492 |
+| divider | 206 | 206 | 297 |
+| logic | 95 | 95 | 906 for these seven |
+| pfd | 92 | 86 | |
+| startup | 74 | 79 | |
+| loop (typical only) | 72 | 71 | |
+| order | 70 | 62 | |
+| ring | 70 | 61 | |
+| pump | 66 | 65 | |
+| loop under fault c1_array_count | 72 | 73 | 462 for the faults |
+| ring under fault ring_loads_stuck | 23 | 23 | |
+| bands under fault bank_bits_swapped | 13 | 12 | |
+| logic case under fault count_error_cleared, and on the clean copy | 9, 5 | 7, 5 | |
+| qvco_core's bands | 8 | 7 | |
+| benches | 5711 (95.2 CPU minutes) | 5337 (89.0) | 9522 (158.7) |
+| whole run by the shell's `times` | 98.2 CPU minutes | 91.1 | 162.7 |
 
-The benches total 10822 CPU seconds (180.4 CPU minutes), and the whole run, layout, tests
-and synthesis included, took 184.6 CPU minutes by the shell's own count, against the 150
-that the project allows; it stays on the pending list. On two cores that is at least 92
-minutes of wall time (114 at the second run's 227.0 CPU minutes, below), under the 120
-allowed but with little margin; no run was made on a 2-core machine. The run
-of 2f65a13 (338.3 CPU minutes) was made on a machine that gave about half the work per
-CPU second: the benches that no change between the two touched (bands, divider, order
-and pump) took 1192 CPU s here against 1962 there. Against that, the C1 fault moved to the loop
-bench (100 against 1138 CPU s), the ring fault to its row at typical alone, the iq
-samples and start-up cases stop once settled, and the lock bench's open-loop runs replace
-its three whole-loop runs. The three benches that cost most (lock, model and iq) take 63%
-of the benches' CPU. The run of 4619a6e gave the same verdicts and the same figures but
-took 227.0 CPU minutes (benches 221.9) and 38.6 minutes on 8 cores: 23% more CPU for the
-same work, so this machine's CPU second is worth about a fifth more or less from run to
-run.
+Both runs met the targets: at most 100 CPU minutes of benches and at most 75 minutes on
+two cores (the run of 5a3c754 took 78.7 minutes pinned to two cores). The machine was
+faster on this day, though. The benches that no change touched (bands, divider and flow)
+took 981 and 957 CPU s in the two runs against 1391 in the run of 5a3c754, so the
+machine gave about 1.42 and 1.45 times the work per CPU second. At that run's speed the
+benches would have taken about 135 and 129 CPU minutes and the two-core run about 68
+minutes: the cuts took about 15% of the benches' work, the 75 minutes would hold and the
+100 CPU minutes would not. ci_cpu_minutes therefore stays on the pending list with these
+figures. Lock, model and iq take 65% of the benches' CPU; the lock bench's two open-loop
+runs alone take 802 CPU s. `doc/design_review.rst` (section "CI on a machine of two
+cores") gives each cut with the bench that paid for it and its figures before and after.
+
+The two runs' figures differ in the fourth digit at most (band_overlap at typical 61.75
+and 61.86%, model_agreement at slow 7.76 and 7.81%, open_loop_phase at typical 2.789 and
+2.791%): each build's extraction lists the core's capacitors in another order (see
+Release runs). The Results above are the 8-core run's.
 
 ### Release runs
 
@@ -875,4 +895,8 @@ pulled-ring reading at fast-hot. Single whole-loop runs of ±20 ps differed from
 through a 2.8 ps gap in the static phase error (`make lock-full`, recorded before the
 detector's reset and the model's pump delay, gate lag and curve reading changed, and not
 run again).
-The last CI run took 184.6 CPU minutes, over the 150 that the project allows.
+CI's benches took 95.2 and 89.0 CPU minutes in the clean-clone runs of ba3f5fb (16.7
+minutes on 8 cores, 47.0 minutes pinned to two cores), under the 100 CPU minutes and 75
+minutes that the project sets, but on a day when the machine did about 1.4 times the
+work per CPU second that it did in the run of 5a3c754; at that speed the benches would
+take about 130 CPU minutes, so ci_cpu_minutes stays on the list (CI time).
