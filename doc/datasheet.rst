@@ -122,7 +122,8 @@ Pins
      - to pll_analog
    * - lock, cal_fail, lost
      - out
-     - status, also in the status register
+     - status, also in the status register; lock falls and lost rises within 125 ns of the
+       reference's last edge when the reference stops
    * - st_en, st_swap_iq, st_swap_pn, st_ring_set[1:0], st_ratio[2:0]
      - out
      - to pll_analog's self-test pins
@@ -152,6 +153,13 @@ Loss of lock and band stepping
    cal_fail). While locked, a vwin flag held for a whole window moves the band one step
    towards the centre and lets the loop settle again, which covers the QVCO's drift over
    temperature.
+
+Loss of the reference
+   A watchdog clocked from the QVCO's feedback takes lock low and lost high when the
+   reference stops: 91 ns after its last edge in the logic bench, and within 122 ns by
+   design. When the reference comes back the logic treats it as a loss of lock: it sets
+   the sticky lost flag and restarts the search (or relocks in place with restart_enable
+   off), and a search that the stop interrupted starts again from the settling wait.
 
 Self-test
    Write 1 to st_control (10h) and poll st_status (11h) until busy clears. A measurement

@@ -681,3 +681,43 @@ coarser time grid in the sampler array (its figures follow the grid, ``doc/failu
 frequency at slow-cold moved by 19.6 MHz); a larger step in the lock bench's settling
 run (its static phase error follows the step, ``doc/failures.rst``); open-loop windows
 under 50 ns (above). Fewer points on the model bench's tuning curves were not tried.
+
+
+Loss of the reference
+---------------------
+
+The same review read the logic and found that nothing watched the reference itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - DR34
+     - The lock detector, the sequencer and the registers run from clk_logic, the
+       reference divided by 2, and lock is the lock detector's flag while tracking. A
+       reference that stops freezes them with lock high while the QVCO runs on C1's
+       charge. The logic bench had no case of a missing reference.
+     - high
+     - A watchdog in the count domain (``rtl/ref_watchdog.sv``), which runs from the
+       QVCO's feedback, watches a heartbeat that the logic changes every 20 ns. Six
+       count cycles without a change raise its flag, which takes the lock pin low and
+       the lost pin high (at most 122 ns after the last reference edge by design, at a
+       count clock of 93 MHz). When the reference comes back, the logic sees the flag,
+       drops lock in the lock detector and sets the sticky lost flag, and the sequencer
+       restarts as for any loss of lock; a search that the stop interrupted starts again
+       from the settling wait. The flag falls only after the logic has answered.
+     - The logic bench's cases ``reference_stops_locked`` (lock low and lost high 90.9
+       ns after the last reference edge, held for 20 µs, relocked 96.8 µs after the
+       reference came back) and ``reference_stops_in_search`` (lost high 93.6 ns after
+       the last edge, the search started again and locked once), with all 26 cases
+       passed (``python3 tb/logic_bench.py`` on the working tree before the commit that
+       added the watchdog). The routed logic with the new crossings (``signoff sim signoff/qpll.toml flow`` on
+       the same tree): no violations, setup and hold slack 2.785 and 0.257 ns at slow,
+       4.154 and 0.078 ns at fast. The watchdog's flops run on every count cycle, so the
+       logic's power at 0.1 activity rose from 8.52 to 9.80 mW (logic_power, at most
+       10.1) and in lock from 1.70 to 1.87 mW.

@@ -15,6 +15,9 @@ module lock_detect #(
     input  logic               step_enable,
     input  logic [7:0]         lock_timeout,
     input  logic               order_ok,
+    // The reference came back after the watchdog saw it stop: the counts across the gap
+    // mean nothing, so lock falls and the run starts again
+    input  logic               drop,
     input  logic               vwin_low,
     input  logic               vwin_high,
     output logic               sample,
@@ -130,6 +133,15 @@ module lock_detect #(
                 held           <= '0;
                 lock           <= 1'b0;
                 error_sum      <= '0;
+            end else if (drop) begin
+                have_reference <= 1'b0;
+                run            <= '0;
+                waiting        <= '0;
+                error_sum      <= '0;
+                if (lock) begin
+                    lock <= 1'b0;
+                    loss <= 1'b1;
+                end
             end else begin
                 // Request a sample at every boundary
                 // A sample still outstanding means a lost window, and the next one starts a

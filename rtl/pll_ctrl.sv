@@ -74,6 +74,13 @@ module pll_ctrl #(
     logic        track_count_valid;
     logic [15:0] error_sum;
     logic        detected_lock;
+    logic        lost_flag;
+
+    logic [1:0]  beat;
+    logic        ref_lost;
+    logic        ref_lost_seen;
+    logic        ref_answer;
+    logic        ref_drop;
 
     logic [2:0]  state_code;
     logic [3:0]  chosen;
@@ -124,7 +131,7 @@ module pll_ctrl #(
         .hold_wait       (hold_wait),
         .lock_timeout    (lock_timeout),
         .reach           (reach),
-        .lock            (lock),
+        .lock            (detected_lock & track),
         .cal_fail        (cal_fail),
         .lost_set        (lost_set),
         .order_fault_set (order_fault_set),
@@ -138,7 +145,7 @@ module pll_ctrl #(
         .last_count      (last_count),
         .error_sum       (error_sum),
         .st_rdata        (st_rdata),
-        .lost            (lost)
+        .lost            (lost_flag)
     );
 
     // Count domain and its handshake
@@ -189,6 +196,7 @@ module pll_ctrl #(
         .step_enable  (step_enable),
         .lock_timeout (lock_timeout),
         .order_ok     (order_ok),
+        .drop         (ref_drop),
         .vwin_low     (flags[1]),
         .vwin_high    (flags[0]),
         .sample       (track_sample),
@@ -207,7 +215,43 @@ module pll_ctrl #(
         .error_sum    (error_sum)
     );
 
-    assign lock = detected_lock & track;
+    // Reference watchdog (count domain)
+    // A heartbeat that changes every second clk_logic edge; the watchdog raises ref_lost
+    // when it stops, and lowers it once the logic domain answers. The logic domain sees
+    // ref_lost only when the reference is back: it then drops lock as for any loss, and
+    // the sequencer searches again if the reference stopped during the search.
+    always_ff @(posedge clk_logic or negedge rst_logic_n)
+        if (!rst_logic_n) beat <= '0;
+        else beat <= beat + 2'd1;
+
+    ref_watchdog watchdog (
+        .clk_count   (clk_count),
+        .rst_n       (rst_n),
+        .heartbeat   (beat[1]),
+        .acknowledge (ref_answer),
+        .ref_lost    (ref_lost)
+    );
+
+    sync_2ff ref_lost_sync (
+        .clk   (clk_logic),
+        .rst_n (rst_logic_n),
+        .d     (ref_lost),
+        .q     (ref_lost_seen)
+    );
+
+    always_ff @(posedge clk_logic or negedge rst_logic_n)
+        if (!rst_logic_n) ref_answer <= 1'b0;
+        else ref_answer <= ref_lost_seen;
+
+    assign ref_drop = ref_lost_seen & !ref_answer;
+
+    // The ports take ref_lost straight from the count domain, because the logic domain is
+    // frozen while the reference is away. When ref_lost falls, lock has already been
+    // dropped and lost set in the logic domain: the answer reaches the watchdog through
+    // two count-domain flops, at least 17 ns after the logic domain's edge that drops lock
+    // and one clk_logic period (10 ns) after the edge that sets lost.
+    assign lock = detected_lock & track & !ref_lost;
+    assign lost = lost_flag | ref_lost;
 
     sequencer control (
         .clk            (clk_logic),
@@ -225,6 +269,7 @@ module pll_ctrl #(
         .window_timeout (window_timeout),
         .track          (track),
         .loss           (loss),
+        .ref_drop       (ref_drop),
         .lock_timeout   (lock_timeout_hit),
         .stable         (stable),
         .step_faster    (step_faster),

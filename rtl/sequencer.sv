@@ -21,6 +21,7 @@ module sequencer #(
     input  logic        window_timeout,
     output logic        track,
     input  logic        loss,
+    input  logic        ref_drop,
     input  logic        lock_timeout,
     input  logic        stable,
     input  logic        step_faster,
@@ -98,6 +99,9 @@ module sequencer #(
                 fail_cause   <= CAUSE_WINDOW;
                 search_abort <= 1'b1;
             end else begin
+                // The reference came back after the watchdog saw it stop
+                if (ref_drop) lost_set <= 1'b1;
+
                 case (state)
                     // Run after reset, or when enabled again
                     IDLE: begin
@@ -126,7 +130,12 @@ module sequencer #(
                         end
                     end
 
-                    SEARCH: if (search_done) begin
+                    // A search whose counts spanned the gap starts again from vmid
+                    SEARCH: if (ref_drop) begin
+                        state        <= SETTLE;
+                        timer        <= '0;
+                        search_abort <= 1'b1;
+                    end else if (search_done) begin
                         band_kept <= search_code;
                         chosen    <= search_code;
                         if (search_fail) begin

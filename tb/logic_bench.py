@@ -185,6 +185,23 @@ def run_case(work, name, scenario, params, extra=(), top="logic_tb"):
     return verdicts[0].group(2), output
 
 
+def watchdog_times(name, output):
+    """Times from the reference's last edge to lock low and lost high, as a case printed them."""
+    found = re.search(r"^  lock low (\S+) ns and lost high (\S+) ns", output, re.M)
+    if not found:
+        raise BenchError(f"case {name} printed no times from the last reference edge:\n{output}")
+    times = {}
+    for key, text in (("reference_stop_lock_low_ns", found.group(1)), ("reference_stop_lost_high_ns", found.group(2))):
+        try:
+            value = float(text)
+        except ValueError:
+            raise BenchError(f"case {name} printed an unreadable time {text!r}")
+        if value < 0:
+            raise BenchError(f"case {name} saw no {key[15:-3].replace('_', ' ')} before its deadline")
+        times[key] = text
+    return times
+
+
 def all_cases(work, cases_dir, drift, only=None):
     files = {corner: os.path.join(cases_dir, f"loop_{corner}.txt") for corner in ("typical", "slow", "fast")}
     params = {corner: read_params(path) for corner, path in files.items()}
@@ -219,6 +236,8 @@ def all_cases(work, cases_dir, drift, only=None):
          [f"+scale={drift_scale:.6f}", f"+drift={STEP_DRIFT}", f"+ramp_us={RAMP_US}"]),
         ("repeated_loss", "repeated_loss", "typical", []),
         ("q_leads", "q_leads", "typical", []),
+        ("reference_stops_locked", "ref_stop_locked", "typical", lock_args("typical")),
+        ("reference_stops_in_search", "ref_stop_search", "typical", lock_args("typical")),
         ("c1_at_0v_slow", "lock", "slow", lock_args("slow") + ["+vc1=0"]),
         ("c1_at_vdd_slow", "lock", "slow", lock_args("slow") + [f"+vc1={vdd_slow}"]),
     ]
@@ -247,6 +266,7 @@ def all_cases(work, cases_dir, drift, only=None):
         raise BenchError(f"no such case: {', '.join(unknown)}")
 
     results = []
+    figures = {}
     vmid_code = None
     for name, scenario, corner, extra in plan:
         if only is not None and name not in only:
@@ -262,6 +282,8 @@ def all_cases(work, cases_dir, drift, only=None):
         if name == "lock_slow":
             found = re.search(r"^  code (\d+),", output, re.M)
             vmid_code = int(found.group(1)) if found else None
+        if name == "reference_stops_locked":
+            figures.update(watchdog_times(name, output))
         print(f"case {name}: {verdict}", flush=True)
         results.append((name, verdict))
 
@@ -272,6 +294,8 @@ def all_cases(work, cases_dir, drift, only=None):
         print(f"case {name}: {verdict}", flush=True)
         results.append((name, verdict))
 
+    for key, value in figures.items():
+        print(f"{key} = {value}")
     failed = [name for name, verdict in results if verdict != "PASS"]
     if failed:
         print("failed cases: " + ", ".join(failed))

@@ -11,6 +11,10 @@ module logic_tb;
     localparam real STEP_PS = 250.0;
     localparam real US = 1.0e6;
     localparam real PUMP_DEAD_OFFSET_HZ = 20.0e6;
+    // The watchdog's bound: the last heartbeat change up to 25 ns before the last reference
+    // edge, three count cycles to pass the synchroniser and six quiet cycles, at the
+    // slowest count clock of 93 MHz: 25 + 9 x 10.75 = 122 ns, 25 reference periods
+    localparam real REF_STOP_LIMIT_NS = 125.0;
 
     localparam logic [7:0] CONTROL      = 8'h00;
     localparam logic [7:0] STATUS       = 8'h01;
@@ -31,6 +35,7 @@ module logic_tb;
     logic        osc_dead = 1'b0;
     logic        pump_dead = 1'b0;
     logic        q_leads = 1'b0;
+    logic        ref_stopped = 1'b0;
     real         freq_scale = 1.0;
 
     wire         clk_logic;
@@ -69,7 +74,11 @@ module logic_tb;
     logic   window_flagged = 1'b0;
     logic   model_checked = 1'b0;
 
-    always #(REF_HALF_PS) ref_clk = ~ref_clk;
+    // The reference holds its level while stopped
+    always #(REF_HALF_PS) if (!ref_stopped) ref_clk = ~ref_clk;
+
+    real last_ref_ps = 0.0;
+    always @(posedge ref_clk) last_ref_ps = $realtime;
 
     // Assert reset at time 0 as an edge, so that every flop sees it
     initial rst_n = 1'b0;
@@ -402,6 +411,100 @@ module logic_tb;
         check(data[3], "order fault not flagged");
     endtask
 
+    // Stop the reference, and give the times from its last rising edge to lock low and to
+    // lost high, at most the given time
+    task automatic stop_reference(input real limit_ns, output real lock_low_ns, output real lost_high_ns);
+        real stop_ps;
+        ref_stopped = 1'b1;
+        stop_ps = $realtime;
+        lock_low_ns = -1.0;
+        lost_high_ns = -1.0;
+        while ((lock_low_ns < 0.0 || lost_high_ns < 0.0) && $realtime < stop_ps + limit_ns * 1000.0) begin
+            #(100.0);
+            if (lock_low_ns < 0.0 && lock !== 1'b1) lock_low_ns = ($realtime - last_ref_ps) / 1000.0;
+            if (lost_high_ns < 0.0 && lost === 1'b1) lost_high_ns = ($realtime - last_ref_ps) / 1000.0;
+        end
+        $display("  %8.2f us  reference stopped after its edge at %.3f us", stop_ps / US, last_ref_ps / US);
+    endtask
+
+    // Hold the reference stopped for the given time, with lock low and lost high throughout
+    task automatic hold_reference_stopped(input real time_us);
+        integer step;
+        for (step = 0; step < 100; step = step + 1) begin
+            wait_us(time_us / 100.0);
+            check(lock === 1'b0 && lost === 1'b1, "lock high or lost low while the reference is stopped");
+        end
+        ref_stopped = 1'b0;
+        $display("  %8.2f us  reference back", $realtime / US);
+    endtask
+
+    // The reference stops while locked and comes back
+    task automatic run_ref_stop_locked;
+        real lock_low_ns, lost_high_ns, back_ps;
+        logic [15:0] data;
+        apply_reset;
+        wait_lock_or_fail(400.0);
+        check(lock === 1'b1, "no lock before the reference stops");
+        wait_us(5.0);
+
+        // Judge the model's assertions up to the stop only
+        // With no reference edge the pump's down pulse stays open and pulls vctrl past
+        // the matched window at once, before the watchdog takes lock low.
+        check(model.assertion_failures() == 0,
+              $sformatf("%0d model assertions failed before the stop", model.assertion_failures()));
+        model_checked = 1'b1;
+        stop_reference(1000.0, lock_low_ns, lost_high_ns);
+        $display("  lock low %.1f ns and lost high %.1f ns after the last reference edge", lock_low_ns, lost_high_ns);
+        check(lock_low_ns >= 0.0 && lock_low_ns <= REF_STOP_LIMIT_NS,
+              $sformatf("lock low %.1f ns after the last reference edge, not within %.0f", lock_low_ns, REF_STOP_LIMIT_NS));
+        check(lost_high_ns >= 0.0 && lost_high_ns <= REF_STOP_LIMIT_NS,
+              $sformatf("lost high %.1f ns after the last reference edge, not within %.0f", lost_high_ns, REF_STOP_LIMIT_NS));
+        hold_reference_stopped(20.0);
+        back_ps = $realtime;
+        last_lock_ps = -1.0;
+        wait_lock_or_fail(400.0);
+        check(lock === 1'b1 && cal_fail === 1'b0, "no lock after the reference came back");
+        check(last_lock_ps > back_ps, "lock claimed before the reference came back");
+        check(band >= code_low && band <= code_high,
+              $sformatf("code %0d outside %0d to %0d", band, code_low, code_high));
+        read_register(STATUS, data);
+        check(data[2], $sformatf("status %h does not keep lost", data));
+        $display("  relocked on code %0d %.1f us after the reference came back", band, (last_lock_ps - back_ps) / US);
+    endtask
+
+    // The reference stops during the band search and comes back
+    task automatic run_ref_stop_search;
+        real lock_low_ns, lost_high_ns;
+        integer polls;
+        apply_reset;
+        polls = 0;
+        while (dut.state_code != 3 && polls < 400) begin
+            wait_us(0.1);
+            polls = polls + 1;
+        end
+        wait_us(3.0);
+        check(dut.state_code == 3, "search not running 3 us after it started");
+        stop_reference(1000.0, lock_low_ns, lost_high_ns);
+        $display("  lost high %.1f ns after the last reference edge", lost_high_ns);
+        check(lost_high_ns >= 0.0 && lost_high_ns <= REF_STOP_LIMIT_NS,
+              $sformatf("lost high %.1f ns after the last reference edge, not within %.0f", lost_high_ns, REF_STOP_LIMIT_NS));
+        hold_reference_stopped(10.0);
+
+        // The search starts again from vmid
+        polls = 0;
+        while (dut.state_code != 2 && polls < 100) begin
+            #(10000.0);
+            polls = polls + 1;
+        end
+        check(dut.state_code == 2 && hold === 1'b1, "search not started again from the settling wait");
+        wait_lock_or_fail(400.0);
+        check(lock === 1'b1 && cal_fail === 1'b0, "no lock after the reference came back");
+        check(lock_rises == 1, $sformatf("%0d locks, not one", lock_rises));
+        check(band >= code_low && band <= code_high,
+              $sformatf("code %0d outside %0d to %0d", band, code_low, code_high));
+        check(in_window(vctrl), $sformatf("vctrl %.3f V outside the matched window", vctrl));
+    endtask
+
     // Pick the case and run it
     initial begin
         if (!$value$plusargs("case=%s", case_name)) $fatal(1, "logic_tb: no +case=NAME given");
@@ -427,6 +530,8 @@ module logic_tb;
         else if (case_name == "drift_hold") run_drift_hold;
         else if (case_name == "repeated_loss") run_repeated_loss;
         else if (case_name == "q_leads") run_q_leads;
+        else if (case_name == "ref_stop_locked") run_ref_stop_locked;
+        else if (case_name == "ref_stop_search") run_ref_stop_search;
         else $fatal(1, "logic_tb: unknown case %s", case_name);
 
         if (case_name != "cold_start") begin

@@ -122,3 +122,17 @@ def test_a_case_asked_for_alone_that_does_not_exist_fails(tmp_path):
                           "--work", str(tmp_path)], capture_output=True, text=True)
     assert run.returncode == 1
     assert "no such case: no_such_case" in run.stderr
+
+
+def test_watchdog_times_are_read_from_the_case():
+    output = "  104.10 us  reference stopped\n  lock low 90.9 ns and lost high 91.0 ns after the last reference edge\n"
+    assert logic_bench.watchdog_times("reference_stops_locked", output) == {
+        "reference_stop_lock_low_ns": "90.9", "reference_stop_lost_high_ns": "91.0"}
+
+
+@pytest.mark.parametrize("output", ["case reference_stops_locked: PASS\n",
+                                    "  lock low -1.0 ns and lost high 90.0 ns after the last reference edge\n",
+                                    "  lock low nan? ns and lost high 90.0 ns after the last reference edge\n"])
+def test_watchdog_times_missing_or_never_seen_fail(output):
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.watchdog_times("reference_stops_locked", output)

@@ -362,6 +362,21 @@ whole window moves the band one step towards the centre. Window control crosses 
 count domain and back by toggle synchronisers, and the analog flags by two-flop
 synchronisers.
 
+The logic runs from the reference, so a reference that stops would freeze it with lock
+high while the QVCO runs on. A watchdog in the count domain (`rtl/ref_watchdog.sv`),
+which runs from the QVCO's feedback, watches a heartbeat that the logic changes every
+20 ns. After six count cycles without a change it takes the lock pin low and the lost pin
+high, 91 ns after the last reference edge in the logic bench's case
+reference_stops_locked (at most 25 + 9 × 10.75 = 122 ns by design, with the count clock
+at its slowest, 93 MHz). When the reference comes back, the logic sees the watchdog's
+flag through a synchroniser and treats it as a loss of lock: lock falls in the lock
+detector, the sticky lost flag is set, and the sequencer restarts (or relocks in place
+with restart_enable off); a search that the stop interrupted starts again from the
+settling wait. The watchdog lowers its flag only after the logic has answered, so the
+pins stay low and high throughout. The logic bench's cases reference_stops_locked and
+reference_stops_in_search stop the reference for 20 and 10 µs, and each relocks after it
+comes back.
+
 | state | code | hold | what it does |
 |---|---|---|---|
 | IDLE | 0 | 1 | after reset or while enable is 0 |
@@ -378,7 +393,7 @@ The register bus is synchronous on clk_logic (`addr[7:0]`, `wdata[15:0]`, `write
 | address | register | bits | reset | meaning |
 |---|---|---|---|---|
 | 00h | control | 0 enable, 1 restart_enable, 2 step_enable, 8 start | 1, 1, 1, 0 | start is write-only. It restarts from the bias wait and clears cal_fail, the restart count and the sticky flags |
-| 01h | status | 0 lock, 1 cal_fail, 2 lost, 3 order_fault, 4 band_stepped, 5 hold, 7:6 restarts, 10:8 fail cause, 14:12 state | 0 | bits 2 to 4 are sticky and cleared by writing 1. Fail cause: 1 pump's reach, 2 window time-out, 3 restarts used up, 4 lock time-out with restarts off |
+| 01h | status | 0 lock, 1 cal_fail, 2 lost, 3 order_fault, 4 band_stepped, 5 hold, 7:6 restarts, 10:8 fail cause, 14:12 state | 0 | bits 2 to 4 are sticky and cleared by writing 1; lost is also set when the reference stopped. Fail cause: 1 pump's reach, 2 window time-out, 3 restarts used up, 4 lock time-out with restarts off |
 | 02h | band | 3:0 band now, 7:4 code of the last search | 8, 8 | |
 | 03h | last_count | 15:0 | 0 | count of the latest window |
 | 04h | error_sum | 15:0, signed | 0 | running sum of count errors |
@@ -738,7 +753,7 @@ from st_ratio and st_ring_set (1.18 ns at setting 0, 3.5% more a step, 300 fs of
 jitter) and the samplers behind the exchanges. The nominal case takes the product's runs of
 2^16 samples; the others take runs of 2^12 samples (`ST_STATE_BITS` = 10), which check the
 arithmetic in a quarter of the time. It prints every case with its verdict, then
-`failures`, `cases` and `unknown_outputs`.
+the watchdog's times, `failures`, `cases` and `unknown_outputs`.
 
 | case | what must happen |
 |---|---|
@@ -752,6 +767,8 @@ arithmetic in a quarter of the time. It prints every case with its verdict, then
 | vwin_band_step | a shift of -1%, past the QVCO's own: vwin flags, the band steps once towards the centre, lock again without loss |
 | repeated_loss | four losses end in cal_fail after three restarts |
 | q_leads | the QVCO runs Q leading: never reported as lock |
+| reference_stops_locked | the reference stops 5 µs after lock: lock low and lost high within 125 ns of its last edge (printed as reference_stop_lock_low_ns and reference_stop_lost_high_ns), held so for 20 µs; it comes back and the loop locks again with lost kept in the status register |
+| reference_stops_in_search | the reference stops 3 µs into the search: lost high within 125 ns, held for 10 µs; it comes back, the search starts again from the settling wait and the loop locks once |
 | c1_at_0v_slow, c1_at_vdd_slow | the search started with C1 at 0 V and at vdd picks the code chosen from vmid |
 | selftest_nominal | four runs with no error read within 1° and 0.3%, trusted, both pass flags set, a quarter of the samples in each exchange state, ring off after the runs |
 | selftest_phase_plus_8, selftest_phase_minus_8 | Q 8° late and early reads within 1°, phase_pass clear |
