@@ -318,14 +318,17 @@ The bus is synchronous to clk_logic, and a read appears on rdata one cycle after
 Electrical characteristics
 --------------------------
 
-The figures below come from the CI run on a clean clone of commit ba3f5fb on 2026-12-22
+The figures below come from the CI run on a clean clone of commit 4ac509e on 2026-12-22
 (``.ci/run``, which runs ``signoff run`` on each configuration in ``signoff/``), at the
 specification's corners: typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives
 wcs) and fast (ff, 1.26 V, -40 °C, passives bcs). The source column says what each figure
 was simulated on. "Extracted core" means the drawn QVCO core's extracted netlist with
 every other block as its schematic; "model" means the loop model or the self-test model
 fitted to transistor benches that CI ran at the same corner. The tables are written by
-``doc/datasheet_tables.py`` from that run.
+``doc/datasheet_tables.py`` from that run. Runs of the same analog sources differ in the
+fourth digit (model agreement at slow 7.64% in this run and 7.76% in that of ba3f5fb,
+which differs in the logic alone), because each build's extraction lists the core's
+capacitors in another order.
 
 .. include:: datasheet_figures.rst
 
@@ -380,16 +383,18 @@ Plots
 
 .. figure:: tuning_curves.png
 
-   Tuning curves of the 16 bands at typical (model bench of the same CI run).
+   Tuning curves of the 16 bands at typical (model bench of the CI run on a clean clone
+   of ba3f5fb, before the reference watchdog; no analog block has changed since).
 
 .. figure:: lock_transient.png
 
-   Lock transient of the split run at typical (lock bench of the same CI run): phase
-   error at each reference edge, transistors against the model.
+   Lock transient of the split run at typical (lock bench of the CI run on a clean
+   clone of ba3f5fb): phase error at each reference edge, transistors against the model.
 
 .. figure:: phase_noise.png
 
-   Phase noise by source at slow (the model bench's jitter estimate in the same CI run).
+   Phase noise by source at slow (the model bench's jitter estimate in the CI run on a
+   clean clone of ba3f5fb).
 
 .. figure:: layout.png
 
@@ -405,7 +410,7 @@ three attempts); the self-test's phase reading at fast, its duty reading at typi
 slow, and its phase reading under a duty error, with the samplers' window and the
 spacing that the exchange states leave, which set them; four cases at the crossings of
 the specification's ranges; the whole transistor loop's agreement with the model; and
-CI's CPU time (95.2 CPU minutes of benches in the run above and 47.0 minutes pinned to
-two cores, within the 100 CPU minutes and 75 minutes that the project sets, but on a day
+CI's CPU time (95.0 CPU minutes of benches in the run above, and 89.0 CPU minutes and
+47.0 minutes in a clean-clone run of ba3f5fb pinned to two cores, within the 100 CPU minutes and 75 minutes that the project sets, but on a day
 when the machine did about 1.4 times the work per CPU second of the run that set them;
 at that speed the benches would take about 130 CPU minutes).

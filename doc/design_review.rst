@@ -714,10 +714,10 @@ The same review read the logic and found that nothing watched the reference itse
      - The logic bench's cases ``reference_stops_locked`` (lock low and lost high 90.9
        ns after the last reference edge, held for 20 µs, relocked 96.8 µs after the
        reference came back) and ``reference_stops_in_search`` (lost high 93.6 ns after
-       the last edge, the search started again and locked once), with all 26 cases
-       passed (``python3 tb/logic_bench.py`` on the working tree before the commit that
-       added the watchdog). The routed logic with the new crossings (``signoff sim signoff/qpll.toml flow`` on
-       the same tree): no violations, setup and hold slack 2.785 and 0.257 ns at slow,
+       the last edge, the search started again and locked once), in the clean-clone CI
+       run of 4ac509e with all 26 cases passed. The routed logic with the new crossings
+       in the same run: no violations, setup and hold slack 2.785 and 0.257 ns at slow,
        4.154 and 0.078 ns at fast. The watchdog's flops run on every count cycle, so the
        logic's power at 0.1 activity rose from 8.52 to 9.80 mW (logic_power, at most
-       10.1) and in lock from 1.70 to 1.87 mW.
+       10.1; CI runs of ba3f5fb and 4ac509e) and in lock from 1.70 to 1.87 mW. Built
+       and met.

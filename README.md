@@ -38,13 +38,15 @@ the model fitted to those benches. signoff/qpll.toml ended SIGNOFF OPEN (80 of 8
 items passed, the seven others are on the pending list, and the four planted faults
 were caught), and signoff/qvco_core.toml ended SIGNOFF PASS. The sign-off command marks
 the figures of signoff/qpll.toml "schematic" because each of its benches also holds
-blocks that are not drawn. `doc/datasheet.rst` gives every figure of this run at each
-corner.
+blocks that are not drawn. The logic's rows come from a later CI run, of 4ac509e, which
+added the reference watchdog and changed no analog block (CI time, below).
+`doc/datasheet.rst` gives every figure of that later run at each corner; the two runs'
+analog figures differ in the fourth digit.
 
 | row | limit | typical | slow | fast | bench, netlist |
 |---|---|---|---|---|---|
 | lock_typical, lock_corners | 1 | 1 | 1 | 1 | lock (split run), transistors and fitted oscillator |
-| power | at most 32 mW at typical | 20.4 mW | 15.9 mW | 25.7 mW | lock, transistors (the logic's 8.52 mW at 0.1 activity is added in the datasheet) |
+| power | at most 32 mW at typical | 20.4 mW | 15.9 mW | 25.7 mW | lock, transistors (the logic's 9.80 mW at 0.1 activity, with the reference watchdog, is added in the datasheet) |
 | loop_bandwidth_min, loop_bandwidth_max | 2.5 to 6 MHz | 3.48 | 4.92 | 2.74 | model, fitted to the benches |
 | loop_peaking | at most 1.5 dB | 0.75 | 0.58 | 0.97 | model |
 | random_jitter | at most 1.5 ps at slow | 0.226 | 0.349 | 0.177 | model, an estimate from device noise |
@@ -64,8 +66,8 @@ corner.
 | sampler_aperture_budget (project) | at most 20 ps | 39.9 | 52.7 | 30.6 | model bench's sampler array, schematic; g = 0.82, 0.71, 0.89; pending |
 | sampler_residual_phase, sampler_residual_duty (project) | at most 0.1°, 0.1% | 0.61, 0.057 | 0.55, 0.070 | 0.86, 0.077 | the same, what the four exchange states leave; the phase is pending |
 | ring_pulled_reading (project) | at most 1.5° | 0.69 | 0.74 | 0.67 | ring bench's four settings, ideal samplers |
-| flow_violations, flow setup and hold slack | 0, at least 0 ns | 0 violations; setup 3.02 ns and hold 0.25 ns at slow, 4.22 and 0.06 ns at fast | | | flow, routed logic, no corner |
-| logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknown | 0, 24, 0 | | | logic, RTL and models, no corner |
+| flow_violations, flow setup and hold slack | 0, at least 0 ns | 0 violations; setup 2.78 ns and hold 0.26 ns at slow, 4.15 and 0.08 ns at fast | | | flow, routed logic with the reference watchdog (CI run of 4ac509e), no corner |
+| logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknown | 0, 26, 0 | | | logic, RTL and models with the reference watchdog (CI run of 4ac509e), no corner |
 
 random_jitter is the root sum of squares of each block's share (`benches/jitter.py`). At
 slow, the row's one corner, in this run: the detector 0.280 ps, the dividers 0.144, the
@@ -485,8 +487,11 @@ stop the clocks of the registers that have nothing to do:
 | count sampler's value and the last count (clk_logic) | one cycle in each count window |
 | snapshot and acknowledge (clk_count) | on the request, once in each count window |
 
-The lock detector, sequencer, flags and synchronisers keep their clocks, and so does the
-counter on clk_count, because loss of lock is judged in every count window. st_clk stops at
+The lock detector, sequencer, flags and synchronisers keep their clocks, and so do the
+counter on clk_count, because loss of lock is judged in every count window, and the
+reference watchdog on clk_count with its heartbeat on clk_logic, which must run while the
+reference is away: with them the logic's power rose from 8.52 to 9.80 mW at 0.1 activity
+and from 1.70 to 1.87 mW in lock (the CI runs of ba3f5fb and 4ac509e). st_clk stops at
 its source while the self-test is idle. The tree is built of sg13g2_buf_4 alone.
 
 | clock | period | source |
@@ -600,7 +605,14 @@ cores") gives each cut with the bench that paid for it and its figures before an
 The two runs' figures differ in the fourth digit at most (band_overlap at typical 61.75
 and 61.86%, model_agreement at slow 7.76 and 7.81%, open_loop_phase at typical 2.789 and
 2.791%): each build's extraction lists the core's capacitors in another order (see
-Release runs). The Results above are the 8-core run's.
+Release runs). The Results above are the 8-core run's, but for the logic's rows.
+
+A third clean-clone run, of 4ac509e (the reference watchdog added to the logic; no analog
+block changed), took 16.6 minutes on 8 cores with 5702 CPU s of benches (95.0 CPU
+minutes; logic 114 s against 95, flow 327 s against 405) and 97.9 CPU minutes in all, with
+the same verdicts and 26 logic cases passed. The Results' logic and flow rows and the
+datasheet's tables come from it; its analog figures differ from the 8-core run of
+ba3f5fb in the fourth digit (model_agreement at slow 7.64 against 7.76%).
 
 ### Release runs
 
