@@ -18,8 +18,9 @@ source areas and perimeters summed per net, as the kit's model expects when
 they are given from an extractor. This is the form in which the schematic and
 the kit's own LVS give a multi-finger transistor; simulated finger by finger
 the same model gives about 20% more drain capacitance (24.5 against 20.4 fF
-on one 48 um pMOS at 6.4 GHz, an ngspice AC run at typical). Every other line (resistors, MIM
-capacitors, the extracted wiring capacitances) is copied unchanged.
+on one 48 um pMOS at 6.4 GHz, an ngspice AC run at typical). The extracted wiring
+capacitances are written in one order (see ordered), and every other line (resistors, MIM
+capacitors) is copied unchanged.
 """
 import re
 import sys
@@ -91,6 +92,36 @@ def merge(lines):
             f"l={g['fixed']['l']} ng={g['ng']} ad={fmt(ad, 'p')} as={fmt(as_, 'p')} "
             f"pd={fmt(pd, 'u')} ps={fmt(ps, 'u')} {extra}".rstrip())
     return text, len(groups)
+
+
+def ordered(lines):
+    """The wiring capacitances in one order, whatever order Magic wrote them in.
+
+    Magic lists and numbers the extracted capacitances in another order on each build, and
+    that order reaches ngspice's solution in the fourth digit (two clean-clone builds of
+    one commit read the lock bench's model agreement at slow as 7.76 and 7.81%). Each
+    capacitance's two nodes are put in name order, and the capacitances are sorted by
+    their nodes and value, numbered from C1 and put where the first of them stood.
+    """
+    caps, rest, at = [], [], None
+    for line in lines:
+        fields, dollar, comment = line.partition(" $")
+        tokens = fields.split()
+        if tokens and tokens[0][0] in "cC":
+            if len(tokens) != 4:
+                raise SystemExit(f"pex: unparsed capacitance line {line!r}")
+            if at is None:
+                at = len(rest)
+            first, second = sorted(tokens[1:3])
+            caps.append((first, second, value(tokens[3]), tokens[3], dollar + comment))
+        else:
+            rest.append(line)
+    if at is None:
+        return rest
+    caps.sort()
+    named = [f"C{number} {first} {second} {text}{comment}"
+             for number, (first, second, _, text, comment) in enumerate(caps, 1)]
+    return rest[:at] + named + rest[at:]
 
 
 def schematic(path):
@@ -168,7 +199,7 @@ def main(src, ref, dst):
             dropped += value(tokens[3])
             continue
         kept.append(line)
-    text = kept
+    text = ordered(kept)
     out, marked, header = [], 0, 0
     for line in text:
         tokens = line.split()
