@@ -327,8 +327,8 @@ every other block as its schematic; "model" means the loop model or the self-tes
 fitted to transistor benches that CI ran at the same corner. The tables are written by
 ``doc/datasheet_tables.py`` from that run. Runs of the same analog sources differ in the
 fourth digit (model agreement at slow 7.64% in this run and 7.76% in that of ba3f5fb,
-which differs in the logic alone), because each build's extraction lists the core's
-capacitors in another order.
+which differs in the logic alone), because each build's extraction listed the core's
+capacitors in another order. Since commit ca1bb96 every build writes them in one order.
 
 .. include:: datasheet_figures.rst
 

@@ -614,6 +614,15 @@ the same verdicts and 26 logic cases passed. The Results' logic and flow rows an
 datasheet's tables come from it; its analog figures differ from the 8-core run of
 ba3f5fb in the fourth digit (model_agreement at slow 7.64 against 7.76%).
 
+Since commit ca1bb96, `layout/pex.py` writes the extracted wiring capacitances in one
+order (each capacitance's nodes in name order, sorted by nodes and value, numbered from
+C1), so that every build simulates the same netlist: the extractions of the three clean
+clones above, each in its own order, give one identical file. A clean-clone run of
+ca1bb96 on 8 cores took 17.0 minutes with 5722 CPU s of benches (95.4 CPU minutes) and the
+same verdicts; in that order model_agreement reads 1.56, 7.67 and 3.10% and
+selftest_phase_reading 1.326° at typical, again within the fourth digit of the runs
+above.
+
 ### Release runs
 
 `signoff run signoff/qpll.toml --release` and `signoff run signoff/qvco_core.toml --release`
@@ -630,8 +639,9 @@ against 1.619°). The loop benches' block measurements at fast also differed in 
 or fifth digit between the two runs of the same sources (the reference buffer's delay
 69.40 against 69.35 ps, for one). The two builds' extracted netlists of the core hold the
 same 295 capacitors with the same total on every node, listed and numbered in a different
-order; that order reaching ngspice's solution is the likely cause, not tested further. The
-clean-clone run of 4619a6e read 1.619° and 0.5187% at fast, as that of b1e8ef1 did.
+order; that order reaching ngspice's solution is the likely cause. The
+clean-clone run of 4619a6e read 1.619° and 0.5187% at fast, as that of b1e8ef1 did. Since
+commit ca1bb96 every build writes the capacitances in one order (CI time, above).
 
 ### Planted faults
 
