@@ -156,8 +156,8 @@ Loss of lock and band stepping
 
 Loss of the reference
    A watchdog clocked from the QVCO's feedback takes lock low and lost high when the
-   reference stops: 91 ns after its last edge in the logic bench, and within 122 ns by
-   design. When the reference comes back the logic treats it as a loss of lock: it sets
+   reference stops: 91 ns after its last edge in the logic bench of the CI run above,
+   and within 122 ns by design. When the reference comes back the logic treats it as a loss of lock: it sets
    the sticky lost flag and restarts the search (or relocks in place with restart_enable
    off), and a search that the stop interrupted starts again from the settling wait.
 

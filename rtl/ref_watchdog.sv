@@ -23,13 +23,16 @@ module ref_watchdog #(
     output logic ref_lost
 );
 
-    logic       rst_count_n;
-    logic [1:0] synced;
-    logic       beat_seen;
-    logic       armed;
-    logic [2:0] quiet;
-    logic       change;
-    logic       stale;
+    localparam int QUIET_BITS = $clog2(QUIET_CYCLES + 1);
+    localparam logic [QUIET_BITS-1:0] QUIET_END = QUIET_BITS'(QUIET_CYCLES);
+
+    logic                  rst_count_n;
+    logic [1:0]            synced;
+    logic                  beat_seen;
+    logic                  armed;
+    logic [QUIET_BITS-1:0] quiet;
+    logic                  change;
+    logic                  stale;
 
     reset_sync reset_count (
         .clk        (clk_count),
@@ -48,7 +51,7 @@ module ref_watchdog #(
 
     // The reference counts as stopped only after a first heartbeat, so that a count
     // clock that starts before the logic leaves reset raises nothing
-    assign stale = armed && quiet == 3'(QUIET_CYCLES);
+    assign stale = armed && quiet == QUIET_END;
 
     always_ff @(posedge clk_count or negedge rst_count_n)
         if (!rst_count_n) begin
@@ -61,8 +64,8 @@ module ref_watchdog #(
             if (change) begin
                 armed <= 1'b1;
                 quiet <= '0;
-            end else if (quiet != 3'(QUIET_CYCLES)) begin
-                quiet <= quiet + 3'd1;
+            end else if (quiet != QUIET_END) begin
+                quiet <= quiet + 1'b1;
             end
 
             // A four-phase handshake with the logic domain: raised while not answered,

@@ -188,6 +188,30 @@ module logic_tb;
         in_window = volts >= 0.35 && volts <= vdd - 0.35;
     endfunction
 
+    // Lock, then judge the model's assertions up to the fault that follows only, since the
+    // fault takes vctrl out of the matched window before the logic can see it
+    task automatic lock_before_fault;
+        apply_reset;
+        wait_lock_or_fail(400.0);
+        check(lock === 1'b1, "no lock before the fault");
+        wait_us(5.0);
+        check(model.assertion_failures() == 0,
+              $sformatf("%0d model assertions failed before the fault", model.assertion_failures()));
+        model_checked = 1'b1;
+    endtask
+
+    // Wait for the band search to start, then 3 us into it
+    task automatic wait_search_running;
+        integer polls;
+        polls = 0;
+        while (dut.state_code != 3 && polls < 400) begin
+            wait_us(0.1);
+            polls = polls + 1;
+        end
+        wait_us(3.0);
+        check(dut.state_code == 3 && hold === 1'b1, "search not running 3 us after it started");
+    endtask
+
     // Calibrate and lock
     task automatic run_lock;
         apply_reset;
@@ -282,18 +306,10 @@ module logic_tb;
     // Oscillator stopped while locked
     task automatic run_osc_dead_locked;
         real fault_ps;
-        apply_reset;
-        wait_lock_or_fail(400.0);
-        check(lock === 1'b1, "no lock before the fault");
-        wait_us(5.0);
-
-        // Judge the model's assertions up to the stop only
         // With no feedback the pump drives vctrl past the matched window within
         // nanoseconds, while lock is judged on whole windows, so the model's lock window
         // assertion is bound to fire before the loss is seen.
-        check(model.assertion_failures() == 0,
-              $sformatf("%0d model assertions failed before the stop", model.assertion_failures()));
-        model_checked = 1'b1;
+        lock_before_fault;
         fault_ps = $realtime;
         osc_dead = 1'b1;
         $display("  %8.2f us  oscillator stopped", $realtime / US);
@@ -306,17 +322,10 @@ module logic_tb;
 
     // Reset asserted in the middle of the search
     task automatic run_reset_mid_search;
-        integer polls;
         apply_reset;
 
-        // Wait for the search to start, then reset a few windows into it
-        polls = 0;
-        while (dut.state_code != 3 && polls < 400) begin
-            wait_us(0.1);
-            polls = polls + 1;
-        end
-        wait_us(3.0);
-        check(dut.state_code == 3 && hold === 1'b1, "search not running 3 us after it started");
+        // Reset a few windows into the search
+        wait_search_running;
         $display("  %8.2f us  reset during the search, band %0d", $realtime / US, band);
         rst_n = 1'b0;
         #(1000.0);
@@ -442,17 +451,9 @@ module logic_tb;
     task automatic run_ref_stop_locked;
         real lock_low_ns, lost_high_ns, back_ps;
         logic [15:0] data;
-        apply_reset;
-        wait_lock_or_fail(400.0);
-        check(lock === 1'b1, "no lock before the reference stops");
-        wait_us(5.0);
-
-        // Judge the model's assertions up to the stop only
         // With no reference edge the pump's down pulse stays open and pulls vctrl past
         // the matched window at once, before the watchdog takes lock low.
-        check(model.assertion_failures() == 0,
-              $sformatf("%0d model assertions failed before the stop", model.assertion_failures()));
-        model_checked = 1'b1;
+        lock_before_fault;
         stop_reference(1000.0, lock_low_ns, lost_high_ns);
         $display("  lock low %.1f ns and lost high %.1f ns after the last reference edge", lock_low_ns, lost_high_ns);
         check(lock_low_ns >= 0.0 && lock_low_ns <= REF_STOP_LIMIT_NS,
@@ -477,13 +478,7 @@ module logic_tb;
         real lock_low_ns, lost_high_ns;
         integer polls;
         apply_reset;
-        polls = 0;
-        while (dut.state_code != 3 && polls < 400) begin
-            wait_us(0.1);
-            polls = polls + 1;
-        end
-        wait_us(3.0);
-        check(dut.state_code == 3, "search not running 3 us after it started");
+        wait_search_running;
         stop_reference(1000.0, lock_low_ns, lost_high_ns);
         $display("  lost high %.1f ns after the last reference edge", lost_high_ns);
         check(lost_high_ns >= 0.0 && lost_high_ns <= REF_STOP_LIMIT_NS,

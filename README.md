@@ -369,7 +369,7 @@ high while the QVCO runs on. A watchdog in the count domain (`rtl/ref_watchdog.s
 which runs from the QVCO's feedback, watches a heartbeat that the logic changes every
 20 ns. After six count cycles without a change it takes the lock pin low and the lost pin
 high, 91 ns after the last reference edge in the logic bench's case
-reference_stops_locked (at most 25 + 9 × 10.75 = 122 ns by design, with the count clock
+reference_stops_locked (clean-clone CI run of 4ac509e; at most 25 + 9 × 10.75 = 122 ns by design, with the count clock
 at its slowest, 93 MHz). When the reference comes back, the logic sees the watchdog's
 flag through a synchroniser and treats it as a loss of lock: lock falls in the lock
 detector, the sticky lost flag is set, and the sequencer restarts (or relocks in place
