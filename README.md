@@ -621,7 +621,10 @@ clones above, each in its own order, give one identical file. A clean-clone run 
 ca1bb96 on 8 cores took 17.0 minutes with 5722 CPU s of benches (95.4 CPU minutes) and the
 same verdicts; in that order model_agreement reads 1.56, 7.67 and 3.10% and
 selftest_phase_reading 1.326° at typical, again within the fourth digit of the runs
-above.
+above. A last clean clone, of 281b67e (the logic bench's tasks shared and the watchdog's
+counter sized from its parameter), pinned to two cores, took 48.2 minutes with 5464 CPU s
+of benches (91.1 CPU minutes) and 93.3 CPU minutes in all, with the same verdicts; every
+analog figure it printed equals that of the run of ca1bb96 to the last digit.
 
 ### Release runs
 
