@@ -128,7 +128,7 @@ behavioural:
 CROSSINGS := slow_cold,fast_hot,fast_mos_high_mim,slow_mos_low_mim
 crossings: setup netlist layout
 	@mkdir -p build
-	signoff sim crossings/crossings.toml bands divider pfd pump order spur iq startup ring ring_divider sampler --corner $(CROSSINGS) -j 4 \
+	signoff sim crossings/crossings.toml bands divider pfd pump order spur iq startup ring ring_divider sampler magnify selftest --corner $(CROSSINGS) -j 4 \
 	    2>&1 | tee build/crossings.log
 
 signoff: netlist layout

@@ -55,7 +55,8 @@ run
 let osc_i = v(osc_i_p) - v(osc_i_n)
 let out_i = v(i_p) - v(i_n)
 let gate_level = $gate_mean
-wrdata oscillator.txt osc_i v(fb) out_i gate_level
+let osc_cm = (v(osc_i_p) + v(osc_i_n))/2
+wrdata oscillator.txt osc_i v(fb) out_i gate_level osc_cm
 echo "oscillator run done"
 .endc
 .end

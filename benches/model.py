@@ -13,9 +13,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from qpll import loop, measure  # noqa: E402
+from qpll import bands, loop, magnify  # noqa: E402
 from qpll.bench import Runner, corner_runner, finish, helper  # noqa: E402
-from qpll.blocks import TARGET_HZ, divider_fmax, landing_figures, measure_blocks, parameter_file, write_curves  # noqa: E402
+from qpll.blocks import (TARGET_HZ, divider_fmax, hold_path, landing_figures, measure_blocks, oscillator,  # noqa: E402
+                         parameter_file, preset_band, write_curves)
 from qpll.measure import MeasureError  # noqa: E402
 import ring_post  # noqa: E402
 import sampler_post  # noqa: E402
@@ -23,6 +24,11 @@ import sampler_post  # noqa: E402
 SAMPLER_COPIES = 10
 SAMPLER_SEED = 4
 APERTURE_SIGMAS = 2.563          # 10-90% width of a Gaussian window in sigmas
+
+# The logic's table against the magnification measured at the four crossings (make crossings,
+# magnify bench, with the table fitted at the corners): the worst below and above, carried at
+# every corner's rings so that a table exact at its corners does not hide them
+TABLE_ERROR_PCT = "-27.6,10.7"
 
 
 def model(runner, helpers=True):
@@ -65,17 +71,6 @@ def model(runner, helpers=True):
     return figures
 
 
-def selftest_ring(runner):
-    """Ring frequency at each of its four settings, and its period jitter at the first, estimated from its power."""
-    place, _ = runner.run("loop_ring", "selftest_ring")
-    data = measure.read_wrdata(place / "loop_ring.txt", ring_post.LOOP_RING_COLUMNS)
-    found = ring_post.loop_ring_figures(data, float(os.environ["SIGNOFF_TEMP"]))
-    ring_hz, jitter = found["ring_hz"], found["jitter_s"]
-    print(f"loop: ring {', '.join(f'{hertz / 1e9:.4f}' for hertz in ring_hz)} GHz at its settings, "
-          f"{found['power_w'] * 1e6:.1f} uW, period jitter {jitter * 1e15:.0f} fs (estimate)", flush=True)
-    return ring_hz, jitter
-
-
 def mismatch_header(runner, seed):
     """The corner's header with the kit's mismatch sections and a fixed seed."""
     text = runner.header.read_text()
@@ -90,10 +85,43 @@ def mismatch_header(runner, seed):
     return path
 
 
-def selftest(runner, amplitude):
-    """Offsets, instants and apertures of 20 samplers under mismatch in each exchange state, the
-    ring at its four settings, and the self-test model."""
-    ring_hz, jitter = selftest_ring(runner)
+def magnification(runner):
+    """The nominal samplers' magnification at the lock point's waveform, and the logic's table at the ring's
+    counts. The oscillator run at the lock point must be in the runner's folder."""
+    figures = magnify.measured(runner)
+    ring_hz, jitter = ring_post.loop_ring(runner)
+    figures.update(magnify.table_error(ring_hz, figures["magnification"]))
+    read = ", ".join(f"{figures['table_gain_' + str(setting)]:.4f}" for setting in range(len(ring_hz)))
+    print(f"magnify: measured magnification {figures['magnification']:.4f}, the table reads {read} at the ring's counts",
+          flush=True)
+    return figures, ring_hz, jitter
+
+
+def magnification_only(runner):
+    """The magnification and the table's error alone, at the oscillator's lock point from the search around vmid."""
+    vmid, _ = hold_path(runner)
+    band, curves = preset_band(runner, vmid)
+    vlock, _ = bands.solve(*curves[band], TARGET_HZ)
+    oscillator(runner, band, vlock)
+    figures, ring_hz, _ = magnification(runner)
+    figures.update({f"ring_ghz_{setting}": hertz / 1e9 for setting, hertz in enumerate(ring_hz)})
+    return figures
+
+
+def selftest_only(runner):
+    """The self-test's part of the bench alone, at the oscillator's lock point from the search around vmid, with
+    no table errors carried from elsewhere."""
+    vmid, _ = hold_path(runner)
+    band, curves = preset_band(runner, vmid)
+    vlock, _ = bands.solve(*curves[band], TARGET_HZ)
+    _, _, _, amplitude, _ = oscillator(runner, band, vlock)
+    return selftest(runner, amplitude, carried=False)
+
+
+def selftest(runner, amplitude, carried=True):
+    """Offsets, instants and apertures of 20 samplers under mismatch in each exchange state, their
+    magnification at the lock point, the ring at its four settings, and the self-test model."""
+    magnified, ring_hz, jitter = magnification(runner)
 
     # Ten copies of the two samplers in one run, each drawing its own devices
     mismatch = Runner(runner.folder, mismatch_header(runner, SAMPLER_SEED), runner.netlist, runner.vdd, runner.corner)
@@ -111,9 +139,16 @@ def selftest(runner, amplitude):
     # Keep the model's ring arguments beside the samplers for make selftest-sweep
     arguments = ["--ring-ghz", ",".join(f"{hertz / 1e9:.6f}" for hertz in ring_hz), "--jitter-fs", f"{jitter * 1e15:.1f}",
                  "--amplitude", f"{amplitude:.4f}"]
-    (runner.folder / "selftest_rings.txt").write_text(" ".join(arguments) + "\n")
-    figures = helper(["model/selftest.py"] + arguments + ["--samplers", str(samplers)],
+    harmonics = ",".join(f"{value:.5g}" for value in (magnified["buffer_h3_pct"] / 100, magnified["buffer_p3_rad"],
+                                                       magnified["buffer_h5_pct"] / 100, magnified["buffer_p5_rad"]))
+    response = ["--harmonics", harmonics, "--magnification", f"{magnified['magnification']:.5f}",
+                "--table", str(ROOT / "rtl" / "st_gain_table.sv")]
+    (runner.folder / "selftest_rings.txt").write_text(" ".join(arguments + response) + "\n")
+    if carried:
+        response.append(f"--table-error-pct={TABLE_ERROR_PCT}")
+    figures = helper(["model/selftest.py"] + arguments + response + ["--samplers", str(samplers)],
                      "selftest", lambda name: f"selftest_{name}")
+    figures.update({f"sampler_{name}": value for name, value in magnified.items()})
     figures.update({f"selftest_ring_ghz_{setting}": hertz / 1e9 for setting, hertz in enumerate(ring_hz)})
     figures.update({
         "selftest_ring_jitter_fs": jitter * 1e15,
@@ -133,9 +168,18 @@ def selftest(runner, amplitude):
 def main():
     parser = argparse.ArgumentParser(description="Measure every block at the corner and run the loop model")
     parser.add_argument("--no-helpers", action="store_true", help="leave out the jitter, cold-start and self-test parts")
+    parser.add_argument("--magnify-only", action="store_true",
+                        help="measure only the samplers' magnification and the table's error against it")
+    parser.add_argument("--selftest-only", action="store_true",
+                        help="run only the self-test's part at the lock point, with no table errors carried")
     args = parser.parse_args()
     runner = corner_runner()
-    finish(runner, lambda: model(runner, helpers=not args.no_helpers))
+    if args.magnify_only:
+        finish(runner, lambda: magnification_only(runner))
+    elif args.selftest_only:
+        finish(runner, lambda: selftest_only(runner))
+    else:
+        finish(runner, lambda: model(runner, helpers=not args.no_helpers))
 
 
 if __name__ == "__main__":

@@ -336,6 +336,17 @@ def loop_ring_figures(data, temp_c):
     return {"ring_hz": ring_hz, "power_w": power, "vt_v": vt, "jitter_s": jitter}
 
 
+def loop_ring(runner):
+    """Ring frequency at each of its four settings, and its period jitter at the first, estimated from its power."""
+    place, _ = runner.run("loop_ring", "selftest_ring")
+    data = read_wrdata(place / "loop_ring.txt", LOOP_RING_COLUMNS)
+    found = loop_ring_figures(data, float(os.environ["SIGNOFF_TEMP"]))
+    ring_hz, jitter = found["ring_hz"], found["jitter_s"]
+    print(f"loop: ring {', '.join(f'{hertz / 1e9:.4f}' for hertz in ring_hz)} GHz at its settings, "
+          f"{found['power_w'] * 1e6:.1f} uW, period jitter {jitter * 1e15:.0f} fs (estimate)", flush=True)
+    return ring_hz, jitter
+
+
 def divider_figures(data):
     t = data["time"]
     rail = float(np.mean(data["v(vaux)"]))

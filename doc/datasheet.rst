@@ -170,7 +170,10 @@ Self-test
    ring or its divider did not run. st_phase (18h) is the median over the four runs of the
    spacing of Q's rising edge after I's, less 90°, in units of 360/65536°, and st_duty_i
    and st_duty_q (16h, 17h) are the median duty errors in units of 1/65536 of a cycle.
-   phase_pass and duty_pass compare them with st_phase_limit and st_duty_limit (4.0° and
+   Each run's readings are corrected for the samplers' magnification, which the logic
+   reads from the run's length in a table (st_gain, 1Eh). A run whose length lies outside
+   the table, or runs whose magnifications spread by more than st_gain_agree (1Fh), flag
+   the reading. phase_pass and duty_pass compare them with st_phase_limit and st_duty_limit (4.0° and
    2.0% after reset).
 
    The runs at four settings protect the reading from a ring that the VCO pulls onto a
@@ -274,19 +277,20 @@ The bus is synchronous to clk_logic, and a read appears on rdata one cycle after
      - st_duty_i
      - 15:0, signed
      - 0
-     - duty error of I, the median over the four runs of I high - 32768, in 1/65536 of a
-       cycle (0.0015%)
+     - duty error of I, the median over the four runs of (I high - 32768) times the run's
+       magnification, in 1/65536 of a cycle (0.0015%)
    * - 17h
      - st_duty_q
      - 15:0, signed
      - 0
-     - duty error of Q, the median of Q high - 32768
+     - duty error of Q, the same from Q high
    * - 18h
      - st_phase
      - 15:0, signed
      - 0
      - spacing of Q's rising edge after I's less 90 degrees, the median of I high with Q
-       low - 16384, in 360/65536 degrees (0.0055 degrees)
+       low - 16384 less half the run's duty difference times 1 less its magnification, in
+       360/65536 degrees (0.0055 degrees)
    * - 19h
      - st_time
      - 15:0
@@ -314,6 +318,19 @@ The bus is synchronous to clk_logic, and a read appears on rdata one cycle after
      - 15:0
      - 524
      - each duty reading is trusted when three of the four runs lie within this (524 is 0.8%)
+   * - 1Eh
+     - st_gain
+     - 11:0, 15 flag
+     - 0
+     - read-only. The magnification of the first run in 1/2048. Bit 15 is set when a run's
+       length lay outside the table or the four runs' magnifications spread by more than
+       st_gain_agree
+   * - 1Fh
+     - st_gain_agree
+     - 11:0
+     - 115
+     - largest spread of the four runs' magnifications, in 1/2048 (115 is the table's largest
+       step)
 
 Electrical characteristics
 --------------------------

@@ -680,8 +680,75 @@ coarser time grid in the sampler array (its figures follow the grid, ``doc/failu
 "Array figures that follow the time grid"); shorter windows on the bands bench (code 15's
 frequency at slow-cold moved by 19.6 MHz); a larger step in the lock bench's settling
 run (its static phase error follows the step, ``doc/failures.rst``); open-loop windows
-under 50 ns (above). Fewer points on the model bench's tuning curves were not tried.
+under 50 ns (above). The model bench's bands away from the chosen one were tried at the two
+points around vmid alone, and taken back, because the loop parameter file holds the same
+points for every band.
 
+
+The self-test's duty reading
+----------------------------
+
+The same review found that the duty reading rested on a magnification that no bench had
+measured. The samplers' window passes only part of the 6.4 GHz swing, so they read a duty
+error magnified, and the self-test model had taken that part from each sampler's step
+response and a pure sine. The fix measures it on transistors and undoes it in the logic.
+Its test showed that the magnification does not follow the ring, so the duty row stays
+open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - DR26
+     - Duty read through the samplers' window: 0.868, 1.611 and 0.519% of error at
+       typical, slow and fast against 0.8%, and 2.25, 3.25 and 2.01° of phase under a 3%
+       duty error against 1.5° (CI run of 5a3c754).
+     - high
+     - The logic reads each run's magnification ĝ from the run's length at its ring
+       setting (``rtl/st_gain_table.sv``, written by ``model/gain_table.py``), multiplies
+       the duty readings by ĝ and takes 180°·(r_I - r_Q)·(1 - ĝ) from the phase reading
+       before the median (``rtl/st_control.sv``). The self-test model does the same in the
+       logic's integer arithmetic.
+     - The model bench's self-test rows with the correction; the logic bench's cases at
+       the table's ends and beyond it. Built. Met at the corners' own rings, but not with
+       the table's errors at the crossings carried (DR30), so selftest_duty_reading and
+       selftest_phase_under_duty stay on the pending list.
+   * - DR30
+     - A table fitted at the corners hides its error elsewhere, and ends where the rows
+       are judged.
+     - high
+     - The table reaches 12% beyond the fast and slow run lengths (level beyond them).
+       The model's sweep splits the ring's spread into a supply part (-8.2 to +8.0%),
+       which moves the samplers' magnification along the table, and the ring's own
+       mismatch (±1.7%), which moves the ring alone. The table's worst errors at the four
+       crossings (-27.6 and +10.7%, ``make crossings``) are carried at every corner's
+       rings (``TABLE_ERROR_PCT`` in ``benches/model.py``).
+     - The magnify bench at the crossings found the table off by -27.6 to +10.7%: the
+       slow-process latch reads a duty error with a magnification of 1.1 to 1.2 and the
+       others 0.56 to 0.64, and the ring's length does not separate them
+       (``doc/failures.rst``, "Magnification that the ring does not track"). Open: a
+       quantity that follows the latch itself is needed.
+   * - DR33
+     - The correction assumed a sine, while the buffer's harmonics change what the window
+       passes.
+     - high
+     - The model bench's magnify step (``benches/magnify.sp``, ``qpll/magnify.py``)
+       drives the nominal samplers through the CML buffers and their loads with the
+       tank's own waveform (fundamental, third and fifth harmonics and the common mode's
+       second, from the oscillator run at the lock point) and a 3% duty error each way,
+       made by a current through the buffers' gate bias resistors, and bisects the
+       sampler's flips. The table holds that magnification. The self-test model passes
+       the buffer's harmonics through each sampler's window and is scaled so that the
+       nominal window reads the measured magnification.
+     - Rows sampler_magnification and magnification_table_error at every corner, and
+       magnification_table_error_typical (the magnify bench) for the planted fault
+       gain_table_reversed. Built and met at the corners. The measured magnification,
+       0.637, 1.176 and 0.605, differs from the window-and-sine 0.82, 0.71 and 0.89.
 
 Loss of the reference
 ---------------------

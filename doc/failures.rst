@@ -911,3 +911,71 @@ Clock gates raised the idle estimate over the power row
    file). The trees are now built of sg13g2_buf_4 alone (``CTS_BUF_LIST``), which gives
    8.52 mW idle, 1.70 mW in lock and 3.016 ns of setup slack at slow (``signoff sim
    signoff/qpll.toml flow`` on the working tree of commit c5cff57, 7093 cells).
+
+Magnification that the ring does not track (open)
+   The correction of the duty reading takes the samplers' magnification from a table read
+   at the self-test ring's own run length, on the grounds that the sampler and the ring
+   share devices, supply and temperature. The magnification measured on transistors (the
+   magnify step: the nominal samplers behind the CML buffers and their loads, driven by
+   the tank's own waveform, with a 3% duty error each way made by a current through the
+   buffers' gate bias resistors) does not follow the ring. It is 0.637, 1.176 and 0.605
+   at typical, slow and fast, and 0.633, 0.563, 1.209 and 1.106 at fast_hot,
+   fast_mos_high_mim, slow_cold and slow_mos_low_mim, while the ring's setting-0 run
+   lengths there are 87373, 126950, 61796, 89132, 76258, 106092 and 99939 cycles. With
+   the slow-process latch, a level shift moves its decision less than the true crossing
+   moves (a magnification over 1), and the step between the two families lies between the
+   counts of typical and slow_mos_low_mim, where the table, fitted at the corners, can
+   only interpolate. The table is off by -27.6 to +10.7% at the crossings (``signoff sim
+   crossings/crossings.toml magnify selftest`` on the working tree before the commit
+   that added the table). The window-and-sine magnification that the plan
+   was built on (0.82, 0.71 and 0.89) matched none of these: the buffer's third harmonic
+   (10.2, 5.3 and 13.7% at typical, slow and fast) and the latch's level-dependent
+   decision both move it. With the table, the model reads duty within 0.16% at the
+   corners' nominal rings, but the crossings' errors, carried at each corner, leave 0.95%
+   at typical. A table indexed by the ring cannot meet the row; a quantity that follows
+   the latch itself is needed, such as a replica sampler whose magnification the logic
+   measures with a known duty step.
+
+Magnification bench that followed its own clock load and read times
+   The first magnify decks read the latch 190 to 260 ps after the clock edge: at slow the
+   latch had barely begun to regenerate, and at fast every read had saturated, so no read
+   time was in proportion on both sides of a flip. The reads now run from 160 to 580 ps
+   and the flip is placed on a line through the runs at the latest read that is still in
+   proportion. A deck without the sampler on Q read 0.580 against 0.637 at typical,
+   because half the load on the shared clock driver sharpened the clock edge, so both
+   samplers stay on one driver as in the product and only the one on I is searched.
+   Stopping the reads at 420 ps with four bisection steps moved the crossings' figures by
+   up to 6% (1.106 to 1.178 at slow_mos_low_mim, 1.209 to 1.138 at slow_cold), so the
+   bench keeps five steps and the read at 580 ps. Seven steps moved them by about 1%. An offset at the buffers' inputs moved nothing: the buffers are
+   coupled through capacitors, so the duty error is made after them.
+
+Sampler array at slow_cold (open)
+   The self-test's part of the model bench at the crossings (``make crossings``, bench
+   selftest) stopped at slow_cold in the sampler array: the clock-to-output measurement
+   found no rising output within the run ("rise_b out of interval"), so no figure was read
+   there. The array bench has never run at the crossings before; it was not looked into
+   further.
+
+Detailed routing stopped on the antenna repair's diode
+   With the magnification correction the antenna repair after routing inserted a diode,
+   and the second detailed routing pass then aborted in the guide processor (signal 6 in
+   ``GuideProcessor::coverPins``) because ``DETAILED_ROUTE_ARGS`` carried
+   ``-no_pin_access``. The option is gone: the flow now computes pin access for the new
+   cell and routes with no violations.
+
+Magnification table's path over a logic cycle at slow
+   A table of entries 4096 cycles apart with linear interpolation left -2.11 ns of setup
+   slack at slow, from the registered run length and setting through the table to the
+   gain register (flow bench on a scratch copy). The table is now a line through the three
+   corners' magnifications, level beyond the outer two, with a 14 by 12 bit product, and
+   the gain is taken two logic cycles after its inputs, which the constraints declare as a
+   two-cycle path. A hold violation of 2 ps at fast on a register read path between two
+   clock-gate trees went with a hold margin of 0.25 ns instead of 0.15 ns in the repair:
+   0.170 and 0.040 ns of setup slack at slow and hold slack at fast (``signoff sim
+   signoff/qpll.toml flow``).
+
+Logic power over its row with the magnification correction (open)
+   The correction's product and shift-add unit raised the idle power estimate from 9.80
+   to 14.83 mW against 10.1 (same run). The estimate propagates 0.1 activity through every
+   register and product whatever their clock gates do; the gate-level run into lock gives
+   1.92 mW. The table's product could be taken on the correction's own shift-add unit.

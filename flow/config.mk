@@ -38,12 +38,12 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 # The detailed router would otherwise search them again, for 16 CPU seconds, and on this
 # logic it routed exactly as before without the search. The arguments replace the
 # flow's defaults, so these repeat them.
-export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5
 
 # Corners: repair at slow and fast together
 export CORNERS = slow fast
 export SETUP_SLACK_MARGIN = 0.3
-export HOLD_SLACK_MARGIN = 0.15
+export HOLD_SLACK_MARGIN = 0.25
 export TNS_END_PERCENT = 100
 
 # Clock tree within the library's fanout limit of 8

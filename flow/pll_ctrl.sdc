@@ -58,3 +58,12 @@ set st_outputs [get_ports -quiet {st_swap_iq st_swap_pn st_ratio[*]}]
 if {[llength $st_outputs] > 0} {
     set_output_delay 3.0 -clock st_clk $st_outputs
 }
+
+# The self-test takes the magnification two logic cycles after it has registered the run's
+# length and setting, which alone feed the table
+set table_inputs [get_cells -quiet {selftest_control.table_count* selftest_control.table_setting*}]
+set table_loads [get_cells -quiet {selftest_control.gain[*] selftest_control.gain_flagged*}]
+if {[llength $table_inputs] > 0 && [llength $table_loads] > 0} {
+    set_multicycle_path -setup 2 -from $table_inputs -to $table_loads
+    set_multicycle_path -hold 1 -from $table_inputs -to $table_loads
+}

@@ -5,6 +5,7 @@ import argparse
 import json
 import math
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -24,7 +25,6 @@ PULLED_RATIOS = ((8, 1), (15, 2), (23, 3))
 PULL_RANGE = 0.01                # settings within this share of a held one are held too
 PHASE_AGREE_DEG = 1.5            # three of the four runs within this, or the reading is flagged
 DUTY_AGREE_PCT = 0.8
-SWEEP_POINTS = 121
 SWEEP_PAIRS = 2
 
 
@@ -91,6 +91,50 @@ def per_state(sampler):
 OMEGA = 2 * math.pi * VCO_HZ
 TWO_PI = 2 * math.pi
 KEY_STEP = 8.0
+FULL = 4 * PER_STATE             # samples in a run, the logic's 1/65536 of the cycle
+GAIN_ONE = 2048                  # the logic's magnification of 1
+
+
+def window(aperture):
+    """Share of the 6.4 GHz swing that a Gaussian window of this 10-90% width passes."""
+    return np.exp(-0.5 * (OMEGA * np.asarray(aperture, dtype=float) / APERTURE_SIGMAS) ** 2)
+
+
+class Response:
+    """What a sampler passes of a duty error: its window's share of the crossing's slope on the buffer's
+    waveform (third and fifth harmonics, each passed as the window's share to the power of its order
+    squared), scaled so that the nominal window reads the magnification measured on transistors. Without
+    harmonics or a measurement it is the window's share of a sine."""
+
+    def __init__(self, harmonics=(0.0, 0.0, 0.0, 0.0), nominal=None, measured=None, scale=1.0):
+        self.harmonics = tuple(float(value) for value in harmonics)
+        self.scale = 1.0
+        if nominal is not None and measured is not None:
+            self.scale = float(self.slope_share(window(nominal))) / measured
+        self.scale *= scale
+
+    def slope_share(self, share):
+        """Slope of the windowed waveform at its rising crossing over the true waveform's."""
+        h3, p3, h5, p5 = self.harmonics
+        share = np.asarray(share, dtype=float)
+        terms = [(1, 1.0, 0.0), (3, h3, p3), (5, h5, p5)]
+
+        def crossing(gains):
+            theta = np.zeros_like(share)
+            for _ in range(6):
+                value = sum(gain * size * np.sin(order * theta + phase) for (order, size, phase), gain in zip(terms, gains))
+                slope = sum(order * gain * size * np.cos(order * theta + phase)
+                            for (order, size, phase), gain in zip(terms, gains))
+                theta = theta - value / slope
+            return slope
+
+        return crossing([share, share ** 9, share ** 25]) / crossing([np.ones_like(share)] * 3)
+
+    def __call__(self, aperture):
+        return self.slope_share(window(aperture)) / self.scale
+
+
+GAUSSIAN = Response()
 
 # A sample is decided again one by one when its sine lies within LEVEL_GUARD of a sampler's
 # threshold, scaled by the terms that single precision rounds, or its phase lies within
@@ -102,7 +146,7 @@ PHASE_GUARD = 1e-6
 LONGEST_TURN = 2.0 ** 30
 
 
-def lined_up(sine, cosine, states, sampler_a, sampler_b):
+def lined_up(sine, cosine, states, sampler_a, sampler_b, response=GAUSSIAN):
     """Each sample's sampler terms in single precision, lined up by whether it reads I or Q.
 
     Returns the sign and p/n exchange of each sample, then offset and sine of the sampler
@@ -112,7 +156,7 @@ def lined_up(sine, cosine, states, sampler_a, sampler_b):
     sides = []
     for sampler in (sampler_a, sampler_b):
         offset, delay, aperture = per_state(sampler).T
-        gain = np.exp(-0.5 * (OMEGA * aperture / APERTURE_SIGMAS) ** 2)
+        gain = response(aperture)
         turn_sine, turn_cosine = (gain * np.sin(OMEGA * delay))[states], (gain * np.cos(OMEGA * delay))[states]
         sides.append((offset[states], sine * turn_cosine + cosine * turn_sine, cosine * turn_cosine - sine * turn_sine))
 
@@ -158,9 +202,9 @@ def errors(counts, total, phase_error_deg, duty_i_pct, duty_q_pct):
 class Sampling:
     """Two samplers on one sample sequence, read sample by sample."""
 
-    def __init__(self, times, states, sampler_a, sampler_b):
+    def __init__(self, times, states, sampler_a, sampler_b, response=GAUSSIAN):
         self.total = len(states)
-        self.lined = lined_up(np.sin(OMEGA * times), np.cos(OMEGA * times), states, sampler_a, sampler_b)
+        self.lined = lined_up(np.sin(OMEGA * times), np.cos(OMEGA * times), states, sampler_a, sampler_b, response)
 
     def counts(self, amplitude, phase_error_deg, duty_i_pct, duty_q_pct):
         """Samples with I high, Q high, I and Q different, and I high with Q low."""
@@ -221,8 +265,9 @@ class Arcs:
     in a guard about each end of an arc are decided again sample by sample.
     """
 
-    def __init__(self, sampler_a, sampler_b, amplitude, cases):
+    def __init__(self, sampler_a, sampler_b, amplitude, cases, response=GAUSSIAN):
         self.pair, self.amplitude, self.cases = (sampler_a, sampler_b), amplitude, list(cases)
+        self.response = response
         self.redecided = 0
 
         # Pick the terms of the samplers reading I and Q in each state
@@ -230,7 +275,7 @@ class Arcs:
         terms = rows[np.array([[0, 1], [0, 1], [1, 0], [1, 0]]), np.arange(4)[:, None]]
         offset = terms[..., 0]
         threshold = np.where((np.arange(4) & 1)[:, None] == 1, -offset, offset)
-        gain = np.exp(-0.5 * (OMEGA * terms[..., 2] / APERTURE_SIGMAS) ** 2)
+        gain = response(terms[..., 2])
 
         # Shift and turn each case, by case, state, then I or Q
         phase_error, duty_i, duty_q = np.asarray(self.cases, dtype=float).reshape(-1, 3).T
@@ -287,7 +332,7 @@ class Arcs:
             # numpy takes float64 sine and cosine element by element, so these are the values
             # that Sampling takes from the whole run, bit for bit
             turns = OMEGA * phases.times[members]
-            lined = lined_up(np.sin(turns), np.cos(turns), states, *self.pair)
+            lined = lined_up(np.sin(turns), np.cos(turns), states, *self.pair, self.response)
             for index in np.flatnonzero(np.any(guarded, axis=(1, 2, 3))):
                 bounds = self.arc[index, states]
                 arc_i, arc_q = np.any((key[:, None, None] >= bounds[..., 0]) & (key[:, None, None] < bounds[..., 1]),
@@ -323,38 +368,74 @@ def ring_periods(ring_hz, scale=1.0):
     return [scale / hertz for hertz in ring_hz]
 
 
-def sequences(periods, jitter_s, seed, pulled=None):
-    """Sample times of the four runs.
+def held_periods(periods, pulled=None):
+    """Each run's period. PULLED is the setting that the VCO holds on its ratio, and any setting within the
+    pulling range of it is held on the same ratio, so settings that do not step the ring are all held."""
+    held = [pulled is not None and abs(period / periods[pulled] - 1) < PULL_RANGE for period in periods]
+    return [periods[pulled] if hold else period for period, hold in zip(periods, held)], held
 
-    PULLED is the setting that the VCO holds on its ratio. Any setting within the pulling
-    range of it is held on the same ratio, so settings that do not step the ring are all held.
-    """
+
+def sequences(periods, jitter_s, seed, pulled=None):
+    """Sample times of the four runs."""
     runs = []
-    for setting, period in enumerate(periods):
-        held = pulled is not None and abs(period / periods[pulled] - 1) < PULL_RANGE
-        if held:
-            period = periods[pulled]
+    for setting, (period, held) in enumerate(zip(*held_periods(periods, pulled))):
         times = edge_times(period, jitter_s, seed * 16 + setting, accumulate=not held)
         runs.append(times[SAMPLE_EDGES])
     return runs
 
 
-def measure(runs, pair, amplitude, cases):
+class Correction:
+    """The logic's magnification table, read at each run's count, and its arithmetic on the readings."""
+
+    def __init__(self, table, count_of):
+        self.table, self.count_of = table, count_of
+
+    def gains(self, periods):
+        """Each run's magnification in 1/2048 and whether its count lies in the table."""
+        return [self.table.lookup(setting, round(self.count_of(1 / period))) for setting, period in enumerate(periods)]
+
+    def trusted(self, gains):
+        values = [gain for gain, _ in gains]
+        return all(inside for _, inside in gains) and max(values) - min(values) <= self.table.agree
+
+
+def saturated(value):
+    """A reading as the logic's 16-bit signed registers hold it."""
+    return max(-2 ** 15, min(2 ** 15 - 1, value))
+
+
+def corrected(counts, gain, phase_error_deg, duty_i_pct, duty_q_pct):
+    """Phase and duty errors that the logic reports from one run's counts, with the magnification undone
+    as its integer arithmetic does it, against the spacing of the rising edges and the injected duties."""
+    count_i, count_q, _, count_i_only = (int(count) for count in counts)
+    duty_i, duty_q, phase = count_i - FULL // 2, count_q - FULL // 2, count_i_only - FULL // 4
+    duty_i, duty_q, phase = (saturated((duty_i * gain + GAIN_ONE // 2) >> 11), saturated((duty_q * gain + GAIN_ONE // 2) >> 11),
+                             saturated(phase - (((duty_i - duty_q) * (GAIN_ONE - gain) + GAIN_ONE) >> 12)))
+    spacing = phase_error_deg + 180.0 * (duty_i_pct - duty_q_pct) / 100.0
+    return (phase * 360.0 / FULL - spacing, duty_i * 100.0 / FULL - duty_i_pct, duty_q * 100.0 / FULL - duty_q_pct)
+
+
+def measure(runs, pair, amplitude, cases, response=GAUSSIAN, gains=None, correction=None):
     """Median readings and trust of the four runs for each injected case.
 
-    RUNS holds each run's sample times or its Phases. Returns a list of (phase, duty_i,
-    duty_q, trusted) in the order of CASES.
+    RUNS holds each run's sample times or its Phases. GAINS, each run's magnification from the logic's
+    table, has the readings corrected as the logic does. Returns a list of (phase, duty_i, duty_q,
+    trusted) in the order of CASES.
     """
     phased = [run if isinstance(run, Phases) else Phases(run, STATES) for run in runs]
-    arcs = Arcs(pair[0], pair[1], amplitude, cases)
+    arcs = Arcs(pair[0], pair[1], amplitude, cases, response)
     counted = [arcs.counts(phases) for phases in phased]
+    in_table = gains is None or correction.trusted(gains)
     results = []
     for index, case in enumerate(cases):
-        each = np.array([errors(counts[index], phases.total, *case) for counts, phases in zip(counted, phased)])
+        if gains is None:
+            each = np.array([errors(counts[index], phases.total, *case) for counts, phases in zip(counted, phased)])
+        else:
+            each = np.array([corrected(counts[index], gain, *case) for counts, (gain, _) in zip(counted, gains)])
         phase, phase_ok = combine(each[:, 0], PHASE_AGREE_DEG)
         duty_i, duty_i_ok = combine(each[:, 1], DUTY_AGREE_PCT)
         duty_q, duty_q_ok = combine(each[:, 2], DUTY_AGREE_PCT)
-        results.append((phase, duty_i, duty_q, phase_ok and duty_i_ok and duty_q_ok))
+        results.append((phase, duty_i, duty_q, phase_ok and duty_i_ok and duty_q_ok and in_table))
     return results
 
 
@@ -369,7 +450,7 @@ class Worst:
     """Worst trusted readings, and the count of flagged ones."""
 
     def __init__(self):
-        self.phase = self.duty = self.cross = 0.0
+        self.phase = self.duty = self.cross = self.excess = 0.0
         self.flagged = self.total = 0
 
     def add(self, phase_results, duty_results):
@@ -385,14 +466,15 @@ class Worst:
                 self.cross = max(self.cross, abs(phase))
 
 
-def evaluate(periods, jitter_s, samplers, amplitude, seeds=SEEDS, pulled=None):
+def evaluate(periods, jitter_s, samplers, amplitude, seeds=SEEDS, pulled=None, response=GAUSSIAN, correction=None):
     """Worst trusted readings over the samplers and seeds at one set of ring periods."""
     phase_cases, duty_cases = cases()
+    gains = None if correction is None else correction.gains(held_periods(periods, pulled)[0])
     worst = Worst()
     for seed in seeds:
         runs = [Phases(times, STATES) for times in sequences(periods, jitter_s, seed, pulled)]
         for pair in samplers:
-            results = measure(runs, pair, amplitude, phase_cases + duty_cases)
+            results = measure(runs, pair, amplitude, phase_cases + duty_cases, response, gains, correction)
             worst.add(results[:len(phase_cases)], results[len(phase_cases):])
     return worst
 
@@ -403,30 +485,53 @@ def pulled_periods(ring_hz, setting, numerator, denominator):
     return [held * ring_hz[setting] / hertz for hertz in ring_hz]
 
 
-def worst_pairs(ring_hz, jitter_s, samplers, amplitude, count):
+def worst_pairs(ring_hz, jitter_s, samplers, amplitude, count, response=GAUSSIAN, correction=None):
     """The sampler pairs that read worst at the nominal ring, for the sweep."""
     scores = []
     for index, pair in enumerate(samplers):
-        worst = evaluate(ring_periods(ring_hz), jitter_s, [pair], amplitude, seeds=SEEDS[:1])
+        worst = evaluate(ring_periods(ring_hz), jitter_s, [pair], amplitude, seeds=SEEDS[:1], response=response,
+                         correction=correction)
         scores.append((max(worst.phase, worst.cross, 2 * worst.duty), index))
     return [samplers[index] for _, index in sorted(scores, reverse=True)[:count]]
 
 
-def sweep(ring_hz, jitter_s, samplers, amplitude, spread, points, verbose=False):
-    """Worst readings over ring frequencies within the spread around the corner's."""
+def sweep(ring_hz, jitter_s, samplers, amplitude, points, verbose=False, response=GAUSSIAN, correction=None):
+    """Worst readings over the ring frequencies of POINTS, each a scale of the corner's rings and a scale of the
+    samplers' response."""
     worst = Worst()
     each = []
-    for scale in np.linspace(1 - spread, 1 + spread, points):
-        point = evaluate(ring_periods(ring_hz, 1 / scale), jitter_s, samplers, amplitude, seeds=SEEDS[:1])
+    for ring_scale, response_scale in points:
+        moved = Response(response.harmonics, scale=response.scale / response_scale)
+        point = evaluate(ring_periods(ring_hz, 1 / ring_scale), jitter_s, samplers, amplitude, seeds=SEEDS[:1],
+                         response=moved, correction=correction)
         each.append(point.phase)
         worst.phase, worst.duty = max(worst.phase, point.phase), max(worst.duty, point.duty)
         worst.cross = max(worst.cross, point.cross)
+        worst.excess = max(worst.excess, point.cross - point.phase)
         worst.flagged += point.flagged
         worst.total += point.total
         if verbose:
-            print(f"ring x{scale:.4f}: phase {point.phase:.3f} deg, duty {point.duty:.3f} %, "
-                  f"under duty {point.cross:.3f} deg, flagged {point.flagged} of {point.total}", flush=True)
+            print(f"ring x{ring_scale:.4f}, samplers x{response_scale:.4f}: phase {point.phase:.3f} deg, "
+                  f"duty {point.duty:.3f} %, under duty {point.cross:.3f} deg, flagged {point.flagged} of {point.total}",
+                  flush=True)
     return worst, np.array(each)
+
+
+def spread_points(spread, points):
+    """Rings across the spread, the samplers' response unmoved."""
+    return [(scale, 1.0) for scale in np.linspace(1 - spread, 1 + spread, points)]
+
+
+def split_points(ring_hz, correction, supply, mismatch, points):
+    """Rings across the supply's part of the spread, each with the samplers' response moved along the logic's
+    table, then each of those moved again by the ring's own mismatch alone."""
+    found = []
+    for scale in np.linspace(supply[0], supply[1], points):
+        moved = [hertz * (1 + scale) for hertz in ring_hz]
+        along = np.mean([gain for gain, _ in correction.gains(ring_periods(moved))])
+        here = np.mean([gain for gain, _ in correction.gains(ring_periods(ring_hz))])
+        found += [((1 + scale) * (1 + share), along / here) for share in mismatch]
+    return found
 
 
 def pulled_with_ideal_samplers(ring_hz, jitter_s, amplitude=0.45):
@@ -456,6 +561,13 @@ def read_samplers(path):
     return samplers
 
 
+def numbers(text, count=None):
+    values = [float(word) for word in text.split(",")] if text else []
+    if count is not None and len(values) != count:
+        raise ValueError(f"{text!r} needs {count} comma-separated numbers")
+    return values
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--ring-ghz", required=True,
@@ -463,39 +575,89 @@ def main():
     parser.add_argument("--jitter-fs", type=float, required=True, help="ring period jitter, rms")
     parser.add_argument("--amplitude", type=float, required=True, help="differential output amplitude, V peak")
     parser.add_argument("--samplers", required=True, help="JSON list of sampler pairs (see read_samplers)")
-    parser.add_argument("--spread", type=float, default=0.12,
-                        help="ring frequencies swept, as a share either side of the corner's")
-    parser.add_argument("--points", type=int, default=SWEEP_POINTS, help="ring frequencies in the sweep")
+    parser.add_argument("--harmonics", default="0,0,0,0",
+                        help="the buffer's third and fifth harmonics against its fundamental: h3,p3,h5,p5 (rad)")
+    parser.add_argument("--magnification", type=float,
+                        help="the nominal samplers' magnification measured on transistors; without it the window's")
+    parser.add_argument("--table", help="the logic's magnification table (rtl/st_gain_table.sv); readings uncorrected without it")
+    parser.add_argument("--table-error-pct", default="",
+                        help="the table's worst errors at the crossings, carried at the corner's rings, comma-separated")
+    parser.add_argument("--supply", default="-8.2,8.0", help="the ring's spread with supply, percent, low,high")
+    parser.add_argument("--mismatch", type=float, default=1.7, help="the ring's own mismatch at 3 sigma, percent")
+    parser.add_argument("--spread", type=float, help="sweep this share either side of the corner's rings with the "
+                        "samplers unmoved, in place of the supply and mismatch parts")
+    parser.add_argument("--points", type=int, default=31, help="rings in the sweep (its supply part)")
     parser.add_argument("--sweep-only", action="store_true", help="print the sweep point by point and stop")
     args = parser.parse_args()
 
-    ring_hz = [float(value) * 1e9 for value in args.ring_ghz.split(",")]
-    if len(ring_hz) != RUNS or any(not hertz > 0 for hertz in ring_hz):
+    try:
+        ring_hz = [value * 1e9 for value in numbers(args.ring_ghz, RUNS)]
+        harmonics = numbers(args.harmonics, 4)
+        supply = [value / 100 for value in numbers(args.supply, 2)]
+        carried = [value / 100 for value in numbers(args.table_error_pct)]
+    except ValueError as problem:
+        sys.exit(f"selftest: {problem}")
+    if any(not hertz > 0 for hertz in ring_hz):
         sys.exit(f"selftest: --ring-ghz needs {RUNS} positive frequencies")
     jitter = args.jitter_fs * 1e-15
     samplers = read_samplers(args.samplers)
-    sweep_pairs = worst_pairs(ring_hz, jitter, samplers, args.amplitude, SWEEP_PAIRS)
+    apertures = [row[2] for pair in samplers for sampler in pair for row in sampler]
+    response = Response(harmonics, float(np.median(apertures)), args.magnification)
+    correction = None
+    if args.table:
+        sys.path.insert(0, str(Path(__file__).resolve().parent))
+        import gain_table
+        try:
+            correction = Correction(gain_table.Table(args.table), gain_table.count_of)
+        except (OSError, ValueError) as problem:
+            sys.exit(f"selftest: {problem}")
+    if args.spread is not None:
+        points = spread_points(args.spread, args.points)
+    elif correction is None:
+        sys.exit("selftest: the split sweep moves the samplers along the table, so it needs --table")
+    else:
+        points = split_points(ring_hz, correction, supply, (-args.mismatch / 100, 0.0, args.mismatch / 100), args.points)
+    sweep_pairs = worst_pairs(ring_hz, jitter, samplers, args.amplitude, SWEEP_PAIRS, response, correction)
 
     if args.sweep_only:
-        worst, each = sweep(ring_hz, jitter, sweep_pairs, args.amplitude, args.spread, args.points, verbose=True)
+        worst, each = sweep(ring_hz, jitter, sweep_pairs, args.amplitude, points, True, response, correction)
         for share in (50, 90, 100):
             print(f"phase_p{share}_deg = {np.percentile(each, share):.3f}")
         print(f"flagged_share = {worst.flagged / worst.total:.4f}")
         return
 
-    figures = {}
+    figures = {"response_scale": response.scale, "nominal_response": float(response(np.median(apertures)))}
 
-    # Nominal ring settings, every sampler pair and seed
+    # Nominal ring settings, every sampler pair and seed as the logic corrects them, and one seed read raw
     print(f"selftest: rings of {', '.join(f'{hertz / 1e9:.4f}' for hertz in ring_hz)} GHz, "
-          f"{len(samplers)} sampler pairs, seeds {SEEDS}", flush=True)
-    nominal = evaluate(ring_periods(ring_hz), jitter, samplers, args.amplitude)
+          f"{len(samplers)} sampler pairs, seeds {SEEDS}, magnification {figures['nominal_response']:.4f} "
+          f"at the median window", flush=True)
+    raw = evaluate(ring_periods(ring_hz), jitter, samplers, args.amplitude, seeds=SEEDS[:1], response=response)
+    figures.update(duty_error_raw_nominal_pct=raw.duty, phase_under_duty_raw_nominal_deg=raw.cross)
+    nominal = evaluate(ring_periods(ring_hz), jitter, samplers, args.amplitude, response=response, correction=correction)
     figures.update(phase_error_nominal_deg=nominal.phase, duty_error_nominal_pct=nominal.duty,
                    phase_under_duty_nominal_deg=nominal.cross, flagged_nominal=nominal.flagged)
+    if correction is not None:
+        read = [gain / GAIN_ONE for gain, _ in correction.gains(ring_periods(ring_hz))]
+        figures.update({f"table_gain_{setting}": value for setting, value in enumerate(read)})
 
-    # Ring frequencies across the spread, the two worst pairs
-    print(f"selftest: sweep of {args.points} rings within {100 * args.spread:.0f}% with the "
-          f"{len(sweep_pairs)} worst pairs", flush=True)
-    swept, each = sweep(ring_hz, jitter, sweep_pairs, args.amplitude, args.spread, args.points)
+    # The table's errors at the crossings, carried at the corner's rings
+    worst_carried = Worst()
+    for error in carried:
+        moved = Response(response.harmonics, scale=response.scale * (1 + error))
+        case = evaluate(ring_periods(ring_hz), jitter, samplers, args.amplitude, seeds=SEEDS[:1], response=moved,
+                        correction=correction)
+        print(f"selftest: samplers at {1 / (1 + error):.3f} of the table's magnification: phase {case.phase:.3f} deg, "
+              f"duty {case.duty:.3f} %, under duty {case.cross:.3f} deg, flagged {case.flagged} of {case.total}",
+              flush=True)
+        worst_carried.phase, worst_carried.duty = max(worst_carried.phase, case.phase), max(worst_carried.duty, case.duty)
+        worst_carried.cross = max(worst_carried.cross, case.cross)
+    figures.update(phase_error_carried_deg=worst_carried.phase, duty_error_carried_pct=worst_carried.duty,
+                   phase_under_duty_carried_deg=worst_carried.cross)
+
+    # Rings across the spread, the two worst pairs
+    print(f"selftest: sweep of {len(points)} rings with the {len(sweep_pairs)} worst pairs", flush=True)
+    swept, each = sweep(ring_hz, jitter, sweep_pairs, args.amplitude, points, response=response, correction=correction)
     figures.update(phase_error_sweep_deg=swept.phase, duty_error_sweep_pct=swept.duty,
                    phase_under_duty_sweep_deg=swept.cross, phase_sweep_p90_deg=float(np.percentile(each, 90)),
                    flagged_sweep_share=swept.flagged / swept.total)
@@ -505,20 +667,25 @@ def main():
     for numerator, denominator in PULLED_RATIOS:
         for setting in range(RUNS):
             periods = pulled_periods(ring_hz, setting, numerator, denominator)
-            case = evaluate(periods, jitter, sweep_pairs, args.amplitude, seeds=SEEDS[:2], pulled=setting)
+            case = evaluate(periods, jitter, sweep_pairs, args.amplitude, seeds=SEEDS[:2], pulled=setting,
+                            response=response, correction=correction)
             print(f"selftest: setting {setting} held on {numerator}/{denominator} VCO cycles: "
                   f"phase {case.phase:.3f} deg, duty {case.duty:.3f} %, flagged {case.flagged} of {case.total}",
                   flush=True)
             pulled.phase, pulled.duty = max(pulled.phase, case.phase), max(pulled.duty, case.duty)
             pulled.cross = max(pulled.cross, case.cross)
+            pulled.excess = max(pulled.excess, case.cross - case.phase)
             pulled.flagged += case.flagged
             pulled.total += case.total
     figures.update(phase_error_pulled_deg=pulled.phase, duty_error_pulled_pct=pulled.duty,
                    phase_under_duty_pulled_deg=pulled.cross, flagged_pulled=pulled.flagged)
 
-    figures["phase_error_deg"] = max(nominal.phase, swept.phase, pulled.phase)
-    figures["duty_error_pct"] = max(nominal.duty, swept.duty, pulled.duty)
-    figures["phase_under_duty_deg"] = max(nominal.cross, swept.cross, pulled.cross)
+    parts = (nominal, swept, pulled, worst_carried)
+    figures["phase_error_deg"] = max(part.phase for part in parts)
+    figures["duty_error_pct"] = max(part.duty for part in parts)
+    figures["phase_under_duty_deg"] = max(part.cross for part in parts)
+    nominal.excess = nominal.cross - nominal.phase
+    figures["phase_under_duty_excess_deg"] = max(part.excess for part in (nominal, swept, pulled))
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

@@ -2,6 +2,7 @@
 """Logic bench: the RTL in Icarus around the loop model."""
 
 import argparse
+import collections
 import glob
 import os
 import re
@@ -10,6 +11,10 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import gain_table  # noqa: E402
+
 TARGET_HZ = 6.4e9
 COUNT_HZ = 6.25e6          # one count of a 1024-cycle window
 # QVCO's largest shift from -40 to 125 C at fixed band and vctrl (bands bench at typical,
@@ -25,6 +30,21 @@ SHORT_STATE_BITS = 10
 # 4.4 degrees and 3% of duty in counts of 1/65536 of the cycle
 SHORT_AGREE = ["+phase_agree=800", "+duty_agree=1966"]
 VERDICT = re.compile(r"^case (\S+): (PASS|FAIL.*)$")
+# Self-test ring as the testbench runs it by default: 1.18 ns at the first setting, each
+# setting 3.5% slower. A ring is pulled only when its own period lies near eight VCO cycles,
+# so the pulled cases run it 1% faster than that.
+RING_PS = 1180.0
+RING_STEP = 0.035
+PULLED_RING_PS = 0.99 * 8e12 / TARGET_HZ
+LOGIC_PERIOD_PS = 10000.0
+# Ring's change after the first run in the moving case, at least, and the gain spread over the
+# table's agreement limit that it must reach, in shares of that limit
+MOVE = 0.06
+SPREAD_MARGIN = 0.25
+
+# A self-test case's ring: its first period in ps, its step between settings, its change after
+# the first run and the settings that the VCO pulls
+Ring = collections.namedtuple("Ring", "period step move pulled", defaults=(RING_STEP, 0.0, 0))
 
 
 class BenchError(Exception):
@@ -140,6 +160,115 @@ def drift_worst_start(scalars, curves, drift):
     return best
 
 
+def ring_periods(ring_ps, ring_step=RING_STEP, move=0.0, pulled=0):
+    """Ring period of each setting's run, in ps, as tb/selftest_tb.sv runs the ring."""
+    periods = []
+    for setting in range(4):
+        period = ring_ps * (1 + ring_step * setting) * (1 + move if setting else 1)
+        periods.append(8e12 / TARGET_HZ if setting < pulled else period)
+    return periods
+
+
+def run_count(period_ps, state_bits):
+    """Count that the table reads for a run at this ring period: the run's length in logic
+    cycles as a full-length run takes it."""
+    cycles = gain_table.run_cycles(state_bits) << (FULL_STATE_BITS - state_bits)
+    return round(cycles * period_ps / LOGIC_PERIOD_PS)
+
+
+def held_gain(table, setting, count):
+    """Table's gain at a count, the count held to the setting's table."""
+    return table.lookup(setting, min(max(count, table.base[setting]), table.last[setting]))[0]
+
+
+def sampler_gain(table, counts):
+    """Magnification of the emulated samplers: the mean of the table's gains at the runs' counts."""
+    return sum(held_gain(table, setting, count) for setting, count in enumerate(counts)) / 4 / gain_table.GAIN_ONE
+
+
+def count_weights(state_bits, ring_step):
+    """Count of each setting's run per ps of the ring's first period."""
+    return [run_count(1e6 * (1 + ring_step * setting), state_bits) / 1e6 for setting in range(4)]
+
+
+def end_ring(table, state_bits, slow):
+    """Ring period and step that put every setting's count inside its table's last step (slow)
+    or first step (fast), each as deep inside as the others allow.
+
+    The step between settings is chosen with the period, because the four tables need not line
+    up with the testbench's fixed step. The margin is concave in the period, so for each step
+    its peak lies where the margins of two settings cross.
+    """
+    step = 2 ** table.step_bits
+    if slow:
+        windows = [(last - step, last) for last in table.last]
+    else:
+        windows = [(base, base + step) for base in table.base]
+    best = None
+    for index in range(81):
+        ring_step = 0.02 + 0.0005 * index
+        weights = count_weights(state_bits, ring_step)
+        for low_setting in range(4):
+            for high_setting in range(4):
+                ring_ps = ((windows[low_setting][0] + windows[high_setting][1])
+                           / (weights[low_setting] + weights[high_setting]))
+                margin = min(min(weight * ring_ps - low, high - weight * ring_ps)
+                             for weight, (low, high) in zip(weights, windows))
+                if best is None or margin > best[0]:
+                    best = (margin, ring_ps, ring_step)
+    margin, ring_ps, ring_step = best
+    if margin < step / 8:
+        raise BenchError(f"no ring puts every count within an eighth of a table step inside its "
+                         f"{'slow' if slow else 'fast'} end")
+    return ring_ps, ring_step
+
+
+def beyond_ring(table, state_bits, slow):
+    """Ring period that puts every setting's count a table step past its table's slow or fast end."""
+    step = 2 ** table.step_bits
+    weights = count_weights(state_bits, RING_STEP)
+    if slow:
+        return max((last + step) / weight for last, weight in zip(table.last, weights))
+    return min((base - step) / weight for base, weight in zip(table.base, weights))
+
+
+def moving_ring(table, state_bits):
+    """Ring period and change after the first run that spread the four gains past the table's
+    agreement limit, with every count a quarter step inside its table.
+
+    The change starts at MOVE and grows by 1% until the spread is reached. Of the periods that
+    keep the counts inside, the one with the largest spread is taken.
+    """
+    step = 2 ** table.step_bits
+    for percent in range(round(100 * MOVE), 16):
+        move = percent / 100
+        weights = [weight * (1 + move if setting else 1)
+                   for setting, weight in enumerate(count_weights(state_bits, RING_STEP))]
+        low = max((base + step / 4) / weight for base, weight in zip(table.base, weights))
+        high = min((last - step / 4) / weight for last, weight in zip(table.last, weights))
+        if low > high:
+            continue
+        best = None
+        for index in range(101):
+            ring_ps = low + (high - low) * index / 100
+            counts = [run_count(period, state_bits) for period in ring_periods(ring_ps, move=move)]
+            gains = [table.lookup(setting, count)[0] for setting, count in enumerate(counts)]
+            if best is None or max(gains) - min(gains) > best[0]:
+                best = (max(gains) - min(gains), ring_ps, counts[0])
+        if best[0] >= table.agree * (1 + SPREAD_MARGIN) and best[2] * move > step:
+            return best[1], move
+    raise BenchError("no change of the ring up to 15% spreads the gains past the agreement limit")
+
+
+def read_count(name, output, state_bits):
+    """Setting 0's count and gain as the logic read them, from the run time and the gain that the case printed."""
+    time = re.search(r"^  run time (\d+) x 40 ns", output, re.M)
+    gain = re.search(r"^  gain (\d+)/2048 at setting 0", output, re.M)
+    if not time or not gain:
+        raise BenchError(f"case {name} printed no run time or gain:\n{output}")
+    return (4 * int(time.group(1))) << (FULL_STATE_BITS - state_bits), int(gain.group(1))
+
+
 def compile_benches(work, model_dir):
     rtl = sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv")))
     models = sorted(glob.glob(os.path.join(model_dir, "*.sv")))
@@ -242,22 +371,44 @@ def all_cases(work, cases_dir, drift, only=None):
         ("c1_at_vdd_slow", "lock", "slow", lock_args("slow") + [f"+vc1={vdd_slow}"]),
     ]
 
-    # Self-test with known injected errors. The ring runs at 1.18 ns with 300 fs of period
+    # Self-test with known injected errors. The ring runs at RING_PS with 300 fs of period
     # jitter at its first setting. The offsets are shares of the VCO cycle by which a sampler
-    # narrows what it reads. Only the nominal case takes the product's full runs.
+    # narrows what it reads. The duty cases hold the true rising edges 90 degrees apart, so
+    # that only the duty limit fails. The nominal case and the one at the table's slow end take
+    # the product's full runs, because there a short run's own error (up to 0.4% of duty) is as
+    # large as what the magnification changes. At the fast end the change is 1.9% of duty.
+    table = gain_table.Table()
+    short = SHORT_STATE_BITS
+    slow_end = end_ring(table, FULL_STATE_BITS, slow=True)
+    fast_end = end_ring(table, short, slow=False)
+    moving = moving_ring(table, short)
     selftest_plan = [
-        ("selftest_nominal", "measure_pass", [], "selftest_tb"),
-        ("selftest_phase_plus_8", "measure_phase_fail", ["+phase=8", "+seed=2"], "selftest_short_tb"),
-        ("selftest_phase_minus_8", "measure_phase_fail", ["+phase=-8", "+seed=3"], "selftest_short_tb"),
-        ("selftest_duty_i_plus_3", "measure_duty_fail", ["+duty_i=3", "+seed=4"], "selftest_short_tb"),
-        ("selftest_duty_q_minus_3", "measure_duty_fail", ["+duty_q=-3", "+seed=5"], "selftest_short_tb"),
+        ("selftest_nominal", "measure_pass", [], "selftest_tb", Ring(RING_PS)),
+        ("selftest_phase_plus_8", "measure_phase_fail", ["+phase=8", "+seed=2"], "selftest_short_tb", Ring(RING_PS)),
+        ("selftest_phase_minus_8", "measure_phase_fail", ["+phase=-8", "+seed=3"], "selftest_short_tb", Ring(RING_PS)),
+        ("selftest_duty_i_plus_3", "measure_duty_fail", ["+duty_i=3", "+phase=-5.4", "+seed=4"],
+         "selftest_short_tb", Ring(RING_PS)),
+        ("selftest_duty_q_minus_3", "measure_duty_fail", ["+duty_q=-3", "+phase=-5.4", "+seed=5"],
+         "selftest_short_tb", Ring(RING_PS)),
         ("selftest_sampler_offsets", "measure_pass",
-         ["+offset_a=2", "+offset_b=-1", "+skew_a=2", "+phase=1.5", "+seed=7"], "selftest_short_tb"),
-        ("selftest_one_setting_pulled", "measure_pass",
-         ["+pulled=1", "+phase=-2", "+seed=8"] + SHORT_AGREE, "selftest_short_tb"),
+         ["+offset_a=2", "+offset_b=-1", "+skew_a=2", "+phase=1.5", "+seed=7"], "selftest_short_tb", Ring(RING_PS)),
+        ("selftest_one_setting_pulled", "measure_pass", ["+pulled=1", "+phase=-2", "+seed=8"] + SHORT_AGREE,
+         "selftest_short_tb", Ring(PULLED_RING_PS, pulled=1)),
         ("selftest_two_settings_pulled", "measure_flagged", ["+pulled=2", "+seed=9"] + SHORT_AGREE,
-         "selftest_short_tb"),
-        ("selftest_ring_stopped", "ring_stopped", [], "selftest_short_tb"),
+         "selftest_short_tb", Ring(PULLED_RING_PS, pulled=2)),
+        ("selftest_ring_stopped", "ring_stopped", [], "selftest_short_tb", Ring(RING_PS)),
+        ("selftest_gain_slow_end", "gain_end", ["+duty_i=3", "+phase=-3", "+seed=10"], "selftest_tb",
+         Ring(*slow_end)),
+        ("selftest_gain_fast_end", "gain_end", ["+duty_q=-3", "+phase=-3", "+seed=11"] + SHORT_AGREE,
+         "selftest_short_tb", Ring(*fast_end)),
+        ("selftest_gain_beyond_slow", "gain_flagged", ["+seed=12"] + SHORT_AGREE, "selftest_short_tb",
+         Ring(beyond_ring(table, short, slow=True))),
+        ("selftest_gain_beyond_fast", "gain_flagged", ["+seed=13"] + SHORT_AGREE, "selftest_short_tb",
+         Ring(beyond_ring(table, short, slow=False))),
+        ("selftest_gain_moving", "gain_flagged", ["+seed=14"] + SHORT_AGREE, "selftest_short_tb",
+         Ring(moving[0], move=moving[1])),
+        ("selftest_gain_moving_widened", "measure_pass", ["+seed=14", "+gain_agree=2047"] + SHORT_AGREE,
+         "selftest_short_tb", Ring(moving[0], move=moving[1])),
     ]
 
     # Name every case asked for that the plans do not hold
@@ -287,10 +438,33 @@ def all_cases(work, cases_dir, drift, only=None):
         print(f"case {name}: {verdict}", flush=True)
         results.append((name, verdict))
 
-    for name, scenario, extra, bench in selftest_plan:
+    for name, scenario, extra, bench, ring in selftest_plan:
         if only is not None and name not in only:
             continue
-        verdict, _ = run_case(work, name, scenario, None, extra, top=bench)
+
+        # Magnify the samplers by the table's gain at the counts that the runs will read
+        state_bits = FULL_STATE_BITS if bench == "selftest_tb" else SHORT_STATE_BITS
+        counts = [run_count(period, state_bits) for period in ring_periods(*ring)]
+        gain = sampler_gain(table, counts)
+        print(f"{name}: ring {ring.period:.1f} ps, step {ring.step:.2%}, change after the first run {ring.move:.0%}, "
+              f"counts {', '.join(map(str, counts))}, sampler gain {gain:.4f}", flush=True)
+        ring_args = [f"+ring_ps={ring.period:.3f}", f"+ring_step={ring.step:.5f}", f"+ring_move={ring.move:.4f}",
+                     f"+gain={gain:.6f}"]
+        verdict, output = run_case(work, name, scenario, None, extra + ring_args, top=bench)
+
+        # The logic's own count must agree with the estimate that set the gain, and the gain
+        # agreement limit must start at the table's own
+        if scenario != "ring_stopped":
+            limit = re.search(r"^  gain agreement limit (\d+)", output, re.M)
+            widened = any(arg.startswith("+gain_agree=") for arg in extra)
+            if not widened and (not limit or int(limit.group(1)) != table.agree) and verdict == "PASS":
+                verdict = f"FAIL (gain agreement limit not the table's {table.agree})"
+            count, read_gain = read_count(name, output, state_bits)
+            off = (count - counts[0]) / 2 ** table.step_bits
+            print(f"  setting 0 read count {count} and gain {read_gain}, estimated {counts[0]} and "
+                  f"{table.lookup(0, counts[0])[0]}, {off:+.3f} table steps apart", flush=True)
+            if abs(off) > 0.125 and verdict == "PASS":
+                verdict = "FAIL (count estimate off by more than an eighth of a table step)"
         print(f"case {name}: {verdict}", flush=True)
         results.append((name, verdict))
 

@@ -27,6 +27,8 @@ module selftest_tb #(
     localparam logic [7:0] ST_TIME    = 8'h19;
     localparam logic [7:0] ST_PHASE_AGREE = 8'h1C;
     localparam logic [7:0] ST_DUTY_AGREE  = 8'h1D;
+    localparam logic [7:0] ST_GAIN        = 8'h1E;
+    localparam logic [7:0] ST_GAIN_AGREE  = 8'h1F;
 
     // Stimulus
     logic        clk_logic = 1'b0;
@@ -58,6 +60,9 @@ module selftest_tb #(
     real    duty_i_error_pct = 0.0;
     real    duty_q_error_pct = 0.0;
     real    ring_ps = 1180.0;
+    real    ring_step = RING_STEP;
+    real    ring_move = 0.0;
+    real    sampler_gain = 1.0;
     real    ring_jitter_fs = 300.0;
     real    offset_a_pct = 0.0;
     real    offset_b_pct = 0.0;
@@ -68,6 +73,7 @@ module selftest_tb #(
     integer pulled_settings = 0;
     integer phase_agree = -1;
     integer duty_agree = -1;
+    integer gain_agree = -1;
 
     // Results
     integer failures = 0;
@@ -114,23 +120,27 @@ module selftest_tb #(
         cycle_share = cycles - $floor(cycles);
     endfunction
 
-    // Level of I or Q as a sampler reads it. An offset narrows the high interval that a
-    // sampler sees by its share of the cycle, at both edges, and widens it when p and n are
-    // exchanged, because the sampler then reads the complement.
+    // Level of I or Q as a sampler reads it. A duty error is a level shift, which moves the
+    // true rising and falling edges by half of it each, and the samplers see both edges moved
+    // 1/gain times as far. An offset narrows the high interval that a sampler sees by its
+    // share of the cycle, at both edges, and widens it when p and n are exchanged, because
+    // the sampler then reads the complement.
     function automatic bit level(input bit read_q, input bit exchanged_pn, input real time_ps,
                                  input real offset_pct);
         real share;
         real duty;
         real start;
+        real shift;
         real narrowing;
         share = cycle_share(time_ps);
         if (read_q) begin
-            start = (90.0 + phase_error_deg) / 360.0;
-            duty = 0.5 + duty_q_error_pct / 100.0;
+            shift = duty_q_error_pct / 100.0 / (2.0 * sampler_gain);
+            start = (90.0 + phase_error_deg) / 360.0 - shift;
         end else begin
-            start = 0.0;
-            duty = 0.5 + duty_i_error_pct / 100.0;
+            shift = duty_i_error_pct / 100.0 / (2.0 * sampler_gain);
+            start = -shift;
         end
+        duty = 0.5 + 2.0 * shift;
         narrowing = (exchanged_pn ? -1.0 : 1.0) * offset_pct / 100.0;
         share = share - start - narrowing / 2.0;
         share = share - $floor(share);
@@ -139,8 +149,9 @@ module selftest_tb #(
 
     // Ring and dithered divider: one rising edge of st_clk every 8 + st_ratio ring periods,
     // with the ring's period jitter adding up over them. Each ring setting lengthens the
-    // period by RING_STEP. The settings below pulled_settings are held by the VCO on exactly
-    // eight of its cycles, without jitter, so their samples fall on one phase.
+    // period by ring_step, and every run after the first by ring_move. The settings below
+    // pulled_settings are held by the VCO on exactly eight of its cycles, without jitter, so
+    // their samples fall on one phase.
     initial begin : sample_clock
         real period;
         real ring;
@@ -151,7 +162,8 @@ module selftest_tb #(
             wait (st_en === 1'b1);
             if (!ring_stopped) begin
                 pulled = st_ring_set < pulled_settings;
-                ring = pulled ? 8.0 * VCO_PS : ring_ps * (1.0 + RING_STEP * st_ring_set);
+                ring = ring_ps * (1.0 + ring_step * st_ring_set) * (st_ring_set > 0 ? 1.0 + ring_move : 1.0);
+                if (pulled) ring = 8.0 * VCO_PS;
                 #(RING_START_PS);
                 while (st_en === 1'b1) begin
                     cycles = 8 + st_ratio;
@@ -195,15 +207,23 @@ module selftest_tb #(
         check(st_en === 1'b0, "ring off after the run");
     endtask
 
-    // Compare the readings with the injected errors
+    // Compare the readings with the injected errors. The phase is held to the spacing of the
+    // true rising edges, which a duty error moves by half of it.
     task automatic measure(input real phase_tolerance_deg, input real duty_tolerance_pct,
                            input bit expect_phase_pass, input bit expect_duty_pass,
-                           input bit expect_untrusted = 1'b0);
+                           input bit expect_untrusted = 1'b0, input bit expect_gain_flag = 1'b0,
+                           input bit expect_raw_off = 1'b0);
         logic [15:0] status;
         logic [15:0] value;
         real phase_deg;
         real duty_i_pct;
         real duty_q_pct;
+        real true_phase_deg;
+        real gain;
+        real raw_phase_deg;
+        real raw_i_pct;
+        real raw_q_pct;
+        bit  raw_off;
         integer index;
 
         // Widen the agreement limits where a short run's own spread would pass them
@@ -217,6 +237,13 @@ module selftest_tb #(
             read_register(ST_DUTY_AGREE, value);
             check(value === duty_agree[15:0], "duty agreement limit written");
         end
+        if (gain_agree >= 0) begin
+            write_register(ST_GAIN_AGREE, gain_agree[15:0]);
+            read_register(ST_GAIN_AGREE, value);
+            check(value === gain_agree[15:0], "gain agreement limit written");
+        end
+        read_register(ST_GAIN_AGREE, value);
+        $display("  gain agreement limit %0d", value);
 
         run_selftest(status);
         check(status[1] === 1'b1, "done");
@@ -228,15 +255,36 @@ module selftest_tb #(
         duty_i_pct = $signed(value) / PERCENT_COUNTS;
         read_register(ST_DUTY_Q, value);
         duty_q_pct = $signed(value) / PERCENT_COUNTS;
-        $display("  phase error %+.3f deg (injected %+.3f), duty error I %+.3f%% (%+.3f), Q %+.3f%% (%+.3f)",
-                 phase_deg, phase_error_deg, duty_i_pct, duty_i_error_pct, duty_q_pct, duty_q_error_pct);
+        true_phase_deg = phase_error_deg + 1.8 * (duty_i_error_pct - duty_q_error_pct);
+        $display("  phase error %+.3f deg (true %+.3f), duty error I %+.3f%% (%+.3f), Q %+.3f%% (%+.3f)",
+                 phase_deg, true_phase_deg, duty_i_pct, duty_i_error_pct, duty_q_pct, duty_q_error_pct);
         if (!expect_untrusted) begin
-            check($abs(phase_deg - phase_error_deg) <= phase_tolerance_deg, "phase reading");
+            check($abs(phase_deg - true_phase_deg) <= phase_tolerance_deg, "phase reading");
             check($abs(duty_i_pct - duty_i_error_pct) <= duty_tolerance_pct, "duty reading of I");
             check($abs(duty_q_pct - duty_q_error_pct) <= duty_tolerance_pct, "duty reading of Q");
         end
         check(status[2] === expect_phase_pass, "phase pass flag");
         check(status[3] === expect_duty_pass, "duty pass flag");
+
+        // Read the first run's gain and its flag
+        read_register(ST_GAIN, value);
+        gain = value[11:0] / 2048.0;
+        $display("  gain %0d/2048 at setting 0, flagged %0d", value[11:0], value[15]);
+        if (!expect_untrusted) check(value[15] === 1'b0, "gain not flagged");
+        if (expect_gain_flag) check(value[15] === 1'b1, "gain flagged");
+
+        // Undo the correction with that gain to show what the samplers read
+        if (gain > 0.0) begin
+            raw_i_pct = duty_i_pct / gain;
+            raw_q_pct = duty_q_pct / gain;
+            raw_phase_deg = phase_deg + 1.8 * (raw_i_pct - raw_q_pct) * (1.0 - gain);
+            $display("  raw phase error %+.3f deg, duty error I %+.3f%%, Q %+.3f%%",
+                     raw_phase_deg, raw_i_pct, raw_q_pct);
+            raw_off = $abs(raw_phase_deg - true_phase_deg) > phase_tolerance_deg
+                      || $abs(raw_i_pct - duty_i_error_pct) > duty_tolerance_pct
+                      || $abs(raw_q_pct - duty_q_error_pct) > duty_tolerance_pct;
+            if (expect_raw_off) check(raw_off, "raw reading off by more than the tolerance");
+        end else if (expect_raw_off) check(1'b0, "gain read");
 
         // Counts agree with each other
         read_register(ST_I_ONLY, value);
@@ -269,6 +317,9 @@ module selftest_tb #(
         void'($value$plusargs("duty_i=%g", duty_i_error_pct));
         void'($value$plusargs("duty_q=%g", duty_q_error_pct));
         void'($value$plusargs("ring_ps=%g", ring_ps));
+        void'($value$plusargs("ring_step=%g", ring_step));
+        void'($value$plusargs("ring_move=%g", ring_move));
+        void'($value$plusargs("gain=%g", sampler_gain));
         void'($value$plusargs("offset_a=%g", offset_a_pct));
         void'($value$plusargs("offset_b=%g", offset_b_pct));
         void'($value$plusargs("skew_a=%g", skew_a_ps));
@@ -277,6 +328,7 @@ module selftest_tb #(
         void'($value$plusargs("pulled=%d", pulled_settings));
         void'($value$plusargs("phase_agree=%d", phase_agree));
         void'($value$plusargs("duty_agree=%d", duty_agree));
+        void'($value$plusargs("gain_agree=%d", gain_agree));
         draw = $dist_uniform(seed, 0, 1000000);
         phase_offset = VCO_PS * draw / 1.0e6;
 
@@ -287,6 +339,8 @@ module selftest_tb #(
         else if (case_name == "measure_phase_fail") measure(1.0, 0.3, 1'b0, 1'b1);
         else if (case_name == "measure_duty_fail") measure(1.0, 0.3, 1'b1, 1'b0);
         else if (case_name == "measure_flagged") measure(1.0, 0.3, 1'b0, 1'b0, 1'b1);
+        else if (case_name == "gain_end") measure(1.0, 0.3, 1'b1, 1'b0, 1'b0, 1'b0, 1'b1);
+        else if (case_name == "gain_flagged") measure(1.0, 0.3, 1'b0, 1'b0, 1'b1, 1'b1);
         else if (case_name == "ring_stopped") begin
             ring_stopped = 1'b1;
             run_stopped;

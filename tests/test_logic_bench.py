@@ -136,3 +136,72 @@ def test_watchdog_times_are_read_from_the_case():
 def test_watchdog_times_missing_or_never_seen_fail(output):
     with pytest.raises(logic_bench.BenchError):
         logic_bench.watchdog_times("reference_stops_locked", output)
+
+
+TABLE = logic_bench.gain_table.Table()
+STEP = 2 ** TABLE.step_bits
+
+
+def counts_of(ring, state_bits=logic_bench.SHORT_STATE_BITS):
+    return [logic_bench.run_count(period, state_bits) for period in logic_bench.ring_periods(*ring)]
+
+
+def test_ring_periods_step_move_and_pull():
+    periods = logic_bench.ring_periods(1000.0, 0.04, 0.06)
+    assert periods[0] == pytest.approx(1000.0)
+    assert periods[3] == pytest.approx(1000.0 * 1.12 * 1.06)
+    pulled = logic_bench.ring_periods(1000.0, pulled=2)
+    assert pulled[:2] == [pytest.approx(1250.0)] * 2
+    assert pulled[2] == pytest.approx(1000.0 * (1 + 2 * logic_bench.RING_STEP))
+
+
+def test_short_runs_count_as_full_runs():
+    full = logic_bench.run_count(1180.0, logic_bench.FULL_STATE_BITS)
+    short = logic_bench.run_count(1180.0, logic_bench.SHORT_STATE_BITS)
+    assert abs(short - full) < STEP / 4
+    assert logic_bench.run_count(2360.0, logic_bench.FULL_STATE_BITS) == pytest.approx(2 * full, abs=1)
+
+
+@pytest.mark.parametrize("slow", [True, False])
+def test_end_ring_puts_every_count_within_a_step_of_its_end(slow):
+    ring_ps, ring_step = logic_bench.end_ring(TABLE, logic_bench.SHORT_STATE_BITS, slow)
+    for setting, count in enumerate(counts_of(logic_bench.Ring(ring_ps, ring_step))):
+        assert TABLE.lookup(setting, count)[1]
+        if slow:
+            assert TABLE.last[setting] - STEP < count <= TABLE.last[setting]
+        else:
+            assert TABLE.base[setting] <= count < TABLE.base[setting] + STEP
+
+
+@pytest.mark.parametrize("slow", [True, False])
+def test_beyond_ring_puts_every_count_past_its_end(slow):
+    ring_ps = logic_bench.beyond_ring(TABLE, logic_bench.SHORT_STATE_BITS, slow)
+    for setting, count in enumerate(counts_of(logic_bench.Ring(ring_ps))):
+        assert not TABLE.lookup(setting, count)[1]
+        if slow:
+            assert count >= TABLE.last[setting] + STEP - 1
+        else:
+            assert count <= TABLE.base[setting] - STEP + 1
+
+
+def test_moving_ring_spreads_the_gains_past_the_limit():
+    ring_ps, move = logic_bench.moving_ring(TABLE, logic_bench.SHORT_STATE_BITS)
+    counts = counts_of(logic_bench.Ring(ring_ps, move=move))
+    looked_up = [TABLE.lookup(setting, count) for setting, count in enumerate(counts)]
+    assert all(in_range for _, in_range in looked_up)
+    gains = [gain for gain, _ in looked_up]
+    assert max(gains) - min(gains) > TABLE.agree
+    assert move >= logic_bench.MOVE and counts[0] * move > STEP
+
+
+def test_sampler_gain_holds_counts_to_the_table():
+    beyond = [last + 10 * STEP for last in TABLE.last]
+    at_end = [TABLE.lookup(setting, TABLE.last[setting])[0] for setting in range(4)]
+    assert logic_bench.sampler_gain(TABLE, beyond) == pytest.approx(sum(at_end) / 4 / 2048)
+
+
+def test_read_count_of_a_case():
+    output = "  gain 1682/2048 at setting 0, flagged 0\n  run time 1387 x 40 ns\n"
+    assert logic_bench.read_count("selftest_x", output, logic_bench.SHORT_STATE_BITS) == (1387 * 4 * 16, 1682)
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.read_count("selftest_x", "  run time 1387 x 40 ns\n", logic_bench.SHORT_STATE_BITS)

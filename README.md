@@ -404,19 +404,21 @@ The register bus is synchronous on clk_logic (`addr[7:0]`, `wdata[15:0]`, `write
 | 07h | lock_timeout | 7:0 | 32 | windows of 256 cycles, 0 turns it off |
 | 08h | reach | 7:0 | 9 | largest error allowed on a 1024-cycle count |
 | 10h | st_control | 0 start | 0 | write-only. Starts a self-test measurement of four runs, ignored while one is busy |
-| 11h | st_status | 0 busy, 1 done, 2 phase_pass, 3 duty_pass, 4 timeout, 5 untrusted | 0 | start clears bits 1 to 5. untrusted: no three of the four runs agree within st_phase_agree or st_duty_agree, and neither pass flag is set |
+| 11h | st_status | 0 busy, 1 done, 2 phase_pass, 3 duty_pass, 4 timeout, 5 untrusted | 0 | start clears bits 1 to 5. untrusted: no three of the four runs agree within st_phase_agree or st_duty_agree, or the magnification was flagged (st_gain bit 15), and neither pass flag is set |
 | 12h | st_i_high | 15:0 | 0 | samples of the last run (ring setting 3) with I high, of 65536 (FFFFh for all of them) |
 | 13h | st_q_high | 15:0 | 0 | samples with Q high |
 | 14h | st_differ | 15:0 | 0 | samples with I differing from Q |
 | 15h | st_i_only | 15:0 | 0 | samples with I high and Q low |
-| 16h | st_duty_i | 15:0, signed | 0 | duty error of I, the median over the four runs of I high - 32768, in 1/65536 of a cycle (0.0015%) |
-| 17h | st_duty_q | 15:0, signed | 0 | duty error of Q, the median of Q high - 32768 |
-| 18h | st_phase | 15:0, signed | 0 | spacing of Q's rising edge after I's less 90 degrees, the median of I high with Q low - 16384, in 360/65536 degrees (0.0055 degrees) |
+| 16h | st_duty_i | 15:0, signed | 0 | duty error of I, the median over the four runs of (I high - 32768) times the run's magnification, in 1/65536 of a cycle (0.0015%) |
+| 17h | st_duty_q | 15:0, signed | 0 | duty error of Q, the same from Q high |
+| 18h | st_phase | 15:0, signed | 0 | spacing of Q's rising edge after I's less 90 degrees, the median of I high with Q low - 16384 less half the runs' duty difference times 1 less the magnification, in 360/65536 degrees (0.0055 degrees) |
 | 19h | st_time | 15:0 | 0 | length of the first run (ring setting 0) in units of 4 logic cycles (40 ns), from its start to the counts' hand-over |
 | 1Ah | st_phase_limit | 15:0 | 728 | phase_pass is set when the magnitude of st_phase is at most this (728 is 4.0 degrees) |
 | 1Bh | st_duty_limit | 15:0 | 1311 | duty_pass is set when both duty errors are at most this (1311 is 2.0%) |
 | 1Ch | st_phase_agree | 15:0 | 273 | the phase reading is trusted when three of the four runs lie within this (273 is 1.5 degrees) |
 | 1Dh | st_duty_agree | 15:0 | 524 | each duty reading is trusted when three of the four runs lie within this (524 is 0.8%) |
+| 1Eh | st_gain | 11:0, 15 flag | 0 | read-only. The magnification of the first run in 1/2048. Bit 15 is set when a run's length lay outside the table or the four runs' magnifications spread by more than st_gain_agree |
+| 1Fh | st_gain_agree | 11:0 | 115 | largest spread of the four runs' magnifications, in 1/2048 (115 is the table's largest step) |
 
 ### Self-test
 
@@ -452,7 +454,21 @@ compare-exchange a cycle, and reports the mean of the middle two (st_phase, st_d
 st_duty_q). A run at a setting that the VCO holds on a whole or simple fractional number
 of its cycles samples a few phases only and reads far off, and the other three outvote it.
 When no three of the four lie within st_phase_agree (phase) or st_duty_agree (each duty),
-the logic sets untrusted and neither pass flag. The sample counts of `ST_STATE_BITS`
+the logic sets untrusted and neither pass flag.
+
+The samplers pass a level shift whole but only part of the 6.4 GHz swing, so they read a
+duty error d as about d/g and move the phase reading by 180°·(d_I - d_Q)·(1/g - 1), where g
+is their magnification. Before the median the logic undoes this in each run: it reads ĝ
+from the run's length in logic cycles at its ring setting in a table
+(`rtl/st_gain_table.sv`, 12 bits in 1/2048, linear between entries 4096 cycles apart),
+multiplies both duty readings by ĝ and takes 180°·(r_I - r_Q)·(1 - ĝ) from the phase
+reading, where r is the raw duty reading. A run whose length lies outside its setting's
+table, or four runs whose ĝ spread by more than st_gain_agree, flag the reading. The
+table is written by `model/gain_table.py` from the magnification that the model bench
+measures at typical, slow and fast (below), and is level beyond the outer corners out to
+12% past them. The magnification does not follow the ring across the crossings of the
+specification's ranges, where the table is off by -27.6 to +10.7% (`doc/failures.rst`,
+"Magnification that the ring does not track"), so the duty row is still open. The sample counts of `ST_STATE_BITS`
 (14, for 2^16 samples a run) can be made smaller for simulation.
 
 ### Physical flow
@@ -666,6 +682,7 @@ fails, on the copy and on the clean project.
 | c1_array_count | C1 drawn with 10 units instead of 100 | loop_peaking_typical, loop_peaking at typical on the loop bench (model) |
 | count_error_cleared | the lock detector's running sum cleared every window | the logic bench's case pump_dead_after_lock |
 | ring_loads_stuck | the plate drivers of the ring's switched loads tied to vss, so the four runs share one ring period | ring_pulled_reading_typical, ring_pulled_reading at typical |
+| gain_table_reversed | the four ring settings' magnification tables written in reverse order | magnification_table_error_typical, the table's error against the magnification measured at typical on the magnify bench |
 | coupling_gates_swapped (signoff/qvco_core.toml) | in the drawing, the Q core's coupling gates taken from the wrong polarity of I | lvs |
 
 ### Crossings
@@ -696,6 +713,13 @@ tree of e44d3f1):
 | ring: period steps between settings, pulled reading with ideal samplers | 2.96 to 3.14%, 0.49° | 3.95 to 4.30%, 1.501° over 1.5 (pending) | 3.79 to 4.11%, 0.47° | 3.25 to 3.46%, 0.56° |
 | ring_divider: every ratio 8 to 15 at 1.75 GHz | 1 | 1 | 1 | 1 |
 | sampler, nominal: aperture, clock to output | 46.3 ps, 863 ps | 33.2 ps, 440 ps | 31.9 ps, 400 ps | 41.5 ps, 657 ps |
+| magnify: nominal samplers' magnification, the logic's table there (table fitted at the corners) | 1.209, 0.876 to 0.892 | 0.633, 0.661 to 0.680 | 0.563, 0.623 | 1.106, 0.803 to 0.808 |
+| selftest: duty and phase under duty read by the model, table fitted at the corners | no figure, the sampler array stopped | 0.65%, 1.49° | 1.03%, 2.76° | 1.44%, 3.50° |
+
+The magnify and selftest rows come from `signoff sim crossings/crossings.toml magnify
+selftest --corner ... -j 4` on the working tree of the commit that added the
+magnification table. The selftest bench is the self-test's part of the model bench alone
+(`python3 benches/model.py --selftest-only`), which carries no table error from elsewhere.
 
 The start-up row above is from the tree of be4356f. Run again on the tree of 5a3c754, the
 start-up bench read 0 at slow-cold, because it stopped code 15 at 10 ns on a lag that held
