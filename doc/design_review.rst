@@ -715,9 +715,13 @@ open.
        before the median (``rtl/st_control.sv``). The self-test model does the same in the
        logic's integer arithmetic.
      - The model bench's self-test rows with the correction; the logic bench's cases at
-       the table's ends and beyond it. Built. Met at the corners' own rings, but not with
-       the table's errors at the crossings carried (DR30), so selftest_duty_reading and
-       selftest_phase_under_duty stay on the pending list.
+       the table's ends and beyond it (32 cases passed). Built. In the clean-clone CI run
+       of e0d95a9 the duty reading is within 0.155, 0.163 and 0.168% at typical, slow and
+       fast on the corners' own rings (1.91, 0.557 and 2.21% uncorrected), but 0.949,
+       1.704 and 0.903% as the row judges it, with a setting held by the VCO and with the
+       table's errors at the crossings carried (DR30), and phase under duty 2.17, 3.77 and
+       2.41°. selftest_duty_reading and selftest_phase_under_duty stay on the pending
+       list; selftest_phase_reading is met (1.213, 1.462 and 1.158°).
    * - DR30
      - A table fitted at the corners hides its error elsewhere, and ends where the rows
        are judged.
@@ -747,8 +751,11 @@ open.
        nominal window reads the measured magnification.
      - Rows sampler_magnification and magnification_table_error at every corner, and
        magnification_table_error_typical (the magnify bench) for the planted fault
-       gain_table_reversed. Built and met at the corners. The measured magnification,
-       0.637, 1.176 and 0.605, differs from the window-and-sine 0.82, 0.71 and 0.89.
+       gain_table_reversed. Built and met at the corners in the clean-clone CI run of
+       e0d95a9: magnification 0.636, 1.176 and 0.605 against the window-and-sine 0.82,
+       0.71 and 0.89, the table within 0.04% of it, and the planted fault caught. The
+       logic that applies the table raised the idle power estimate to 14.83 mW against
+       10.1 (logic_power, pending).
 
 Loss of the reference
 ---------------------

@@ -623,6 +623,21 @@ and 61.86%, model_agreement at slow 7.76 and 7.81%, open_loop_phase at typical 2
 2.791%): each build's extraction lists the core's capacitors in another order (see
 Release runs). The Results above are the 8-core run's, but for the logic's rows.
 
+A clean-clone run of e0d95a9, which added the samplers' magnification (the model bench's
+magnify step at every corner and the magnify bench at typical) and its correction in the
+logic, pinned to six cores (`taskset -c 2-7`) while a two-core run used the other two,
+took 19.9 minutes with 5797 CPU s of benches (96.6 CPU minutes). Per bench: lock 1478,
+model 1287, iq 758, flow 566, spur 343, bands 336, divider 204, logic 127, pfd 90, magnify
+78, loop 70, startup 69, ring 63, order 60, pump 52; faults: magnify under
+gain_table_reversed 79, loop under c1_array_count 80, ring 22, bands 12, logic case 8 and
+its clean run 5; qvco_core's bands 11. No bench was cut to pay for the magnify bench and
+its fault (157 CPU s) and the model bench's magnify step (about 31 CPU s a corner): the
+benches that no change touched (bands, divider and spur) took 883 CPU s against 947 in the
+8-core run of ba3f5fb, so this machine did about 7% more work per CPU second, and the
+flow took 566 CPU s against 405 for the larger logic. Its verdict was SIGNOFF FAIL for one
+stale pending row alone (selftest_phase_reading now met at every corner), which the
+following commit removed.
+
 A third clean-clone run, of 4ac509e (the reference watchdog added to the logic; no analog
 block changed), took 16.6 minutes on 8 cores with 5702 CPU s of benches (95.0 CPU
 minutes; logic 114 s against 95, flow 327 s against 405) and 97.9 CPU minutes in all, with
