@@ -4,7 +4,6 @@
 import argparse
 import json
 import math
-import os
 import re
 import sys
 from pathlib import Path

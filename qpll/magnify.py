@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import gain_table  # noqa: E402
 
-DUTY_SHIFT = 0.03                # duty error made at the buffers' inputs, each way
+DUTY_SHIFT = 0.03                # duty error made at the buffers' gates, each way
 CLOCK_AT = 0.35e-9               # the sample clock's source edge, after the buffers have settled
 TRIAL_A = 2e-6                   # trial current through the gate bias resistors
 SCAN_RUNS = 4
