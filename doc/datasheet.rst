@@ -335,25 +335,29 @@ The bus is synchronous to clk_logic, and a read appears on rdata one cycle after
 Electrical characteristics
 --------------------------
 
-The figures below come from the CI run on a clean clone of commit 4ac509e on 2026-12-22
+The figures below come from the CI run on a clean clone of commit 686889a on 2026-12-23
 (``.ci/run``, which runs ``signoff run`` on each configuration in ``signoff/``), at the
 specification's corners: typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives
 wcs) and fast (ff, 1.26 V, -40 °C, passives bcs). The source column says what each figure
 was simulated on. "Extracted core" means the drawn QVCO core's extracted netlist with
 every other block as its schematic; "model" means the loop model or the self-test model
 fitted to transistor benches that CI ran at the same corner. The tables are written by
-``doc/datasheet_tables.py`` from that run. Runs of the same analog sources differ in the
-fourth digit (model agreement at slow 7.64% in this run and 7.76% in that of ba3f5fb,
-which differs in the logic alone), because each build's extraction listed the core's
-capacitors in another order. Since commit ca1bb96 every build writes them in one order.
+``doc/datasheet_tables.py`` from that run. Every build since commit ca1bb96 simulates
+the same extracted netlist of the core, and the self-test, magnification and logic
+figures of this run equal those recorded for the clean-clone run of e0d95a9, which
+added the magnification correction.
 
 .. include:: datasheet_figures.rst
 
-The power table above gives the specification's power row (at most 32 mW at typical with
-the self-test idle) as the sum of the loop's transistors, the stopped self-test and the
-routed logic. The logic's figure is OpenSTA's estimate on the routed design at the typical
-library with every input toggling once in ten cycles; the plan had budgeted 1.5 mW for it.
-A running self-test adds the ring and its divider and the logic's st_clk domain.
+The specification's power row (at most 32 mW at typical with the self-test idle) is the
+sum in lock of the loop's transistors, the stopped self-test and the routed logic with the
+activity of its own gate-level run into lock: 20.40 mW (lock bench) and 1.92 mW (flow
+bench), 22.3 mW at typical. OpenSTA's estimate with every input of the routed logic
+toggling once in ten cycles gives 14.83 mW, or 35.2 mW with the loop. It carries that
+activity through registers whose clocks are gated in lock and through the magnification
+table's product, so it is an upper estimate and not the row's figure. It exceeds the
+10.1 mW that the project budgets for the logic (logic_power, on the pending list). A
+running self-test adds the ring and its divider and the logic's st_clk domain.
 
 The logic's slack is judged on the routed design with one corner's library at a time and a
 5% derate on cells and nets, against clk_logic at 10 ns, clk_count at 8.6 ns and st_clk at
@@ -388,12 +392,16 @@ Drawn core
 
 Self-test
    Run it with the loop locked. The phase reading is held to 1.5° over injected errors
-   of ±8° (model). The duty reading is not held to its 0.8%: the samplers' aperture
-   magnifies a duty error, by 2.7% at typical and 8.1% at slow over injected errors of
-   ±3%, and a duty error then also moves the phase reading (5.1° at typical). Treat the
-   duty readings, and phase readings taken with a duty error present, as indications
-   only. A ring whose period falls on a whole number of VCO cycles reads wrongly (see
-   ``doc/design_review.rst``).
+   of ±8° at every corner (model, 1.21, 1.46 and 1.16° at typical, slow and fast). The
+   duty reading is not held to its 0.8%. The logic undoes the samplers' magnification
+   with a table read at each run's length, which lies within 0.04% of the magnification
+   measured at the three corners but is off by -27.6 to +10.7% at the crossings of the
+   specification's ranges. With those table errors carried to the corners, or with a
+   ring setting held by the VCO, the duty reading is off by up to 0.95, 1.70 and 0.90%,
+   and a duty error of ±3% moves the phase reading by up to 2.17, 3.77 and 2.41°. Treat
+   the duty readings, and phase readings taken with a duty error present, as indications
+   only. A run whose ring the VCO holds on a whole number of its cycles reads wrongly,
+   and the median of the four runs leaves it out (see ``doc/design_review.rst``).
 
 Plots
 -----
@@ -421,13 +429,17 @@ Plots
 Open items
 ----------
 
-The rows that are not met are on the pending list (``signoff/pending``), which CI
-prints. They are the detector and pump's gain near lock (two rows, out of reach after
-three attempts); the self-test's phase reading at fast, its duty reading at typical and
-slow, and its phase reading under a duty error, with the samplers' window and the
-spacing that the exchange states leave, which set them; four cases at the crossings of
-the specification's ranges; the whole transistor loop's agreement with the model; and
-CI's CPU time (95.0 CPU minutes of benches in the run above, and 89.0 CPU minutes and
-47.0 minutes in a clean-clone run of ba3f5fb pinned to two cores, within the 100 CPU minutes and 75 minutes that the project sets, but on a day
-when the machine did about 1.4 times the work per CPU second of the run that set them;
-at that speed the benches would take about 130 CPU minutes).
+The rows that are not met are on the pending list (``signoff/pending``), which CI prints:
+
+- the detector and pump's gain near lock, two rows out of reach after three recorded
+  attempts
+- the self-test's duty reading and its phase reading under a duty error, with the
+  samplers' window and the spacing that the exchange states leave
+- the logic's power at 0.1 activity, 14.83 mW against the project's 10.1 mW
+- cases at the crossings of the specification's ranges: the detector's gain at three of
+  them, the magnification table and the self-test's readings, the sampler array at
+  slow_cold and a pulled ring at fast_hot
+- the whole transistor loop's agreement with the model
+- CI's CPU time. The run above, with nothing else on the machine, took 23.4 minutes on
+  8 cores and 135.0 CPU minutes of benches, against the 100 CPU minutes that the project
+  sets.

@@ -53,6 +53,9 @@ SELFTEST = [
     ("Phase reading error, a ring setting held on 8, 7.5 or 23/3 VCO cycles (deg)", "at most 1.5", "model", ("log", "model", "selftest_phase_error_pulled_deg"), "{:.2f}"),
     ("Phase reading error under an injected duty error (deg)", "at most 1.5", "model", ("log", "model", "selftest_phase_under_duty_deg"), "{:.2f}"),
     ("Readings flagged untrusted in the ring sweep (share)", "", "model", ("log", "model", "selftest_flagged_sweep_share"), "{:.3f}"),
+    ("Samplers' magnification of a duty error, nominal samplers behind the CML buffers", "0.5 to 1.5 (project)",
+     SCHEMATIC + " (magnify step)", ("log", "model", "sampler_magnification"), "{:.3f}"),
+    ("Logic's magnification table against that measure (%)", "at most 2 (project)", "model", ("log", "model", "sampler_table_error_pct"), "{:.2f}"),
     ("Sampler offset, worst of 20 samples (mV)", "", SCHEMATIC + ", mismatch", ("log", "model", "sampler_offset_max_mv"), "{:.1f}"),
     ("Sampler aperture, worst of 20 samples (ps)", "", SCHEMATIC + ", mismatch", ("log", "model", "sampler_aperture_max_ps"), "{:.1f}"),
     ("Sampler window's share of the swing passed, g", "at least 0.95", SCHEMATIC + ", mismatch", ("log", "model", "sampler_swing_share_min"), "{:.2f}"),
@@ -80,7 +83,7 @@ FLOW = [
     ("Core area (um2)", "", ("log", "flow", "core_area_um2"), "{:.0f}"),
     ("Cell area (um2)", "", ("log", "flow", "cell_area_um2"), "{:.0f}"),
     ("Power at typical, every clock running (mW)", "", ("log", "flow", "power_mw"), "{:.2f}"),
-    ("Power at typical, self-test idle (mW)", "at most 10.1", ("log", "flow", "power_idle_mw"), "{:.2f}"),
+    ("Power at typical, self-test idle, 0.1 activity at every input, an upper estimate (mW)", "at most 10.1 (project)", ("log", "flow", "power_idle_mw"), "{:.2f}"),
     ("Clock network's power, every clock running (mW)", "", ("log", "flow", "power_clock_mw"), "{:.2f}"),
     ("Power in lock from the gate-level run's activity, self-test idle (mW)", "", ("log", "flow", "power_locked_mw"), "{:.2f}"),
     ("Clock network's share of it (mW)", "", ("log", "flow", "power_locked_clock_mw"), "{:.2f}"),
@@ -89,7 +92,7 @@ FLOW = [
 
 
 def power_table(folder):
-    """Supply power of each part at each corner, and the sum at typical that the power row holds."""
+    """Supply power of each part at each corner, and the sum in lock at typical that the power row holds."""
     loop = [read_log(folder, "lock", corner, "power_mw") for corner in CORNERS]
     idle_na = [read_log(folder, "ring", corner, "idle_current_na") for corner in CORNERS]
     vdd = {"typical": 1.2, "slow": 1.14, "fast": 1.26}
@@ -109,12 +112,14 @@ def power_table(folder):
                  "transistors (lock bench)")
     lines += row("Self-test idle: ring and divider stopped (uW)",
                  [f"{value * vdd[corner] * 1e-3:.3f}" for value, corner in zip(idle_na, CORNERS)], SCHEMATIC + " (ring bench)")
-    lines += row("Logic, self-test idle, 0.1 activity at every input (mW)", [f"{logic_idle:.2f}", "n/a", "n/a"],
-                 "routed logic, OpenSTA (flow bench)")
-    lines += row("Sum with the self-test idle (mW), at most 32 at typical",
-                 [f"{loop[0] + logic_idle:.2f}", "n/a", "n/a"], "the three above")
     lines += row("Logic in lock, its own activity from the gate-level run (mW)", [f"{logic_locked:.2f}", "n/a", "n/a"],
                  "routed logic, OpenSTA with the run's VCD (flow bench)")
+    lines += row("Sum in lock with the self-test idle (mW), at most 32 at typical",
+                 [f"{loop[0] + idle_na[0] * vdd['typical'] * 1e-6 + logic_locked:.2f}", "n/a", "n/a"], "the three above")
+    lines += row("Logic, self-test idle, 0.1 activity at every input (mW), an upper estimate", [f"{logic_idle:.2f}", "n/a", "n/a"],
+                 "routed logic, OpenSTA (flow bench)")
+    lines += row("Loop with the logic's upper estimate (mW)", [f"{loop[0] + logic_idle:.2f}", "n/a", "n/a"],
+                 "the first row and the one above")
     lines += row("Self-test running: ring and divider (uW)", [f"{value:.0f}" for value in ring], SCHEMATIC + " (ring bench)")
     lines += row("Logic, every clock running (mW)", [f"{logic_running:.2f}", "n/a", "n/a"], "routed logic, OpenSTA (flow bench)")
     return "\n".join(lines) + "\n"

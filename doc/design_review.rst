@@ -403,7 +403,8 @@ and with the ring pulled onto ratios of VCO cycles.
        ring_loads_stuck, caught (98° read). In the CI run of 2f65a13 the pulled rings read
        within 1.32, 1.28 and 1.22° with the measured samplers and 0.69, 0.74 and 0.67°
        with ideal ones; 1.501° at fast-hot with ideal samplers (``make crossings``) is on
-       the pending list. The phase reading misses at fast (1.62°, mostly DR23's residual).
+       the pending list. The phase reading missed at fast in that run (1.62°, mostly DR23's
+       residual).
    * - DR23
      - Input pairs selected by their tails reach g = 0.85 but each has its own 4.2 mV
        sigma of offset, which no exchange cancels: 0.44° sigma of phase and 0.175% of

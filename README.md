@@ -38,15 +38,16 @@ the model fitted to those benches. signoff/qpll.toml ended SIGNOFF OPEN (80 of 8
 items passed, the seven others are on the pending list, and the four planted faults
 were caught), and signoff/qvco_core.toml ended SIGNOFF PASS. The sign-off command marks
 the figures of signoff/qpll.toml "schematic" because each of its benches also holds
-blocks that are not drawn. The logic's rows come from a later CI run, of 4ac509e, which
-added the reference watchdog and changed no analog block (CI time, below).
-`doc/datasheet.rst` gives every figure of that later run at each corner; the two runs'
-analog figures differ in the fourth digit.
+blocks that are not drawn. The rows of the self-test, the power and the logic come from
+a later clean-clone CI run, of 686889a on 2026-12-23, which holds the reference watchdog
+and the samplers' magnification correction (CI time, below). `doc/datasheet.rst` gives
+every figure of that later run at each corner; the two runs' analog figures differ in the
+fourth digit.
 
 | row | limit | typical | slow | fast | bench, netlist |
 |---|---|---|---|---|---|
 | lock_typical, lock_corners | 1 | 1 | 1 | 1 | lock (split run), transistors and fitted oscillator |
-| power | at most 32 mW at typical | 20.4 mW | 15.9 mW | 25.7 mW | lock, transistors (the logic's 9.80 mW at 0.1 activity, with the reference watchdog, is added in the datasheet) |
+| power | at most 32 mW at typical | 20.4 mW | 15.9 mW | 25.7 mW | lock, transistors; with the routed logic in lock (1.92 mW, the flow bench's gate-level run) 22.3 mW at typical. The logic's 14.83 mW at 0.1 activity is an upper estimate (35.2 mW with the loop), over the project's 10.1 mW and pending |
 | loop_bandwidth_min, loop_bandwidth_max | 2.5 to 6 MHz | 3.48 | 4.92 | 2.74 | model, fitted to the benches |
 | loop_peaking | at most 1.5 dB | 0.75 | 0.58 | 0.97 | model |
 | random_jitter | at most 1.5 ps at slow | 0.226 | 0.349 | 0.177 | model, an estimate from device noise |
@@ -59,15 +60,16 @@ analog figures differ in the fourth digit.
 | duty_min, worst of 20 samples | at least 48% | 49.66 | 49.53 | 49.76 | iq, as above |
 | duty_max, worst of 20 samples | at most 52% | 50.50 | 50.68 | 50.44 | iq, as above |
 | reference_spur | at most -45 dBc | -99.6 | -95.2 | -101.8 | spur, extracted core |
-| selftest_phase_reading | at most 1.5° | 1.32 | 1.28 | 1.62 | model on the real sample sequence over the ring sweep and pulled rings, 20 samplers under mismatch in each exchange state; missed at fast and pending |
-| selftest_duty_reading | at most 0.8% | 0.87 | 1.61 | 0.52 | the same, missed at typical and slow and pending |
-| selftest_phase_under_duty (project) | at most 1.5° | 2.24 | 3.25 | 2.01 | the same with ±3% of duty error, pending |
-| selftest_pulled_reading (project) | at most 1.5° | 1.32 | 1.28 | 1.22 | the same, each ring setting held on 8, 7.5 and 23/3 VCO cycles |
+| selftest_phase_reading | at most 1.5° | 1.21 | 1.46 | 1.16 | model on the real sample sequence over the ring sweep and pulled rings, 20 samplers under mismatch in each exchange state, with the logic's magnification correction |
+| selftest_duty_reading | at most 0.8% | 0.95 | 1.70 | 0.90 | the same, with the table's errors at the crossings carried to the corners; missed and pending |
+| selftest_phase_under_duty (project) | at most 1.5° | 2.17 | 3.77 | 2.41 | the same with ±3% of duty error, pending |
+| selftest_pulled_reading (project) | at most 1.5° | 1.17 | 1.32 | 1.16 | the same, each ring setting held on 8, 7.5 and 23/3 VCO cycles |
+| sampler_magnification, magnification_table_error (project) | 0.5 to 1.5, at most 2% | 0.636, 0.04 | 1.175, 0.02 | 0.605, 0.02 | model bench's magnify step, nominal samplers behind the CML buffers, against the logic's table |
 | sampler_aperture_budget (project) | at most 20 ps | 39.9 | 52.7 | 30.6 | model bench's sampler array, schematic; g = 0.82, 0.71, 0.89; pending |
 | sampler_residual_phase, sampler_residual_duty (project) | at most 0.1°, 0.1% | 0.61, 0.057 | 0.55, 0.070 | 0.86, 0.077 | the same, what the four exchange states leave; the phase is pending |
 | ring_pulled_reading (project) | at most 1.5° | 0.69 | 0.74 | 0.67 | ring bench's four settings, ideal samplers |
-| flow_violations, flow setup and hold slack | 0, at least 0 ns | 0 violations; setup 2.78 ns and hold 0.26 ns at slow, 4.15 and 0.08 ns at fast | | | flow, routed logic with the reference watchdog (CI run of 4ac509e), no corner |
-| logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknown | 0, 26, 0 | | | logic, RTL and models with the reference watchdog (CI run of 4ac509e), no corner |
+| flow_violations, flow setup and hold slack | 0, at least 0 ns | 0 violations; setup 0.170 ns and hold 0.199 ns at slow, 4.273 and 0.040 ns at fast | | | flow, routed logic with the magnification correction, no corner |
+| logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknown | 0, 32, 0 | | | logic, RTL and models with the magnification correction, no corner |
 
 random_jitter is the root sum of squares of each block's share (`benches/jitter.py`). At
 slow, the row's one corner, in this run: the detector 0.280 ps, the dividers 0.144, the
@@ -507,7 +509,8 @@ The lock detector, sequencer, flags and synchronisers keep their clocks, and so 
 counter on clk_count, because loss of lock is judged in every count window, and the
 reference watchdog on clk_count with its heartbeat on clk_logic, which must run while the
 reference is away: with them the logic's power rose from 8.52 to 9.80 mW at 0.1 activity
-and from 1.70 to 1.87 mW in lock (the CI runs of ba3f5fb and 4ac509e). st_clk stops at
+and from 1.70 to 1.87 mW in lock (the CI runs of ba3f5fb and 4ac509e). The magnification
+correction raised them to 14.83 and 1.92 mW (the CI run of 686889a). st_clk stops at
 its source while the self-test is idle. The tree is built of sg13g2_buf_4 alone.
 
 | clock | period | source |
@@ -621,7 +624,8 @@ cores") gives each cut with the bench that paid for it and its figures before an
 The two runs' figures differ in the fourth digit at most (band_overlap at typical 61.75
 and 61.86%, model_agreement at slow 7.76 and 7.81%, open_loop_phase at typical 2.789 and
 2.791%): each build's extraction lists the core's capacitors in another order (see
-Release runs). The Results above are the 8-core run's, but for the logic's rows.
+Release runs). The Results above are the 8-core run's, but for the rows of the self-test,
+the power and the logic.
 
 A clean-clone run of e0d95a9, which added the samplers' magnification (the model bench's
 magnify step at every corner and the magnify bench at typical) and its correction in the
@@ -641,9 +645,8 @@ following commit removed.
 A third clean-clone run, of 4ac509e (the reference watchdog added to the logic; no analog
 block changed), took 16.6 minutes on 8 cores with 5702 CPU s of benches (95.0 CPU
 minutes; logic 114 s against 95, flow 327 s against 405) and 97.9 CPU minutes in all, with
-the same verdicts and 26 logic cases passed. The Results' logic and flow rows and the
-datasheet's tables come from it; its analog figures differ from the 8-core run of
-ba3f5fb in the fourth digit (model_agreement at slow 7.64 against 7.76%).
+the same verdicts and 26 logic cases passed. Its analog figures differ from the 8-core
+run of ba3f5fb in the fourth digit (model_agreement at slow 7.64 against 7.76%).
 
 Since commit ca1bb96, `layout/pex.py` writes the extracted wiring capacitances in one
 order (each capacitance's nodes in name order, sorted by nodes and value, numbered from
@@ -656,6 +659,19 @@ above. A last clean clone, of 281b67e (the logic bench's tasks shared and the wa
 counter sized from its parameter), pinned to two cores, took 48.2 minutes with 5464 CPU s
 of benches (91.1 CPU minutes) and 93.3 CPU minutes in all, with the same verdicts; every
 analog figure it printed equals that of the run of ca1bb96 to the last digit.
+
+A clean-clone run of 686889a on 8 cores, with nothing else running, took 23.4 minutes
+with 8102 CPU s of benches (135.0 CPU minutes) and 139.4 CPU minutes in all. It ended
+SIGNOFF OPEN and SIGNOFF PASS, with 518 tests, 20 model cases and 32 logic cases passed
+and the five planted faults caught. The Results' rows of the self-test, the power and the
+logic and the datasheet's tables come from it. Its self-test, magnification, power and
+flow figures equal those recorded for the run of e0d95a9. Per bench: model 1937, lock
+1905, iq 1279, flow 720, spur 526, bands 461, divider 252, logic 175, pfd 109, magnify 91,
+startup 88, loop 87, ring 85, order 69, pump 62; faults: magnify under
+gain_table_reversed 96, loop under c1_array_count 93, ring 29, bands 13, logic case 8 and
+its clean run 7; qvco_core's bands 11. The benches that no change touched since e0d95a9
+(bands, divider and spur) took 1239 CPU s against 883, so the machine did about 0.71
+times the work per CPU second of that run.
 
 ### Release runs
 
