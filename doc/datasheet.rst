@@ -391,12 +391,15 @@ Drawn core
    schematic.
 
 Self-test
-   Run it with the loop locked. The phase reading is held to 1.5° over injected errors
-   of ±8° at every corner (model, 1.21, 1.46 and 1.16° at typical, slow and fast). The
-   duty reading is not held to its 0.8%. The logic undoes the samplers' magnification
-   with a table read at each run's length, which lies within 0.04% of the magnification
-   measured at the three corners but is off by -27.6 to +10.7% at the crossings of the
-   specification's ranges. With those table errors carried to the corners, or with a
+   Run it with the loop locked. The phase reading is within 1.5° over injected errors
+   of ±8° at the three corners (model, 1.21, 1.46 and 1.16° at typical, slow and fast),
+   and 1.77° at one crossing of the specification's ranges (ff, 1.2 V, 27 °C with MIM
+   at wcs). The duty reading is not held to its 0.8%. The logic undoes the samplers'
+   magnification with a table read at each run's length, which lies within 0.04% of the
+   magnification measured at the three corners but is off by -27.6 to +10.7% at the
+   crossings. The crossings' figures come from ``make crossings`` on the working tree
+   before commit e0d95a9, with the same table and benches. With those table errors
+   carried to the corners, or with a
    ring setting held by the VCO, the duty reading is off by up to 0.95, 1.70 and 0.90%,
    and a duty error of ±3% moves the phase reading by up to 2.17, 3.77 and 2.41°. Treat
    the duty readings, and phase readings taken with a duty error present, as indications

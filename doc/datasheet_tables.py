@@ -95,13 +95,14 @@ def power_table(folder):
     """Supply power of each part at each corner, and the sum in lock at typical that the power row holds."""
     loop = [read_log(folder, "lock", corner, "power_mw") for corner in CORNERS]
     idle_na = [read_log(folder, "ring", corner, "idle_current_na") for corner in CORNERS]
-    vdd = {"typical": 1.2, "slow": 1.14, "fast": 1.26}
     ring = [read_log(folder, "ring", corner, "ring_power_uw") for corner in CORNERS]
     logic_idle = read_log(folder, "flow", "typical", "power_idle_mw")
     logic_running = read_log(folder, "flow", "typical", "power_mw")
     logic_locked = read_log(folder, "flow", "typical", "power_locked_mw")
     if None in loop or None in idle_na or None in ring or None in (logic_idle, logic_running, logic_locked):
         raise SystemExit("datasheet_tables: a power figure is missing")
+    vdd = {"typical": 1.2, "slow": 1.14, "fast": 1.26}
+    idle_uw = [value * vdd[corner] * 1e-3 for value, corner in zip(idle_na, CORNERS)]
 
     def row(label, cells, source):
         return [f"   * - {label}"] + [f"     - {cell}" for cell in cells] + [f"     - {source}"]
@@ -111,11 +112,11 @@ def power_table(folder):
     lines += row("Loop, outputs and flags in lock (mW)", [f"{value:.2f}" for value in loop],
                  "transistors (lock bench)")
     lines += row("Self-test idle: ring and divider stopped (uW)",
-                 [f"{value * vdd[corner] * 1e-3:.3f}" for value, corner in zip(idle_na, CORNERS)], SCHEMATIC + " (ring bench)")
+                 [f"{value:.3f}" for value in idle_uw], SCHEMATIC + " (ring bench)")
     lines += row("Logic in lock, its own activity from the gate-level run (mW)", [f"{logic_locked:.2f}", "n/a", "n/a"],
                  "routed logic, OpenSTA with the run's VCD (flow bench)")
     lines += row("Sum in lock with the self-test idle (mW), at most 32 at typical",
-                 [f"{loop[0] + idle_na[0] * vdd['typical'] * 1e-6 + logic_locked:.2f}", "n/a", "n/a"], "the three above")
+                 [f"{loop[0] + idle_uw[0] * 1e-3 + logic_locked:.2f}", "n/a", "n/a"], "the three above")
     lines += row("Logic, self-test idle, 0.1 activity at every input (mW), an upper estimate", [f"{logic_idle:.2f}", "n/a", "n/a"],
                  "routed logic, OpenSTA (flow bench)")
     lines += row("Loop with the logic's upper estimate (mW)", [f"{loop[0] + logic_idle:.2f}", "n/a", "n/a"],

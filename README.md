@@ -41,8 +41,10 @@ the figures of signoff/qpll.toml "schematic" because each of its benches also ho
 blocks that are not drawn. The rows of the self-test, the power and the logic come from
 a later clean-clone CI run, of 686889a on 2026-12-23, which holds the reference watchdog
 and the samplers' magnification correction (CI time, below). `doc/datasheet.rst` gives
-every figure of that later run at each corner; the two runs' analog figures differ in the
-fourth digit.
+every figure of that later run at each corner. Its analog figures equal these but for
+model_agreement (1.56 and 7.67% at typical and slow), open_loop_phase at typical (2.80%)
+and band_overlap at typical (61.7%), because the build of ba3f5fb listed the extracted
+core's capacitors in another order.
 
 | row | limit | typical | slow | fast | bench, netlist |
 |---|---|---|---|---|---|
@@ -61,8 +63,8 @@ fourth digit.
 | duty_max, worst of 20 samples | at most 52% | 50.50 | 50.68 | 50.44 | iq, as above |
 | reference_spur | at most -45 dBc | -99.6 | -95.2 | -101.8 | spur, extracted core |
 | selftest_phase_reading | at most 1.5° | 1.21 | 1.46 | 1.16 | model on the real sample sequence over the ring sweep and pulled rings, 20 samplers under mismatch in each exchange state, with the logic's magnification correction |
-| selftest_duty_reading | at most 0.8% | 0.95 | 1.70 | 0.90 | the same, with the table's errors at the crossings carried to the corners; missed and pending |
-| selftest_phase_under_duty (project) | at most 1.5° | 2.17 | 3.77 | 2.41 | the same with ±3% of duty error, pending |
+| selftest_duty_reading | at most 0.8% | 0.95 | 1.70 | 0.90 | the same, and with the magnification table's errors at the crossings carried to the corners; the worst is the carried error at typical and fast and a ring setting held by the VCO at slow; pending |
+| selftest_phase_under_duty (project) | at most 1.5° | 2.17 | 3.77 | 2.41 | the same with ±3% of duty error; the worst is the carried error at typical and a setting held at slow and fast; pending |
 | selftest_pulled_reading (project) | at most 1.5° | 1.17 | 1.32 | 1.16 | the same, each ring setting held on 8, 7.5 and 23/3 VCO cycles |
 | sampler_magnification, magnification_table_error (project) | 0.5 to 1.5, at most 2% | 0.636, 0.04 | 1.175, 0.02 | 0.605, 0.02 | model bench's magnify step, nominal samplers behind the CML buffers, against the logic's table |
 | sampler_aperture_budget (project) | at most 20 ps | 39.9 | 52.7 | 30.6 | model bench's sampler array, schematic; g = 0.82, 0.71, 0.89; pending |
@@ -671,7 +673,10 @@ startup 88, loop 87, ring 85, order 69, pump 62; faults: magnify under
 gain_table_reversed 96, loop under c1_array_count 93, ring 29, bands 13, logic case 8 and
 its clean run 7; qvco_core's bands 11. The benches that no change touched since e0d95a9
 (bands, divider and spur) took 1239 CPU s against 883, so the machine did about 0.71
-times the work per CPU second of that run.
+times the work per CPU second of that run. A clean-clone run of 7fa3a29, which changed
+documents alone, took 21.1 minutes on 8 cores with nothing else running and 7401 CPU s
+of benches (123.4 CPU minutes; model 1746, lock 1792, iq 1099, bands, divider and spur
+1188), with the same verdicts and figures.
 
 ### Release runs
 
